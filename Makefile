@@ -1,21 +1,31 @@
-PYTHON ?= python3
-MAGIC ?= magic
+HOST_PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+export MAGIC ?= magic
 export PDK_ROOT ?= /opt/pdk
-MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-TIMED = scripts/timed.sh
+TIMED = $(HOST_PYTHON) scripts/timed.py
 
-CELLS = $(shell $(PYTHON) -c "from kumo.topology import CELLS; print(' '.join(CELLS))")
-PORTS = $(shell $(PYTHON) -c "from kumo.topology import CELLS; print(' '.join(CELLS['$(1)'].ports))")
+# Each top-level run starts its own table of step times
+ifeq ($(MAKELEVEL),0)
+$(shell rm -f build/times.tsv)
+endif
 
-.PHONY: all install layout schematics lef views pictures test signoff check clean
+.PHONY: all kit install layout schematics lef views pictures limits test signoff check clean
 
-all: install layout schematics lef
+all: kit install layout schematics lef
 
-install: build/.installed
+# KIT files that the build reads, checked before anything else
+KIT_PROBLEM = $(shell $(HOST_PYTHON) -m kumo.kit 2>&1)
 
-build/.installed: pyproject.toml
-	mkdir -p build
-	$(TIMED) install $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+kit:
+	$(if $(KIT_PROBLEM),$(error $(KIT_PROBLEM)))
+
+# INSTALL into the project's own environment
+install: kit $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(TIMED) install sh -c '$(HOST_PYTHON) -m venv --clear $(VENV) && \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"'
 	touch $@
 
 # LAYOUT from our PCells
@@ -28,23 +38,19 @@ schematics: install
 
 # LEF by Magic from the built GDS
 lef: layout
-	mkdir -p build/lef
-	$(TIMED) lef $(MAKE) --no-print-directory $(foreach cell,$(CELLS),build/lef/$(cell).lef)
-
-build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
-	CELL=$* GDS=$< OUT=$@ PORTS="$(call PORTS,$*)" \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/lef.tcl > build/lef/$*.magic.log 2>&1 \
-	  || { tail -20 build/lef/$*.magic.log; exit 1; }
-	test -s $@
+	$(TIMED) lef $(PYTHON) -m kumo.views.lef --gds build/gds --out build/lef
 
 # Copy the built views over the committed ones after a deliberate change
 views: schematics lef
-	cp build/cells/*.spice cells/
-	cp build/verilog/*.v verilog/
-	cp build/lef/*.lef lef/
+	$(PYTHON) -m kumo.views.commit --built build --to .
 
 pictures: layout
 	$(PYTHON) -m kumo.views.picture build/gds/*.gds --out doc/pictures
+
+# The generator's limit variants through signoff, outside CI
+limits: install
+	$(PYTHON) -m kumo.limits --out build/limits
+	signoff run build/limits/kumo_limits.toml --only drc,lvs,abutment,logic,lef
 
 test: install
 	$(TIMED) test $(PYTHON) -m pytest -q
@@ -55,4 +61,4 @@ signoff: all
 check: all test signoff
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)

@@ -109,12 +109,22 @@ Families
    along the parallel strip joins its output columns. ``kumo_nand4f_1`` and ``kumo_nor2_1`` are the
    next members of this family.
 
-A width that comes from the sizer is rounded to whole fingers on the 5 nm grid
-(``kumo.topology.snap_fingers``): the fewest equal fingers that fit the row, each rounded to the grid
-with halves rounding up. A PCell refuses, with a message that names the parameter, a scale or finger
-count that gives a finger narrower than 0.3 um, a finger off the 5 nm grid, a finger wider than its
-row, or more input straps than the gap between the rows holds (``tests/test_parameters.py`` holds the
-limits).
+Each PCell takes a scale in unit gates and a finger count (for ``stack``, the number of chain
+copies). It refuses a scale or finger count that gives a finger narrower than 0.3 um, a finger off the
+5 nm grid, a finger wider than its row, or more input straps than the gap between the rows holds.
+Every refusal begins with the slice and the parameters it was asked for, for example
+``kumo_inv_1 at scale = 1.25, fingers = 1: pMOS finger of 1.25 um is wider than the 1.24 um that
+the row holds``. ``tests/test_parameters.py`` holds a case at and just past each limit.
+
+An input strap of the ``stack`` family is grown about its middle to the Metal1 area of M1.d
+(0.09 um2) where its contacts and pin pad alone would be smaller, which happens with one chain copy.
+A strap that has no room to grow is refused. The inverter's input pad is 0.30 um square, which meets
+M1.d exactly. A test draws every variant that the PCells accept over a sweep of scales and finger
+counts and holds every Metal1 island to M1.d.
+
+Pin names and directions come from the topology table (``kumo.topology.Cell.pins``): the PCells
+label the table's output net, the netlist generator writes it, and ``kumo.views.lef`` passes names,
+directions and uses to Magic and checks the LEF that comes back against the table.
 
 Cells
 -----

@@ -1,49 +1,60 @@
 import argparse
-import pathlib
 import sys
 import time
 
 import klayout.db as db
 
+from kumo.files import OutputError, folder, write_whole
+from kumo.tech import DBU_UM
 from kumo.topology import CELLS, TopologyError
 from kumo.slices import LIBRARY, Slices, family_of
 
 
-def draw(name, folder):
-    cell = CELLS[name]
-    module, pcell = family_of(cell)
-    module.build(name)    # raises with the parameter's name before KLayout swallows it
+def layout_of(topology, scale=1.0, fingers=0, name=None):
+    """A flat layout of one PCell variant, its top cell named `name` (default: the topology's)."""
+    module, pcell = family_of(CELLS[topology])
+    module.build(topology, scale, fingers or None)    # raises with the parameter's name before KLayout swallows it
     layout = db.Layout()
-    layout.dbu = 0.001
-    variant = layout.create_cell(pcell, LIBRARY, {"topology": name, "scale": 1.0, "fingers": 0})
-    top = layout.create_cell(name)
+    layout.dbu = DBU_UM
+    variant = layout.create_cell(pcell, LIBRARY, {"topology": topology, "scale": scale, "fingers": fingers})
+    top = layout.create_cell(name or topology)
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(True)
     for index in list(layout.each_cell_top_down()):
         if index != top.cell_index():
             layout.delete_cell(index)
-    path = folder / f"{name}.gds"
-    layout.write(str(path))
-    return path, top.bbox()
+    return layout
+
+
+def write_gds(layout, path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    return write_whole(path, writer=lambda temporary: layout.write(temporary, options))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw every slice of the topology table from our PCells into GDS files.")
-    parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
-    parser.add_argument("--out", default="build/gds")
+    parser = argparse.ArgumentParser(description="Draw slices of the topology table from our PCells into GDS files.")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: every cell of the table)")
+    parser.add_argument("--out", required=True, help="folder of the GDS files")
     args = parser.parse_args(argv)
-    folder = pathlib.Path(args.out)
-    folder.mkdir(parents=True, exist_ok=True)
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        sys.exit(f"build: not in the topology table: {' '.join(unknown)}")
+    try:
+        out = folder(args.out, "--out")
+    except OutputError as error:
+        sys.exit(f"build: {error}")
+
     Slices()
     names = args.cells or list(CELLS)
+    try:
+        layouts = {name: layout_of(name) for name in names}
+    except TopologyError as error:
+        sys.exit(f"build: {error}")
     start = time.monotonic()
-    for count, name in enumerate(names, 1):
-        if name not in CELLS:
-            sys.exit(f"build: {name} is not in the topology table")
-        try:
-            path, box = draw(name, folder)
-        except TopologyError as error:
-            sys.exit(f"build: {error}")
+    for count, (name, layout) in enumerate(layouts.items(), 1):
+        path = write_gds(layout, out / f"{name}.gds")
+        box = layout.top_cell().dbbox()
         print(f"[layout {count}/{len(names)} {time.monotonic() - start:.1f} s] {path} {box}")
 
 

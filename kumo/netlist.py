@@ -1,28 +1,33 @@
 import argparse
-import pathlib
+import sys
 
+from kumo.files import OutputError, folder, write_whole
 from kumo.topology import CELLS, LENGTH_UM, devices
 
 
-def spice(cell):
-    lines = [f"* {cell.name}: written by kumo.netlist from kumo/topology.py",
-             f".subckt {cell.name} {' '.join(cell.ports)}"]
-    for device in devices(cell):
+def spice(cell, scale=1.0, fingers=None, name=None):
+    name = name or cell.name
+    lines = [f"* {name}: written by kumo.netlist from kumo/topology.py",
+             f".subckt {name} {' '.join(cell.ports)}"]
+    for device in devices(cell, scale, fingers):
         lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
                      f"{device.model} w={device.width_um:g}u l={LENGTH_UM:g}u ng=1 m=1")
     lines += [".ends", ""]
     return "\n".join(lines)
 
 
-def verilog(cell):
-    inputs = ", ".join(cell.inputs)
+def verilog(cell, name=None):
+    name = name or cell.name
+    ports = [pin for pin in cell.pins if pin[2] == "signal"]
+    outputs = [pin for pin, direction, _ in ports if direction == "output"]
+    inputs = [pin for pin, direction, _ in ports if direction == "input"]
     return "\n".join([
-        f"// {cell.name}: written by kumo.netlist from kumo/topology.py",
+        f"// {name}: written by kumo.netlist from kumo/topology.py",
         "`timescale 1ns/10ps",
         "`celldefine",
-        f"module {cell.name} ({cell.output}, {inputs});",
-        f"  output {cell.output};",
-        *[f"  input {name};" for name in cell.inputs],
+        f"module {name} ({', '.join(outputs + inputs)});",
+        *[f"  output {pin};" for pin in outputs],
+        *[f"  input {pin};" for pin in inputs],
         f"  assign {cell.output} = {cell.function};",
         "endmodule",
         "`endcelldefine",
@@ -32,15 +37,22 @@ def verilog(cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the schematics and functional Verilog of the slices from the topology table.")
-    parser.add_argument("--cells", default="cells")
-    parser.add_argument("--verilog", default="verilog")
+    parser.add_argument("--cells", required=True, help="folder of the SPICE schematics")
+    parser.add_argument("--verilog", required=True, help="folder of the Verilog models")
     args = parser.parse_args(argv)
-    for folder in (args.cells, args.verilog):
-        pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
+    try:
+        cells = folder(args.cells, "--cells")
+        models = folder(args.verilog, "--verilog")
+    except OutputError as error:
+        sys.exit(f"netlist: {error}")
+
+    texts = {}
     for cell in CELLS.values():
-        pathlib.Path(args.cells, f"{cell.name}.spice").write_text(spice(cell))
-        pathlib.Path(args.verilog, f"{cell.name}.v").write_text(verilog(cell))
-        print(f"netlist: {cell.name}")
+        texts[cells / f"{cell.name}.spice"] = spice(cell)
+        texts[models / f"{cell.name}.v"] = verilog(cell)
+    for path, text in texts.items():
+        write_whole(path, text)
+    print(f"netlist: {len(CELLS)} schematics in {cells}, {len(CELLS)} models in {models}")
 
 
 if __name__ == "__main__":

@@ -21,22 +21,12 @@ LAYERS = {
 
 # RULES in nm, named as in the kit's layout rules
 RULES = {
-    "NW.b1": 1800,   # PWell width between NWells on different nets
     "NW.c": 310,     # NWell enclosure of P+Activ
     "NW.d": 310,     # NWell space to N+Activ
-    "NW.e": 240,     # NWell enclosure of an NWell tie
-    "Act.a": 150,    # Activ width
-    "Act.b": 210,    # Activ space
-    "Act.c": 230,    # Activ source/drain extension past the gate
-    "Act.d": 122000, # Activ area, nm2
     "Gat.a": 130,    # GatPoly width
     "Gat.b": 180,    # GatPoly space
     "Gat.c": 180,    # GatPoly end cap over Activ
-    "Gat.d": 70,     # GatPoly space to Activ
-    "pSD.c": 180,    # pSD enclosure of P+Activ in NWell
     "pSD.c1": 30,    # pSD enclosure of P+Activ in PWell
-    "pSD.d": 180,    # pSD space to N+Activ in PWell
-    "pSD.d1": 30,    # pSD space to N+Activ in NWell
     "pSD.i": 300,    # pSD enclosure of a PFET gate
     "pSD.j": 300,    # pSD space to an NFET gate
     "Cnt.a": 160,    # Cont width
@@ -49,24 +39,8 @@ RULES = {
     "M1.b": 180,     # Metal1 space
     "M1.c1": 50,     # Metal1 end cap enclosure of Cont
     "M1.d": 90000,   # Metal1 area, nm2
-    "M1.e": 220,     # Metal1 space beside a line over 0.3 um wide
     "V1.a": 190,     # Via1 width
     "V1.c": 10,      # Metal1 enclosure of Via1
     "V1.c1": 50,     # Metal1 end cap enclosure of Via1
-    "LU.a": 20000,   # P+Activ in NWell to an NWell tie
-    "LU.b": 20000,   # N+Activ in PWell to a substrate tie
 }
 
-
-def um(value_nm):
-    """Database units to microns."""
-    return value_nm * DBU_UM
-
-
-def nm(value_um):
-    """Microns to database units, exact on the 1 nm database grid."""
-    return int(round(value_um / DBU_UM))
-
-
-def on_grid(value_nm):
-    return value_nm % GRID == 0

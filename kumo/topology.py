@@ -23,8 +23,14 @@ class Cell:
     output: str = "Y"
 
     @property
+    def pins(self):
+        """(name, direction, use) of every port, in port order."""
+        return (*((name, "input", "signal") for name in self.inputs), (self.output, "output", "signal"),
+                ("VDD", "inout", "power"), ("VSS", "inout", "ground"))
+
+    @property
     def ports(self):
-        return (*self.inputs, self.output, "VDD", "VSS")
+        return tuple(name for name, _, _ in self.pins)
 
 
 CELLS = {
@@ -56,6 +62,11 @@ def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and value == value
 
 
+def where(cell, scale, fingers):
+    """How a refusal names the slice and the parameters it was asked for."""
+    return f"{cell.name} at scale = {scale!r}, fingers = {fingers!r}"
+
+
 def check_scale(scale):
     if not is_number(scale) or not scale > 0:
         raise TopologyError(f"scale: must be a positive number, not {scale!r}")
@@ -80,30 +91,6 @@ def finger_widths(width_um, fingers, label):
     return [finger_nm / 1000] * fingers
 
 
-def snap_fingers(width_um, max_finger_um):
-    """Fewest equal fingers of at most `max_finger_um` for a wanted width, each rounded to the 5 nm grid.
-
-    Returns (fingers, finger width in um). Halves round up, so the drawn width never falls short
-    of the wanted one by more than 2.5 nm a finger.
-    """
-    for value, name in ((width_um, "width"), (max_finger_um, "max_finger")):
-        if not is_number(value):
-            raise TopologyError(f"{name}: not a number: {value!r}")
-        if value <= 0:
-            raise TopologyError(f"{name}: must be positive, not {value} um")
-    wanted_nm = width_um * 1000
-    limit_nm = int(max_finger_um * 1000 + 1e-6) // 5 * 5
-    fingers = max(1, -int(-wanted_nm // limit_nm))
-    finger_nm = int(wanted_nm / fingers / 5 + 0.5 + 1e-9) * 5
-    if finger_nm > limit_nm:
-        fingers += 1
-        finger_nm = int(wanted_nm / fingers / 5 + 0.5 + 1e-9) * 5
-    if finger_nm < MIN_FINGER_UM * 1000:
-        raise TopologyError(f"width: {width_um} um gives fingers of {finger_nm / 1000} um, "
-                            f"narrower than {MIN_FINGER_UM} um")
-    return fingers, finger_nm / 1000
-
-
 def devices(cell, scale=1.0, fingers=None):
     """Flat device list: every finger of every branch, nets named as in the schematic.
 
@@ -116,7 +103,7 @@ def devices(cell, scale=1.0, fingers=None):
         model = NMOS if polarity == "n" else PMOS
         for branch_index, chain in enumerate(branches):
             widths = [finger_widths(round(units * UNIT_UM * scale, 6), fingers,
-                                    f"scale = {scale}, fingers = {fingers}: {cell.name} {polarity}MOS {gate}")
+                                    f"{where(cell, scale, fingers)}: {polarity}MOS {gate}")
                       for gate, units in chain]
             for copy in range(fingers):
                 suffix = f"_{copy}" if fingers > 1 else ""

@@ -1,4 +1,5 @@
 from collections import Counter
+from dataclasses import replace
 
 import pytest
 
@@ -72,3 +73,19 @@ def test_scaled_devices():
 def test_bad_scale_is_refused(scale):
     with pytest.raises(TopologyError, match="scale"):
         devices(CELLS["kumo_inv_1"], scale=scale)
+
+
+def test_output_is_named_by_the_table():
+    cell = replace(CELLS["kumo_nand2_1"], name="probe", output="WL")
+    text = spice(cell)
+    assert ".subckt probe A B WL VDD VSS" in text
+    drains = [line.split()[1] for line in text.splitlines() if line.startswith("X")]
+    assert drains.count("WL") == 6 and "Y" not in text.split()      # two series nMOS and four pMOS
+    model = verilog(cell)
+    assert "module probe (WL, A, B);" in model and "  output WL;" in model and "assign WL = ~(A & B);" in model
+
+
+def test_pins_in_port_order():
+    assert CELLS["kumo_nand2_1"].pins == (("A", "input", "signal"), ("B", "input", "signal"),
+                                          ("Y", "output", "signal"), ("VDD", "inout", "power"),
+                                          ("VSS", "inout", "ground"))

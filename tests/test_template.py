@@ -1,3 +1,5 @@
+import dataclasses
+
 import klayout.db as db
 import pytest
 
@@ -62,3 +64,12 @@ def test_input_pads_of_the_inverter_are_centred():
     (x, y), = [(x, y) for net, x, y in piece.labels if net == "A"]
     pad = [box for box in piece.on("Metal1", "A") if box.width() == 300 and box.height() == 300]
     assert pad and pad[0].center() == db.Point(x, y)
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_output_is_named_by_the_table(name):
+    cell = dataclasses.replace(CELLS[name], name="probe", output="WL")
+    module, _ = family_of(cell)
+    piece = module.draw(cell)
+    assert {net for net, _, _ in piece.labels} == set(cell.ports)
+    assert "Y" not in {net for _, _, net in piece.boxes}

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from kumo.topology import CELLS, UNIT_UM, TopologyError, check_scale, finger_widths
+from kumo.topology import CELLS, UNIT_UM, TopologyError, check_scale, finger_widths, where
 from kumo.slices.template import Diffusion, Gate, Slice, column_positions, draw_gate, width_for
 
 
@@ -8,28 +8,33 @@ def columns_for(cell, scale, fingers):
     (((gate, n_units),),) = cell.pull_down
     (((_, p_units),),) = cell.pull_up
     check_scale(scale)
-    label = f"scale = {scale}, fingers = {fingers}: {cell.name}"
-    n_finger = finger_widths(round(n_units * UNIT_UM * scale, 6), fingers, f"{label} nMOS {gate}")[0]
-    p_finger = finger_widths(round(p_units * UNIT_UM * scale, 6), fingers, f"{label} pMOS {gate}")[0]
+    title = where(cell, scale, fingers)
+    n_finger = finger_widths(round(n_units * UNIT_UM * scale, 6), fingers, f"{title}: nMOS {gate}")[0]
+    p_finger = finger_widths(round(p_units * UNIT_UM * scale, 6), fingers, f"{title}: pMOS {gate}")[0]
     columns = [Diffusion(("VSS", True), ("VDD", True))]
     for finger in range(fingers):
         columns.append(Gate((gate, round(n_finger * 1000)), (gate, round(p_finger * 1000))))
-        net = "Y" if finger % 2 == 0 else None
+        net = cell.output if finger % 2 == 0 else None
         columns.append(Diffusion((net or "VSS", True), (net or "VDD", True)))
     return columns
 
 
-def build(name, scale=1.0, fingers=None):
-    cell = CELLS.get(name)
-    if cell is None or cell.family != "inverter":
-        raise TopologyError(f"topology: {name!r} is not an inverter of the topology table")
+def draw(cell, scale=1.0, fingers=None):
+    if cell.family != "inverter":
+        raise TopologyError(f"topology: {cell.name!r} is not an inverter")
     fingers = cell.fingers if fingers is None else fingers
     columns = columns_for(cell, scale, fingers)
     _, length = column_positions(columns)
-    piece = Slice(name, width_for(length))
+    piece = Slice(where(cell, scale, fingers), width_for(length))
     piece.draw_template()
-    draw_gate(piece, columns, bus_side="n")
+    draw_gate(piece, columns, bus_side="n", output=cell.output)
     return piece
+
+
+def build(name, scale=1.0, fingers=None):
+    if name not in CELLS:
+        raise TopologyError(f"topology: {name!r} is not in the topology table")
+    return draw(CELLS[name], scale, fingers)
 
 
 class Inverter(db.PCellDeclarationHelper):

@@ -61,12 +61,15 @@ def gap(a, b):
 
 
 class Slice:
-    """Boxes on kit layers, each tagged with its net, drawn into a cell in one go."""
+    """Boxes on kit layers, each tagged with its net, drawn into a cell in one go.
 
-    def __init__(self, name, width):
+    `title` names the slice and its parameters at the head of every refusal.
+    """
+
+    def __init__(self, title, width):
         if width <= 0 or width % SITE:
-            raise TopologyError(f"{name}: width {width} nm is not a whole number of {SITE} nm sites")
-        self.name = name
+            raise TopologyError(f"{title}: width {width} nm is not a whole number of {SITE} nm sites")
+        self.title = title
         self.width = width
         self.boxes = []
         self.labels = []
@@ -154,25 +157,25 @@ def column_positions(columns, stretch=None):
     return places, x
 
 
-def finger_of(columns, side, cell_name):
+def finger_of(columns, side, label):
     widths = {getattr(column, side)[1] for column in columns if isinstance(column, Gate) and getattr(column, side)}
     if len(widths) != 1:
-        raise TopologyError(f"{cell_name}: {side}MOS fingers must share one width, found {sorted(widths)}")
+        raise TopologyError(f"{label}: {side}MOS fingers must share one width, found {sorted(widths)}")
     width = widths.pop()
     if width > MAX_FINGER[side]:
-        raise TopologyError(f"{cell_name}: {side}MOS finger of {width / 1000} um is wider than the "
+        raise TopologyError(f"{label}: {side}MOS finger of {width / 1000} um is wider than the "
                             f"{MAX_FINGER[side] / 1000} um that the row holds")
     return width
 
 
-def choose_offset(piece, columns, places, length):
+def choose_offset(piece, columns, places, length, output):
     """Left Activ edge: the one nearest the centre that puts an output column on a Metal2 track."""
     low, high = EDGE_ACTIV, piece.width - length - EDGE_ACTIV
     if high < low:
-        raise TopologyError(f"{piece.name}: {length} nm of Activ does not fit in {piece.width} nm")
+        raise TopologyError(f"{piece.title}: {length} nm of Activ does not fit in {piece.width} nm")
     centred = snap_down((low + high) // 2)
     outputs = [x for column, x in zip(columns, places)
-               if isinstance(column, Diffusion) and "Y" in (column.n and column.n[0], column.p and column.p[0])]
+               if isinstance(column, Diffusion) and output in (column.n and column.n[0], column.p and column.p[0])]
     aligned = [track - x for x in outputs for track in range(0, piece.width + 1, TRACK_X)
                if low <= track - x <= high and (track - x) % GRID == 0]
     return min(aligned, key=lambda offset: abs(offset - centred)) if aligned else centred
@@ -188,7 +191,7 @@ def contact_stack(low, high, from_top):
     return [low + CONT_HALF + k * CONT_PITCH for k in range(count)]
 
 
-def draw_gate(piece, columns, bus_side):
+def draw_gate(piece, columns, bus_side, output):
     """Draw the devices, supplies, output and input pads of a one-row static gate.
 
     `columns` alternate Diffusion and Gate, left to right, with every strip spanning the whole row.
@@ -196,14 +199,13 @@ def draw_gate(piece, columns, bus_side):
     """
     for column in columns:
         if isinstance(column, Diffusion) and not (column.n and column.p):
-            raise TopologyError(f"{piece.name}: split strips are not drawn by this engine")
+            raise TopologyError(f"{piece.title}: split strips are not drawn by this engine")
     places, length = column_positions(columns)
-    offset = choose_offset(piece, columns, places, length)
-    n_width = finger_of(columns, "n", piece.name)
-    p_width = finger_of(columns, "p", piece.name)
+    offset = choose_offset(piece, columns, places, length, output)
+    n_width = finger_of(columns, "n", piece.title)
+    p_width = finger_of(columns, "p", piece.title)
     n_rows = (N_BOTTOM, N_BOTTOM + n_width)
     p_rows = (P_TOP - p_width, P_TOP)
-    output = "Y"
 
     # ACTIVE AND GATES
     piece.box("Activ", offset, n_rows[0], offset + length, n_rows[1])
@@ -214,7 +216,7 @@ def draw_gate(piece, columns, bus_side):
             left = offset + x
             net = column.n[0]
             if column.p[0] != net:
-                raise TopologyError(f"{piece.name}: gate column joins {column.n[0]} and {column.p[0]}")
+                raise TopologyError(f"{piece.title}: gate column joins {column.n[0]} and {column.p[0]}")
             piece.box("GatPoly", left, n_rows[0] - RULES["Gat.c"], left + RULES["Gat.a"],
                       p_rows[1] + RULES["Gat.c"], net)
             gates.append((net, left))
@@ -245,7 +247,7 @@ def draw_gate(piece, columns, bus_side):
                     low = max(low, BUS["p"][1] + RULES["M1.b"] + END_CAP)
             centres = contact_stack(low, high, from_top=(side == "p"))
             if not centres:
-                raise TopologyError(f"{piece.name}: no room for a contact on {net} at x = {x} nm")
+                raise TopologyError(f"{piece.title}: no room for a contact on {net} at x = {x} nm")
             for y in centres:
                 piece.box("Cont", x - CONT_HALF, y - CONT_HALF, x + CONT_HALF, y + CONT_HALF, net)
             bottom, top = min(centres) - CONT_HALF - END_CAP, max(centres) + CONT_HALF + END_CAP
@@ -272,7 +274,7 @@ def draw_gate(piece, columns, bus_side):
         lefts = [left for name, left in gates if name == net]
         between = [left for name, left in gates if name != net and min(lefts) < left < max(lefts)]
         if between:
-            raise TopologyError(f"{piece.name}: input {net} has gates on both sides of another input")
+            raise TopologyError(f"{piece.title}: input {net} has gates on both sides of another input")
         place_pad(piece, net, min(lefts), max(lefts) + RULES["Gat.a"])
 
     # OUTPUT LABEL at a track crossing on the output metal
@@ -296,7 +298,7 @@ def place_pad(piece, net, gate_left, gate_right):
                 piece.box("Metal1", pad.left, pad.bottom, pad.right, pad.top, net)
                 piece.label(net, track, PAD_Y)
                 return
-    raise TopologyError(f"{piece.name}: input {net} has no free track crossing for its pad")
+    raise TopologyError(f"{piece.title}: input {net} has no free track crossing for its pad")
 
 
 def label_on_net(piece, net):
@@ -312,7 +314,7 @@ def label_on_net(piece, net):
             if (db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y)) - region).is_empty():
                 piece.label(net, x, y)
                 return
-    raise TopologyError(f"{piece.name}: {net} metal crosses no track crossing")
+    raise TopologyError(f"{piece.title}: {net} metal crosses no track crossing")
 
 
 def width_for(length):

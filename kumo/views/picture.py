@@ -1,31 +1,38 @@
 import argparse
-import os
 import pathlib
+import sys
 
 import klayout.lay as lay
 
-LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+from kumo import kit
+from kumo.files import OutputError, folder, write_whole
 
 
-def picture(gds, png, width=600, height=900):
+def picture(gds, png, layer_properties, width=600, height=900):
     view = lay.LayoutView()
     view.load_layout(str(gds))
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), LAYER_PROPERTIES))
+    view.load_layer_props(str(layer_properties))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), width, height)
+    write_whole(png, writer=lambda temporary: view.save_image(temporary, width, height))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw PNG pictures of built slices in the kit's layer colours.")
     parser.add_argument("gds", nargs="+")
-    parser.add_argument("--out", default="doc/pictures")
+    parser.add_argument("--out", required=True, help="folder of the pictures")
     args = parser.parse_args(argv)
-    folder = pathlib.Path(args.out)
-    folder.mkdir(parents=True, exist_ok=True)
+    missing = [gds for gds in args.gds if not pathlib.Path(gds).is_file()]
+    if missing:
+        sys.exit(f"picture: no such GDS file: {' '.join(missing)}")
+    try:
+        layer_properties = kit.path("layer_properties")
+        out = folder(args.out, "--out")
+    except (kit.KitError, OutputError) as error:
+        sys.exit(f"picture: {error}")
     for gds in args.gds:
-        png = folder / (pathlib.Path(gds).stem + ".png")
-        picture(gds, png)
+        png = out / (pathlib.Path(gds).stem + ".png")
+        picture(gds, png, layer_properties)
         print(f"picture: {png}")
 
 

@@ -1,0 +1,38 @@
+import argparse
+import pathlib
+import shutil
+import sys
+
+from kumo.topology import CELLS
+
+# VIEWS: built folder, committed folder, file ending
+VIEWS = (("cells", "cells", ".spice"), ("verilog", "verilog", ".v"), ("lef", "lef", ".lef"))
+
+
+def commit(built, root, names):
+    """Copy every built view of `names` over the committed ones, or nothing if any is missing."""
+    pairs = [(pathlib.Path(built, source, name + ending), pathlib.Path(root, target, name + ending))
+             for source, target, ending in VIEWS for name in names]
+    missing = [str(source) for source, _ in pairs if not source.is_file() or source.stat().st_size == 0]
+    if missing:
+        raise FileNotFoundError(f"not rebuilt, so nothing was copied: {' '.join(missing)}")
+    for source, target in pairs:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, target)
+    return [target for _, target in pairs]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog and LEF over the committed views.")
+    parser.add_argument("--built", required=True, help="the build folder")
+    parser.add_argument("--to", required=True, help="the project's root")
+    args = parser.parse_args(argv)
+    try:
+        copied = commit(args.built, args.to, list(CELLS))
+    except OSError as error:
+        sys.exit(f"views: {error}")
+    print(f"views: {len(copied)} files copied")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,185 @@
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+import tempfile
+import time
+
+import klayout.db as db
+
+from kumo import kit
+from kumo.files import OutputError, folder, write_whole
+from kumo.tech import LAYERS
+from kumo.topology import CELLS
+
+SCRIPT = pathlib.Path(__file__).resolve().parents[2] / "scripts" / "lef.tcl"
+BLOCKS = {"MACRO", "PIN", "PORT", "OBS", "END"}
+
+
+class LefError(ValueError):
+    """A LEF that Magic did not write, or that does not hold the cell of the topology table."""
+
+
+def read_lef(text):
+    """Macro name, SIZE and each pin's direction, use and layers from one-macro LEF text."""
+    found = {"macro": None, "size": None, "pins": {}, "complete": False}
+    pin = layer = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.rstrip(";").split()
+        keyword = words[0]
+        if keyword not in BLOCKS and not line.endswith(";"):
+            raise LefError(f"line {number}: cannot read {raw.strip()!r}")
+        if keyword == "MACRO":
+            if found["macro"] is not None or len(words) != 2:
+                raise LefError(f"line {number}: a second or unnamed MACRO")
+            found["macro"] = words[1]
+        elif keyword == "SIZE":
+            try:
+                if len(words) != 4 or words[2] != "BY":
+                    raise ValueError
+                found["size"] = (float(words[1]), float(words[3]))
+            except ValueError:
+                raise LefError(f"line {number}: cannot read the SIZE {raw.strip()!r}") from None
+        elif keyword == "PIN":
+            pin = words[1] if len(words) == 2 else None
+            if pin is None or pin in found["pins"]:
+                raise LefError(f"line {number}: a repeated or unnamed PIN")
+            found["pins"][pin] = {"direction": None, "use": None, "layers": set()}
+        elif keyword in ("DIRECTION", "USE") and pin:
+            found["pins"][pin][keyword.lower()] = words[1].lower() if len(words) > 1 else None
+        elif keyword == "LAYER" and pin:
+            layer = words[1]
+        elif keyword in ("RECT", "POLYGON") and pin:
+            if layer is None:
+                raise LefError(f"line {number}: {keyword} before any LAYER of pin {pin}")
+            found["pins"][pin]["layers"].add(layer)
+        elif keyword == "END":
+            if words[1:] == ["LIBRARY"]:
+                found["complete"] = True
+            elif pin and words[1:] == [pin]:
+                pin = layer = None
+    return found
+
+
+def check_lef(found, cell, name, size_um):
+    """Every problem of a LEF against the topology table's pins and the layout's prBoundary."""
+    problems = []
+    if not found["complete"]:
+        problems.append("no END LIBRARY, so the file is cut short")
+    if found["macro"] != name:
+        problems.append(f"MACRO is {found['macro']!r}, not {name!r}")
+    if found["size"] is None or any(abs(a - b) > 0.0005 for a, b in zip(found["size"], size_um)):
+        problems.append(f"SIZE is {found['size']}, not the prBoundary's {size_um}")
+    expected = {pin: (direction, use) for pin, direction, use in cell.pins}
+    for pin, (direction, use) in expected.items():
+        if pin not in found["pins"]:
+            problems.append(f"no PIN {pin}")
+            continue
+        seen = found["pins"][pin]
+        if (seen["direction"], seen["use"]) != (direction, use):
+            problems.append(f"PIN {pin} is {seen['direction']} {seen['use']}, not {direction} {use}")
+        if seen["layers"] != {"Metal1"}:
+            problems.append(f"PIN {pin} is drawn on {sorted(seen['layers']) or 'no layer'}, not on Metal1 alone")
+    for pin in found["pins"]:
+        if pin not in expected:
+            problems.append(f"PIN {pin} is not a port of {cell.name}")
+    return problems
+
+
+def without_poly(text):
+    """Magic puts an input's gate poly into its pin. Routers reach the pins on Metal1 only,
+    so the GatPoly rectangles are dropped, as in the kit's own LEF."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        word = line.split()[0] if line.split() else ""
+        if word == "LAYER":
+            skipping = line.split()[1] == "GatPoly"
+        elif word not in ("RECT", "POLYGON"):
+            skipping = False
+        if not skipping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def boundary_um(gds, name):
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds}: KLayout cannot read it ({error})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"{gds}: no cell {name}")
+    box = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+    if box.empty():
+        raise LefError(f"{gds}: cell {name} has no prBoundary")
+    return (round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
+
+
+def write_lef(cell, gds, out, name=None):
+    """Run Magic's `lef write` on one cell, check the result and write it whole to `out`."""
+    name = name or cell.name
+    gds = pathlib.Path(gds).resolve()
+    out = pathlib.Path(out)
+    size = boundary_um(gds, name)
+    log = out.with_name(f"{name}.magic.log")
+    with tempfile.TemporaryDirectory(prefix="kumo-lef-") as scratch:
+        raw = pathlib.Path(scratch) / f"{name}.lef"
+        environment = dict(os.environ, CELL=name, GDS=str(gds), OUT=str(raw),
+                           PORTS=" ".join(pin for pin, _, _ in cell.pins),
+                           DIRECTIONS=" ".join(direction for _, direction, _ in cell.pins),
+                           USES=" ".join(use for _, _, use in cell.pins))
+        command = [os.environ.get("MAGIC", "magic"), "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
+                   str(SCRIPT)]
+        try:
+            with open(log, "w") as record:
+                status = subprocess.call(command, env=environment, cwd=scratch, stdin=subprocess.DEVNULL,
+                                         stdout=record, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise LefError(f"cannot run {command[0]}: {error.strerror}") from None
+        if status != 0:
+            raise LefError(f"{name}: Magic exited {status}; see {log}")
+        if not raw.is_file():
+            raise LefError(f"{name}: Magic wrote no LEF; see {log}")
+        text = without_poly(raw.read_text())
+    problems = check_lef(read_lef(text), cell, name, size)
+    if problems:
+        raise LefError(f"{name}: " + "; ".join(problems) + f" (Magic's log: {log})")
+    header = f"# {name}: written by kumo.views.lef (Magic lef write, scripts/lef.tcl) from the built GDS\n"
+    return write_whole(out, header + text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the LEF of each slice by Magic from its built GDS.")
+    parser.add_argument("cells", nargs="*", help="cells (default: every cell of the topology table)")
+    parser.add_argument("--gds", required=True, help="folder of the built GDS files")
+    parser.add_argument("--out", required=True, help="folder of the LEF files")
+    args = parser.parse_args(argv)
+    names = args.cells or list(CELLS)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        sys.exit(f"lef: not in the topology table: {' '.join(unknown)}")
+    missing = [name for name in names if not pathlib.Path(args.gds, f"{name}.gds").is_file()]
+    if missing:
+        sys.exit(f"lef: no GDS in {args.gds} for {' '.join(missing)}")
+    try:
+        kit.path("magicrc")
+        out = folder(args.out, "--out")
+    except (kit.KitError, OutputError) as error:
+        sys.exit(f"lef: {error}")
+
+    start = time.monotonic()
+    for count, name in enumerate(names, 1):
+        try:
+            path = write_lef(CELLS[name], pathlib.Path(args.gds, f"{name}.gds"), out / f"{name}.lef")
+        except (LefError, OSError) as error:
+            sys.exit(f"lef: {error}")
+        print(f"[lef {count}/{len(names)} {time.monotonic() - start:.1f} s] {path}")
+
+
+if __name__ == "__main__":
+    main()

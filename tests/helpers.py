@@ -1,0 +1,32 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_module(module, *arguments, cwd, **environment):
+    """Run `python -m module` as a user would, in `cwd`, with changes to the environment."""
+    env = dict(os.environ, **environment)
+    env["PYTHONPATH"] = str(ROOT)
+    return subprocess.run([sys.executable, "-m", module, *arguments], cwd=cwd, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def one_line_error(result, *words):
+    """A refusal as the generators give it: non-zero, one line on stderr, no traceback."""
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "Traceback" not in result.stderr, result.stderr
+    for word in words:
+        assert word in lines[0], lines[0]
+    return lines[0]
+
+
+def make(project, *targets, **environment):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("MAKE")}
+    env.update(environment)
+    return subprocess.run(["make", "--no-print-directory", *targets], cwd=project, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)

@@ -1,0 +1,132 @@
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from helpers import CASES
+from kumo import kit
+from kumo.build import layout_of, write_gds
+from kumo.slices import Slices, inverter
+from kumo.tech import LAYERS
+from kumo.topology import CELLS
+from kumo.views.lef import LefError, boundary_um, check_lef, read_lef, without_poly, write_lef
+
+INVERTER = dataclasses.replace(CELLS["kumo_inv_1"], name="probe_inv")
+SIZE = (1.44, 3.78)
+
+
+def problems(case, size=SIZE):
+    return check_lef(read_lef((CASES / "lef" / case).read_text()), INVERTER, "probe_inv", size)
+
+
+# READER AND CHECK on written cases
+def test_good_lef():
+    found = read_lef((CASES / "lef" / "inv.lef").read_text())
+    assert found["macro"] == "probe_inv" and found["size"] == SIZE and found["complete"]
+    assert {pin: (seen["direction"], seen["use"]) for pin, seen in found["pins"].items()} == {
+        "A": ("input", "signal"), "Y": ("output", "signal"), "VDD": ("inout", "power"), "VSS": ("inout", "ground")}
+    assert problems("inv.lef") == []
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no_pin.lef", "no PIN A"),
+    ("empty_cell.lef", "SIZE is (1.0, 1.0)"),
+    ("cut_short.lef", "no END LIBRARY"),
+    ("output_as_input.lef", "PIN Y is input signal, not output signal"),
+    ("poly_pin.lef", "PIN A is drawn on ['GatPoly', 'Metal1']"),
+    ("extra_pin.lef", "PIN B is not a port"),
+])
+def test_faulty_lef_is_named(case, words):
+    assert any(words in problem for problem in problems(case)), problems(case)
+
+
+@pytest.mark.parametrize("case", ["garbled.lef", "bad_size.lef"])
+def test_garbled_lef_fails(case):
+    with pytest.raises(LefError, match="line"):
+        read_lef((CASES / "lef" / case).read_text())
+
+
+def test_empty_text_is_no_lef():
+    assert len(check_lef(read_lef(""), INVERTER, "probe_inv", SIZE)) >= 3
+
+
+@pytest.mark.parametrize("size, count", [
+    ((1.44, 3.78), 0), ((1.4405, 3.78), 0), ((1.44, 3.7795), 0),       # within half a database unit
+    ((1.441, 3.78), 1), ((1.44, 3.779), 1), ((1.439, 3.781), 1),       # one database unit past
+])
+def test_size_tolerance(size, count):
+    assert len(problems("inv.lef", size)) == count
+
+
+def test_gate_poly_leaves_the_pins():
+    text = without_poly((CASES / "lef" / "poly_pin.lef").read_text())
+    assert "GatPoly" not in text and "RECT 0.640" not in text
+    assert "RECT 0.330 1.530 0.630 1.830" in text
+    assert problems("inv.lef") == check_lef(read_lef(text), INVERTER, "probe_inv", SIZE)
+
+
+# MAGIC on built layouts
+@pytest.fixture(scope="module")
+def library():
+    Slices()
+
+
+def built(tmp_path, name="kumo_inv_1"):
+    return write_gds(layout_of("kumo_inv_1", name=name), tmp_path / f"{name}.gds")
+
+
+def test_magic_writes_the_tables_pins(tmp_path, library):
+    path = write_lef(CELLS["kumo_inv_1"], built(tmp_path), tmp_path / "kumo_inv_1.lef")
+    found = read_lef(path.read_text())
+    assert list(found["pins"]) == ["A", "Y", "VDD", "VSS"] and found["size"] == (1.44, 3.78)
+
+
+def test_magic_losing_a_label_fails(tmp_path, library):
+    gds = built(tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    texts = layout.top_cell().shapes(layout.layer(*LAYERS["Metal1.text"]))
+    for shape in list(texts.each()):
+        if shape.text_string == "A":
+            texts.erase(shape)
+    layout.write(str(gds))
+    with pytest.raises(LefError, match="no PIN A"):
+        write_lef(CELLS["kumo_inv_1"], gds, tmp_path / "kumo_inv_1.lef")
+    assert not (tmp_path / "kumo_inv_1.lef").exists()
+
+
+def test_magic_without_the_kits_technology_fails(tmp_path, nokit, monkeypatch, library):
+    gds = built(tmp_path)
+    for relative in kit.FILES.values():
+        (nokit / kit.KIT / relative).parent.mkdir(parents=True, exist_ok=True)
+        (nokit / kit.KIT / relative).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(nokit))
+    with pytest.raises(LefError, match="Magic exited"):
+        write_lef(CELLS["kumo_inv_1"], gds, tmp_path / "kumo_inv_1.lef")
+    assert not (tmp_path / "kumo_inv_1.lef").exists()
+
+
+def test_missing_kit_is_named(tmp_path, nokit, monkeypatch, library):
+    gds = built(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(nokit))
+    with pytest.raises(kit.KitError, match="PDK_ROOT=.*nokit"):
+        write_lef(CELLS["kumo_inv_1"], gds, tmp_path / "kumo_inv_1.lef")
+
+
+def test_cell_missing_from_the_gds(tmp_path, library):
+    with pytest.raises(LefError, match="no cell kumo_nand2_1"):
+        write_lef(CELLS["kumo_nand2_1"], built(tmp_path), tmp_path / "x.lef", "kumo_nand2_1")
+    with pytest.raises(LefError, match="cannot read"):
+        boundary_um(CASES / "not_a_layout.txt", "probe_inv")
+    with pytest.raises(LefError, match="no prBoundary"):
+        boundary_um(CASES / "lef" / "inv.lef", "probe_inv")      # KLayout reads a LEF as a layout
+
+
+def test_output_name_comes_from_the_table(tmp_path):
+    driver = dataclasses.replace(CELLS["kumo_inv_1"], name="probe_driver", output="WL")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    inverter.draw(driver).produce(layout, layout.create_cell("probe_driver"))
+    gds = write_gds(layout, tmp_path / "probe_driver.gds")
+    found = read_lef(write_lef(driver, gds, tmp_path / "probe_driver.lef").read_text())
+    assert found["pins"]["WL"]["direction"] == "output" and "Y" not in found["pins"]

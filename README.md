@@ -8,28 +8,34 @@ This release holds the first two central slices, `kumo_inv_1` and `kumo_nand2_1`
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python package, draws every slice into `build/gds/`, writes the schematics and Verilog into `build/` and the LEF by Magic into `build/lef/`. The sizer and the macro of the note's example are not built yet (see `signoff/pending`). |
+| `make` | checks the kit under `$PDK_ROOT`, installs the Python package into the project's own `.venv`, draws every slice into `build/gds/`, writes the schematics and Verilog into `build/` and the LEF by Magic into `build/lef/`. The sizer and the macro of the note's example are not built yet (see `signoff/pending`). |
 | `make check` | all of the above, the unit tests, and `signoff run signoff/kumo.toml`; it fails when sign-off fails. `.ci/run` runs it in CI with an empty HOME. |
 
-`make views` copies the built schematics, Verilog and LEF over the committed ones after a deliberate change; sign-off's `rebuilt` check holds the committed views equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`.
+`make views` copies the built schematics, Verilog and LEF over the committed ones after a deliberate change, and copies nothing unless every view of every cell was rebuilt. Sign-off's `rebuilt` check holds the committed views equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`. `make limits` draws the generator's limit variants into `build/limits/` and runs them through `signoff`; it is not part of CI (`doc/runs.rst` holds its last result).
+
+Every step stops with one line that names the problem when the kit, an argument or an output folder is wrong. Each step's wall time, CPU time and exit status go to `build/times.tsv`, which each top-level `make` starts afresh.
 
 ## Tools
 
 The project needs the machine's `signoff` command, which is its sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, and it is not a sign-off.
 
-The other tools are the ones installed on the machine: Python 3.11 with the `klayout` module, Magic, Netgen, ngspice and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `make` installs the Python packages that the project imports (`klayout`, `numpy`, `pytest`).
+The other tools are the ones installed on the machine: Python 3.11 with its `venv` module, GNU make, Magic, Netgen, ngspice and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `make` creates `.venv` and installs into it exactly the Python packages that the project imports: `klayout`, and `pytest` for the tests. Two checkouts therefore never share an installed package.
 
 ## Layout
 
 | path | contents |
 |---|---|
+| `kumo/kit.py` | the kit files that the build reads, checked before anything else |
 | `kumo/tech.py` | SG13G2 layer numbers and the layout rules that the generators draw to |
-| `kumo/topology.py` | the transistor topology of every slice, shared by the PCells and the netlist generator |
+| `kumo/topology.py` | the transistor topology and pins of every slice, shared by the PCells, the netlist generator and the LEF step |
 | `kumo/slices/` | the PCell library: the slice template and one module per family (`inverter`, `stack`) |
-| `kumo/build.py` | draws every slice of the topology table into a GDS file |
+| `kumo/build.py` | draws slices of the topology table into GDS files |
 | `kumo/netlist.py` | schematics and Verilog from the topology table |
-| `scripts/lef.tcl` | Magic script that writes a slice's LEF from its GDS |
+| `kumo/views/` | LEF by Magic (`lef.py`, with `scripts/lef.tcl`), the copy of built views (`commit.py`), pictures |
+| `kumo/limits.py` | the generator's limit variants with their views and a `signoff` configuration |
+| `kumo/files.py` | output folders probed before writing, and files written whole |
+| `scripts/timed.py` | runs one build step and records its times |
 | `cells/`, `verilog/`, `lef/` | committed views, written by the generators above |
 | `signoff/` | sign-off configuration and the pending list |
-| `doc/` | design notes and the design review table |
-| `tests/` | unit tests |
+| `doc/` | design notes, run records and the design review table |
+| `tests/` | unit tests; `tests/cases/` holds the inputs we wrote for them |
