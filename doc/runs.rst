@@ -43,18 +43,23 @@ macro's arcs will dominate the budget.
 Generator limits
 ----------------
 
-On 2026-12-20 the PCells were drawn at the limits that ``tests/test_parameters.py`` holds, under names
-of their own, with schematics from ``kumo.topology.devices`` and LEF from ``scripts/lef.tcl``, and run
-through ``signoff run --only drc,lvs,abutment,logic,lef`` in a scratch folder outside the project. All
-five checks passed on all six variants. The scratch script was not kept; the variants are not library
-cells.
+``make limits`` draws the variants listed in ``kumo/limits.py`` under names of their own, with
+schematics and Verilog from the netlist generator and LEF from ``kumo.views.lef``, writes
+``build/limits/kumo_limits.toml`` and runs ``signoff run build/limits/kumo_limits.toml --only
+drc,lvs,abutment,logic,lef``. It is repeatable and not part of CI. The variants are not library cells.
+
+On 2026-12-20, on 8 cores, the run took 11 s of wall time and 46 s of CPU time, and all five checks
+passed on all eight variants (lef 24 of 24 items, lvs 16 of 16, drc 8 of 8, logic 33 of 33,
+abutment 1 of 1). The same run with the strap growth taken out of ``kumo/slices/stack.py``, in a
+scratch clone, failed ``drc`` on both one-chain NAND2 variants with two M1.d errors each (the A and B
+straps), which is the fault that the growth mends.
 
 .. list-table::
    :header-rows: 1
 
    * - topology
      - scale
-     - fingers
+     - fingers or chain copies
      - width (um)
    * - ``kumo_inv_1``
      - 0.6 (0.30 um nMOS, the narrowest finger)
@@ -73,6 +78,14 @@ cells.
      - 3
      - 2.40
    * - ``kumo_nand2_1``
+     - 0.3 (0.30 um fingers)
+     - 1
+     - 1.92
+   * - ``kumo_nand2_1``
+     - 0.7 (the last scale whose gap holds both input straps)
+     - 1
+     - 1.92
+   * - ``kumo_nand2_1``
      - 0.6
      - 2
      - 2.88
@@ -80,3 +93,6 @@ cells.
      - 1.4 (the last scale whose gap holds both input straps)
      - 2
      - 2.88
+
+An earlier record of this kind, from the first landing, rested on a scratch script that was not kept
+and is replaced by this one.
