@@ -13,7 +13,7 @@ This release holds the first two central slices, `kumo_inv_1` and `kumo_nand2_1`
 
 `make views` copies the built schematics, Verilog and LEF over the committed ones after a deliberate change, and copies nothing unless every view of every cell was rebuilt. Sign-off's `rebuilt` check holds the committed views equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`. `make limits` draws the generator's limit variants into `build/limits/` and runs them through `signoff`; it is not part of CI (`doc/runs.rst` holds its last result).
 
-Every step stops with one line that names the problem when the kit, an argument or an output folder is wrong. Each step's wall time, CPU time and exit status go to `build/times.tsv`, which each top-level `make` starts afresh.
+Each generator stops with one line that names the problem when the kit, an argument or an output folder is wrong, before it writes anything. Each step's wall time, CPU time and exit status go to `build/times.tsv`, which each top-level `make` starts afresh.
 
 ## Tools
 
