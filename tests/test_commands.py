@@ -1,9 +1,7 @@
-import os
-import shutil
 
 import pytest
 
-from helpers import ROOT, one_line_error, run_module
+from helpers import one_line_error, run_module
 from kumo.topology import CELLS
 from kumo.views.commit import commit
 

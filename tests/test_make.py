@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from helpers import ROOT, make, one_line_error, run_module
+from helpers import ROOT, make, one_line_error
 from kumo import kit
 from kumo.tech import RULES
 
