@@ -1,4 +1,3 @@
-
 import pytest
 
 from helpers import one_line_error, run_module
