@@ -46,6 +46,12 @@ CELLS = {
 }
 
 
+def cell_named(name):
+    if name not in CELLS:
+        raise TopologyError(f"topology: {name!r} is not in the topology table")
+    return CELLS[name]
+
+
 @dataclass(frozen=True)
 class Device:
     name: str

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from kumo.topology import CELLS, UNIT_UM, TopologyError, check_scale, finger_widths, where
+from kumo.topology import UNIT_UM, TopologyError, cell_named, check_scale, finger_widths, where
 from kumo.slices.template import Diffusion, Gate, Slice, column_positions, draw_gate, width_for
 
 
@@ -32,9 +32,7 @@ def draw(cell, scale=1.0, fingers=None):
 
 
 def build(name, scale=1.0, fingers=None):
-    if name not in CELLS:
-        raise TopologyError(f"topology: {name!r} is not in the topology table")
-    return draw(CELLS[name], scale, fingers)
+    return draw(cell_named(name), scale, fingers)
 
 
 class Inverter(db.PCellDeclarationHelper):

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from kumo.tech import GRID, RULES
-from kumo.topology import CELLS, UNIT_UM, TopologyError, check_scale, finger_widths, where
+from kumo.topology import UNIT_UM, TopologyError, cell_named, check_scale, finger_widths, where
 from kumo.slices.template import (
     CONT_HALF, END_CAP, EDGE_OTHER, HEIGHT, MAX_FINGER, N_BOTTOM, OUTPUT_HALF, P_TOP, TRACK_X, TRACK_Y,
     Diffusion, Gate, Slice, choose_offset, column_positions, contact_stack, label_on_net, width_for)
@@ -183,9 +183,7 @@ def draw(cell, scale=1.0, fingers=None):
 
 
 def build(name, scale=1.0, fingers=None):
-    if name not in CELLS:
-        raise TopologyError(f"topology: {name!r} is not in the topology table")
-    return draw(CELLS[name], scale, fingers)
+    return draw(cell_named(name), scale, fingers)
 
 
 def lengthen(left, right, keep_left, keep_right):

@@ -95,10 +95,10 @@ def without_poly(text):
     so the GatPoly rectangles are dropped, as in the kit's own LEF."""
     kept, skipping = [], False
     for line in text.splitlines():
-        word = line.split()[0] if line.split() else ""
-        if word == "LAYER":
-            skipping = line.split()[1] == "GatPoly"
-        elif word not in ("RECT", "POLYGON"):
+        words = line.split() or [""]
+        if words[0] == "LAYER":
+            skipping = words[1:2] == ["GatPoly"]
+        elif words[0] not in ("RECT", "POLYGON"):
             skipping = False
         if not skipping:
             kept.append(line)
