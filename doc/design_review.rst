@@ -170,3 +170,75 @@ The reviewer also noted that an end cap of 2.4 um leaves 1.86 um of PWell agains
 overhang of a kit cell (0.30 um, ``sg13g2_slgcp_1``), a margin of 0.06 um, and asked whether the
 header ties its own NWell. The plan's slice table already ties the header's NWell to VDD inside the
 slice, so no row was added for that question.
+
+Review of the unit change
+-------------------------
+
+The first two slices were drawn on a 0.5 um unit, and the NAND2 then needed two chains of half-width
+devices. The plan moved to a 0.48 um unit, per-device widths and a cell-quality bound, and that change
+was reviewed by one reviewer with the requirements and the whole plan (rows U1 to U5 of the shared
+review; FO4 figures from schematic netlists at tt, 1.2 V, 25 C). Row U6 came from the power-gating
+sweep of the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - U1
+     - A delay-area bound of 1.1 times the kit's cannot hold for the NOR2. Its 1.92 um series pMOS take
+       four gate columns and at least five sites (9.07 um2 against 7.26 um2) at the kit's FO4 delay, so
+       only a weaker NOR2 would pass.
+     - high
+     - The bound binds ``kumo_inv_1`` and ``kumo_nand2_1`` alone. The NOR2's and the NAND4's figures
+       are reported beside the kit's, and no cell is made weaker to meet it.
+     - the ``[[spec]]`` rows ``inv_fo4_area`` and ``nand2_fo4_area`` in ``signoff/kumo.toml``; the NOR2
+       and NAND4 figures come with ``slice:kumo_nor2_1`` and ``slice:kumo_nand4f_1``
+   * - U2
+     - The same holds for the NAND4: ten nMOS gate columns need at least eight sites, and its slow
+       inputs are no faster than the kit's, so its product is at least 1.36 times the kit's.
+     - high
+     - as U1
+     - as U1
+   * - U3
+     - A NAND4 input with one Via1 landing cannot program the macro. Words 5 (0101) and 10 (1010) need
+       every input on the other line of its pair, and identical cells under one line decode one word.
+     - high
+     - The macro's NAND4 offers a landing under both lines of each pair (0.48 um apart), and that
+       wiring counts against the 15% bound.
+     - not built yet: ``slice:kumo_nand4f_1``, ``macro:kumo_dec4x16``
+   * - U4
+     - With both device rows full, only the Metal1 tracks at 1.68 um and 2.10 um fit between the rows.
+       An output bus between the rows leaves none for the inputs, and the one-finger NAND2 was refused
+       for want of two strap tracks.
+     - medium
+     - The output bus runs on the track at 2.52 um over the pMOS Activ, below the VDD contacts, and
+       the inputs take short pads on the two tracks between the rows. Pads on one track keep M1.b
+       along it.
+     - ``tests/test_template.py`` (bus, pads, one Metal2 track per pin); the drawn checks of
+       ``kumo_nand2_1`` in ``signoff run signoff/kumo.toml``; ``make limits`` on eight variants, up
+       to a 1.24 um pMOS with both pads on one track (``doc/runs.rst``)
+   * - U5
+     - With one scale per PCell, z = 18 units gives pMOS fingers off the 5 nm grid, and at z = 17.9 the
+       two devices round to different scales, so no common scale draws them.
+     - medium
+     - The PCells take the width of each device in um, and the netlist generator takes the same
+       widths. A width off the grid, under 0.3 um or wider than the family can fold is refused,
+       naming the device. The sizer rounds each device to whole fingers and clamps at 0.3 um.
+     - ``tests/test_parameters.py`` and ``tests/test_netlist.py``. The inverter family still folds
+       both devices by one count, so the driver at z = 17.9 is refused
+       (``test_devices_are_folded_alike``) until per-device folding lands with the NAND4 and NOR2; the
+       sizer's side is ``study:R1_sizer``
+   * - U6
+     - One shared header cannot meet both power-gating targets. The delay penalty reaches 1.10 only
+       near 50 um of header, while the standby ratio passes 0.25 only below about 30 um at the hot
+       slow corner and 32 um at tt, 0.6 V. Decap and a longer header channel do not help.
+     - high
+     - The power-gating issue starts with a topology study of at least three designs at all four
+       corners on one bench and keeps the closest. Both targets stand; a row that no design meets is
+       kept as ``out_of_reach`` with the records of the three attempts.
+     - not built yet: ``kumo_dec4x16:spec:standby_ratio``, ``kumo_dec4x16:spec:gating_penalty``

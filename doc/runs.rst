@@ -48,51 +48,49 @@ schematics and Verilog from the netlist generator and LEF from ``kumo.views.lef`
 ``build/limits/kumo_limits.toml`` and runs ``signoff run build/limits/kumo_limits.toml --only
 drc,lvs,abutment,logic,lef``. It is repeatable and not part of CI. The variants are not library cells.
 
-On 2026-12-20, on 8 cores, the run took 11 s of wall time and 46 s of CPU time, and all five checks
-passed on all eight variants (lef 24 of 24 items, lvs 16 of 16, drc 8 of 8, logic 33 of 33,
-abutment 1 of 1). The same run with the strap growth taken out of ``kumo/slices/stack.py``, in a
-scratch clone, failed ``drc`` on both one-chain NAND2 variants with two M1.d errors each (the A and B
-straps), which is the fault that the growth mends.
+On 2026-12-20, after the move to the 0.48 um unit and per-device widths, on 8 cores shared with
+other runs, the run took 20 s of wall time and 65 s of CPU time, and all five checks passed on all
+eight variants (lef 24 of 24 items, lvs 16 of 16, drc 8 of 8, logic 33 of 33, abutment 1 of 1).
 
 .. list-table::
    :header-rows: 1
 
    * - topology
-     - scale
-     - fingers or chain copies
+     - widths (um)
+     - fingers
      - width (um)
    * - ``kumo_inv_1``
-     - 0.6 (0.30 um nMOS, the narrowest finger)
+     - nA 0.3, pA 0.6 (the narrowest fingers)
      - 1
      - 1.44
    * - ``kumo_inv_1``
-     - 1.24 (1.24 um pMOS, the widest finger)
+     - nA 0.62, pA 1.24 (the widest pMOS finger)
      - 1
      - 1.44
    * - ``kumo_inv_1``
-     - 2.48
+     - nA 0.96, pA 2.48
      - 2
      - 1.92
    * - ``kumo_inv_1``
-     - 1.8 (two output columns joined by the bus)
+     - nA 1.44, pA 2.88 (two output columns on the bus)
      - 3
      - 2.40
    * - ``kumo_nand2_1``
-     - 0.3 (0.30 um fingers)
+     - 0.3 each (the narrowest)
      - 1
      - 1.92
    * - ``kumo_nand2_1``
-     - 0.7 (the last scale whose gap holds both input straps)
+     - n 0.96, p 0.98 (the widest pMOS that leaves the upper pad track its poly contact, Cnt.e)
      - 1
      - 1.92
    * - ``kumo_nand2_1``
-     - 0.6
-     - 2
-     - 2.88
+     - n 0.96, p 0.985 (both pads on the lower track)
+     - 1
+     - 1.92
    * - ``kumo_nand2_1``
-     - 1.4 (the last scale whose gap holds both input straps)
-     - 2
-     - 2.88
+     - n 0.96, p 1.24 (the widest rows)
+     - 1
+     - 1.92
 
-An earlier record of this kind, from the first landing, rested on a scratch script that was not kept
-and is replaced by this one.
+The record of the 0.5 um unit's variants, whose NAND2 drew one or two chain copies and failed M1.d on
+its one-chain straps without their growth, was superseded by this run.

@@ -44,13 +44,23 @@ number follows from a kit rule, the rule is named.
      - 0.51 um across a contacted diffusion (Cnt.f on both sides of a contact)
    * - pins
      - Metal1, each offering a Via1 landing (0.21 um by 0.29 um) centred on a crossing of the Metal1
-       tracks (0.42 um pitch in y from the cell's origin) and the Metal2 tracks (0.48 um pitch in x)
-   * - output metal
-     - 0.21 um wide where the output crosses between the rows, so that a Via1 lands on it
+       tracks (0.42 um pitch in y from the cell's origin) and the Metal2 tracks (0.48 um pitch in x),
+       every signal pin on a Metal2 track of its own
+   * - input pads
+     - Metal1 0.24 um tall on the tracks at y = 1.68 um and 2.10 um, between the rows, with the poly
+       contact in the pad; at least 0.375 um long (M1.d)
+   * - output
+     - 0.21 um wide where it crosses between the rows, so that a Via1 lands on it; where the output
+       leaves more than one diffusion, a bus on the track at y = 2.52 um over the pMOS Activ
+   * - contacts
+     - nMOS contacts end 0.05 um below the Metal1 that keeps M1.b from the lower pad track (top at
+       1.33 um), pMOS contacts start as far above the upper one (2.45 um), and a VDD contact under the
+       bus starts at 2.87 um
 
-The nMOS row is narrower than the kit's rule set suggests at first sight. Both pSD.i and pSD.j ask for
-0.30 um between pSD and a gate, which takes 0.30 um off each row, and the unit NAND2's 1.0 um nMOS
-devices therefore do not fit as one finger.
+The rows leave room for exactly two Metal1 tracks between them once both are full, so the output does
+not cross between the rows except as 0.21 um verticals at the diffusions that carry it. The nMOS row
+holds 0.96 um, which is why the unit is 0.48 um: every device of the central cells is then a whole
+number of full fingers, except the unit inverter's own nMOS.
 
 Every slice that the routed block uses is a row cell with these rails. The macro's end caps break this
 rule on purpose at the macro's sides (see below).
@@ -97,30 +107,34 @@ Families
 
 ``inverter``
    ``kumo_inv_N``: a row of fingers whose diffusions alternate between the supplies and the output.
-   The gates are joined by poly on the input pad's track (y = 1.68 um), and the output columns run
-   straight from the nMOS to the pMOS contacts.
+   Both devices are folded by the same count, the pMOS's or the nMOS's, whichever needs more. The
+   gates are joined by a poly band on the input pad's track, and with two output diffusions or more
+   the bus joins them over the pMOS Activ.
 
 ``stack``
-   NAND forms (series nMOS) and NOR forms (series pMOS). The series chain is replicated once per
-   finger and mirrored, so neighbouring copies share their supply or output diffusion, and every
-   device of the parallel network is folded into as many fingers. Each input has its own Metal1
-   strap on a track between the rows, reached from each of its gates by a poly contact; the output
-   crosses between the rows only at the ends of the row, where both strips carry it, and a Metal1 bus
-   along the parallel strip joins its output columns. ``kumo_nand4f_1`` and ``kumo_nor2_1`` are the
-   next members of this family.
+   NAND forms (series nMOS) and NOR forms (series pMOS), one finger a device. The chain runs from the
+   output diffusion at the left end to the supply at the right. The parallel side alternates output
+   and supply, so the NAND2's pMOS read Y, VDD, Y and the bus joins the two ends below the middle
+   VDD contact. ``kumo_nand4f_1`` and ``kumo_nor2_1`` will join this family once it folds each device
+   on its own.
 
-Each PCell takes a scale in unit gates and a finger count (for ``stack``, the number of chain
-copies). It refuses a scale or finger count that gives a finger narrower than 0.3 um, a finger off the
-5 nm grid, a finger wider than its row, or more input straps than the gap between the rows holds.
-Every refusal begins with the slice and the parameters it was asked for, for example
-``kumo_inv_1 at scale = 1.25, fingers = 1: pMOS finger of 1.25 um is wider than the 1.24 um that
-the row holds``. ``tests/test_parameters.py`` holds a case at and just past each limit.
+Both families hand their columns to one drawing routine (``draw_strip`` in ``template.py``). It tries
+every Activ offset on a 10 nm step and, where no offset leaves room for the pads, widens the interior
+diffusions in 10 nm steps. For each offset it places the input pads one at a time on the two tracks,
+each at the place with the least poly and Metal1 that keeps the kit's spacings (Gat.b, Gat.d, Cnt.e,
+M1.b, all Euclidean), and labels the output on a Metal2 track that no input uses. Of the offsets that
+draw, it keeps the one with the least pad wiring. The unit NAND2 needs its middle diffusion 0.05 um
+wider than the contacted pitch, so that A's pad clears both the output vertical and B's gate, and it
+still fits the kit's four sites.
 
-An input strap of the ``stack`` family is grown about its middle to the Metal1 area of M1.d
-(0.09 um2) where its contacts and pin pad alone would be smaller, which happens with one chain copy.
-A strap that has no room to grow is refused. The inverter's input pad is 0.30 um square, which meets
-M1.d exactly. A test draws every variant that the PCells accept over a sweep of scales and finger
-counts and holds every Metal1 island to M1.d.
+Each PCell takes the width in um of each device, named by its row and input (``nA``, ``pB``), and the
+table's sizes where none is given. The netlist generator takes the same widths, so the schematic
+always has the PCell's fingers. A width off the 5 nm grid, under 0.3 um, a finger that the family
+cannot fold onto its row, or rows of one strip whose fingers differ, are refused. Every refusal begins
+with the slice and its widths, for example ``kumo_nand2_1 at nA = 0.965, nB = 0.965, pA = 0.96, pB =
+0.96 um: nA does not fit the 0.96 um nMOS row in one finger, and the stack family draws every device
+as one finger``. ``tests/test_parameters.py`` holds a case at and just past each limit, and a test
+draws a spread of accepted widths and holds every Metal1 island to M1.d.
 
 Pin names and directions come from the topology table (``kumo.topology.Cell.pins``): the PCells
 label the table's output net, the netlist generator writes it, and ``kumo.views.lef`` passes names,
@@ -138,17 +152,17 @@ Cells
      - area (um2)
      - kit's nearest cell, area (um2)
    * - ``kumo_inv_1``
-     - n 0.5, p 1.0
+     - n 0.48, p 0.96
      - 1.44 x 3.78
      - 5.44
      - ``sg13g2_inv_1`` (n 0.74, p 1.12), 5.44
    * - ``kumo_nand2_1``
-     - n 2 chains of 0.5 + 0.5 in series, p 2 x 0.5 per input
-     - 2.88 x 3.78
-     - 10.89
+     - n 0.96 + 0.96 in series, p 0.96 per input, one finger each
+     - 1.92 x 3.78
+     - 7.26
      - ``sg13g2_nand2_1`` (n 0.74 in series, p 1.12), 7.26
 
-Our cells are sized to the note's unit inverter (nMOS 0.5 um, pMOS 1.0 um), and a NAND2 of logical
+Our cells are sized to the unit inverter (nMOS 0.48 um, pMOS 0.96 um), and a NAND2 of logical
 effort 4/3 pulls down as strongly as that inverter, so its series nMOS are twice the unit. The kit's
 NAND2 keeps the inverter's nMOS width in series and pulls down half as strongly as its own inverter.
 Areas are the ``lvs`` figures of ``signoff run signoff/kumo.toml``.

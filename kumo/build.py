@@ -10,13 +10,14 @@ from kumo.topology import CELLS, TopologyError
 from kumo.slices import LIBRARY, Slices, family_of
 
 
-def layout_of(topology, scale=1.0, fingers=0, name=None):
+def layout_of(topology, widths=None, name=None):
     """A flat layout of one PCell variant, its top cell named `name` (default: the topology's)."""
     module, pcell = family_of(CELLS[topology])
-    module.build(topology, scale, fingers or None)    # raises with the parameter's name before KLayout swallows it
+    module.build(topology, widths)    # raises with the parameter's name before KLayout swallows it
     layout = db.Layout()
     layout.dbu = DBU_UM
-    variant = layout.create_cell(pcell, LIBRARY, {"topology": topology, "scale": scale, "fingers": fingers})
+    text = [f"{key}={value:g}" for key, value in (widths or {}).items()]
+    variant = layout.create_cell(pcell, LIBRARY, {"topology": topology, "widths": text})
     top = layout.create_cell(name or topology)
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(True)

@@ -10,21 +10,22 @@ from kumo.slices import Slices
 from kumo.topology import CELLS, TopologyError
 from kumo.views.lef import LefError, write_lef
 
-# LIMIT VARIANTS: topology, scale, chain copies or fingers
+# LIMIT VARIANTS: topology and device widths in um
+NAND2 = ("nA", "nB", "pA", "pB")
 VARIANTS = (
-    ("kumo_inv_1", 0.6, 1),       # nMOS finger 0.30 um, the narrowest
-    ("kumo_inv_1", 1.24, 1),      # pMOS finger 1.24 um, the widest the row holds
-    ("kumo_inv_1", 2.48, 2),
-    ("kumo_inv_1", 1.8, 3),       # two output columns joined by the bus
-    ("kumo_nand2_1", 0.3, 1),     # one chain at 0.30 um fingers, straps grown to M1.d
-    ("kumo_nand2_1", 0.7, 1),     # one chain, the last scale whose gap holds both straps
-    ("kumo_nand2_1", 0.6, 2),
-    ("kumo_nand2_1", 1.4, 2),     # two chains, the last scale whose gap holds both straps
+    ("kumo_inv_1", {"nA": 0.3, "pA": 0.6}),                     # the narrowest fingers
+    ("kumo_inv_1", {"nA": 0.62, "pA": 1.24}),                   # the widest pMOS finger the row holds
+    ("kumo_inv_1", {"nA": 0.96, "pA": 2.48}),                   # two fingers
+    ("kumo_inv_1", {"nA": 1.44, "pA": 2.88}),                   # three fingers, two output columns on the bus
+    ("kumo_nand2_1", dict.fromkeys(NAND2, 0.3)),
+    ("kumo_nand2_1", {"nA": 0.96, "nB": 0.96, "pA": 0.98, "pB": 0.98}),   # the widest pMOS with a pad at 2.10 um
+    ("kumo_nand2_1", {"nA": 0.96, "nB": 0.96, "pA": 0.985, "pB": 0.985}), # both pads at 1.68 um
+    ("kumo_nand2_1", {"nA": 0.96, "nB": 0.96, "pA": 1.24, "pB": 1.24}),
 )
 
 
-def variant_name(topology, scale, fingers):
-    return f"{topology}_s{scale:g}_f{fingers}".replace(".", "p")
+def variant_name(topology, widths):
+    return topology + "".join(f"_{key}{value:g}" for key, value in widths.items()).replace(".", "p")
 
 
 def configuration(names, out):
@@ -59,11 +60,11 @@ def main(argv=None):
     Slices()
     start = time.monotonic()
     names = []
-    for count, (topology, scale, fingers) in enumerate(VARIANTS, 1):
-        cell, name = CELLS[topology], variant_name(topology, scale, fingers)
+    for count, (topology, widths) in enumerate(VARIANTS, 1):
+        cell, name = CELLS[topology], variant_name(topology, widths)
         try:
-            gds = write_gds(layout_of(topology, scale, fingers, name), places["gds"] / f"{name}.gds")
-            write_whole(places["cells"] / f"{name}.spice", spice(cell, scale, fingers, name))
+            gds = write_gds(layout_of(topology, widths, name), places["gds"] / f"{name}.gds")
+            write_whole(places["cells"] / f"{name}.spice", spice(cell, widths, name))
             write_whole(places["verilog"] / f"{name}.v", verilog(cell, name))
             write_lef(cell, gds, places["lef"] / f"{name}.lef", name)
         except (TopologyError, LefError) as error:

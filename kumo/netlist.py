@@ -5,11 +5,11 @@ from kumo.files import OutputError, folder, write_whole
 from kumo.topology import CELLS, LENGTH_UM, devices
 
 
-def spice(cell, scale=1.0, fingers=None, name=None):
+def spice(cell, widths=None, name=None):
     name = name or cell.name
     lines = [f"* {name}: written by kumo.netlist from kumo/topology.py",
              f".subckt {name} {' '.join(cell.ports)}"]
-    for device in devices(cell, scale, fingers):
+    for device in devices(cell, widths):
         lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
                      f"{device.model} w={device.width_um:g}u l={LENGTH_UM:g}u ng=1 m=1")
     lines += [".ends", ""]

@@ -26,6 +26,7 @@ RULES = {
     "Gat.a": 130,    # GatPoly width
     "Gat.b": 180,    # GatPoly space
     "Gat.c": 180,    # GatPoly end cap over Activ
+    "Gat.d": 70,     # GatPoly space to Activ
     "pSD.c1": 30,    # pSD enclosure of P+Activ in PWell
     "pSD.i": 300,    # pSD enclosure of a PFET gate
     "pSD.j": 300,    # pSD space to an NFET gate

@@ -1,10 +1,14 @@
+import math
 from dataclasses import dataclass
 
-UNIT_UM = 0.5          # one unit of width: the unit nMOS; the unit inverter's pMOS is 2 units
+UNIT_UM = 0.48         # one unit of width: the unit nMOS; the unit inverter's pMOS is 2 units
 LENGTH_UM = 0.13
-MIN_FINGER_UM = 0.3
+MIN_FINGER_NM = 300
+GRID_NM = 5
+ROW_NM = {"n": 960, "p": 1240}      # widest finger that each device row of the template holds
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
+POLARITY = {"n": "nMOS", "p": "pMOS"}
 
 
 class TopologyError(ValueError):
@@ -19,7 +23,6 @@ class Cell:
     function: str                     # Verilog expression of Y
     pull_down: tuple                  # parallel branches from Y to VSS, each a series chain of (input, units)
     pull_up: tuple                    # parallel branches from Y to VDD
-    fingers: int = 1                  # each device folded into this many fingers (series chains replicated)
     output: str = "Y"
 
     @property
@@ -32,6 +35,21 @@ class Cell:
     def ports(self):
         return tuple(name for name, _, _ in self.pins)
 
+    def networks(self):
+        return (("n", self.pull_down, "VSS"), ("p", self.pull_up, "VDD"))
+
+    def units(self):
+        """Width of every device in units, keyed by polarity and input ("nA", "pB")."""
+        found = {}
+        for side, branches, _ in self.networks():
+            for chain in branches:
+                for gate, units in chain:
+                    key = f"{side}{gate}"
+                    if key in found:
+                        raise TopologyError(f"topology: {self.name} has two {POLARITY[side]} devices on {gate}")
+                    found[key] = units
+        return found
+
 
 CELLS = {
     cell.name: cell for cell in (
@@ -40,8 +58,7 @@ CELLS = {
              pull_up=((("A", 2),),)),
         Cell("kumo_nand2_1", "stack", ("A", "B"), "~(A & B)",
              pull_down=((("A", 2), ("B", 2)),),
-             pull_up=((("A", 2),), (("B", 2),)),
-             fingers=2),
+             pull_up=((("A", 2),), (("B", 2),))),
     )
 }
 
@@ -64,60 +81,109 @@ class Device:
 
 
 def is_number(value):
-    """An int or float that is neither a bool nor NaN."""
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and value == value
+    """An int or float that is neither a bool, NaN nor infinite."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def where(cell, scale, fingers):
-    """How a refusal names the slice and the parameters it was asked for."""
-    return f"{cell.name} at scale = {scale!r}, fingers = {fingers!r}"
+# WIDTHS in um, one per device, as the PCells and the netlist generator take them
+def parse_widths(items):
+    """Widths from PCell text such as ["nA=0.96", "pA=0.96"]."""
+    widths = {}
+    for item in items:
+        key, equals, value = str(item).partition("=")
+        key = key.strip()
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        if not equals or not key or number is None:
+            raise TopologyError(f"widths: {item!r} is not KEY=WIDTH in um, as nA=0.96")
+        if key in widths:
+            raise TopologyError(f"widths: {key} is given twice")
+        widths[key] = number
+    return widths
 
 
-def check_scale(scale):
-    if not is_number(scale) or not scale > 0:
-        raise TopologyError(f"scale: must be a positive number, not {scale!r}")
+def sizes(cell, widths=None):
+    """Width in nm of every device: the table's units unless `widths` (um) says otherwise."""
+    units = cell.units()
+    widths = dict(widths or {})
+    unknown = sorted(set(widths) - set(units))
+    if unknown:
+        raise TopologyError(f"{cell.name}: {', '.join(unknown)} is no device of this cell "
+                            f"(devices: {', '.join(units)})")
+    found = {}
+    for key, count in units.items():
+        value = widths.get(key, round(count * UNIT_UM, 6))
+        if not is_number(value):
+            raise TopologyError(f"{cell.name}: {key} = {value!r} is not a width in um")
+        nm = value * 1000
+        if abs(nm - round(nm / GRID_NM) * GRID_NM) > 1e-6:
+            raise TopologyError(f"{cell.name}: {key} = {value:g} um is off the {GRID_NM} nm grid")
+        nm = round(nm)
+        if nm < MIN_FINGER_NM:
+            raise TopologyError(f"{cell.name}: {key} = {value:g} um is narrower than {MIN_FINGER_NM / 1000:g} um")
+        found[key] = nm
+    return found
 
 
-def finger_widths(width_um, fingers, label):
-    """Split a device into equal fingers on the 5 nm grid, or refuse it naming `label`."""
-    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-        raise TopologyError(f"{label}: fingers must be a whole number of at least 1, not {fingers!r}")
-    if not is_number(width_um):
-        raise TopologyError(f"{label}: width is not a number: {width_um!r}")
-    if width_um <= 0:
-        raise TopologyError(f"{label}: width must be positive, not {width_um} um")
-    total_nm = round(width_um * 1000)
-    if abs(total_nm - width_um * 1000) > 1e-6:
-        raise TopologyError(f"{label}: width {width_um} um is off the 1 nm grid")
-    if total_nm % (5 * fingers):
-        raise TopologyError(f"{label}: {width_um} um in {fingers} equal fingers is off the 5 nm grid")
-    finger_nm = total_nm // fingers
-    if finger_nm < MIN_FINGER_UM * 1000:
-        raise TopologyError(f"{label}: finger of {finger_nm / 1000} um is narrower than {MIN_FINGER_UM} um")
-    return [finger_nm / 1000] * fingers
+def where(cell, nm):
+    """How a refusal names the slice and the widths it was asked for."""
+    return f"{cell.name} at " + ", ".join(f"{key} = {value / 1000:g}" for key, value in nm.items()) + " um"
 
 
-def devices(cell, scale=1.0, fingers=None):
-    """Flat device list: every finger of every branch, nets named as in the schematic.
+# FOLDING, the same for the PCell and the schematic
+def folding(cell, nm):
+    """Fingers of each device as (count, finger width in nm).
 
-    A series chain is folded by replicating the whole chain, each copy with its own inner nodes.
+    The inverter family folds both devices by one count, so their gates share columns. The stack
+    family draws every device as one finger.
     """
-    fingers = cell.fingers if fingers is None else fingers
-    check_scale(scale)
+    title = where(cell, nm)
+    if cell.family == "inverter":
+        count = max(math.ceil(width / ROW_NM[key[0]]) for key, width in nm.items())
+    elif cell.family == "stack":
+        count = 1
+    else:
+        raise TopologyError(f"topology: {cell.name} is of no family that folds devices ({cell.family!r})")
+    folded = {}
+    for key, width in nm.items():
+        side = key[0]
+        if width > ROW_NM[side] * count:
+            raise TopologyError(f"{title}: {key} does not fit the {ROW_NM[side] / 1000:g} um {POLARITY[side]} "
+                                f"row in one finger, and the {cell.family} family draws every device as one finger")
+        finger = width / count
+        if finger % GRID_NM:
+            raise TopologyError(f"{title}: {key} in {count} equal fingers is off the {GRID_NM} nm grid")
+        if finger < MIN_FINGER_NM:
+            raise TopologyError(f"{title}: {key} in {count} fingers gives {finger / 1000:g} um fingers, "
+                                f"narrower than {MIN_FINGER_NM / 1000:g} um")
+        folded[key] = (count, int(finger))
+    return folded
+
+
+def devices(cell, widths=None):
+    """Flat device list, every finger a device, nets named as in the schematic."""
+    nm = sizes(cell, widths)
+    folded = folding(cell, nm)
     found = []
-    for polarity, branches, supply in (("n", cell.pull_down, "VSS"), ("p", cell.pull_up, "VDD")):
-        model = NMOS if polarity == "n" else PMOS
-        for branch_index, chain in enumerate(branches):
-            widths = [finger_widths(round(units * UNIT_UM * scale, 6), fingers,
-                                    f"{where(cell, scale, fingers)}: {polarity}MOS {gate}")
-                      for gate, units in chain]
-            for copy in range(fingers):
-                suffix = f"_{copy}" if fingers > 1 else ""
-                upper = cell.output
-                for position, (gate, _) in enumerate(chain):
-                    last = position == len(chain) - 1
-                    lower = supply if last else f"{polarity}{branch_index}_{gate}{suffix}"
-                    found.append(Device(f"M{polarity.upper()}{gate}{branch_index}{suffix}", model,
-                                        upper, gate, lower, supply, widths[position][copy]))
-                    upper = lower
+    for side, branches, supply in cell.networks():
+        model = NMOS if side == "n" else PMOS
+        for branch, chain in enumerate(branches):
+            if len(chain) == 1:
+                (gate, _), = chain
+                count, finger = folded[f"{side}{gate}"]
+                for copy in range(count):
+                    suffix = f"_{copy}" if count > 1 else ""
+                    found.append(Device(f"M{side.upper()}{gate}{branch}{suffix}", model, cell.output, gate, supply,
+                                        supply, finger / 1000))
+                continue
+            if any(folded[f"{side}{gate}"][0] > 1 for gate, _ in chain):
+                raise TopologyError(f"{where(cell, nm)}: a series chain is drawn with one finger a device")
+            upper = cell.output
+            for position, (gate, _) in enumerate(chain):
+                lower = supply if position == len(chain) - 1 else f"{side}{branch}_{gate}"
+                found.append(Device(f"M{side.upper()}{gate}{branch}", model, upper, gate, lower, supply,
+                                    folded[f"{side}{gate}"][1] / 1000))
+                upper = lower
     return found

@@ -15,34 +15,30 @@ def shape(found):
 
 def test_inverter_devices():
     expected = [
-        Device("", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 0.5),
-        Device("", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", 1.0),
+        Device("", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 0.48),
+        Device("", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", 0.96),
     ]
     assert shape(devices(CELLS["kumo_inv_1"])) == shape(expected)
 
 
-def test_nand2_devices_two_chains():
-    # each chain: Y - A - inner - B - VSS, 0.5 um a device, its own inner node
+def test_nand2_devices_one_finger_each():
+    # Y - A - inner - B - VSS, 0.96 um a device
     found = devices(CELLS["kumo_nand2_1"])
-    inner = sorted({device.source for device in found if device.gate == "A" and device.model.endswith("nmos")})
-    assert len(inner) == 2 and "VSS" not in inner and "Y" not in inner
+    (inner,) = {device.source for device in found if device.gate == "A" and device.model.endswith("nmos")}
+    assert inner not in ("VSS", "Y")
     expected = [
-        Device("", "sg13_lv_nmos", "Y", "A", inner[0], "VSS", 0.5),
-        Device("", "sg13_lv_nmos", inner[0], "B", "VSS", "VSS", 0.5),
-        Device("", "sg13_lv_nmos", "Y", "A", inner[1], "VSS", 0.5),
-        Device("", "sg13_lv_nmos", inner[1], "B", "VSS", "VSS", 0.5),
-        Device("", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", 0.5),
-        Device("", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", 0.5),
-        Device("", "sg13_lv_pmos", "Y", "B", "VDD", "VDD", 0.5),
-        Device("", "sg13_lv_pmos", "Y", "B", "VDD", "VDD", 0.5),
+        Device("", "sg13_lv_nmos", "Y", "A", inner, "VSS", 0.96),
+        Device("", "sg13_lv_nmos", inner, "B", "VSS", "VSS", 0.96),
+        Device("", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", 0.96),
+        Device("", "sg13_lv_pmos", "Y", "B", "VDD", "VDD", 0.96),
     ]
     assert shape(found) == shape(expected)
 
 
 def test_total_widths_follow_the_units():
-    # unit nMOS 0.5 um; the inverter is n 1, p 2; the NAND2 is n 2 + 2, p 2 each
-    for name, widths in {"kumo_inv_1": {("n", "A"): 0.5, ("p", "A"): 1.0},
-                         "kumo_nand2_1": {("n", "A"): 1.0, ("n", "B"): 1.0, ("p", "A"): 1.0, ("p", "B"): 1.0}}.items():
+    # unit nMOS 0.48 um; the inverter is n 1, p 2; the NAND2 is n 2 + 2, p 2 each
+    for name, widths in {"kumo_inv_1": {("n", "A"): 0.48, ("p", "A"): 0.96},
+                         "kumo_nand2_1": {("n", "A"): 0.96, ("n", "B"): 0.96, ("p", "A"): 0.96, ("p", "B"): 0.96}}.items():
         total = Counter()
         for device in devices(CELLS[name]):
             total[(device.model[-4], device.gate)] += device.width_um
@@ -52,8 +48,8 @@ def test_total_widths_follow_the_units():
 def test_spice_text():
     text = spice(CELLS["kumo_inv_1"])
     assert ".subckt kumo_inv_1 A Y VDD VSS" in text
-    assert "XMNA0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in text
-    assert "XMPA0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1" in text
+    assert "XMNA0 Y A VSS VSS sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1" in text
+    assert "XMPA0 Y A VDD VDD sg13_lv_pmos w=0.96u l=0.13u ng=1 m=1" in text
     assert text.rstrip().endswith(".ends")
 
 
@@ -63,16 +59,22 @@ def test_verilog_function():
     assert "assign Y = ~(A & B);" in text
 
 
-def test_scaled_devices():
-    found = devices(CELLS["kumo_inv_1"], scale=3, fingers=3)
-    assert shape(found) == shape([Device("", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 0.5)] * 3
-                                 + [Device("", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", 1.0)] * 3)
+def test_devices_at_given_widths():
+    found = devices(CELLS["kumo_inv_1"], {"nA": 1.44, "pA": 2.88})
+    assert shape(found) == shape([Device("", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 0.48)] * 3
+                                 + [Device("", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", 0.96)] * 3)
+    found = devices(CELLS["kumo_nand2_1"], {"nA": 0.6, "nB": 0.6, "pA": 1.2, "pB": 1.2})
+    assert sorted((device.model[-4], device.gate, device.width_um) for device in found) == [
+        ("n", "A", 0.6), ("n", "B", 0.6), ("p", "A", 1.2), ("p", "B", 1.2)]
 
 
-@pytest.mark.parametrize("scale", [0, -1, "2", float("nan"), None])
-def test_bad_scale_is_refused(scale):
-    with pytest.raises(TopologyError, match="scale"):
-        devices(CELLS["kumo_inv_1"], scale=scale)
+@pytest.mark.parametrize("widths, words", [
+    ({"nA": 0}, "narrower"), ({"nA": -1}, "narrower"), ({"nA": "2"}, "not a width"),
+    ({"nA": float("nan")}, "not a width"), ({"nA": None}, "not a width"), ({"xA": 0.48}, "no device"),
+])
+def test_bad_width_is_refused(widths, words):
+    with pytest.raises(TopologyError, match=words):
+        devices(CELLS["kumo_inv_1"], widths)
 
 
 def test_output_is_named_by_the_table():
@@ -80,7 +82,7 @@ def test_output_is_named_by_the_table():
     text = spice(cell)
     assert ".subckt probe A B WL VDD VSS" in text
     drains = [line.split()[1] for line in text.splitlines() if line.startswith("X")]
-    assert drains.count("WL") == 6 and "Y" not in text.split()      # two series nMOS and four pMOS
+    assert drains.count("WL") == 3 and "Y" not in text.split()      # the series nMOS next to it and two pMOS
     model = verilog(cell)
     assert "module probe (WL, A, B);" in model and "  output WL;" in model and "assign WL = ~(A & B);" in model
 

@@ -3,100 +3,122 @@ import pytest
 
 from kumo.slices import inverter, stack
 from kumo.tech import RULES
-from kumo.topology import TopologyError, finger_widths
+from kumo.topology import CELLS, ROW_NM, TopologyError, folding, parse_widths, sizes
+from kumo.slices.template import MAX_FINGER
 
-NAMED = r"(at scale = .*, fingers = |^scale: |fingers)"
-
-
-# INVERTER: n finger at most 0.96 um, p finger at most 1.24 um, none under 0.3 um
-@pytest.mark.parametrize("scale, fingers", [(0.6, 1), (1.24, 1), (2.48, 2), (1.0, 1)])
-def test_inverter_at_the_limits_is_drawn(scale, fingers):
-    piece = inverter.build("kumo_inv_1", scale, fingers)
-    assert piece.width % 480 == 0
+NAND2 = ("nA", "nB", "pA", "pB")
 
 
-@pytest.mark.parametrize("scale, fingers, words", [
-    (0.59, 1, "narrower than 0.3 um"),          # n finger 0.295 um
-    (1.25, 1, "wider than the 1.24 um"),         # p finger 1.25 um
-    (2.5, 2, "wider than the 1.24 um"),
-    (1.002, 1, "off the 5 nm grid"),              # n 0.501 um
-    (1.0, 3, "off the 5 nm grid"),                # 0.5 um in three fingers
-    (-1.0, 1, "scale"),
-    (0, 1, "scale"),
-    ("1.0", 1, "scale"),
-    (1.0, 0, "fingers"),
-    (1.0, -2, "fingers"),
-    (1.0, 1.5, "fingers"),
-    (1.0, "two", "fingers"),
+def nand2(n, p):
+    return {"nA": n, "nB": n, "pA": p, "pB": p}
+
+
+def test_rows_are_the_templates():
+    assert MAX_FINGER == ROW_NM
+
+
+# INVERTER: both devices folded by one count; fingers at most 0.96 um (n) and 1.24 um (p), none under 0.3 um
+@pytest.mark.parametrize("widths", [None, {"nA": 0.3, "pA": 0.6}, {"nA": 0.62, "pA": 1.24}, {"nA": 0.96},
+                                    {"nA": 0.96, "pA": 2.48}, {"nA": 1.44, "pA": 2.88}])
+def test_inverter_at_the_limits_is_drawn(widths):
+    assert inverter.build("kumo_inv_1", widths).width % 480 == 0
+
+
+@pytest.mark.parametrize("widths, words", [
+    ({"nA": 0.295}, "nA = 0.295 um is narrower than 0.3 um"),
+    ({"nA": 0.482}, "nA = 0.482 um is off the 5 nm grid"),
+    ({"nA": 0.96, "pA": 2.5}, "pA in 3 equal fingers is off the 5 nm grid"),   # 1.24 um a finger is the most
+    ({"nA": 0.48, "pA": 1.245}, "nA in 2 fingers gives 0.24 um fingers"),   # p needs two fingers, n follows
+    ({"nA": -0.48}, "narrower"),
+    ({"nA": 0}, "narrower"),
+    ({"nA": "0.48"}, "nA = '0.48' is not a width"),
+    ({"nA": float("nan")}, "not a width"),
+    ({"nA": float("inf")}, "not a width"),
+    ({"nA": True}, "not a width"),
+    ({"nB": 0.48}, "nB is no device of this cell"),
 ])
-def test_inverter_refuses_what_cannot_be_drawn(scale, fingers, words):
+def test_inverter_refuses_what_cannot_be_drawn(widths, words):
     with pytest.raises(TopologyError, match=words) as refusal:
-        inverter.build("kumo_inv_1", scale, fingers)
-    assert refusal.match(NAMED)
+        inverter.build("kumo_inv_1", widths)
+    assert refusal.match("^kumo_inv_1")
 
 
-@pytest.mark.parametrize("scale", [1.25, 1.3, 1.41])
-def test_too_wide_inverter_names_its_scale(scale):
-    with pytest.raises(TopologyError, match=rf"kumo_inv_1 at scale = {scale}, fingers = 1: pMOS finger"):
-        inverter.build("kumo_inv_1", scale, 1)
+def test_folding_counts_fingers():
+    cell = CELLS["kumo_inv_1"]
+    assert folding(cell, sizes(cell)) == {"nA": (1, 480), "pA": (1, 960)}
+    assert folding(cell, sizes(cell, {"nA": 0.96, "pA": 1.25})) == {"nA": (2, 480), "pA": (2, 625)}
+    assert folding(cell, sizes(cell, {"nA": 2.4, "pA": 5.75})) == {"nA": (5, 480), "pA": (5, 1150)}
 
 
-# NAND2: two chain copies of 0.5 um a finger at scale 1. Past scale 1.4 with two chains, or 0.7
-# with one, the rows leave no room for two input straps between them.
-@pytest.mark.parametrize("scale, fingers", [(1.0, 2), (1.4, 2), (0.6, 2), (0.3, 1), (0.7, 1)])
-def test_nand2_at_the_limits_is_drawn(scale, fingers):
-    assert stack.build("kumo_nand2_1", scale, fingers).width % 480 == 0
+def test_devices_are_folded_alike():
+    # The plan's driver at z = 17.9 units (n 3 x 0.955 um, p 5 x 1.15 um) needs each device folded on
+    # its own; this family folds both by the pMOS count, which puts the nMOS off the grid.
+    cell = CELLS["kumo_inv_1"]
+    with pytest.raises(TopologyError, match="nA in 5 equal fingers is off the 5 nm grid"):
+        folding(cell, sizes(cell, {"nA": 2.865, "pA": 5.75}))
 
 
-@pytest.mark.parametrize("scale, fingers, words", [
-    (1.41, 2, "strap tracks"),
-    (1.93, 2, "wider than the 0.96 um"),          # n finger 0.965 um
-    (0.59, 2, "narrower than 0.3 um"),
-    (1.001, 2, "off the 5 nm grid"),
-    (1.0, 3, "fingers"),
-    (1.0, 1, "wider than the 0.96 um"),           # one chain of 1.0 um devices
-    (0.71, 1, "strap tracks"),
-    (0.29, 1, "narrower than 0.3 um"),
-    (-0.5, 2, "scale"),
-    (1.0, "2", "fingers"),
+# NAND2: one finger a device, the fingers of each row of one width
+@pytest.mark.parametrize("widths", [None, nand2(0.3, 0.3), nand2(0.96, 0.3), nand2(0.96, 0.98),
+                                    nand2(0.96, 0.985), nand2(0.96, 1.24)])
+def test_nand2_at_the_limits_is_drawn(widths):
+    piece = stack.build("kumo_nand2_1", widths)
+    assert piece.width == 4 * 480
+
+
+@pytest.mark.parametrize("widths, words", [
+    (nand2(0.965, 0.96), "nA does not fit the 0.96 um nMOS row in one finger"),
+    (nand2(0.96, 1.245), "pA does not fit the 1.24 um pMOS row in one finger"),
+    (nand2(0.295, 0.96), "nA = 0.295 um is narrower than 0.3 um"),
+    (nand2(0.962, 0.96), "nA = 0.962 um is off the 5 nm grid"),
+    ({"nA": 0.96, "nB": 0.6}, "nMOS fingers must share one width"),
+    ({"pB": 0.5}, "pMOS fingers must share one width"),
+    ({"nC": 0.5}, "nC is no device"),
 ])
-def test_nand2_refuses_what_cannot_be_drawn(scale, fingers, words):
+def test_nand2_refuses_what_cannot_be_drawn(widths, words):
     with pytest.raises(TopologyError, match=words) as refusal:
-        stack.build("kumo_nand2_1", scale, fingers)
-    assert refusal.match(NAMED)
+        stack.build("kumo_nand2_1", widths)
+    assert refusal.match("^kumo_nand2_1")
 
 
-# METAL AREA: every Metal1 island of every variant that the generator draws meets M1.d
-def accepted():
-    for family, name, fingers_range in ((inverter, "kumo_inv_1", (1, 2, 3, 4)), (stack, "kumo_nand2_1", (1, 2))):
-        for fingers in fingers_range:
-            for step in range(20, 500):
-                try:
-                    yield name, step / 100, fingers, family.build(name, step / 100, fingers)
-                except TopologyError:
-                    pass
+# PCELL TEXT
+def test_widths_from_text():
+    assert parse_widths(["nA=0.96", " pA = 1.2 "]) == {"nA": 0.96, "pA": 1.2}
+    assert parse_widths([]) == {}
+
+
+@pytest.mark.parametrize("items, words", [
+    (["nA"], "'nA' is not KEY=WIDTH"),
+    (["nA=wide"], "'nA=wide' is not KEY=WIDTH"),
+    (["=0.48"], "not KEY=WIDTH"),
+    (["nA=0.48", "nA=0.96"], "nA is given twice"),
+])
+def test_garbled_widths_are_refused(items, words):
+    with pytest.raises(TopologyError, match=words):
+        parse_widths(items)
+
+
+# METAL AREA: every Metal1 island of a spread of drawn variants meets M1.d
+def variants():
+    for n in (0.3, 0.48, 0.62, 0.96, 1.44, 2.4):
+        for p in (0.6, 0.96, 1.24, 1.92, 2.48, 4.8):
+            try:
+                yield "kumo_inv_1", inverter.build("kumo_inv_1", {"nA": n, "pA": p})
+            except TopologyError:
+                pass
+    for n in (0.3, 0.5, 0.72, 0.96):
+        for p in (0.3, 0.6, 0.96, 0.98, 1.1, 1.24):
+            yield "kumo_nand2_1", stack.build("kumo_nand2_1", nand2(n, p))
 
 
 def test_every_drawn_metal_meets_the_area_rule():
     count = 0
-    for name, scale, fingers, piece in accepted():
+    for name, piece in variants():
         count += 1
         for net in {net for kind, _, net in piece.boxes if kind == "Metal1"}:
             for polygon in db.Region(piece.on("Metal1", net)).merged().each():
-                assert polygon.area() >= RULES["M1.d"], (name, scale, fingers, net, polygon.area())
-    assert count > 300
-
-
-@pytest.mark.parametrize("strap, keep, expected", [
-    ((0, 375), (-1000, 1000), (0, 375)),          # at the area: untouched
-    ((0, 370), (-1000, 1000), (-5, 370)),         # 5 nm short: grown on the grid
-    ((0, 300), (-1000, 1000), (-40, 335)),
-    ((0, 300), (0, 1000), (0, 375)),              # blocked on the left
-    ((0, 300), (-1000, 300), (-75, 300)),         # blocked on the right
-    ((0, 300), (0, 300), (0, 300)),               # blocked on both sides: left short
-])
-def test_strap_grows_to_the_area_rule(strap, keep, expected):
-    assert stack.lengthen(*strap, *keep) == expected
+                assert polygon.area() >= RULES["M1.d"], (piece.title, net, polygon.area())
+    assert count > 40
 
 
 @pytest.mark.parametrize("family, name", [(inverter, "kumo_nand2_1"), (stack, "kumo_inv_1"),
@@ -104,23 +126,3 @@ def test_strap_grows_to_the_area_rule(strap, keep, expected):
 def test_wrong_topology_is_refused(family, name):
     with pytest.raises(TopologyError, match="topology"):
         family.build(name)
-
-
-@pytest.mark.parametrize("width, fingers", [(0.3, 1), (0.6, 2), (3.0, 4)])
-def test_equal_fingers_on_grid(width, fingers):
-    assert sum(finger_widths(width, fingers, "x")) == pytest.approx(width)
-
-
-@pytest.mark.parametrize("width, fingers, words", [
-    (0.295, 1, "narrower"), (0.5004, 1, "1 nm grid"), (0.615, 2, "5 nm grid"), (float("nan"), 1, "not a number"),
-    (-0.5, 1, "positive"), ("0.5", 1, "not a number"), (0.5, True, "fingers"),
-])
-def test_finger_widths_refused(width, fingers, words):
-    with pytest.raises(TopologyError, match=words):
-        finger_widths(width, fingers, "x")
-
-
-def test_strap_short_of_the_area_is_refused(monkeypatch):
-    monkeypatch.setattr(stack, "lengthen", lambda left, right, keep_left, keep_right: (left, left + 370))
-    with pytest.raises(TopologyError, match=r"kumo_nand2_1 at scale = 0.6, fingers = 1: .* under the 0.09 um2 of M1.d"):
-        stack.build("kumo_nand2_1", 0.6, 1)

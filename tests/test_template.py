@@ -59,11 +59,47 @@ def test_pins_on_track_crossings(name):
         assert (along_x - pins).is_empty() or (along_y - pins).is_empty(), net
 
 
-def test_input_pads_of_the_inverter_are_centred():
-    piece, layout, cell = drawn("kumo_inv_1")
-    (x, y), = [(x, y) for net, x, y in piece.labels if net == "A"]
-    pad = [box for box in piece.on("Metal1", "A") if box.width() == 300 and box.height() == 300]
-    assert pad and pad[0].center() == db.Point(x, y)
+@pytest.mark.parametrize("name", list(CELLS))
+def test_every_signal_pin_has_a_metal2_track_of_its_own(name):
+    piece, _, _ = drawn(name)
+    tracks = [x for net, x, _ in piece.labels if net not in ("VDD", "VSS")]
+    assert len(tracks) == len(set(tracks)) == len(CELLS[name].pins) - 2
+    assert all(0 < x < piece.width for x in tracks)
+
+
+WIDE_P = {"nA": 0.96, "nB": 0.96, "pA": 1.24, "pB": 1.24}
+
+
+@pytest.mark.parametrize("name, widths", [("kumo_inv_1", None), ("kumo_nand2_1", None), ("kumo_nand2_1", WIDE_P)])
+def test_input_pads_reach_their_gates_on_the_tracks_between_the_rows(name, widths):
+    module, _ = family_of(CELLS[name])
+    piece = module.build(name, widths)
+    pads = {}
+    for net in CELLS[name].inputs:
+        (pad,) = piece.on("Metal1", net)
+        (contact,) = piece.on("Cont", net)
+        assert pad.height() == 240 and pad.center().y in (1680, 2100)
+        assert pad.width() <= 480, "a pad runs across the cell"
+        assert pad.contains(contact.center())
+        poly = db.Region(piece.on("GatPoly", net)).merged()
+        assert poly.count() == 1 and poly.bbox().contains(contact.center())
+        pads[net] = pad
+    # inputs that share a track keep M1.b along it
+    for a, b in ((a, b) for a in pads for b in pads if a < b and pads[a].center().y == pads[b].center().y):
+        assert pads[b].left - pads[a].right >= 180 or pads[a].left - pads[b].right >= 180
+
+
+def test_output_bus_runs_over_the_pmos_activ_below_a_vdd_contact():
+    piece, _, _ = drawn("kumo_nand2_1")
+    bus = [box for box in piece.on("Metal1", "Y") if box.height() == 240]
+    assert len(bus) == 1 and bus[0].bottom == 2400 and bus[0].top == 2640
+    p_activ = [box for box in piece.on("Activ") if box.bottom > 1750 and box.top < 3600]
+    assert p_activ and all(box.bottom <= bus[0].bottom for box in p_activ)
+    above = [box for box in piece.on("Cont", "VDD") if bus[0].left < box.center().x < bus[0].right and box.top < 3600]
+    assert above and min(box.bottom for box in above) >= bus[0].top + 180 + 50
+    # nothing of the output lies between the rows but the verticals at the row ends
+    between = db.Region(db.Box(0, 1440, piece.width, 2340)) & db.Region(piece.on("Metal1", "Y"))
+    assert all(box.width() == 210 for box in (polygon.bbox() for polygon in between.each()))
 
 
 @pytest.mark.parametrize("name", list(CELLS))

@@ -28,36 +28,40 @@ P_TOP = PSD_DEVICE_Y[1] - RULES["pSD.i"]
 P_BOTTOM_LIMIT = NWELL_Y[0] + RULES["NW.c"]
 MAX_FINGER = {"n": N_TOP_LIMIT - N_BOTTOM, "p": P_TOP - P_BOTTOM_LIMIT}
 
-# INPUT PADS on the Metal1 track at y = 1.68 um
-PAD_Y = 4 * TRACK_Y
-PAD_HALF = 150
-PAD_BOTTOM = PAD_Y - PAD_HALF
-PAD_TOP = PAD_Y + PAD_HALF
-N_METAL_TOP = PAD_BOTTOM - RULES["M1.b"]
-P_METAL_BOTTOM = PAD_TOP + RULES["M1.b"]
-BUS = {"n": (N_METAL_TOP - RULES["M1.a"], N_METAL_TOP),
-       "p": (P_METAL_BOTTOM, P_METAL_BOTTOM + RULES["M1.a"])}
+# TRACKS BETWEEN THE ROWS: input pads on the two Metal1 tracks, the output bus on the next one up
+PAD_TRACKS = (4 * TRACK_Y, 5 * TRACK_Y)
+BUS_Y = 6 * TRACK_Y
+PIN_HALF = 120              # pads and bus are 0.24 um tall, enough for a Via1 across them
+BUS = (BUS_Y - PIN_HALF, BUS_Y + PIN_HALF)
+N_CONTACT_TOP = PAD_TRACKS[0] - PIN_HALF - RULES["M1.b"] - RULES["M1.c1"]
+P_CONTACT_BOTTOM = PAD_TRACKS[1] + PIN_HALF + RULES["M1.b"] + RULES["M1.c1"]
+UNDER_BUS_CONTACT_BOTTOM = BUS[1] + RULES["M1.b"] + RULES["M1.c1"]
 
 # Output metal is wide enough for a Via1 with its enclosure on both sides
 OUTPUT_HALF = (RULES["V1.a"] + 2 * RULES["V1.c"]) // 2
+LANDING_ALONG = RULES["V1.a"] // 2 + RULES["V1.c1"]
+LANDING_ACROSS = RULES["V1.a"] // 2 + RULES["V1.c"]
 CONT = RULES["Cnt.a"]
 CONT_HALF = CONT // 2
 CONT_PITCH = CONT + RULES["Cnt.b"]
+SUPPLY_HALF = max(CONT_HALF, RULES["M1.a"] // 2)
 END_CAP = RULES["M1.c1"]
+POLY_HALF = CONT_HALF + RULES["Cnt.d"]
+PAD_END = CONT_HALF + END_CAP
+PAD_LENGTH = -(-RULES["M1.d"] // (2 * PIN_HALF * GRID)) * GRID
 CONTACTED_GAP = 2 * RULES["Cnt.f"] + CONT
 END_REGION = RULES["Cnt.c"] + CONT + RULES["Cnt.f"]
-SPACING = {"Metal1": RULES["M1.b"], "GatPoly": RULES["Gat.b"]}
+
+# SEARCH of the Activ offset, the interior stretch and each pad's place, nm
+OFFSET_STEP = 10
+STRETCH_STEP = 10
+STRETCH_LIMIT = 480
+PAD_STEP = 10
+PAD_REACH = 600
 
 
-def snap_down(value):
-    return value - value % GRID
-
-
-def gap(a, b):
-    """Euclidean distance between two boxes, 0 where they touch or overlap."""
-    dx = max(0, max(a.left - b.right, b.left - a.right))
-    dy = max(0, max(a.bottom - b.top, b.bottom - a.top))
-    return math.hypot(dx, dy)
+class NoRoom(Exception):
+    """One offset or stretch that does not draw; the search goes on with the next."""
 
 
 class Slice:
@@ -85,11 +89,8 @@ class Slice:
     def on(self, layer, net=None):
         return [shape for kind, shape, owner in self.boxes if kind == layer and (net is None or owner == net)]
 
-    def clear_of(self, layer, shape, net):
-        """True where `shape` keeps the layer's spacing from every box of another net."""
-        limit = SPACING[layer]
-        return all(gap(shape, other) >= limit
-                   for kind, other, owner in self.boxes if kind == layer and owner != net)
+    def others(self, layer, net):
+        return [shape for kind, shape, owner in self.boxes if kind == layer and owner != net]
 
     def draw_template(self):
         width = self.width
@@ -133,7 +134,7 @@ class Gate:
 def column_positions(columns, stretch=None):
     """x of each column from the left Activ edge (contact centres, gate left edges) and the length.
 
-    `stretch` maps an end column's index to extra room between its contact and the first gate.
+    `stretch` maps an interior diffusion column's index to extra room between its gates.
     """
     stretch = stretch or {}
     places, x = [], 0
@@ -144,14 +145,13 @@ def column_positions(columns, stretch=None):
             x += RULES["Gat.a"]
             continue
         contacted = any(side and side[1] for side in (column.n, column.p))
-        extra = stretch.get(index, 0)
         if index in (0, last):
             if not contacted:
                 raise TopologyError("a strip must end on a contacted diffusion")
-            places.append(x + (RULES["Cnt.c"] + CONT_HALF if index == 0 else RULES["Cnt.f"] + extra + CONT_HALF))
-            x += END_REGION + extra
+            places.append(x + (RULES["Cnt.c"] + CONT_HALF if index == 0 else RULES["Cnt.f"] + CONT_HALF))
+            x += END_REGION
         else:
-            region = CONTACTED_GAP if contacted else RULES["Gat.b"]
+            region = (CONTACTED_GAP if contacted else RULES["Gat.b"]) + stretch.get(index, 0)
             places.append(x + region // 2)
             x += region
     return places, x
@@ -163,22 +163,9 @@ def finger_of(columns, side, label):
         raise TopologyError(f"{label}: {side}MOS fingers must share one width, found {sorted(widths)}")
     width = widths.pop()
     if width > MAX_FINGER[side]:
-        raise TopologyError(f"{label}: {side}MOS finger of {width / 1000} um is wider than the "
-                            f"{MAX_FINGER[side] / 1000} um that the row holds")
+        raise TopologyError(f"{label}: {side}MOS finger of {width / 1000:g} um is wider than the "
+                            f"{MAX_FINGER[side] / 1000:g} um that the row holds")
     return width
-
-
-def choose_offset(piece, columns, places, length, output):
-    """Left Activ edge: the one nearest the centre that puts an output column on a Metal2 track."""
-    low, high = EDGE_ACTIV, piece.width - length - EDGE_ACTIV
-    if high < low:
-        raise TopologyError(f"{piece.title}: {length} nm of Activ does not fit in {piece.width} nm")
-    centred = snap_down((low + high) // 2)
-    outputs = [x for column, x in zip(columns, places)
-               if isinstance(column, Diffusion) and output in (column.n and column.n[0], column.p and column.p[0])]
-    aligned = [track - x for x in outputs for track in range(0, piece.width + 1, TRACK_X)
-               if low <= track - x <= high and (track - x) % GRID == 0]
-    return min(aligned, key=lambda offset: abs(offset - centred)) if aligned else centred
 
 
 def contact_stack(low, high, from_top):
@@ -191,132 +178,199 @@ def contact_stack(low, high, from_top):
     return [low + CONT_HALF + k * CONT_PITCH for k in range(count)]
 
 
-def draw_gate(piece, columns, bus_side, output):
-    """Draw the devices, supplies, output and input pads of a one-row static gate.
+def width_for(length):
+    """Slice width in whole sites for `length` nm of Activ."""
+    return math.ceil((length + 2 * EDGE_ACTIV) / SITE) * SITE
 
-    `columns` alternate Diffusion and Gate, left to right, with every strip spanning the whole row.
-    The output columns are joined by a Metal1 bus at the `bus_side` strip's level.
+
+def blocked(boxes, bottom, top, spacing):
+    """x intervals that a shape spanning bottom..top must not enter to keep `spacing` from `boxes`."""
+    found = []
+    for box in boxes:
+        dy = max(0, box.bottom - top, bottom - box.top)
+        if dy >= spacing:
+            continue
+        reach = math.isqrt(spacing * spacing - dy * dy)
+        if reach * reach < spacing * spacing - dy * dy:
+            reach += 1
+        found.append((box.left - reach, box.right + reach))
+    return found
+
+
+def free(intervals, left, right):
+    return all(right <= low or left >= high for low, high in intervals)
+
+
+def draw_strip(title, columns, output):
+    """Draw a one-strip static gate: devices, supplies, output and input pads.
+
+    `columns` alternate Diffusion and Gate, left to right. The Activ offset and the stretch of the
+    interior diffusions are searched; the drawing with the least input wiring is kept.
     """
-    for column in columns:
-        if isinstance(column, Diffusion) and not (column.n and column.p):
-            raise TopologyError(f"{piece.title}: split strips are not drawn by this engine")
-    places, length = column_positions(columns)
-    offset = choose_offset(piece, columns, places, length, output)
-    n_width = finger_of(columns, "n", piece.title)
-    p_width = finger_of(columns, "p", piece.title)
-    n_rows = (N_BOTTOM, N_BOTTOM + n_width)
-    p_rows = (P_TOP - p_width, P_TOP)
+    interior = [index for index, column in enumerate(columns)
+                if isinstance(column, Diffusion) and 0 < index < len(columns) - 1]
+    reason = "nothing was tried"
+    for stretch in range(0, STRETCH_LIMIT + 1, STRETCH_STEP):
+        places, length = column_positions(columns, dict.fromkeys(interior, stretch))
+        width = width_for(length)
+        low, high = EDGE_ACTIV, width - length - EDGE_ACTIV
+        centre = (low + high) // 2
+        best = None
+        for offset in range(low, high + 1, OFFSET_STEP):
+            try:
+                piece, cost = draw_at(title, columns, places, length, width, offset, output)
+            except NoRoom as error:
+                reason = str(error)
+                continue
+            rank = (cost, abs(offset - centre))
+            if best is None or rank < best[0]:
+                best = (rank, piece)
+        if best:
+            return best[1]
+        if not interior:
+            break
+    raise TopologyError(f"{title}: {reason}")
+
+
+def draw_at(title, columns, places, length, width, offset, output):
+    piece = Slice(title, width)
+    piece.draw_template()
+    n_width = finger_of(columns, "n", title)
+    p_width = finger_of(columns, "p", title)
+    rows = {"n": (N_BOTTOM, N_BOTTOM + n_width), "p": (P_TOP - p_width, P_TOP)}
+    xs = [offset + place for place in places]
+    diffusions = [(column, x) for column, x in zip(columns, xs) if isinstance(column, Diffusion)]
+    gates = [(column, x) for column, x in zip(columns, xs) if isinstance(column, Gate)]
 
     # ACTIVE AND GATES
-    piece.box("Activ", offset, n_rows[0], offset + length, n_rows[1])
-    piece.box("Activ", offset, p_rows[0], offset + length, p_rows[1])
-    gates = []
-    for column, x in zip(columns, places):
-        if isinstance(column, Gate):
-            left = offset + x
-            net = column.n[0]
-            if column.p[0] != net:
-                raise TopologyError(f"{piece.title}: gate column joins {column.n[0]} and {column.p[0]}")
-            piece.box("GatPoly", left, n_rows[0] - RULES["Gat.c"], left + RULES["Gat.a"],
-                      p_rows[1] + RULES["Gat.c"], net)
-            gates.append((net, left))
+    for side in ("n", "p"):
+        piece.box("Activ", offset, rows[side][0], offset + length, rows[side][1])
+    for column, left in gates:
+        if column.n[0] != column.p[0]:
+            raise TopologyError(f"{title}: gate column joins {column.n[0]} and {column.p[0]}")
+        piece.box("GatPoly", left, rows["n"][0] - RULES["Gat.c"], left + RULES["Gat.a"],
+                  rows["p"][1] + RULES["Gat.c"], column.n[0])
 
-    # OUTPUT BUS EXTENT
-    diffusions = [(column, offset + x) for column, x in zip(columns, places) if isinstance(column, Diffusion)]
-    output_x = [x for column, x in diffusions if output in (column.n[0], column.p[0])]
+    # OUTPUT BUS over the pMOS Activ, below the VDD contacts
+    outputs = [x for column, x in diffusions if output in (column.n[0], column.p[0])]
     bus = None
-    if len(output_x) > 1:
-        bus = (min(output_x) - CONT_HALF, max(output_x) + CONT_HALF)
+    if len(outputs) > 1:
+        bus = (min(outputs) - OUTPUT_HALF, max(outputs) + OUTPUT_HALF)
+        piece.box("Metal1", bus[0], BUS[0], bus[1], BUS[1], output)
+    elif not outputs:
+        raise TopologyError(f"{title}: no diffusion column carries {output}")
 
-    # CONTACTS AND COLUMN METAL
-    window = {"n": (n_rows[0] + RULES["Cnt.c"], min(n_rows[1] - RULES["Cnt.c"], N_METAL_TOP - END_CAP)),
-              "p": (max(p_rows[0] + RULES["Cnt.c"], P_METAL_BOTTOM + END_CAP), p_rows[1] - RULES["Cnt.c"])}
-    metal = {}
+    # CONTACTS, SUPPLIES AND OUTPUT COLUMNS
     for column, x in diffusions:
+        spans = []
         for side in ("n", "p"):
             net, contacted = getattr(column, side)
             if not contacted:
                 continue
-            low, high = window[side]
-            supply = net in ("VDD", "VSS")
-            near_bus = bus and bus[0] - RULES["M1.b"] - CONT_HALF <= x <= bus[1] + RULES["M1.b"] + CONT_HALF
-            if supply and side == bus_side and near_bus:
-                if side == "n":
-                    high = min(high, BUS["n"][0] - RULES["M1.b"] - END_CAP)
-                else:
-                    low = max(low, BUS["p"][1] + RULES["M1.b"] + END_CAP)
+            if side == "n":
+                low, high = rows["n"][0] + RULES["Cnt.c"], min(rows["n"][1] - RULES["Cnt.c"], N_CONTACT_TOP)
+            else:
+                low, high = max(rows["p"][0] + RULES["Cnt.c"], P_CONTACT_BOTTOM), rows["p"][1] - RULES["Cnt.c"]
+                near_bus = bus and bus[0] - RULES["M1.b"] < x + CONT_HALF and x - CONT_HALF < bus[1] + RULES["M1.b"]
+                if net != output and near_bus:
+                    low = max(low, UNDER_BUS_CONTACT_BOTTOM)
             centres = contact_stack(low, high, from_top=(side == "p"))
             if not centres:
-                raise TopologyError(f"{piece.title}: no room for a contact on {net} at x = {x} nm")
+                raise TopologyError(f"{title}: no room for a contact on {net} at x = {x} nm")
             for y in centres:
                 piece.box("Cont", x - CONT_HALF, y - CONT_HALF, x + CONT_HALF, y + CONT_HALF, net)
             bottom, top = min(centres) - CONT_HALF - END_CAP, max(centres) + CONT_HALF + END_CAP
-            if net == "VSS":
-                bottom = 0
-            elif net == "VDD":
-                top = HEIGHT
-            metal[(x, side)] = (net, bottom, top)
-            piece.box("Metal1", x - CONT_HALF, bottom, x + CONT_HALF, top, net)
-
-    # OUTPUT WIRING
-    for x in output_x:
-        spans = [(bottom, top) for (cx, _), (net, bottom, top) in metal.items() if cx == x and net == output]
-        low = min(span[0] for span in spans)
-        high = max(span[1] for span in spans)
-        if bus:
-            low, high = min(low, BUS[bus_side][0]), max(high, BUS[bus_side][1])
-        piece.box("Metal1", x - OUTPUT_HALF, low, x + OUTPUT_HALF, high, output)
-    if bus:
-        piece.box("Metal1", bus[0], BUS[bus_side][0], bus[1], BUS[bus_side][1], output)
+            if net == output:
+                spans.append((bottom, top))
+            else:
+                bottom, top = (0, top) if side == "n" else (bottom, HEIGHT)
+                piece.box("Metal1", x - SUPPLY_HALF, bottom, x + SUPPLY_HALF, top, net)
+        if output in (column.n[0], column.p[0]):
+            if bus:
+                spans.append(BUS)
+            elif len(spans) < 2:
+                raise TopologyError(f"{title}: a single output column must carry {output} on both rows")
+            low, high = min(span[0] for span in spans), max(span[1] for span in spans)
+            piece.box("Metal1", x - OUTPUT_HALF, low, x + OUTPUT_HALF, high, output)
 
     # INPUT PADS
-    for net in dict.fromkeys(name for name, _ in gates):
-        lefts = [left for name, left in gates if name == net]
-        between = [left for name, left in gates if name != net and min(lefts) < left < max(lefts)]
+    names = list(dict.fromkeys(column.n[0] for column, _ in gates))
+    tracks = []
+    cost = 0
+    for net in names:
+        lefts = [left for column, left in gates if column.n[0] == net]
+        between = [left for column, left in gates if column.n[0] != net and min(lefts) < left < max(lefts)]
         if between:
-            raise TopologyError(f"{piece.title}: input {net} has gates on both sides of another input")
-        place_pad(piece, net, min(lefts), max(lefts) + RULES["Gat.a"])
+            raise TopologyError(f"{title}: input {net} has gates on both sides of another input")
+        track, length = place_pad(piece, net, min(lefts), max(lefts) + RULES["Gat.a"], tracks)
+        tracks.append(track)
+        cost += length
 
-    # OUTPUT LABEL at a track crossing on the output metal
-    label_on_net(piece, output)
-
-
-def place_pad(piece, net, gate_left, gate_right):
-    """Poly contact and a Metal1 pad centred on a track crossing of the pad row, clear of other nets."""
-    centre = (gate_left + gate_right) // 2
-    tracks = sorted(range(TRACK_X, piece.width, TRACK_X), key=lambda t: abs(t - centre))
-    for track in tracks:
-        step = GRID if centre >= track else -GRID
-        for contact in range(track, centre + step, step):
-            poly = db.Box(min(contact - PAD_HALF, gate_left), PAD_BOTTOM, max(contact + PAD_HALF, gate_right), PAD_TOP)
-            pad = db.Box(min(track - PAD_HALF, contact - CONT_HALF), PAD_BOTTOM,
-                         max(track + PAD_HALF, contact + CONT_HALF), PAD_TOP)
-            inside = all(EDGE_OTHER <= shape.left and shape.right <= piece.width - EDGE_OTHER for shape in (poly, pad))
-            if inside and piece.clear_of("GatPoly", poly, net) and piece.clear_of("Metal1", pad, net):
-                piece.box("GatPoly", poly.left, poly.bottom, poly.right, poly.top, net)
-                piece.box("Cont", contact - CONT_HALF, PAD_Y - CONT_HALF, contact + CONT_HALF, PAD_Y + CONT_HALF, net)
-                piece.box("Metal1", pad.left, pad.bottom, pad.right, pad.top, net)
-                piece.label(net, track, PAD_Y)
-                return
-    raise TopologyError(f"{piece.title}: input {net} has no free track crossing for its pad")
+    # OUTPUT LABEL on a Metal2 track that no input uses
+    label_output(piece, output, tracks)
+    return piece, cost
 
 
-def label_on_net(piece, net):
-    """Label `net` at the track crossing on its Metal1 nearest the pad row."""
+def place_pad(piece, net, gate_left, gate_right, taken):
+    """Poly band, contact and Metal1 pad with a Via1 landing on a free track crossing.
+
+    Returns the Metal2 track and the length of poly and Metal1 added, the least such length found.
+    """
+    width = piece.width
+    inner = [track for track in range(TRACK_X, width, TRACK_X) if track not in taken]
+    activ = piece.on("Activ")
+    best = None
+    for y in PAD_TRACKS:
+        metal = blocked(piece.others("Metal1", net), y - PIN_HALF, y + PIN_HALF, RULES["M1.b"])
+        poly = (blocked(piece.others("GatPoly", net), y - POLY_HALF, y + POLY_HALF, RULES["Gat.b"])
+                + blocked(activ, y - POLY_HALF, y + POLY_HALF, RULES["Gat.d"]))
+        contact = blocked(activ, y - CONT_HALF, y + CONT_HALF, RULES["Cnt.e"])
+        for x in range(gate_left - PAD_REACH, gate_right + PAD_REACH + 1, PAD_STEP):
+            band = (min(x - POLY_HALF, gate_left), max(x + POLY_HALF, gate_right))
+            if band[0] < EDGE_OTHER or band[1] > width - EDGE_OTHER:
+                continue
+            if not free(contact, x - CONT_HALF, x + CONT_HALF) or not free(poly, *band):
+                continue
+            for track in inner:
+                if abs(track - x) > PAD_REACH:
+                    continue
+                hull = (min(x - PAD_END, track - LANDING_ALONG), max(x + PAD_END, track + LANDING_ALONG))
+                for left, right in pad_choices(hull):
+                    if left < EDGE_OTHER or right > width - EDGE_OTHER or not free(metal, left, right):
+                        continue
+                    rank = ((right - left) + (band[1] - band[0]) - (gate_right - gate_left), y, abs(x - gate_left))
+                    if best is None or rank < best[0]:
+                        best = (rank, y, x, band, (left, right), track)
+    if best is None:
+        raise NoRoom(f"input {net} has no room for its pad on the tracks at y = "
+                     + " and ".join(f"{y / 1000:g}" for y in PAD_TRACKS) + " um")
+    (length, _, _), y, x, band, (left, right), track = best
+    piece.box("GatPoly", band[0], y - POLY_HALF, band[1], y + POLY_HALF, net)
+    piece.box("Cont", x - CONT_HALF, y - CONT_HALF, x + CONT_HALF, y + CONT_HALF, net)
+    piece.box("Metal1", left, y - PIN_HALF, right, y + PIN_HALF, net)
+    piece.label(net, track, y)
+    return track, length
+
+
+def pad_choices(hull):
+    """The pad as drawn around `hull`, and grown to the Metal1 area rule evenly, leftward or rightward."""
+    left, right = hull
+    short = PAD_LENGTH - (right - left)
+    if short <= 0:
+        return [hull]
+    half = -(-short // 2 // GRID) * GRID
+    return [(left - half, left - half + PAD_LENGTH), (right - PAD_LENGTH, right), (left, left + PAD_LENGTH)]
+
+
+def label_output(piece, net, taken):
+    """Label `net` at a track crossing on its Metal1 where a Via1 lands, on a Metal2 track of its own."""
     region = db.Region(piece.on("Metal1", net)).merged()
-    crossings = [(x, y) for x in range(TRACK_X, piece.width, TRACK_X) for y in range(TRACK_Y, HEIGHT, TRACK_Y)]
-    crossings.sort(key=lambda point: (abs(point[1] - PAD_Y), abs(point[0] - piece.width // 2)))
-    landing = RULES["V1.a"] // 2
-    along = landing + RULES["V1.c1"]
-    across = landing + RULES["V1.c"]
+    crossings = [(x, y) for x in range(TRACK_X, piece.width, TRACK_X) if x not in taken
+                 for y in range(TRACK_Y, HEIGHT, TRACK_Y)]
+    crossings.sort(key=lambda point: (point[1] != BUS_Y, abs(point[1] - BUS_Y), abs(point[0] - piece.width // 2)))
     for x, y in crossings:
-        for half_x, half_y in ((along, across), (across, along)):
+        for half_x, half_y in ((LANDING_ALONG, LANDING_ACROSS), (LANDING_ACROSS, LANDING_ALONG)):
             if (db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y)) - region).is_empty():
                 piece.label(net, x, y)
                 return
-    raise TopologyError(f"{piece.title}: {net} metal crosses no track crossing")
-
-
-def width_for(length):
-    """Slice width in whole sites for `length` nm of Activ."""
-    return math.ceil((length + 2 * EDGE_ACTIV) / SITE) * SITE
+    raise NoRoom(f"{net} has no Via1 landing on a Metal2 track that the inputs leave free")
