@@ -10,7 +10,7 @@ ifeq ($(MAKELEVEL),0)
 $(shell rm -f build/times.tsv)
 endif
 
-.PHONY: all kit install layout schematics lef views pictures limits test signoff check clean
+.PHONY: all kit install layout schematics lef extract quality views pictures limits test signoff check clean
 
 all: kit install layout schematics lef
 
@@ -40,8 +40,17 @@ schematics: install
 lef: layout
 	$(TIMED) lef $(PYTHON) -m kumo.views.lef --gds build/gds --out build/lef
 
-# Copy the built views over the committed ones after a deliberate change
-views: schematics lef
+# EXTRACTION with wire resistance, of our cells and of the kit's nearest ones
+extract: layout schematics
+	$(TIMED) extract signoff extract signoff/kumo.toml
+	$(TIMED) extract_kit signoff extract signoff/kit_cells.toml
+
+# CELL QUALITY against the kit's cells at the typical corners
+quality: extract
+	$(TIMED) quality $(PYTHON) -m kumo.char.quality --out build/results
+
+# Copy the built views and quality tables over the committed ones after a deliberate change
+views: schematics lef quality
 	$(PYTHON) -m kumo.views.commit --built build --to .
 
 pictures: layout
@@ -55,7 +64,8 @@ limits: install
 test: install
 	$(TIMED) test $(PYTHON) -m pytest -q
 
-signoff: all
+# The quality benches read the kit cells' extracted netlists, and rebuilt compares the tables
+signoff: all quality
 	$(TIMED) signoff signoff run signoff/kumo.toml
 
 check: all test signoff

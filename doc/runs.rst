@@ -48,8 +48,8 @@ schematics and Verilog from the netlist generator and LEF from ``kumo.views.lef`
 ``build/limits/kumo_limits.toml`` and runs ``signoff run build/limits/kumo_limits.toml --only
 drc,lvs,abutment,logic,lef``. It is repeatable and not part of CI. The variants are not library cells.
 
-On 2026-12-20, after the move to the 0.48 um unit and per-device widths, on 8 cores shared with
-other runs, the run took 20 s of wall time and 65 s of CPU time, and all five checks passed on all
+On 2026-12-20, after the move to the 0.48 um unit, per-device widths and the raised narrow nMOS, on
+8 cores, the run took 15 s of wall time and 54 s of CPU time, and all five checks passed on all
 eight variants (lef 24 of 24 items, lvs 16 of 16, drc 8 of 8, logic 33 of 33, abutment 1 of 1).
 
 .. list-table::

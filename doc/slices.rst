@@ -168,3 +168,48 @@ NAND2 keeps the inverter's nMOS width in series and pulls down half as strongly 
 Areas are the ``lvs`` figures of ``signoff run signoff/kumo.toml``.
 
 Pictures of the slices, made by ``make pictures``, are in ``doc/pictures/``.
+
+Cell quality
+------------
+
+Each central slice is measured beside the kit's nearest cell on the netlists that ``signoff extract``
+writes with wire resistance (``signoff/kumo.toml`` for ours, ``signoff/kit_cells.toml`` for the
+kit's). The bench (``kumo/char/quality.py``) drives each input from a copy of the cell with fanout
+four and loads the cell with four copies of itself, each loaded by four more. The other inputs sit at
+their non-controlling level.
+
+- Pin capacitance is the charge into the input over the swing, the mean of the rising and the falling
+  edge.
+- Wiring is the sum of every extracted capacitor on the input net and its pieces, coupling to other
+  nets included whole.
+- FO4 delay is taken at 50% of VDD, rise for the output rising, and a cell's FO4 is the mean of rise
+  and fall on its slowest input.
+- Leakage is the current from VDD in each input state, at the DC operating point.
+- Area is the LEF SIZE.
+
+The plan bounds two figures at ``typ_1p20V_25C``, as ``[[spec]]`` rows of ``signoff/kumo.toml`` that
+``signoff`` judges on its own run of the bench: the FO4 delay times area of ``kumo_inv_1`` and
+``kumo_nand2_1`` at most 1.1 times that of ``sg13g2_inv_1`` and ``sg13g2_nand2_1``, and every
+input's wiring under 15% of its pin capacitance. ``signoff``'s ``max`` lets a value equal to the bound
+pass, so the bench prints the judged figures to ten digits. The NOR2 and the NAND4 will be reported
+beside the kit's without a delay-area bound (design review U1 and U2).
+
+The tables below are written by ``make quality`` (``python -m kumo.char.quality --out
+build/results``) and copied to ``doc/results/`` by ``make views``; ``signoff``'s ``rebuilt`` check
+holds them equal to a fresh run. These are from the run of 2026-12-20 on this change.
+
+.. include:: results/quality_typ_1p20V_25C.rst
+
+.. include:: results/quality_typ_0p60V_25C.rst
+
+Both our cells meet both bounds at 1.2 V. The NAND2 is faster than the kit's at the same area
+because its series nMOS are 0.96 um against the kit's 0.74 um, and its inputs carry less wiring. The
+inverter is 6% slower than the kit's in FO4 and has 22% less pin capacitance, since its devices are
+the unit's (0.48 um and 0.96 um against 0.74 um and 1.12 um). Its wiring is the kit's, so its
+wiring share is the higher of the two. At 0.6 V the inverter's delay-area product is 11% over the
+kit's (1.110), which the plan does not bound.
+
+The first landing's cells (0.5 um unit, the NAND2 as two chains of half-width devices) gave, on the
+same bench in a scratch worktree of that commit: ``kumo_inv_1`` 2.55 fF, 0.376 fF of wiring (0.147),
+FO4 61.1 ps, 1.075 times the kit's product; ``kumo_nand2_1`` 10.89 um2, input A 4.25 fF with
+1.079 fF of wiring (0.254), FO4 98.8 ps, 1.76 times the kit's product.

@@ -116,3 +116,18 @@ def test_views_copy_nothing_unless_all_were_rebuilt(tmp_path):
     (tmp_path / "build" / "lef" / "kumo_nand2_1.lef").write_text("new kumo_nand2_1\n")
     assert len(commit(tmp_path / "build", tmp_path / "root", names)) == 6
     assert {path.read_text() for path in (tmp_path / "root").rglob("*.*")} == {f"new {name}\n" for name in names}
+
+
+def test_views_copy_no_quality_table_unless_each_corner_was_measured(tmp_path):
+    names = ["kumo_inv_1"]
+    built_views(tmp_path / "build", names)
+    (tmp_path / "build" / "results").mkdir()
+    for ending in (".csv", ".rst"):
+        (tmp_path / "build" / "results" / f"quality_typ_1p20V_25C{ending}").write_text("new\n")
+    (tmp_path / "build" / "results" / "quality_typ_0p60V_25C.rst").write_text("new\n")
+    with pytest.raises(FileNotFoundError, match="quality_typ_0p60V_25C.csv"):
+        commit(tmp_path / "build", tmp_path / "root", names, ["typ_1p20V_25C", "typ_0p60V_25C"])
+    assert not (tmp_path / "root").exists()
+    (tmp_path / "build" / "results" / "quality_typ_0p60V_25C.csv").write_text("new\n")
+    copied = commit(tmp_path / "build", tmp_path / "root", names, ["typ_1p20V_25C", "typ_0p60V_25C"])
+    assert len(copied) == 7 and (tmp_path / "root" / "doc" / "results" / "quality_typ_0p60V_25C.csv").is_file()

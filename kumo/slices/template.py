@@ -22,6 +22,8 @@ EDGE_ACTIV = 110        # half of Act.b, on grid
 EDGE_OTHER = 90         # half of Gat.b and M1.b
 
 # DEVICE ROWS
+# A narrow nMOS sits as high in its row as its lowest contact allows, to keep the gate poly over the
+# field between the rows short.
 N_BOTTOM = PSD_TIE_HALF + RULES["pSD.j"]
 N_TOP_LIMIT = NWELL_Y[0] - RULES["NW.d"]
 P_TOP = PSD_DEVICE_Y[1] - RULES["pSD.i"]
@@ -237,7 +239,8 @@ def draw_at(title, columns, places, length, width, offset, output):
     piece.draw_template()
     n_width = finger_of(columns, "n", title)
     p_width = finger_of(columns, "p", title)
-    rows = {"n": (N_BOTTOM, N_BOTTOM + n_width), "p": (P_TOP - p_width, P_TOP)}
+    n_bottom = max(N_BOTTOM, min(N_TOP_LIMIT - n_width, N_CONTACT_TOP - CONT - RULES["Cnt.c"]))
+    rows = {"n": (n_bottom, n_bottom + n_width), "p": (P_TOP - p_width, P_TOP)}
     xs = [offset + place for place in places]
     diffusions = [(column, x) for column, x in zip(columns, xs) if isinstance(column, Diffusion)]
     gates = [(column, x) for column, x in zip(columns, xs) if isinstance(column, Gate)]

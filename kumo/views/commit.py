@@ -3,16 +3,21 @@ import pathlib
 import shutil
 import sys
 
+from kumo.char.quality import CORNERS
 from kumo.topology import CELLS
 
 # VIEWS: built folder, committed folder, file ending
 VIEWS = (("cells", "cells", ".spice"), ("verilog", "verilog", ".v"), ("lef", "lef", ".lef"))
+RESULTS = ("results", "doc/results")
 
 
-def commit(built, root, names):
-    """Copy every built view of `names` over the committed ones, or nothing if any is missing."""
+def commit(built, root, names, corners=()):
+    """Copy every built view of `names` and the quality table of each corner over the committed ones,
+    or nothing if any is missing."""
     pairs = [(pathlib.Path(built, source, name + ending), pathlib.Path(root, target, name + ending))
              for source, target, ending in VIEWS for name in names]
+    pairs += [(pathlib.Path(built, RESULTS[0], f"quality_{corner}{ending}"),
+               pathlib.Path(root, RESULTS[1], f"quality_{corner}{ending}")) for corner in corners for ending in (".csv", ".rst")]
     missing = [str(source) for source, _ in pairs if not source.is_file() or source.stat().st_size == 0]
     if missing:
         raise FileNotFoundError(f"not rebuilt, so nothing was copied: {' '.join(missing)}")
@@ -23,12 +28,12 @@ def commit(built, root, names):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog and LEF over the committed views.")
+    parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog, LEF and quality tables over the committed ones.")
     parser.add_argument("--built", required=True, help="the build folder")
     parser.add_argument("--to", required=True, help="the project's root")
     args = parser.parse_args(argv)
     try:
-        copied = commit(args.built, args.to, list(CELLS))
+        copied = commit(args.built, args.to, list(CELLS), CORNERS)
     except OSError as error:
         sys.exit(f"views: {error}")
     print(f"views: {len(copied)} files copied")

@@ -1,0 +1,9 @@
+* sg13g2_inv_1 as Magic would extract it, in the kit's port order
+.subckt sg13g2_inv_1 Y A VDD VSS
+X0 Y A__t0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u pre_layout=0
+X1 Y A__t0 VDD VDD sg13_lv_pmos w=1.12u l=0.13u pre_layout=0
+Rw0 A A__t0 15
+Cw0 A__t0 VSS 0.25f
+Cw1 A__t0 Y 0.1f
+Cw2 Y VSS 0.3f
+.ends sg13g2_inv_1

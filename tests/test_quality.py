@@ -1,0 +1,279 @@
+import io
+import re
+
+import pytest
+
+from helpers import CASES, ROOT, one_line_error, run_module
+from kumo import kit
+from kumo.char import models
+from kumo.char.quality import (CellFigures, InputFigures, QualityError, Subject, Timing, bench_lines, check_fo4, rst_table,
+                               fo4_area_ratio, fo4_deck, fo4_run, lef_area, measure, pin_capacitance, read_netlist,
+                               side_values, stage, state_name, wiring_fF)
+from kumo.char.runner import Pool, Run, figures
+from kumo.topology import Cell
+
+CHAR = CASES / "char"
+CORNER = "typ_1p20V_25C"
+NAND = Cell("wired", "stack", ("A", "B"), "~(A & B)", pull_down=(), pull_up=())
+NOR = Cell("nor", "stack", ("A", "B"), "~(A | B)", pull_down=(), pull_up=())
+INVERTER = Cell("skewed", "inverter", ("A",), "~A", pull_down=(), pull_up=())
+
+
+@pytest.fixture
+def typical(tmp_path):
+    corner = models.corners(ROOT / models.LIMITS)[CORNER]
+    header = tmp_path / "header.spice"
+    header.write_text(models.header(corner))
+    return corner, header
+
+
+@pytest.fixture
+def pool(tmp_path):
+    return Pool(tmp_path / "runs", workers=2, init=models.osdi_lines(), out=io.StringIO())
+
+
+# NETLISTS AND AREAS
+def test_wiring_counts_every_piece_and_coupling_whole():
+    netlist = read_netlist(CHAR / "wiring.spice", "wired", logic=NAND)
+    assert wiring_fF(netlist, "A") == pytest.approx(0.385)
+    assert wiring_fF(netlist, "B") == pytest.approx(0.5)
+
+
+def test_wiring_needs_an_extracted_netlist():
+    with pytest.raises(QualityError, match="kumo_inv_1 has no capacitor"):
+        wiring_fF(read_netlist(ROOT / "cells" / "kumo_inv_1.spice", "kumo_inv_1"), "A")
+
+
+def test_port_order_is_read_from_the_subckt_line():
+    netlist = read_netlist(CHAR / "kit_order.spice", "sg13g2_nand2_1")
+    assert netlist.ports == ("Y", "A", "B", "VDD", "VSS")
+    assert (netlist.inputs, netlist.output, netlist.function) == (("A", "B"), "Y", "~(A & B)")
+    assert stage(netlist, "dut", "A", side_values(netlist, "A"), "in", "out") == "xdut out in vdd vdd 0 sg13g2_nand2_1"
+
+
+@pytest.mark.parametrize("path, cell, words", [
+    (CHAR / "nowhere.spice", "kumo_inv_1", "no netlist"),
+    (CHAR / "kit_order.spice", "kumo_nand2_1", "has no .subckt kumo_nand2_1"),
+    (CHAR / "kit_order.spice", "other", "other: neither in the topology table"),
+    (CHAR / "kit_order.spice", "kumo_inv_1", "has no .subckt kumo_inv_1"),
+])
+def test_an_unusable_netlist_is_named(path, cell, words):
+    with pytest.raises(QualityError, match=re.escape(words)):
+        read_netlist(path, cell)
+
+
+def test_area_is_the_size_of_the_named_macro():
+    assert lef_area(CHAR / "cells.lef", "first") == pytest.approx(1.44 * 3.78)
+    assert lef_area(CHAR / "cells.lef", "second") == pytest.approx(2.88 * 3.78)
+    assert lef_area(kit.root() / kit.KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+                    "sg13g2_nand2_1") == pytest.approx(1.92 * 3.78)
+    with pytest.raises(QualityError, match="cannot read the SIZE of garbled"):
+        lef_area(CHAR / "cells.lef", "garbled")
+    with pytest.raises(QualityError, match="no SIZE for MACRO third"):
+        lef_area(CHAR / "cells.lef", "third")
+
+
+# LOGIC
+def test_the_other_inputs_sit_at_their_non_controlling_level():
+    nand = read_netlist(CHAR / "wiring.spice", "wired", logic=NAND)
+    nor = read_netlist(CHAR / "wiring.spice", "wired", logic=Cell("wired", "stack", ("A", "B"), NOR.function, (), ()))
+    assert side_values(nand, "A") == {"B": 1} and side_values(nand, "B") == {"A": 1}
+    assert side_values(nor, "A") == {"B": 0}
+    assert state_name(nand, {"A": 0, "B": 1}) == "!A&B"
+    with pytest.raises(QualityError, match="does not invert"):
+        side_values(read_netlist(CHAR / "wiring.spice", "wired", logic=Cell("wired", "stack", ("A", "B"), "A & B",
+                                                                             (), ())), "A")
+
+
+# CORNERS AND MODELS
+def test_corners_and_header_come_from_the_limits_file():
+    corner = models.corners(ROOT / models.LIMITS)[CORNER]
+    assert corner == models.Corner(CORNER, "tt", 1.2, 25.0)
+    header = models.header(models.corners(ROOT / models.LIMITS)["typ_0p60V_25C"])
+    assert "cornerMOSlv.lib mos_tt\n" in header and ".temp 25\n" in header and ".param vdd=0.6\n" in header
+
+
+def test_a_corner_without_models_is_refused(monkeypatch, nokit):
+    with pytest.raises(models.ModelError, match="has no section mos_xx"):
+        models.header(models.Corner("odd", "xx", 1.2, 25))
+    monkeypatch.setenv("PDK_ROOT", str(nokit))
+    with pytest.raises(models.ModelError, match="nokit has no ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"):
+        models.header(models.Corner(CORNER, "tt", 1.2, 25))
+
+
+# FIGURES on hand-made numbers
+def cell(name="ours", area=1.0, inputs=None):
+    inputs = inputs or (InputFigures("A", 2.0, 2.0, 0.2, 100.0, 100.0),)
+    return CellFigures(name, CORNER, area, inputs, {"!A": 10.0, "A": 30.0})
+
+
+def printed(ours, theirs):
+    return figures("\n".join(bench_lines(ours, theirs)), ("fo4_area_ratio", "wiring_share"))
+
+
+@pytest.mark.parametrize("rise, fall", [(120.0, 80.0), (80.0, 120.0)])
+def test_fo4_is_the_mean_of_rise_and_fall(rise, fall):
+    assert InputFigures("A", 1.0, 3.0, 0.0, rise, fall).fo4_ps == 100.0
+    assert InputFigures("A", 1.0, 3.0, 0.0, rise, fall).pin_fF == 2.0
+
+
+@pytest.mark.parametrize("a_fo4, b_fo4, worst", [(120.0, 90.0, "A"), (90.0, 120.0, "B")])
+def test_the_cell_takes_its_worst_input(a_fo4, b_fo4, worst):
+    found = cell(area=2.0, inputs=(InputFigures("A", 2.0, 2.0, 0.2, a_fo4, a_fo4),
+                                      InputFigures("B", 2.0, 2.0, 0.2, b_fo4, b_fo4)))
+    assert found.worst.pin == worst and found.fo4_ps == 120.0 and found.fo4_area == 240.0
+
+
+@pytest.mark.parametrize("a_wiring, b_wiring, share", [(0.5, 0.2, 0.25), (0.2, 0.5, 0.25)])
+def test_the_wiring_share_is_the_largest_over_the_inputs(a_wiring, b_wiring, share):
+    found = cell(inputs=(InputFigures("A", 2.0, 2.0, a_wiring, 100.0, 100.0),
+                            InputFigures("B", 2.0, 2.0, b_wiring, 100.0, 100.0)))
+    assert found.wiring_share == pytest.approx(share)
+
+
+@pytest.mark.parametrize("ours_fo4, over", [(110.01, True), (109.99, False)])
+def test_fo4_area_ratio_just_past_its_bound(ours_fo4, over):
+    ours = cell(area=2.0, inputs=(InputFigures("A", 2.0, 2.0, 0.2, ours_fo4, ours_fo4),))
+    theirs = cell("kit", area=2.0)
+    assert (fo4_area_ratio(ours, theirs) > 1.1) == over
+    assert (printed(ours, theirs)["fo4_area_ratio"] > 1.1) == over
+
+
+@pytest.mark.parametrize("wiring, over", [(0.30002, True), (0.29998, False)])
+def test_wiring_share_just_past_its_bound(wiring, over):
+    ours = cell(inputs=(InputFigures("A", 2.0, 2.0, wiring, 100.0, 100.0),))
+    assert (ours.wiring_share > 0.15) == over
+    assert (printed(ours, cell("kit"))["wiring_share"] > 0.15) == over
+
+
+# SIMULATION against hand figures
+def oxide_fF_per_um2(kind):
+    """Cox of an lv device at the typical corner, from toxo and epsroxo of the kit's model cards."""
+    folder = kit.root() / kit.KIT / models.MODELS
+    card = (folder / "sg13g2_moslv_parm.lib").read_text().split(f".model sg13g2_lv_{kind}_psp ")[1]
+    thickness, factor_name = re.search(r"toxo\s*=\s*'([0-9.e+-]+)\*(\w+)'", card).groups()
+    permittivity = float(re.search(r"epsroxo\s*=\s*([0-9.e+-]+)", card).group(1))
+    typical = re.search(r"^\.LIB mos_tt\s*$(.*?)^\.ENDL", (folder / "cornerMOSlv.lib").read_text(), re.M | re.S)
+    factor = float(re.search(rf"\.param {factor_name}\s*=\s*([0-9.]+)", typical.group(1)).group(1))
+    return permittivity * 8.8541878e-12 / (float(thickness) * factor) * 1e3
+
+
+def gate_area_um2(netlist, model):
+    total = 0.0
+    for line in netlist.body:
+        words = line.split()
+        if model in words:
+            size = dict(word.split("=") for word in words if "=" in word)
+            total += float(size["w"].rstrip("u")) * float(size["l"].rstrip("u")) * float(size.get("m", 1))
+    return total
+
+
+def test_pin_capacitance_is_near_gate_area_times_oxide(typical, pool):
+    corner, header = typical
+    netlist = read_netlist(ROOT / "cells" / "kumo_inv_1.spice", "kumo_inv_1")
+    subject = Subject(netlist, 1.0, header, corner)
+    probe = pool.run([fo4_run(subject, "A", Timing.probe(), probe=True)])[0]
+    found = pool.run([fo4_run(subject, "A", Timing.from_fo4((probe["fo4_rise"] + probe["fo4_fall"]) / 2))])[0]
+    check_fo4(subject, "A", found)
+    rise, fall = pin_capacitance(subject, "A", found)
+    hand = (gate_area_um2(netlist, "sg13_lv_nmos") * oxide_fF_per_um2("nmos")
+            + gate_area_um2(netlist, "sg13_lv_pmos") * oxide_fF_per_um2("pmos"))
+    # A full swing keeps each channel off for part of the way, so the charge falls short of W L Cox;
+    # the overlap and its Miller charge make up part of that.
+    for measured in (rise, fall):
+        assert 0.7 < measured / hand < 1.2, (measured, hand)
+
+
+def test_fo4_agrees_with_a_lumped_load(typical, pool):
+    corner, header = typical
+    subject = Subject(read_netlist(CHAR / "skewed.spice", "skewed", logic=INVERTER), 1.0, header, corner)
+    found = measure([subject], pool)[0]
+    gates = found.inputs[0]
+    assert gates.fo4_rise_ps > 2 * gates.fo4_fall_ps
+    assert set(found.leakage_pA) == {"!A", "A"} and min(found.leakage_pA.values()) > 0
+
+    timing = Timing.from_fo4(gates.fo4_ps * 1e-12)
+    deck, expected = fo4_deck(subject.netlist, "A", corner.vdd, header, timing, lumped_fF=4 * gates.pin_fF)
+    lumped = pool.run([Run("skewed lumped", deck, expected)])[0]
+    check_fo4(subject, "A", lumped)
+    # A linear capacitor takes its charge evenly, where a gate takes most of it once its channel
+    # turns on, so the lumped load is 10 to 40% slower; a factor of 2 or a swapped edge falls outside.
+    assert 0.9 < lumped["fo4_rise"] * 1e12 / gates.fo4_rise_ps < 1.6
+    assert 0.9 < lumped["fo4_fall"] * 1e12 / gates.fo4_fall_ps < 1.6
+
+
+# COMMAND LINE
+def table_run(tmp_path, *extra):
+    return run_module("kumo.char.quality", "--corners", CORNER, "--out", str(tmp_path / "out"), "--cells",
+                      "kumo_inv_1", "--extracted", str(CHAR / "extracted"), "--lef", str(CHAR / "lef"),
+                      "--runs", str(tmp_path / "runs"), *extra, cwd=ROOT)
+
+
+def test_the_table_names_its_run_and_repeats_exactly(tmp_path):
+    result = table_run(tmp_path, "--workers", "2")
+    assert result.returncode == 0, result.stderr
+    assert "[quality 3/3 " in result.stderr and "quality: 3 ngspice runs on 2 workers" in result.stderr
+    text = (tmp_path / "out" / f"quality_{CORNER}.csv").read_text()
+    comment, columns, row = text.splitlines()
+    assert comment.startswith(f"# python -m kumo.char.quality --corners {CORNER} --out ") and "workers" not in comment
+    values = dict(zip(columns.split(","), row.split(",")))
+    assert values["cell"] == "kumo_inv_1" and values["area_um2"] == "5.4432" and values["wiring_fF"] == "0.300"
+    assert 1.5 < float(values["pin_fF"]) < 4 and 30 < float(values["fo4_ps"]) < 150
+    assert values["kit_cell"] == values["fo4_area_ratio"] == ""
+    assert table_run(tmp_path, "--workers", "1").returncode == 0
+    assert (tmp_path / "out" / f"quality_{CORNER}.csv").read_text() == text
+
+
+def test_the_bench_prints_figures_for_signoff(tmp_path, typical):
+    corner, header = typical
+    result = run_module("kumo.char.quality", "--bench", "kumo_inv_1", "--kit", "sg13g2_inv_1", "--extracted",
+                        str(CHAR / "extracted"), "--lef", str(CHAR / "lef"), cwd=ROOT,
+                        SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(CHAR / "extracted" / "kumo_inv_1.spice"),
+                        SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER=CORNER, SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.2",
+                        SIGNOFF_TEMP="25", SIGNOFF_SEED="")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout, ("fo4_area_ratio", "wiring_share", "fo4_area_ps_um2", "kit_fo4_area_ps_um2",
+                                    "wiring_A_fF", "pin_A_fF", "kit_wiring_A_fF"))
+    assert found["fo4_area_ratio"] == pytest.approx(found["fo4_area_ps_um2"] / found["kit_fo4_area_ps_um2"], rel=1e-5)
+    assert found["wiring_share"] == pytest.approx(found["wiring_A_fF"] / found["pin_A_fF"], rel=1e-5)
+    assert found["wiring_A_fF"] == pytest.approx(0.3) and found["kit_wiring_A_fF"] == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("arguments, environment, words", [
+    (("--corners", "nocorner", "--out", "x"), {}, "has no corner nocorner"),
+    (("--corners", CORNER, "--out", "x", "--cells", "kumo_inv_1", "--extracted", "nowhere"), {},
+     "no netlist nowhere/kumo_inv_1.spice"),
+    (("--corners", CORNER), {}, "give --out, or --bench"),
+    (("--bench", "kumo_inv_1", "--kit", "sg13g2_inv_1"), {}, "which sets SIGNOFF_CORNER"),
+    (("--bench", "kumo_inv_1", "--kit", "sg13g2_nand2_1"), {}, "not the kit's counterpart of kumo_inv_1"),
+    (("--bench", "kumo_inv_1", "--kit", "sg13g2_inv_1", "--extracted", "nowhere"),
+     {"SIGNOFF_CORNER": CORNER, "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
+      "SIGNOFF_HEADER": str(CHAR / "skewed.spice"), "SIGNOFF_NETLIST": "x", "SIGNOFF_DIR": "x"},
+     "no netlist nowhere/sg13g2_inv_1.spice; make extract writes it"),
+    (("--corners", CORNER, "--out", "x"), {"PATH": "/nowhere"}, "ngspice is not on PATH"),
+])
+def test_a_bad_request_stops_with_one_line(tmp_path, arguments, environment, words):
+    result = run_module("kumo.char.quality", *arguments, "--runs", str(tmp_path / "runs"), cwd=ROOT, **environment)
+    one_line_error(result, "quality: ", words)
+    assert not (ROOT / "x").exists()
+
+
+def test_a_missing_kit_stops_with_one_line(tmp_path, nokit):
+    result = run_module("kumo.char.quality", "--corners", CORNER, "--out", str(tmp_path / "out"), cwd=ROOT,
+                        PDK_ROOT=str(nokit))
+    one_line_error(result, f"quality: PDK_ROOT={nokit} has no ihp-sg13g2/libs.tech/ngspice/osdi/")
+    assert not (tmp_path / "out").exists()
+
+
+def test_the_document_table_holds_the_csv_figures():
+    ours = cell("kumo_inv_1", area=5.4432, inputs=(InputFigures("A", 2.4, 2.42, 0.33, 57.0, 63.0),))
+    theirs = cell("sg13g2_inv_1", area=5.4432, inputs=(InputFigures("A", 3.1, 3.1, 0.36, 55.0, 59.0),))
+    corner = models.Corner(CORNER, "tt", 1.2, 25.0)
+    text = rst_table([ours, theirs], corner, "the run")
+    assert text.startswith(".. Written by the run.\n")
+    assert f".. list-table:: {CORNER}: tt, 1.2 V, 25 C" in text
+    rows = text.split("   * - ")[1:]
+    assert len(rows) == 3 and rows[1].split("\n     - ")[:3] == ["``kumo_inv_1``", "A", "5.44"]
+    assert "     - 1.053\n" in rows[1] and "     - 60.0\n" in rows[1]      # 326.6 / 310.3 and the mean FO4
+    kit_row = rows[2].rstrip("\n").split("\n")
+    assert kit_row[-2] == "     -" and kit_row[-1] == "     - 20.0"    # no ratio of the kit's cell to itself

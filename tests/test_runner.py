@@ -1,0 +1,134 @@
+import io
+import math
+import os
+
+import pytest
+
+from kumo.char.runner import Pool, Run, RunError, figures, spice_number, transient_points
+
+RC = """* rc
+v1 in 0 pwl(0 0 1n 0 1.1n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 10p 5n
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+{more}
+.endc
+.end
+"""
+
+
+def rc(more=""):
+    return RC.format(more=more)
+
+
+# LOG READING
+def test_figures_of_a_clean_log():
+    log = "Circuit: * rc\ndelay               =  6.931e-10 targ=  1.74e-09 trig=  1.05e-09\nleak_01 = 1.5e-12\n"
+    assert figures(log, ("delay", "leak_01")) == {"delay": 6.931e-10, "leak_01": 1.5e-12}
+
+
+@pytest.mark.parametrize("log, words", [
+    ("other = 1\n", "delay is missing"),
+    ("delay = garbage\n", "delay = garbage is not a number"),
+    ("delay = nan\n", "is not a finite number"),
+    ("delay = -inf\n", "is not a finite number"),
+    ("delay = 1e-9\ndelay = 2e-9\n", "printed more than once"),
+    ("Error: measure  delay  trig(TRIG) : out of interval\ndelay = 1e-9\n", "ngspice reports 'Error: measure"),
+    (" meas tran delay trig v(a) val=0.6 rise=3 failed!\n", "failed!"),
+    ("Error: unknown subckt: x1 a y nosuchcell\n", "unknown subckt"),
+    ("Could not find include file x.spice\n", "Could not find include"),
+    ("doAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
+])
+def test_a_garbled_log_fails(log, words):
+    with pytest.raises(RunError) as caught:
+        figures(log, ("delay",))
+    assert words in str(caught.value)
+
+
+def test_spice_numbers():
+    assert [spice_number(text) for text in ("1.5e-16", "2.5p", "10fF", "1meg", "3m", "50a")] == pytest.approx(
+        [1.5e-16, 2.5e-12, 1e-14, 1e6, 3e-3, 5e-17])
+    with pytest.raises(ValueError):
+        spice_number("p10")
+
+
+def test_transient_points_are_span_over_step():
+    assert transient_points(rc()) == 500
+    assert transient_points("tran 1p 10n 0 0.5p\n") == 20000
+    assert transient_points(".tran 1n 1u uic\n") == 1000
+    with pytest.raises(RunError, match="cannot read the transient"):
+        transient_points("tran 0 1n\n")
+
+
+# RUNS through ngspice
+def test_a_pool_runs_each_deck_in_its_own_worker_folder(tmp_path):
+    out = io.StringIO()
+    pool = Pool(tmp_path, workers=2, step="test", out=out)
+    found = pool.run([Run(f"rc {index}", rc(), ("delay",)) for index in range(3)])
+    assert [values["delay"] for values in found] == [pytest.approx(math.log(2) * 1e-9, rel=0.02)] * 3
+    assert sorted(place.name for place in tmp_path.iterdir()) == ["worker00", "worker01"]
+    for place in tmp_path.iterdir():
+        assert "set num_threads=1" in (place / ".spiceinit").read_text()
+        assert "set rndseed=1" in (place / ".spiceinit").read_text()
+    lines = out.getvalue().splitlines()
+    assert [line.split("]")[0].split()[1] for line in lines] == ["1/3", "2/3", "3/3"]
+    assert lines[-1].startswith("[test 3/3 ") and lines[-1].split("] ")[1].startswith("rc ")
+    assert pool.runs == 3 and sorted(os.listdir(tmp_path / "worker00"))[0] == ".spiceinit"
+
+
+def test_the_pool_is_sized_by_count(tmp_path):
+    assert Pool(tmp_path).count == (os.cpu_count() or 1)
+    with pytest.raises(RunError, match="at least 1"):
+        Pool(tmp_path, workers=0)
+
+
+@pytest.mark.parametrize("deck, words", [
+    (rc().replace("r1 in out 1k", "x1 in out nosuchcell"), "ngspice exited 1: 'Error: unknown subckt"),
+    (rc().replace("r1 in out 1k", "m1 out in 0 0 nosuchmodel w=1u l=1u"), "ngspice exited 1"),
+    (rc().replace("r1 in out 1k", "r1 in out 1k\n.include nowhere.spice"), "Could not find include file"),
+    (rc("meas tran never trig v(in) val=0.5 rise=3 targ v(out) val=0.5 rise=1"), "ngspice reports 'Error: measure"),
+    (rc().replace("meas tran delay", "meas tran other"), "delay is missing"),
+    (rc("echo delay = 1e-9"), "printed more than once"),
+])
+def test_a_failed_run_names_itself_and_its_cause(tmp_path, deck, words):
+    pool = Pool(tmp_path, workers=1, out=io.StringIO())
+    with pytest.raises(RunError) as caught:
+        pool.run([Run("rc bad", deck, ("delay",))])
+    message = str(caught.value)
+    assert message.startswith("rc bad: ") and words in message and "\n" not in message
+
+
+def test_a_non_zero_exit_fails_with_a_clean_log(tmp_path):
+    program = tmp_path / "fake_ngspice"
+    program.write_text("#!/bin/sh\necho 'delay = 1e-9'\nexit 3\n")
+    program.chmod(0o755)
+    pool = Pool(tmp_path / "runs", workers=1, program=str(program), out=io.StringIO())
+    with pytest.raises(RunError, match="fake_ngspice exited 3"):
+        pool.run([Run("rc", rc(), ("delay",))])
+
+
+def test_a_missing_program_fails(tmp_path):
+    pool = Pool(tmp_path, workers=1, program=str(tmp_path / "nongspice"), out=io.StringIO())
+    with pytest.raises(RunError, match="rc: cannot run .*nongspice"):
+        pool.run([Run("rc", rc(), ("delay",))])
+
+
+def test_a_long_transient_is_refused_before_it_runs(tmp_path):
+    pool = Pool(tmp_path, workers=1, program=str(tmp_path / "nongspice"), max_points=400, out=io.StringIO())
+    with pytest.raises(RunError, match="a transient of 500 steps, over the limit of 400"):
+        pool.run([Run("rc", rc(), ("delay",))])
+
+
+def test_one_failure_ends_the_batch(tmp_path):
+    pool = Pool(tmp_path, workers=2, out=io.StringIO())
+    runs = [Run(f"rc {index}", rc(), ("delay",)) for index in range(3)] + [Run("rc broken", rc(), ("nothing",))]
+    with pytest.raises(RunError, match="rc broken: nothing is missing"):
+        pool.run(runs)
+
+
+def test_two_runs_of_one_name_are_refused(tmp_path):
+    pool = Pool(tmp_path, workers=1, out=io.StringIO())
+    with pytest.raises(RunError, match="share the deck name rc_1"):
+        pool.run([Run("rc 1", rc()), Run("rc/1", rc())])

@@ -9,9 +9,9 @@ This release holds the first two central slices, `kumo_inv_1` and `kumo_nand2_1`
 | command | what it does |
 |---|---|
 | `make` | checks the kit under `$PDK_ROOT`, installs the Python package into the project's own `.venv`, draws every slice into `build/gds/`, writes the schematics and Verilog into `build/` and the LEF by Magic into `build/lef/`. The sizer and the macro of the note's example are not built yet (see `signoff/pending`). |
-| `make check` | all of the above, the unit tests, and `signoff run signoff/kumo.toml`; it fails when sign-off fails. `.ci/run` runs it in CI with an empty HOME. |
+| `make check` | all of the above, the unit tests, the extraction and cell-quality bench below, and `signoff run signoff/kumo.toml`; it fails when sign-off fails. `.ci/run` runs it in CI with an empty HOME. |
 
-`make views` copies the built schematics, Verilog and LEF over the committed ones after a deliberate change, and copies nothing unless every view of every cell was rebuilt. Sign-off's `rebuilt` check holds the committed views equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`. `make limits` draws the generator's limit variants into `build/limits/` and runs them through `signoff`; it is not part of CI (`doc/runs.rst` holds its last result).
+`make extract` runs `signoff extract` on our cells and on the kit's nearest cells (`signoff/kit_cells.toml`), with wire resistance, into `build/extracted/`. `make quality` measures pin capacitance, wiring, FO4 delay, leakage and area of each on those netlists with ngspice, at 1.2 V and 0.6 V, into `build/results/`. `make views` copies the built schematics, Verilog, LEF and quality tables over the committed ones after a deliberate change, and copies nothing unless every one was rebuilt. Sign-off's `rebuilt` check holds the committed views equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`. `make limits` draws the generator's limit variants into `build/limits/` and runs them through `signoff`; it is not part of CI (`doc/runs.rst` holds its last result).
 
 Each generator stops with one line that names the problem when the kit, an argument or an output folder is wrong, before it writes anything. Each step's wall time, CPU time and exit status go to `build/times.tsv`, which each top-level `make` starts afresh.
 
@@ -32,10 +32,11 @@ The other tools are the ones installed on the machine: Python 3.11 with its `ven
 | `kumo/build.py` | draws slices of the topology table into GDS files |
 | `kumo/netlist.py` | schematics and Verilog from the topology table |
 | `kumo/views/` | LEF by Magic (`lef.py`, with `scripts/lef.tcl`), the copy of built views (`commit.py`), pictures |
+| `kumo/char/` | the ngspice runner (`runner.py`: one folder a worker, one thread a run, fixed seed, a limit on transient steps), the kit's models by corner (`models.py`) and the cell-quality bench (`quality.py`), which `signoff` also runs through the `[[bench]]` rows of `signoff/kumo.toml` |
 | `kumo/limits.py` | the generator's limit variants with their views and a `signoff` configuration |
 | `kumo/files.py` | output folders probed before writing, and files written whole |
 | `scripts/timed.py` | runs one build step and records its times |
 | `cells/`, `verilog/`, `lef/` | committed views, written by the generators above |
-| `signoff/` | sign-off configuration and the pending list |
-| `doc/` | design notes, run records and the design review table |
+| `signoff/` | sign-off configuration, the kit cells' extraction configuration and the pending list |
+| `doc/` | design notes, run records, the design review table, and `doc/results/`, the quality tables that `make quality` writes |
 | `tests/` | unit tests; `tests/cases/` holds the inputs we wrote for them |
