@@ -40,6 +40,17 @@ took about 18 s of wall time and 70 s of CPU time.
 (``signoff/pending``). Leaf cells are cheap: DRC and abutment grow with the number of cells, and the
 macro's arcs will dominate the budget.
 
+Cell-quality bench in CI
+------------------------
+
+``.ci/run`` on a clean clone, on 8 cores, 2026-12-20, after the 0.48 um unit landed: 59 s of wall
+time and 2.0 core-minutes in all, against 39 s and 1.0 core-minute before it. The extraction of our
+cells and of the kit's took 1.4 s and 1.5 s, ``make quality`` 3.8 s (28 ngspice runs, 0.38
+core-minutes), and ``signoff``'s own run of the two quality benches (the ``spec`` check, 6 s) ran
+beside its other checks, so the ``signoff`` step took 6.9 s of wall time and 0.78 core-minutes. The
+unit tests grew from about 20 s to 34 s, of which the bench's own tests take about 8 s and the sweep
+of accepted widths about 6 s.
+
 Generator limits
 ----------------
 

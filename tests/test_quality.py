@@ -6,7 +6,8 @@ import pytest
 from helpers import CASES, ROOT, one_line_error, run_module
 from kumo import kit
 from kumo.char import models
-from kumo.char.quality import (CellFigures, InputFigures, QualityError, Subject, Timing, bench_lines, check_fo4, rst_table,
+from kumo.char.quality import (CellFigures, InputFigures, QualityError, Subject, Timing, bench_lines, check_fo4,
+                               leakage_figures, leakage_run, rst_table,
                                fo4_area_ratio, fo4_deck, fo4_run, lef_area, measure, pin_capacitance, read_netlist,
                                side_values, stage, state_name, wiring_fF)
 from kumo.char.runner import Pool, Run, figures
@@ -200,6 +201,25 @@ def test_fo4_agrees_with_a_lumped_load(typical, pool):
     # turns on, so the lumped load is 10 to 40% slower; a factor of 2 or a swapped edge falls outside.
     assert 0.9 < lumped["fo4_rise"] * 1e12 / gates.fo4_rise_ps < 1.6
     assert 0.9 < lumped["fo4_fall"] * 1e12 / gates.fo4_fall_ps < 1.6
+
+
+def test_leakage_agrees_with_the_off_device_alone(typical, pool):
+    corner, header = typical
+    subject = Subject(read_netlist(ROOT / "cells" / "kumo_inv_1.spice", "kumo_inv_1"), 1.0, header, corner)
+    found = leakage_figures(subject, pool.run([leakage_run(subject)])[0])
+    # With A low, VDD feeds the off nMOS and the gate of the on pMOS; with A high, the off pMOS alone,
+    # since the on nMOS draws its gate current from the input. Each device here has its own supply.
+    deck = "\n".join([
+        "* devices of kumo_inv_1 on their own supplies", f'.include "{header}"',
+        f"vnoff nd 0 {corner.vdd:g}", "xnoff nd 0 0 0 sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1",
+        f"vpon pn 0 {corner.vdd:g}", "xpon pn 0 pn pn sg13_lv_pmos w=0.96u l=0.13u ng=1 m=1",
+        f"vpoff ps 0 {corner.vdd:g}", "xpoff 0 ps ps ps sg13_lv_pmos w=0.96u l=0.13u ng=1 m=1",
+        ".control", "op", "let low = -i(vnoff) - i(vpon)", "let high = -i(vpoff)", "print low high", ".endc", ".end",
+        ""])
+    alone = pool.run([Run("inverter devices", deck, ("low", "high"))])[0]
+    low, high = alone["low"] * 1e12, alone["high"] * 1e12
+    assert abs(low - high) > 0.25 * max(low, high)     # far enough apart that a swapped state shows
+    assert 0.9 < found["!A"] / low < 1.1 and 0.9 < found["A"] / high < 1.1, (found, low, high)
 
 
 # COMMAND LINE
