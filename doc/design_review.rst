@@ -175,10 +175,10 @@ Review of the unit change
 -------------------------
 
 The first two slices were drawn on a 0.5 um unit, and the NAND2 then needed two chains of half-width
-devices. The plan moved to a 0.48 um unit, per-device widths and a cell-quality bound, and that change
-was reviewed by one reviewer with the requirements and the whole plan (rows U1 to U5 of the shared
-review; FO4 figures from schematic netlists at tt, 1.2 V, 25 C). Row U6 came from the power-gating
-sweep of the same review.
+devices. The plan moved to a 0.48 um unit, per-device widths and a cell-quality bound. The shared
+design review of that change, by one reviewer given the requirements and the whole plan, found rows
+U1 to U5 (its FO4 figures are from schematic netlists at tt, 1.2 V, 25 C). Row U6 came from the
+power-gating sweep of the same review.
 
 .. list-table::
    :header-rows: 1
@@ -196,8 +196,8 @@ sweep of the same review.
      - high
      - The bound binds ``kumo_inv_1`` and ``kumo_nand2_1`` alone. The NOR2's and the NAND4's figures
        are reported beside the kit's, and no cell is made weaker to meet it.
-     - the ``[[spec]]`` rows ``inv_fo4_area`` and ``nand2_fo4_area`` in ``signoff/kumo.toml``; the NOR2
-       and NAND4 figures come with ``slice:kumo_nor2_1`` and ``slice:kumo_nand4f_1``
+     - the ``[[spec]]`` rows ``kumo_inv_1_fo4_area_ratio`` and ``kumo_nand2_1_fo4_area_ratio`` in
+       ``signoff/kumo.toml``; the NOR2 and NAND4 figures come with ``slice:kumo_nor2_1`` and ``slice:kumo_nand4f_1``
    * - U2
      - The same holds for the NAND4: ten nMOS gate columns need at least eight sites, and its slow
        inputs are no faster than the kit's, so its product is at least 1.36 times the kit's.

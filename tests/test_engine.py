@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from kumo.slices import stack, template
 from kumo.slices.template import NoRoom, PAD_LENGTH, Slice, blocked, free, label_output, pad_choices
 from kumo.topology import TopologyError
 
@@ -74,3 +75,13 @@ def test_width_must_be_whole_sites():
         Slice("probe", 500)
     with pytest.raises(TopologyError, match="sites"):
         Slice("probe", 0)
+
+
+def test_a_pad_without_room_is_refused_by_name(monkeypatch):
+    # The unit NAND2 needs its middle diffusion 0.05 um wider for A's pad; without the stretch it has none.
+    monkeypatch.setattr(template, "STRETCH_LIMIT", 40)
+    with pytest.raises(TopologyError, match=r"^kumo_nand2_1 at nA = 0.96, .* um: input A has no room for its pad "
+                                            r"on the tracks at y = 1.68 and 2.1 um"):
+        stack.build("kumo_nand2_1")
+    monkeypatch.setattr(template, "STRETCH_LIMIT", 50)
+    assert stack.build("kumo_nand2_1").width == 1920
