@@ -1,7 +1,5 @@
-import klayout.db as db
-
-from kumo.topology import TopologyError, cell_named, folding, parse_widths, sizes, where
-from kumo.slices.template import Diffusion, Gate, draw_strip
+from kumo.topology import TopologyError, cell_named, folding, where
+from kumo.slices.template import Diffusion, FamilyPCell, Gate, draw_family
 
 SUPPLY = {"n": "VSS", "p": "VDD"}
 
@@ -43,25 +41,14 @@ def columns_for(cell, nm):
 
 
 def draw(cell, widths=None):
-    if cell.family != "stack":
-        raise TopologyError(f"topology: {cell.name!r} is not a series-parallel gate")
-    nm = sizes(cell, widths)
-    return draw_strip(where(cell, nm), columns_for(cell, nm), cell.output)
+    return draw_family(cell, widths, "stack", columns_for)
 
 
 def build(name, widths=None):
     return draw(cell_named(name), widths)
 
 
-class Stack(db.PCellDeclarationHelper):
-
-    def __init__(self):
-        super().__init__()
-        self.param("topology", self.TypeString, "Topology", default="kumo_nand2_1")
-        self.param("widths", self.TypeList, "Device widths in um (nA=0.96); empty: the table's", default=[])
-
-    def display_text_impl(self):
-        return " ".join([self.topology, *self.widths])
-
-    def produce_impl(self):
-        build(self.topology, parse_widths(self.widths)).produce(self.layout, self.cell)
+class Stack(FamilyPCell):
+    default = "kumo_nand2_1"
+    example = "nA=0.96"
+    build = staticmethod(build)

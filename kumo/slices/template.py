@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kumo.tech import LAYERS, RULES, GRID
-from kumo.topology import TopologyError
+from kumo.topology import TopologyError, parse_widths, sizes, where
 
 # TEMPLATE, nm
 SITE = 480
@@ -203,12 +203,39 @@ def free(intervals, left, right):
     return all(right <= low or left >= high for low, high in intervals)
 
 
+def draw_family(cell, widths, family, columns_for):
+    """A cell of `family` at the given widths (um), its columns laid out by the family's `columns_for`."""
+    if cell.family != family:
+        raise TopologyError(f"topology: {cell.name!r} is not of the {family} family")
+    nm = sizes(cell, widths)
+    return draw_strip(where(cell, nm), columns_for(cell, nm), cell.output)
+
+
+class FamilyPCell(db.PCellDeclarationHelper):
+    """The PCell of a family: a topology of the table and the width of each device."""
+
+    default = ""
+    example = ""
+
+    def __init__(self):
+        super().__init__()
+        self.param("topology", self.TypeString, "Topology", default=self.default)
+        self.param("widths", self.TypeList, f"Device widths in um ({self.example}); empty: the table's", default=[])
+
+    def display_text_impl(self):
+        return " ".join([self.topology, *self.widths])
+
+    def produce_impl(self):
+        self.build(self.topology, parse_widths(self.widths)).produce(self.layout, self.cell)
+
+
 def draw_strip(title, columns, output):
     """Draw a one-strip static gate: devices, supplies, output and input pads.
 
     `columns` alternate Diffusion and Gate, left to right. The Activ offset and the stretch of the
     interior diffusions are searched; the drawing with the least input wiring is kept.
     """
+    rows = device_rows(title, columns)
     interior = [index for index, column in enumerate(columns)
                 if isinstance(column, Diffusion) and 0 < index < len(columns) - 1]
     reason = "nothing was tried"
@@ -220,7 +247,7 @@ def draw_strip(title, columns, output):
         best = None
         for offset in range(low, high + 1, OFFSET_STEP):
             try:
-                piece, cost = draw_at(title, columns, places, length, width, offset, output)
+                piece, cost = draw_at(title, columns, rows, places, length, width, offset, output)
             except NoRoom as error:
                 reason = str(error)
                 continue
@@ -234,13 +261,20 @@ def draw_strip(title, columns, output):
     raise TopologyError(f"{title}: {reason}")
 
 
-def draw_at(title, columns, places, length, width, offset, output):
-    piece = Slice(title, width)
-    piece.draw_template()
+def device_rows(title, columns):
+    """Bottom and top of the nMOS and pMOS Activ, after checking that every gate column has one input."""
+    for column in columns:
+        if isinstance(column, Gate) and column.n[0] != column.p[0]:
+            raise TopologyError(f"{title}: gate column joins {column.n[0]} and {column.p[0]}")
     n_width = finger_of(columns, "n", title)
     p_width = finger_of(columns, "p", title)
     n_bottom = max(N_BOTTOM, min(N_TOP_LIMIT - n_width, N_CONTACT_TOP - CONT - RULES["Cnt.c"]))
-    rows = {"n": (n_bottom, n_bottom + n_width), "p": (P_TOP - p_width, P_TOP)}
+    return {"n": (n_bottom, n_bottom + n_width), "p": (P_TOP - p_width, P_TOP)}
+
+
+def draw_at(title, columns, rows, places, length, width, offset, output):
+    piece = Slice(title, width)
+    piece.draw_template()
     xs = [offset + place for place in places]
     diffusions = [(column, x) for column, x in zip(columns, xs) if isinstance(column, Diffusion)]
     gates = [(column, x) for column, x in zip(columns, xs) if isinstance(column, Gate)]
@@ -249,8 +283,6 @@ def draw_at(title, columns, places, length, width, offset, output):
     for side in ("n", "p"):
         piece.box("Activ", offset, rows[side][0], offset + length, rows[side][1])
     for column, left in gates:
-        if column.n[0] != column.p[0]:
-            raise TopologyError(f"{title}: gate column joins {column.n[0]} and {column.p[0]}")
         piece.box("GatPoly", left, rows["n"][0] - RULES["Gat.c"], left + RULES["Gat.a"],
                   rows["p"][1] + RULES["Gat.c"], column.n[0])
 
