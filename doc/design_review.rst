@@ -197,20 +197,25 @@ power-gating sweep of the same review.
      - The bound binds ``kumo_inv_1`` and ``kumo_nand2_1`` alone. The NOR2's and the NAND4's figures
        are reported beside the kit's, and no cell is made weaker to meet it.
      - the ``[[spec]]`` rows ``kumo_inv_1_fo4_area_ratio`` and ``kumo_nand2_1_fo4_area_ratio`` in
-       ``signoff/kumo.toml``; the NOR2 and NAND4 figures come with ``slice:kumo_nor2_1`` and ``slice:kumo_nand4f_1``
+       ``signoff/kumo.toml``. As drawn, ``kumo_nor2_1`` takes six sites (every pMOS diffusion is
+       contacted, as in ``sg13g2_nor2_2``) and its product is 1.59 times the kit's, reported in
+       ``doc/results/quality_typ_1p20V_25C.rst``
    * - U2
      - The same holds for the NAND4: ten nMOS gate columns need at least eight sites, and its slow
        inputs are no faster than the kit's, so its product is at least 1.36 times the kit's.
      - high
      - as U1
-     - as U1
+     - as U1. As drawn, ``kumo_nand4f_1`` takes twelve sites (all eleven nMOS diffusions contacted) and
+       its product is 2.39 times the kit's, reported in ``doc/results/quality_typ_1p20V_25C.rst``
    * - U3
      - A NAND4 input with one Via1 landing cannot program the macro. Words 5 (0101) and 10 (1010) need
        every input on the other line of its pair, and identical cells under one line decode one word.
      - high
      - The macro's NAND4 offers a landing under both lines of each pair (0.48 um apart), and that
        wiring counts against the 15% bound.
-     - not built yet: ``slice:kumo_nand4f_1``, ``macro:kumo_dec4x16``
+     - ``test_every_input_offers_a_landing_on_each_of_its_tracks`` in ``tests/test_template.py``; the
+       ``[[spec]]`` row ``kumo_nand4f_1_wiring_share`` (0.135 on A); the tiler is
+       ``macro:kumo_dec4x16``
    * - U4
      - With both device rows full, only the Metal1 tracks at 1.68 um and 2.10 um fit between the rows.
        An output bus between the rows leaves none for the inputs, and the one-finger NAND2 was refused
@@ -231,8 +236,9 @@ power-gating sweep of the same review.
        naming the device. The sizer rounds each device to whole fingers and clamps at 0.3 um.
      - ``tests/test_parameters.py`` and ``tests/test_netlist.py``. The inverter family still folds
        both devices by one count, so the driver at z = 17.9 is refused
-       (``test_devices_are_folded_alike``) until per-device folding lands with the NAND4 and NOR2; the
-       sizer's side is ``study:R1_sizer``
+       (``test_devices_are_folded_alike``). The stack family folds each device on its own
+       (``test_stack_family_folds_each_device_on_its_own``), and the inverter family follows with
+       ``slice:kumo_wldrv``. The sizer's side is ``study:R1_sizer``
    * - U6
      - One shared header cannot meet both power-gating targets. The delay penalty reaches 1.10 only
        near 50 um of header, while the standby ratio passes 0.25 only below about 30 um at the hot

@@ -59,15 +59,17 @@ schematics and Verilog from the netlist generator and LEF from ``kumo.views.lef`
 ``build/limits/kumo_limits.toml`` and runs ``signoff run build/limits/kumo_limits.toml --only
 drc,lvs,abutment,logic,lef``. It is repeatable and not part of CI. The variants are not library cells.
 
-On 2026-12-20, after the move to the 0.48 um unit, per-device widths and the raised narrow nMOS, on
-8 cores, the run took 15 s of wall time and 54 s of CPU time, and all five checks passed on all
-eight variants (lef 24 of 24 items, lvs 16 of 16, drc 8 of 8, logic 33 of 33, abutment 1 of 1).
+On 2026-12-20, after the NAND4 and the NOR2 joined the stack family with each device folded on its
+own, on 8 cores, the run took 58 s of wall time and 129 s of CPU time (44 s of it drawing the
+variants, most of that the NAND4 with one finger a device, whose offset search spans a cell widened
+for its landings). All five checks passed on all fifteen variants (lef 45 of 45 items, lvs 30 of 30,
+drc 15 of 15, logic 61 of 61, abutment 1 of 1, which laid 500 of the 645 side-by-side junctions).
 
 .. list-table::
    :header-rows: 1
 
    * - topology
-     - widths (um)
+     - widths (um), the table's where none is given
      - fingers
      - width (um)
    * - ``kumo_inv_1``
@@ -102,6 +104,35 @@ eight variants (lef 24 of 24 items, lvs 16 of 16, drc 8 of 8, logic 33 of 33, ab
      - n 0.96, p 1.24 (the widest rows)
      - 1
      - 1.92
+   * - ``kumo_nand2_1``
+     - nA 1.92, nB 1.92 (the inner node strapped across three diffusions)
+     - n 2, p 1
+     - 2.88
+   * - ``kumo_nand4f_1``
+     - p 1.24 each (the widest pMOS row)
+     - n 1 and 3, p 1
+     - 5.76
+   * - ``kumo_nand4f_1``
+     - p 0.3 each (the narrowest pMOS)
+     - n 1 and 3, p 1
+     - 5.76
+   * - ``kumo_nand4f_1``
+     - n 0.96 each (the width set by the Metal2 tracks of the landings)
+     - 1
+     - 4.80
+   * - ``kumo_nor2_1``
+     - n 0.3 each (the narrowest nMOS)
+     - n 1, p 2
+     - 2.88
+   * - ``kumo_nor2_1``
+     - n 0.96, p 2.48 (the widest rows)
+     - n 1, p 2
+     - 2.88
+   * - ``kumo_nor2_1``
+     - p 1.24 each (one finger a device)
+     - 1
+     - 1.92
 
 The record of the 0.5 um unit's variants, whose NAND2 drew one or two chain copies and failed M1.d on
-its one-chain straps without their growth, was superseded by this run.
+its one-chain straps without their growth, was superseded by the run of eight variants after the
+unit change, and that one by this run.

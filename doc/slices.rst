@@ -48,7 +48,9 @@ number follows from a kit rule, the rule is named.
        every signal pin on a Metal2 track of its own
    * - input pads
      - Metal1 0.24 um tall on the tracks at y = 1.68 um and 2.10 um, between the rows, with the poly
-       contact in the pad; at least 0.375 um long (M1.d)
+       contact in the pad; at least 0.375 um long (M1.d). An input of ``kumo_nand4f_1`` offers a
+       landing on two adjacent Metal2 tracks, 0.48 um apart, and a slice is at least as wide as its
+       landings and the output need
    * - output
      - 0.21 um wide where it crosses between the rows, so that a Via1 lands on it; where the output
        leaves more than one diffusion, a bus on the track at y = 2.52 um over the pMOS Activ
@@ -56,9 +58,19 @@ number follows from a kit rule, the rule is named.
      - nMOS contacts end 0.05 um below the Metal1 that keeps M1.b from the lower pad track (top at
        1.33 um), pMOS contacts start as far above the upper one (2.45 um), and a VDD contact under the
        bus starts at 2.87 um
+   * - inner-node straps
+     - Metal1 as tall as a contact, on one of two levels of each row: the outer level next to the rail
+       (a contact 0.07 um inside the Activ edge, Cnt.c) and the inner level 0.23 um further in, so that
+       a supply's Metal1 ending 0.05 um past an outer contact keeps M1.b from it. With a 0.96 um row
+       the nMOS levels are at 0.55 um and 0.94 um, the pMOS levels at 3.07 um and 2.68 um
 
 The rows leave room for exactly two Metal1 tracks between them once both are full, so the output does
-not cross between the rows except as 0.21 um verticals at the diffusions that carry it. The nMOS row
+not cross between the rows except as 0.21 um verticals at the diffusions that carry it. The inner
+strap level is drawn as far from the pads as the rules allow because a strap under a pad couples to
+the input. In the ``make quality`` runs of this change (2026-12-20), input A of ``kumo_nand4f_1``
+first carried 0.137 fF to the strap of ``n_1`` on an inner level at 1.17 um, and its wiring share was
+16.1%. Keeping pads off other inputs' poly brought it to 15.2%, and the inner level at 0.94 um to
+13.5%. The nMOS row
 holds 0.96 um, which is why the unit is 0.48 um: every device of the central cells is then a whole
 number of full fingers, except the unit inverter's own nMOS.
 
@@ -112,29 +124,48 @@ Families
    the bus joins them over the pMOS Activ.
 
 ``stack``
-   NAND forms (series nMOS) and NOR forms (series pMOS), one finger a device. The chain runs from the
-   output diffusion at the left end to the supply at the right. The parallel side alternates output
-   and supply, so the NAND2's pMOS read Y, VDD, Y and the bus joins the two ends below the middle
-   VDD contact. ``kumo_nand4f_1`` and ``kumo_nor2_1`` will join this family once it folds each device
-   on its own.
+   NAND forms (series nMOS) and NOR forms (series pMOS). Each device is folded on its own, into the
+   fewest fingers that fit its row, and the fingers of a device sit side by side and alternate
+   between its two nodes. A chain therefore starts on the output and each device starts on the node
+   that the one before it ends on. A device with an even count starts and ends on the same node, so
+   the NOR2's pMOS read ``p_1``, B, Y, B, ``p_1``, A, VDD, A, ``p_1``. An inner node that recurs is
+   contacted in every diffusion and joined by straps from each contact to the next. The parallel
+   devices sit on gate columns of their own inputs, and a gate column may carry a device on one row
+   only; the other row's diffusion then runs on under that gate, whose poly stops short of the
+   Activ (Gat.d). Of the placements that can be joined, the routine keeps the one with the least
+   output diffusion on the parallel row. The NAND2's pMOS therefore read VDD, Y, VDD, and the bus
+   joins the shared drain to the nMOS output at the left end.
 
-Both families hand their columns to one drawing routine (``draw_strip`` in ``template.py``). It tries
-every Activ offset on a 10 nm step and, where no offset leaves room for the pads, widens the interior
-diffusions in 10 nm steps. For each offset it places the input pads one at a time on the two tracks,
-each at the place with the least poly and Metal1 that keeps the kit's spacings (Gat.b, Gat.d, Cnt.e,
-M1.b, all Euclidean), and labels the output on a Metal2 track that no input uses. Of the offsets that
-draw, it keeps the one with the least pad wiring. The unit NAND2 needs its middle diffusion 0.05 um
-wider than the contacted pitch, so that A's pad clears both the output vertical and B's gate, and it
-still fits the kit's four sites.
+Both families hand their columns to one drawing routine (``draw_strip`` in ``template.py``). It first
+checks that each row is one unbroken strip and chooses the level of every strap. A strap may not pass
+over another net's contact on its own level, the supplies must reach their rail from the outer level
+and the output the other row from the inner one, and straps of two nets on one level must not overlap.
+The routine tries every choice of levels and keeps one with the fewest turns between them. In
+``kumo_nand4f_1`` the straps of ``n_1`` and ``n_3`` run on the inner level and that of ``n_2`` on the
+outer one. In ``kumo_nor2_1`` the strap of ``p_1`` turns at its middle diffusion, from the outer level
+over the output contact to the inner level under the VDD contact.
+
+The routine then tries every Activ offset on a 10 nm step and, where no offset leaves room for the
+pads, widens the first interior diffusion, the last, both, or all of them, in 10 nm steps. For each
+offset it places the input pads one at a time on the two tracks. Each pad goes where the poly and
+Metal1 that it adds, and the length over which they run along another input's poly or Metal1, are
+least, while it keeps the kit's spacings (Gat.b, Gat.d, Cnt.e, M1.b, all Euclidean). A gate with a
+device on one row is drawn as tall as it may grow while the pads are placed, so that no pad's poly
+crosses it, and then cut back to its row and its own pad. The output is labelled on a Metal2 track
+that no input uses. Of the offsets that draw, the routine keeps the one with the least pad wiring. The
+unit NAND2 and ``kumo_nand4f_1`` need their first interior diffusion 0.05 um wider than the contacted
+pitch, so that A's pad clears both the output vertical and B's gate.
 
 Each PCell takes the width in um of each device, named by its row and input (``nA``, ``pB``), and the
-table's sizes where none is given. The netlist generator takes the same widths, so the schematic
-always has the PCell's fingers. A width off the 5 nm grid, under 0.3 um, a finger that the family
-cannot fold onto its row, or rows of one strip whose fingers differ, are refused. Every refusal begins
+table's sizes where none is given. The netlist generator takes the same widths and folds them the same
+way, so the schematic always has the PCell's fingers, and the fingers of a device share its two nets.
+A width off the 5 nm grid or under 0.3 um is refused, and so are a finger count off the grid, a
+parallel device with more fingers than its input has gate columns, a row whose fingers differ, a
+chain that cannot share each diffusion, and inner nodes that cannot be strapped. Every refusal begins
 with the slice and its widths, for example ``kumo_nand2_1 at nA = 0.965, nB = 0.965, pA = 0.96, pB =
-0.96 um: nA does not fit the 0.96 um nMOS row in one finger, and the stack family draws every device
-as one finger``. ``tests/test_parameters.py`` holds a case at and just past each limit, and a test
-draws a spread of accepted widths and holds every Metal1 island to M1.d.
+0.96 um: nA in 2 equal fingers is off the 5 nm grid``. ``tests/test_parameters.py`` holds a case at
+and just past each limit, and a test draws a spread of accepted widths and holds every Metal1 island
+to M1.d.
 
 Pin names and directions come from the topology table (``kumo.topology.Cell.pins``): the PCells
 label the table's output net, the netlist generator writes it, and ``kumo.views.lef`` passes names,
@@ -161,13 +192,36 @@ Cells
      - 1.92 x 3.78
      - 7.26
      - ``sg13g2_nand2_1`` (n 0.74 in series, p 1.12), 7.26
+   * - ``kumo_nand4f_1``
+     - n A 0.96 next to Y, B, C and D 2.88 each as three 0.96 um fingers, in series; p 0.96 per input
+     - 5.76 x 3.78
+     - 21.77
+     - ``sg13g2_nand4_1`` (n 0.74 in series, p 1.12), 10.89
+   * - ``kumo_nor2_1``
+     - n 0.48 per input; p B 1.92 next to Y and A 1.92, each as two 0.96 um fingers, in series
+     - 2.88 x 3.78
+     - 10.89
+     - ``sg13g2_nor2_1`` (n 0.74, p 1.12 in series), 7.26
 
-Our cells are sized to the unit inverter (nMOS 0.48 um, pMOS 0.96 um), and a NAND2 of logical
-effort 4/3 pulls down as strongly as that inverter, so its series nMOS are twice the unit. The kit's
-NAND2 keeps the inverter's nMOS width in series and pulls down half as strongly as its own inverter.
-Areas are the ``lvs`` figures of ``signoff run signoff/kumo.toml``.
+Our cells are sized to the unit inverter (nMOS 0.48 um, pMOS 0.96 um). A NAND2 of logical effort 4/3
+pulls down as strongly as that inverter, so its series nMOS are twice the unit. The kit's NAND2 keeps
+the inverter's nMOS width in series and pulls down half as strongly as its own inverter. The same
+holds for the NAND4 and the NOR2. The series nMOS of ``kumo_nand4f_1`` (0.96 um next to Y, then three
+devices of 2.88 um) pull down like one unit nMOS, while the four 0.74 um devices of
+``sg13g2_nand4_1`` pull down like one of 0.185 um. The series pMOS of ``kumo_nor2_1`` pull up like one
+unit pMOS (0.96 um), and those of ``sg13g2_nor2_1`` like one of 0.56 um. ``sg13g2_nor2_2`` (p 2.24 um in series, n 1.48 um
+per input) is as large as ``kumo_nor2_1`` and drives more on both rows, because its nMOS fill the row
+in two fingers while ours are the unit. The NAND4 needs 12 sites because every one of its eleven
+nMOS diffusions is contacted; the kit has no NAND4 at our drive. Areas are the ``lvs`` figures of
+``signoff run signoff/kumo.toml``.
 
 Pictures of the slices, made by ``make pictures``, are in ``doc/pictures/``.
+
+.. image:: pictures/kumo_nand4f_1.png
+   :width: 60%
+
+.. image:: pictures/kumo_nor2_1.png
+   :width: 30%
 
 Cell quality
 ------------
@@ -190,9 +244,11 @@ their non-controlling level.
 The plan bounds two figures at ``typ_1p20V_25C``, as ``[[spec]]`` rows of ``signoff/kumo.toml`` that
 ``signoff`` judges on its own run of the bench: the FO4 delay times area of ``kumo_inv_1`` and
 ``kumo_nand2_1`` at most 1.1 times that of ``sg13g2_inv_1`` and ``sg13g2_nand2_1``, and every
-input's wiring under 15% of its pin capacitance. ``signoff``'s ``max`` lets a value equal to the bound
-pass, so the bench prints the judged figures to ten digits. The NOR2 and the NAND4 will be reported
-beside the kit's without a delay-area bound (design review U1 and U2).
+input's wiring under 15% of its pin capacitance, on all four cells. ``signoff``'s ``max`` lets a value
+equal to the bound pass, so the bench prints the judged figures to ten digits. The NOR2 and the NAND4
+are reported beside the kit's without a delay-area bound (design review U1 and U2). The FO4 load of
+an input is four copies of the cell on that input, so the slow inputs of ``kumo_nand4f_1``, with
+twice the pin capacitance of A, drive twice the load.
 
 The tables below are written by ``make quality`` (``python -m kumo.char.quality --out
 build/results``) and copied to ``doc/results/`` by ``make views``; ``signoff``'s ``rebuilt`` check
@@ -202,12 +258,21 @@ holds them equal to a fresh run. These are from the run of 2026-12-20 on this ch
 
 .. include:: results/quality_typ_0p60V_25C.rst
 
-Both our cells meet both bounds at 1.2 V. The NAND2 is faster than the kit's at the same area
-because its series nMOS are 0.96 um against the kit's 0.74 um, and its inputs carry less wiring. The
-inverter is 6% slower than the kit's in FO4 and has 22% less pin capacitance, since its devices are
-the unit's (0.48 um and 0.96 um against 0.74 um and 1.12 um). Its wiring is the kit's, so its
-wiring share is the higher of the two. At 0.6 V the inverter's delay-area product is 11% over the
-kit's (1.110), which the plan does not bound.
+All four cells meet their bounds at 1.2 V. The NAND2 is faster than the kit's at the same area
+because its series nMOS are 0.96 um against the kit's 0.74 um, its pMOS share one drain, and its
+inputs carry less wiring. The inverter is 6% slower than the kit's in FO4 and has 22% less pin
+capacitance, since its devices are the unit's (0.48 um and 0.96 um against 0.74 um and 1.12 um). Its
+wiring is the kit's, so its wiring share is the higher of the two. At 0.6 V the inverter's delay-area
+product is 11% over the kit's (1.110), which the plan does not bound.
+
+``kumo_nand4f_1`` is 2.39 times the kit's NAND4 in FO4 delay times area, and ``kumo_nor2_1`` 1.59
+times the kit's NOR2. Input A of the NAND4 has 86 ps of FO4 delay against the 134 to 138 ps of every
+input of ``sg13g2_nand4_1``, which is what the favoured input is for. Its slow inputs take 152 to
+165 ps into a load twice as large. Its wiring share is highest on A (0.135), whose pad reaches the
+two Metal2 tracks right of the output vertical.
+
+The NAND2 of the previous drawing, with the pMOS reading Y, VDD, Y, gave 82.0 ps on B and 0.974 times
+the kit's product on the same bench.
 
 The first landing's cells (0.5 um unit, the NAND2 as two chains of half-width devices) gave, on the
 same bench in a scratch worktree of that commit: ``kumo_inv_1`` 2.55 fF, 0.376 fF of wiring (0.147),

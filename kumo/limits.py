@@ -21,6 +21,13 @@ VARIANTS = (
     ("kumo_nand2_1", {"nA": 0.96, "nB": 0.96, "pA": 0.98, "pB": 0.98}),   # the widest pMOS with a pad at 2.10 um
     ("kumo_nand2_1", {"nA": 0.96, "nB": 0.96, "pA": 0.985, "pB": 0.985}), # both pads at 1.68 um
     ("kumo_nand2_1", {"nA": 0.96, "nB": 0.96, "pA": 1.24, "pB": 1.24}),
+    ("kumo_nand2_1", {"nA": 1.92, "nB": 1.92}),                  # two fingers a device, n_1 strapped on three
+    ("kumo_nand4f_1", {"pA": 1.24, "pB": 1.24, "pC": 1.24, "pD": 1.24}),  # the widest pMOS row
+    ("kumo_nand4f_1", {"pA": 0.3, "pB": 0.3, "pC": 0.3, "pD": 0.3}),      # the narrowest pMOS
+    ("kumo_nand4f_1", {"nA": 0.96, "nB": 0.96, "nC": 0.96, "nD": 0.96}),  # one finger a device, the width set by the tracks
+    ("kumo_nor2_1", {"nA": 0.3, "nB": 0.3}),
+    ("kumo_nor2_1", {"nA": 0.96, "nB": 0.96, "pA": 2.48, "pB": 2.48}),    # the widest rows
+    ("kumo_nor2_1", {"pA": 1.24, "pB": 1.24}),                            # one finger a device
 )
 
 

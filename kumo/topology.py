@@ -24,6 +24,7 @@ class Cell:
     pull_down: tuple                  # parallel branches from Y to VSS, each a series chain of (input, units)
     pull_up: tuple                    # parallel branches from Y to VDD
     output: str = "Y"
+    input_tracks: int = 1             # adjacent Metal2 tracks on which each input offers a Via1 landing
 
     @property
     def pins(self):
@@ -59,6 +60,15 @@ CELLS = {
         Cell("kumo_nand2_1", "stack", ("A", "B"), "~(A & B)",
              pull_down=((("A", 2), ("B", 2)),),
              pull_up=((("A", 2),), (("B", 2),))),
+        # A is the favoured input, next to Y; the macro programs each row's word by the Via1 it places
+        # on one of two address lines, so every input offers a landing under both
+        Cell("kumo_nand4f_1", "stack", ("A", "B", "C", "D"), "~(A & B & C & D)",
+             pull_down=((("A", 2), ("B", 6), ("C", 6), ("D", 6)),),
+             pull_up=((("A", 2),), (("B", 2),), (("C", 2),), (("D", 2),)),
+             input_tracks=2),
+        Cell("kumo_nor2_1", "stack", ("A", "B"), "~(A | B)",
+             pull_down=((("A", 1),), (("B", 1),)),
+             pull_up=((("B", 4), ("A", 4)),)),
     )
 }
 
@@ -137,21 +147,22 @@ def folding(cell, nm):
     """Fingers of each device as (count, finger width in nm).
 
     The inverter family folds both devices by one count, so their gates share columns. The stack
-    family draws every device as one finger.
+    family folds each device by the fewest fingers that fit its row.
     """
     title = where(cell, nm)
     if cell.family == "inverter":
-        count = max(math.ceil(width / ROW_NM[key[0]]) for key, width in nm.items())
+        common = max(math.ceil(width / ROW_NM[key[0]]) for key, width in nm.items())
+        counts = dict.fromkeys(nm, common)
     elif cell.family == "stack":
-        count = 1
+        counts = {key: math.ceil(width / ROW_NM[key[0]]) for key, width in nm.items()}
     else:
         raise TopologyError(f"topology: {cell.name} is of no family that folds devices ({cell.family!r})")
     folded = {}
     for key, width in nm.items():
-        side = key[0]
-        if width > ROW_NM[side] * count:
-            raise TopologyError(f"{title}: {key} does not fit the {ROW_NM[side] / 1000:g} um {POLARITY[side]} "
-                                f"row in one finger, and the {cell.family} family draws every device as one finger")
+        count = counts[key]
+        if width > ROW_NM[key[0]] * count:
+            raise TopologyError(f"{title}: {key} does not fit the {ROW_NM[key[0]] / 1000:g} um {POLARITY[key[0]]} "
+                                f"row in {count} fingers, the count that the {cell.family} family gives it")
         finger = width / count
         if finger % GRID_NM:
             raise TopologyError(f"{title}: {key} in {count} equal fingers is off the {GRID_NM} nm grid")
@@ -163,27 +174,24 @@ def folding(cell, nm):
 
 
 def devices(cell, widths=None):
-    """Flat device list, every finger a device, nets named as in the schematic."""
+    """Flat device list, every finger a device, nets named as in the schematic.
+
+    The fingers of a device share its two nets: the layout joins the inner nodes of a folded chain
+    in Metal1.
+    """
     nm = sizes(cell, widths)
     folded = folding(cell, nm)
     found = []
     for side, branches, supply in cell.networks():
         model = NMOS if side == "n" else PMOS
         for branch, chain in enumerate(branches):
-            if len(chain) == 1:
-                (gate, _), = chain
-                count, finger = folded[f"{side}{gate}"]
-                for copy in range(count):
-                    suffix = f"_{copy}" if count > 1 else ""
-                    found.append(Device(f"M{side.upper()}{gate}{branch}{suffix}", model, cell.output, gate, supply,
-                                        supply, finger / 1000))
-                continue
-            if any(folded[f"{side}{gate}"][0] > 1 for gate, _ in chain):
-                raise TopologyError(f"{where(cell, nm)}: a series chain is drawn with one finger a device")
             upper = cell.output
             for position, (gate, _) in enumerate(chain):
                 lower = supply if position == len(chain) - 1 else f"{side}{branch}_{gate}"
-                found.append(Device(f"M{side.upper()}{gate}{branch}", model, upper, gate, lower, supply,
-                                    folded[f"{side}{gate}"][1] / 1000))
+                count, finger = folded[f"{side}{gate}"]
+                for copy in range(count):
+                    suffix = f"_{copy}" if count > 1 else ""
+                    found.append(Device(f"M{side.upper()}{gate}{branch}{suffix}", model, upper, gate, lower, supply,
+                                        finger / 1000))
                 upper = lower
     return found

@@ -35,10 +35,71 @@ def test_nand2_devices_one_finger_each():
     assert shape(found) == shape(expected)
 
 
+def chain(found, model, start):
+    """Gates met walking a series chain from `start`, with the finger count and width of each."""
+    steps, node = [], start
+    while True:
+        ahead = [device for device in found if device.model == model and node in (device.drain, device.source)
+                 and (device.drain, device.source) != (node, node)]
+        ahead = [device for device in ahead if not steps or device.gate != steps[-1][0]]
+        if not ahead:
+            return steps, node
+        gates = {device.gate for device in ahead}
+        assert len(gates) == 1, (node, gates)
+        fingers = ahead
+        far = {device.source if device.drain == node else device.drain for device in fingers}
+        assert len(far) == 1, (node, far)       # the fingers of a device share both its nets
+        steps.append((gates.pop(), len(fingers), {round(device.width_um, 4) for device in fingers}))
+        node = far.pop()
+
+
+def test_nand4f_devices():
+    # n: Y - A (one 0.96 um finger) - B, C, D (three 0.96 um fingers each) - VSS; p: four 0.96 um in parallel
+    found = devices(CELLS["kumo_nand4f_1"])
+    steps, end = chain(found, "sg13_lv_nmos", "Y")
+    assert steps == [("A", 1, {0.96}), ("B", 3, {0.96}), ("C", 3, {0.96}), ("D", 3, {0.96})] and end == "VSS"
+    assert {device.bulk for device in found if device.model == "sg13_lv_nmos"} == {"VSS"}
+    expected = [Device("", "sg13_lv_pmos", "Y", gate, "VDD", "VDD", 0.96) for gate in "ABCD"]
+    assert shape(device for device in found if device.model == "sg13_lv_pmos") == shape(expected)
+    assert len(found) == 14
+
+
+def test_nor2_devices():
+    # n: 0.48 um each in parallel; p: Y - B (two 0.96 um fingers) - A (two 0.96 um fingers) - VDD
+    found = devices(CELLS["kumo_nor2_1"])
+    steps, end = chain(found, "sg13_lv_pmos", "Y")
+    assert steps == [("B", 2, {0.96}), ("A", 2, {0.96})] and end == "VDD"
+    assert {device.bulk for device in found if device.model == "sg13_lv_pmos"} == {"VDD"}
+    expected = [Device("", "sg13_lv_nmos", "Y", gate, "VSS", "VSS", 0.48) for gate in "AB"]
+    assert shape(device for device in found if device.model == "sg13_lv_nmos") == shape(expected)
+    assert len(found) == 6
+
+
+def test_nand4f_spice_text():
+    text = spice(CELLS["kumo_nand4f_1"])
+    assert ".subckt kumo_nand4f_1 A B C D Y VDD VSS" in text
+    assert "XMNA0 Y A n0_A VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1" in text
+    assert [line.split()[:5] for line in text.splitlines() if line.startswith("XMNB0_")] == [
+        [f"XMNB0_{copy}", "n0_A", "B", "n0_B", "VSS"] for copy in range(3)]
+    assert "XMND0_2 n0_C D VSS VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1" in text
+
+
+def test_folded_devices_at_given_widths():
+    found = devices(CELLS["kumo_nor2_1"], {"pA": 1.25, "pB": 2.48, "nA": 0.3})
+    steps, end = chain(found, "sg13_lv_pmos", "Y")
+    assert steps == [("B", 2, {1.24}), ("A", 2, {0.625})] and end == "VDD"
+    assert sorted((device.gate, device.width_um) for device in found if device.model == "sg13_lv_nmos") == [
+        ("A", 0.3), ("B", 0.48)]
+
+
 def test_total_widths_follow_the_units():
     # unit nMOS 0.48 um; the inverter is n 1, p 2; the NAND2 is n 2 + 2, p 2 each
+    # the NAND4 is n 2 next to Y and 6 on B, C and D, p 2 each; the NOR2 n 1 each, p 4 + 4
     for name, widths in {"kumo_inv_1": {("n", "A"): 0.48, ("p", "A"): 0.96},
-                         "kumo_nand2_1": {("n", "A"): 0.96, ("n", "B"): 0.96, ("p", "A"): 0.96, ("p", "B"): 0.96}}.items():
+                         "kumo_nand2_1": {("n", "A"): 0.96, ("n", "B"): 0.96, ("p", "A"): 0.96, ("p", "B"): 0.96},
+                         "kumo_nand4f_1": {("n", "A"): 0.96, ("n", "B"): 2.88, ("n", "C"): 2.88, ("n", "D"): 2.88,
+                                           ("p", "A"): 0.96, ("p", "B"): 0.96, ("p", "C"): 0.96, ("p", "D"): 0.96},
+                         "kumo_nor2_1": {("n", "A"): 0.48, ("n", "B"): 0.48, ("p", "A"): 1.92, ("p", "B"): 1.92}}.items():
         total = Counter()
         for device in devices(CELLS[name]):
             total[(device.model[-4], device.gate)] += device.width_um
@@ -57,6 +118,9 @@ def test_verilog_function():
     text = verilog(CELLS["kumo_nand2_1"])
     assert "module kumo_nand2_1 (Y, A, B);" in text
     assert "assign Y = ~(A & B);" in text
+    assert "module kumo_nand4f_1 (Y, A, B, C, D);" in verilog(CELLS["kumo_nand4f_1"])
+    assert "assign Y = ~(A & B & C & D);" in verilog(CELLS["kumo_nand4f_1"])
+    assert "assign Y = ~(A | B);" in verilog(CELLS["kumo_nor2_1"])
 
 
 def test_devices_at_given_widths():

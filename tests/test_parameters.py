@@ -58,7 +58,7 @@ def test_devices_are_folded_alike():
         folding(cell, sizes(cell, {"nA": 2.865, "pA": 5.75}))
 
 
-# NAND2: one finger a device, the fingers of each row of one width
+# NAND2: each device folded on its own, the fingers of each row of one width
 @pytest.mark.parametrize("widths", [None, nand2(0.3, 0.3), nand2(0.96, 0.3), nand2(0.96, 0.98),
                                     nand2(0.96, 0.985), nand2(0.96, 1.24)])
 def test_nand2_at_the_limits_is_drawn(widths):
@@ -67,11 +67,13 @@ def test_nand2_at_the_limits_is_drawn(widths):
 
 
 @pytest.mark.parametrize("widths, words", [
-    (nand2(0.965, 0.96), "nA does not fit the 0.96 um nMOS row in one finger"),
-    (nand2(0.96, 1.245), "pA does not fit the 1.24 um pMOS row in one finger"),
+    (nand2(0.965, 0.96), "nA in 2 equal fingers is off the 5 nm grid"),      # 0.96 um a finger is the most
+    (nand2(0.96, 1.245), "pA in 2 equal fingers is off the 5 nm grid"),      # and 1.24 um on the pMOS row
+    (nand2(0.96, 1.3), "pA needs 2 fingers, more than the 1 gate column"),
     (nand2(0.295, 0.96), "nA = 0.295 um is narrower than 0.3 um"),
     (nand2(0.962, 0.96), "nA = 0.962 um is off the 5 nm grid"),
     ({"nA": 0.96, "nB": 0.6}, "nMOS fingers must share one width"),
+    ({"nA": 0.97}, "nMOS fingers must share one width, found \\[485, 960\\]"),
     ({"pB": 0.5}, "pMOS fingers must share one width"),
     ({"nC": 0.5}, "nC is no device"),
 ])
@@ -79,6 +81,61 @@ def test_nand2_refuses_what_cannot_be_drawn(widths, words):
     with pytest.raises(TopologyError, match=words) as refusal:
         stack.build("kumo_nand2_1", widths)
     assert refusal.match("^kumo_nand2_1")
+
+
+def test_nand2_with_two_fingers_a_device_shares_its_inner_node():
+    piece = stack.build("kumo_nand2_1", nand2(1.92, 0.96))
+    inner = {box.center().x for kind, box, net in piece.boxes
+             if kind == "Cont" and net not in ("A", "B", "Y", "VDD", "VSS")}
+    assert len(inner) == 3        # n_1 | A | Y | A | n_1 | B | VSS | B | n_1
+
+
+# NAND4 AND NOR2: each device folded on its own
+def nand4(a, slow, p=0.96):
+    return {"nA": a, "nB": slow, "nC": slow, "nD": slow, "pA": p, "pB": p, "pC": p, "pD": p}
+
+
+def nor2(n, p):
+    return {"nA": n, "nB": n, "pA": p, "pB": p}
+
+
+@pytest.mark.parametrize("name, widths", [
+    ("kumo_nand4f_1", None), ("kumo_nand4f_1", nand4(0.96, 2.88, 1.24)), ("kumo_nand4f_1", nand4(0.96, 2.88, 0.3)),
+    ("kumo_nor2_1", None), ("kumo_nor2_1", nor2(0.3, 1.92)), ("kumo_nor2_1", nor2(0.96, 1.92)),
+    ("kumo_nor2_1", nor2(0.48, 2.48)), ("kumo_nor2_1", nor2(0.48, 1.24)),
+])
+def test_nand4_and_nor2_at_the_limits_are_drawn(name, widths):
+    assert stack.build(name, widths).width % 480 == 0
+
+
+@pytest.mark.parametrize("name, widths, words", [
+    ("kumo_nand4f_1", nand4(0.96, 2.885), "nB in 4 equal fingers is off the 5 nm grid"),
+    ("kumo_nand4f_1", nand4(0.965, 2.88), "nA in 2 equal fingers is off the 5 nm grid"),
+    ("kumo_nand4f_1", nand4(0.96, 2.88, 1.245), "pA in 2 equal fingers is off the 5 nm grid"),
+    ("kumo_nand4f_1", nand4(0.96, 2.9), "no order of the folded nMOS chain shares every diffusion"),
+    ("kumo_nand4f_1", nand4(0.3, 0.9), "nMOS fingers must share one width"),
+    ("kumo_nand4f_1", nand4(0.96, 2.88, 0.295), "pA = 0.295 um is narrower than 0.3 um"),
+    ("kumo_nand4f_1", {"nE": 0.96}, "nE is no device"),
+    ("kumo_nor2_1", nor2(0.295, 1.92), "nA = 0.295 um is narrower than 0.3 um"),
+    ("kumo_nor2_1", nor2(0.965, 1.92), "nA in 2 equal fingers is off the 5 nm grid"),
+    ("kumo_nor2_1", nor2(0.48, 2.485), "pB in 3 equal fingers is off the 5 nm grid"),
+    ("kumo_nor2_1", nor2(1.92, 1.92), "the inner nodes cannot be strapped on two levels"),
+    ("kumo_nor2_1", {"pA": "1.92"}, "pA = '1.92' is not a width"),
+])
+def test_nand4_and_nor2_refuse_what_cannot_be_drawn(name, widths, words):
+    with pytest.raises(TopologyError, match=words) as refusal:
+        stack.build(name, widths)
+    assert refusal.match(f"^{name}")
+
+
+def test_stack_family_folds_each_device_on_its_own():
+    cell = CELLS["kumo_nand4f_1"]
+    assert folding(cell, sizes(cell)) == {"nA": (1, 960), "nB": (3, 960), "nC": (3, 960), "nD": (3, 960),
+                                          "pA": (1, 960), "pB": (1, 960), "pC": (1, 960), "pD": (1, 960)}
+    cell = CELLS["kumo_nor2_1"]
+    assert folding(cell, sizes(cell)) == {"nA": (1, 480), "nB": (1, 480), "pB": (2, 960), "pA": (2, 960)}
+    assert folding(cell, sizes(cell, nor2(0.48, 1.25))) == {"nA": (1, 480), "nB": (1, 480),
+                                                            "pA": (2, 625), "pB": (2, 625)}
 
 
 # PCELL TEXT
@@ -109,6 +166,11 @@ def variants():
     for n in (0.3, 0.5, 0.72, 0.96):
         for p in (0.3, 0.6, 0.96, 0.98, 1.1, 1.24):
             yield "kumo_nand2_1", stack.build("kumo_nand2_1", nand2(n, p))
+    for p in (0.3, 0.96, 1.24):
+        yield "kumo_nand4f_1", stack.build("kumo_nand4f_1", nand4(0.96, 2.88, p))
+    for n in (0.3, 0.48, 0.96):
+        for p in (1.24, 1.92, 2.48):
+            yield "kumo_nor2_1", stack.build("kumo_nor2_1", nor2(n, p))
 
 
 def test_every_drawn_metal_meets_the_area_rule():
@@ -118,7 +180,7 @@ def test_every_drawn_metal_meets_the_area_rule():
         for net in {net for kind, _, net in piece.boxes if kind == "Metal1"}:
             for polygon in db.Region(piece.on("Metal1", net)).merged().each():
                 assert polygon.area() >= RULES["M1.d"], (piece.title, net, polygon.area())
-    assert count > 40
+    assert count > 50
 
 
 @pytest.mark.parametrize("family, name", [(inverter, "kumo_nand2_1"), (stack, "kumo_inv_1"),

@@ -109,3 +109,59 @@ def test_output_is_named_by_the_table(name):
     piece = module.draw(cell)
     assert {net for net, _, _ in piece.labels} == set(cell.ports)
     assert "Y" not in {net for _, _, net in piece.boxes}
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_every_input_offers_a_landing_on_each_of_its_tracks(name):
+    # the NAND4 offers two, 0.48 um apart, so that the tiler sets each row's word by its Via1 alone
+    piece, layout, cell = drawn(name)
+    count = CELLS[name].input_tracks
+    pins = region(layout, cell, "Metal1.pin")
+    for net, x, y in piece.labels:
+        if net not in CELLS[name].inputs:
+            continue
+        for track in range(x, x + count * 480, 480):
+            assert 0 < track < piece.width
+            assert (db.Region(db.Box(track - 145, y - 105, track + 145, y + 105)) - pins).is_empty(), (net, track)
+        (pad,) = piece.on("Metal1", net)
+        assert pad.width() <= count * 480 + 480, "a pad runs across the cell"
+
+
+def contacts_of(piece, net):
+    return [box for kind, box, owner in piece.boxes if kind == "Cont" and owner == net]
+
+
+def test_nand4_inner_nodes_are_strapped_on_two_levels():
+    piece, _, _ = drawn("kumo_nand4f_1")
+    levels = {}
+    for net, count in (("n_1", 2), ("n_2", 3), ("n_3", 3)):
+        found = contacts_of(piece, net)
+        assert len(found) == count       # one contact a diffusion, on the level of its strap
+        assert db.Region(piece.on("Metal1", net)).merged().count() == 1
+        levels[net] = {box.bottom for box in found}
+    # n_2 runs under the contacts of n_1 and n_3, which pass over it next to the pads
+    assert levels["n_1"] == levels["n_3"] == {940} and levels["n_2"] == {550}
+    # VSS under the strap of n_3 is contacted on the outer level only
+    vss = [box for box in contacts_of(piece, "VSS") if 300 < box.bottom < 1440]
+    assert {box.bottom for box in vss} >= {550} and min(box.bottom for box in vss) == 550
+
+
+def test_nor2_strap_turns_between_the_levels_of_the_pmos_row():
+    piece, _, _ = drawn("kumo_nor2_1")
+    found = contacts_of(piece, "p_1")
+    by_x = {}
+    for box in found:
+        by_x.setdefault(box.center().x, set()).add(box.bottom)
+    assert len(by_x) == 3 and sorted(len(levels) for levels in by_x.values()) == [1, 1, 2]
+    assert db.Region(piece.on("Metal1", "p_1")).merged().count() == 1
+
+
+def test_gates_of_one_row_end_at_their_pad():
+    piece, _, _ = drawn("kumo_nand4f_1")
+    p_activ = min(box.bottom for box in piece.on("Activ") if 1750 < box.bottom < 3600)
+    for net in "BCD":
+        columns = [box for box in piece.on("GatPoly", net) if box.width() == 130]
+        short = [box for box in columns if box.top < p_activ]
+        assert len(short) == 2      # two of three fingers have no pMOS
+        (band,) = [box for box in piece.on("GatPoly", net) if box.height() == 300]
+        assert all(box.top == max(band.top, 1440 + 180) for box in short)

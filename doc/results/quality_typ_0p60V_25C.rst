@@ -43,23 +43,23 @@
      - A
      - 7.26
      - 3.08
-     - 0.356
-     - 0.116
-     - 924.3
-     - 905.0
-     - 914.7
-     - 7053
-     - 0.912
+     - 0.355
+     - 0.115
+     - 896.8
+     - 875.4
+     - 886.1
+     - 6605
+     - 0.854
      - 19.7
    * -
      - B
      -
-     - 2.88
-     - 0.356
-     - 0.124
-     - 922.7
-     - 1021.1
-     - 971.9
+     - 2.72
+     - 0.287
+     - 0.106
+     - 860.8
+     - 959.2
+     - 910.0
      -
      -
      -
@@ -84,6 +84,150 @@
      - 1019.9
      - 1110.4
      - 1065.1
+     -
+     -
+     -
+   * - ``kumo_nand4f_1``
+     - A
+     - 21.77
+     - 3.22
+     - 0.465
+     - 0.144
+     - 1048.8
+     - 1016.4
+     - 1032.6
+     - 40054
+     - 1.848
+     - 19.9
+   * -
+     - B
+     -
+     - 5.87
+     - 0.712
+     - 0.121
+     - 1747.4
+     - 1865.5
+     - 1806.4
+     -
+     -
+     -
+   * -
+     - C
+     -
+     - 5.46
+     - 0.541
+     - 0.099
+     - 1742.9
+     - 1862.6
+     - 1802.7
+     -
+     -
+     -
+   * -
+     - D
+     -
+     - 5.35
+     - 0.513
+     - 0.096
+     - 1756.3
+     - 1922.9
+     - 1839.6
+     -
+     -
+     -
+   * - ``sg13g2_nand4_1``
+     - A
+     - 10.89
+     - 3.22
+     - 0.563
+     - 0.175
+     - 1937.0
+     - 2045.1
+     - 1991.1
+     - 21675
+     -
+     - 12.7
+   * -
+     - B
+     -
+     - 2.81
+     - 0.464
+     - 0.165
+     - 1820.4
+     - 2128.4
+     - 1974.4
+     -
+     -
+     -
+   * -
+     - C
+     -
+     - 2.71
+     - 0.383
+     - 0.141
+     - 1788.9
+     - 2145.8
+     - 1967.4
+     -
+     -
+     -
+   * -
+     - D
+     -
+     - 2.65
+     - 0.368
+     - 0.139
+     - 1772.8
+     - 2163.0
+     - 1967.9
+     -
+     -
+     -
+   * - ``kumo_nor2_1``
+     - A
+     - 10.89
+     - 3.20
+     - 0.381
+     - 0.119
+     - 1256.0
+     - 1114.7
+     - 1185.4
+     - 12905
+     - 1.710
+     - 30.4
+   * -
+     - B
+     -
+     - 3.54
+     - 0.470
+     - 0.133
+     - 1014.3
+     - 1102.8
+     - 1058.5
+     -
+     -
+     -
+   * - ``sg13g2_nor2_1``
+     - A
+     - 7.26
+     - 2.83
+     - 0.400
+     - 0.141
+     - 1060.5
+     - 1018.9
+     - 1039.7
+     - 7546
+     -
+     - 20.4
+   * -
+     - B
+     -
+     - 2.98
+     - 0.390
+     - 0.131
+     - 943.9
+     - 1030.1
+     - 987.0
      -
      -
      -

@@ -43,23 +43,23 @@
      - A
      - 7.26
      - 3.30
-     - 0.356
+     - 0.355
      - 0.108
-     - 76.1
-     - 77.5
-     - 76.8
-     - 595
-     - 0.974
+     - 74.0
+     - 75.2
+     - 74.6
+     - 562
+     - 0.919
      - 44.6
    * -
      - B
      -
-     - 3.17
-     - 0.356
-     - 0.112
-     - 81.2
-     - 82.9
-     - 82.0
+     - 3.00
+     - 0.287
+     - 0.096
+     - 76.3
+     - 78.5
+     - 77.4
      -
      -
      -
@@ -84,6 +84,150 @@
      - 79.8
      - 88.6
      - 84.2
+     -
+     -
+     -
+   * - ``kumo_nand4f_1``
+     - A
+     - 21.77
+     - 3.44
+     - 0.465
+     - 0.135
+     - 86.5
+     - 86.3
+     - 86.4
+     - 3601
+     - 2.390
+     - 51.7
+   * -
+     - B
+     -
+     - 6.63
+     - 0.712
+     - 0.107
+     - 162.9
+     - 141.1
+     - 152.0
+     -
+     -
+     -
+   * -
+     - C
+     -
+     - 6.24
+     - 0.541
+     - 0.087
+     - 168.1
+     - 144.9
+     - 156.5
+     -
+     -
+     -
+   * -
+     - D
+     -
+     - 6.15
+     - 0.513
+     - 0.083
+     - 182.2
+     - 148.6
+     - 165.4
+     -
+     -
+     -
+   * - ``sg13g2_nand4_1``
+     - A
+     - 10.89
+     - 3.42
+     - 0.563
+     - 0.165
+     - 120.4
+     - 148.0
+     - 134.2
+     - 1507
+     -
+     - 46.6
+   * -
+     - B
+     -
+     - 3.06
+     - 0.464
+     - 0.152
+     - 118.9
+     - 152.5
+     - 135.7
+     -
+     -
+     -
+   * -
+     - C
+     -
+     - 2.97
+     - 0.383
+     - 0.129
+     - 120.2
+     - 153.8
+     - 137.0
+     -
+     -
+     -
+   * -
+     - D
+     -
+     - 2.91
+     - 0.368
+     - 0.127
+     - 121.8
+     - 155.0
+     - 138.4
+     -
+     -
+     -
+   * - ``kumo_nor2_1``
+     - A
+     - 10.89
+     - 3.48
+     - 0.381
+     - 0.109
+     - 96.3
+     - 104.3
+     - 100.3
+     - 1092
+     - 1.594
+     - 65.6
+   * -
+     - B
+     -
+     - 3.76
+     - 0.470
+     - 0.125
+     - 83.3
+     - 97.2
+     - 90.2
+     -
+     -
+     -
+   * - ``sg13g2_nor2_1``
+     - A
+     - 7.26
+     - 3.06
+     - 0.400
+     - 0.131
+     - 99.0
+     - 89.8
+     - 94.4
+     - 685
+     -
+     - 43.0
+   * -
+     - B
+     -
+     - 3.18
+     - 0.390
+     - 0.123
+     - 92.2
+     - 87.4
+     - 89.8
      -
      -
      -

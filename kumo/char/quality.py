@@ -16,7 +16,8 @@ from kumo.char.runner import PROGRAM, Pool, Run, RunError, spice_number
 from kumo.files import OutputError, folder, write_whole
 from kumo.topology import CELLS
 
-KIT_OF = {"kumo_inv_1": "sg13g2_inv_1", "kumo_nand2_1": "sg13g2_nand2_1"}
+KIT_OF = {"kumo_inv_1": "sg13g2_inv_1", "kumo_nand2_1": "sg13g2_nand2_1",
+          "kumo_nand4f_1": "sg13g2_nand4_1", "kumo_nor2_1": "sg13g2_nor2_1"}
 CORNERS = ("typ_1p20V_25C", "typ_0p60V_25C")      # of the committed tables in doc/results
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_OUTPUT = "Y"

@@ -88,6 +88,13 @@ class Slice:
     def label(self, net, x, y):
         self.labels.append((net, x, y))
 
+    def reshape(self, shape, box):
+        for position, (kind, old, net) in enumerate(self.boxes):
+            if old is shape:
+                self.boxes[position] = (kind, box, net)
+                return
+        raise KeyError(shape)
+
     def on(self, layer, net=None):
         return [shape for kind, shape, owner in self.boxes if kind == layer and (net is None or owner == net)]
 
@@ -123,14 +130,22 @@ class Slice:
 
 @dataclass
 class Diffusion:
-    n: tuple = None        # (net, contacted)
+    n: tuple = None        # (net, contacted), or None where the row has no Activ
     p: tuple = None
 
 
 @dataclass
 class Gate:
-    n: tuple = None        # (input, finger width in nm)
+    n: tuple = None        # (input, finger width in nm), or None where the row has no device
     p: tuple = None
+
+
+SIDES = ("n", "p")
+SUPPLIES = {"n": "VSS", "p": "VDD"}
+
+
+def contacted(column):
+    return any(side and side[1] for side in (column.n, column.p))
 
 
 def column_positions(columns, stretch=None):
@@ -146,14 +161,13 @@ def column_positions(columns, stretch=None):
             places.append(x)
             x += RULES["Gat.a"]
             continue
-        contacted = any(side and side[1] for side in (column.n, column.p))
         if index in (0, last):
-            if not contacted:
+            if not contacted(column):
                 raise TopologyError("a strip must end on a contacted diffusion")
             places.append(x + (RULES["Cnt.c"] + CONT_HALF if index == 0 else RULES["Cnt.f"] + CONT_HALF))
             x += END_REGION
         else:
-            region = (CONTACTED_GAP if contacted else RULES["Gat.b"]) + stretch.get(index, 0)
+            region = (CONTACTED_GAP if contacted(column) else RULES["Gat.b"]) + stretch.get(index, 0)
             places.append(x + region // 2)
             x += region
     return places, x
@@ -208,7 +222,7 @@ def draw_family(cell, widths, family, columns_for):
     if cell.family != family:
         raise TopologyError(f"topology: {cell.name!r} is not of the {family} family")
     nm = sizes(cell, widths)
-    return draw_strip(where(cell, nm), columns_for(cell, nm), cell.output)
+    return draw_strip(where(cell, nm), columns_for(cell, nm), cell.output, cell.input_tracks)
 
 
 class FamilyPCell(db.PCellDeclarationHelper):
@@ -229,87 +243,266 @@ class FamilyPCell(db.PCellDeclarationHelper):
         self.build(self.topology, parse_widths(self.widths)).produce(self.layout, self.cell)
 
 
-def draw_strip(title, columns, output):
-    """Draw a one-strip static gate: devices, supplies, output and input pads.
+# PLAN of a strip: what depends on the columns and rows alone, worked out once per drawing
+@dataclass
+class Plan:
+    title: str
+    columns: list
+    output: str
+    input_tracks: int
+    rows: dict            # side: (bottom, top) of its Activ
+    extent: dict          # side: (first, last) column index of its Activ
+    levels: dict          # side: {"inner": (bottom, top), "outer": (bottom, top)} of one contact
+    contacts: dict        # (side, column index): "stack" or a tuple of levels
+    straps: list          # (side, net, first index, last index, level)
+    bus: tuple = None     # (first, last) column index of the output bus, or None
 
-    `columns` alternate Diffusion and Gate, left to right. The Activ offset and the stretch of the
+
+def draw_strip(title, columns, output, input_tracks=1):
+    """Draw a one-strip static gate: devices, supplies, output, inner nodes and input pads.
+
+    `columns` alternate Diffusion and Gate, left to right. The Activ offset and the stretch of
     interior diffusions are searched; the drawing with the least input wiring is kept.
     """
-    rows = device_rows(title, columns)
+    plan = plan_strip(title, columns, output, input_tracks)
+    inputs = {(column.n or column.p)[0] for column in columns if isinstance(column, Gate)}
+    narrowest = (len(inputs) * input_tracks + 2) * SITE       # a Metal2 track for each landing and the output
     interior = [index for index, column in enumerate(columns)
                 if isinstance(column, Diffusion) and 0 < index < len(columns) - 1]
+    patterns = []
+    for chosen in ([interior[:1], interior[-1:], sorted({*interior[:1], *interior[-1:]}), interior]
+                   if interior else []):
+        if chosen not in patterns:
+            patterns.append(chosen)
     reason = "nothing was tried"
     for stretch in range(0, STRETCH_LIMIT + 1, STRETCH_STEP):
-        places, length = column_positions(columns, dict.fromkeys(interior, stretch))
-        width = width_for(length)
-        low, high = EDGE_ACTIV, width - length - EDGE_ACTIV
-        centre = (low + high) // 2
-        best = None
-        for offset in range(low, high + 1, OFFSET_STEP):
-            try:
-                piece, cost = draw_at(title, columns, rows, places, length, width, offset, output)
-            except NoRoom as error:
-                reason = str(error)
-                continue
-            rank = (cost, abs(offset - centre))
-            if best is None or rank < best[0]:
-                best = (rank, piece)
-        if best:
-            return best[1]
+        for chosen in patterns if stretch else [[]]:
+            places, length = column_positions(columns, dict.fromkeys(chosen, stretch))
+            width = max(width_for(length), narrowest)
+            low, high = EDGE_ACTIV, width - length - EDGE_ACTIV
+            centre = (low + high) // 2
+            best = None
+            for offset in range(low, high + 1, OFFSET_STEP):
+                try:
+                    piece, cost = draw_at(plan, places, length, width, offset)
+                except NoRoom as error:
+                    reason = str(error)
+                    continue
+                rank = (cost, abs(offset - centre))
+                if best is None or rank < best[0]:
+                    best = (rank, piece)
+            if best:
+                return best[1]
         if not interior:
             break
     raise TopologyError(f"{title}: {reason}")
 
 
-def device_rows(title, columns):
-    """Bottom and top of the nMOS and pMOS Activ, after checking that every gate column has one input."""
+def plan_strip(title, columns, output, input_tracks):
     for column in columns:
-        if isinstance(column, Gate) and column.n[0] != column.p[0]:
-            raise TopologyError(f"{title}: gate column joins {column.n[0]} and {column.p[0]}")
+        if isinstance(column, Gate):
+            present = [side[0] for side in (column.n, column.p) if side]
+            if not present:
+                raise TopologyError(f"{title}: a gate column has no device")
+            if len(set(present)) > 1:
+                raise TopologyError(f"{title}: gate column joins {present[0]} and {present[1]}")
+    extent = {side: side_extent(title, columns, side) for side in SIDES}
+    rows = device_rows(title, columns)
+    levels, room = contact_levels(rows)
+
+    outputs = [index for index, column in enumerate(columns) if isinstance(column, Diffusion)
+               and any(part and part[0] == output and part[1] for part in (column.n, column.p))]
+    if not outputs:
+        raise TopologyError(f"{title}: no diffusion column carries {output}")
+    bus = (min(outputs), max(outputs)) if len(outputs) > 1 else None
+    if bus is None:
+        column = columns[outputs[0]]
+        if not all(part and part[0] == output and part[1] for part in (column.n, column.p)):
+            raise TopologyError(f"{title}: a single output column must carry {output} on both rows")
+    contacts, straps = plan_straps(title, columns, output, bus, room)
+    return Plan(title, columns, output, input_tracks, rows, extent, levels, contacts, straps, bus)
+
+
+def side_extent(title, columns, side):
+    """First and last column of a row's Activ, after checking that the row is one unbroken strip."""
+    present = [index for index, column in enumerate(columns) if getattr(column, side)]
+    if not present:
+        raise TopologyError(f"{title}: the {side}MOS row has no device")
+    first, last = present[0], present[-1]
+    for index in range(first, last + 1):
+        column = columns[index]
+        part = getattr(column, side)
+        if isinstance(column, Diffusion):
+            if part is None:
+                raise TopologyError(f"{title}: the {side}MOS Activ breaks at column {index}")
+            continue
+        if part is None and getattr(columns[index - 1], side)[0] != getattr(columns[index + 1], side)[0]:
+            raise TopologyError(f"{title}: {side}MOS diffusion runs on under no gate from "
+                                f"{getattr(columns[index - 1], side)[0]} to {getattr(columns[index + 1], side)[0]}")
+    for index in (first, last):
+        if not isinstance(columns[index], Diffusion) or not getattr(columns[index], side)[1]:
+            raise TopologyError(f"{title}: the {side}MOS Activ must end on a contacted diffusion")
+    return first, last
+
+
+def device_rows(title, columns):
+    """Bottom and top of the nMOS and pMOS Activ."""
     n_width = finger_of(columns, "n", title)
     p_width = finger_of(columns, "p", title)
     n_bottom = max(N_BOTTOM, min(N_TOP_LIMIT - n_width, N_CONTACT_TOP - CONT - RULES["Cnt.c"]))
     return {"n": (n_bottom, n_bottom + n_width), "p": (P_TOP - p_width, P_TOP)}
 
 
-def draw_at(title, columns, rows, places, length, width, offset, output):
+def contact_levels(rows):
+    """One contact's span at each strap level, and whether a row holds both levels.
+
+    The outer level lies next to the rail. The inner level lies as close to it as a supply's
+    Metal1 ending on an outer contact allows, to keep the straps away from the input pads.
+    """
+    step = CONT + END_CAP + RULES["M1.b"]
+    n_outer = (rows["n"][0] + RULES["Cnt.c"], rows["n"][0] + RULES["Cnt.c"] + CONT)
+    n_inner = (n_outer[1] + END_CAP + RULES["M1.b"], n_outer[1] + step)
+    p_outer = (rows["p"][1] - RULES["Cnt.c"] - CONT, rows["p"][1] - RULES["Cnt.c"])
+    p_inner = (p_outer[0] - step, p_outer[0] - END_CAP - RULES["M1.b"])
+    room = {"n": n_inner[1] <= min(rows["n"][1] - RULES["Cnt.c"], N_CONTACT_TOP),
+            "p": p_inner[0] >= max(rows["p"][0] + RULES["Cnt.c"], P_CONTACT_BOTTOM)}
+    return {"n": {"inner": n_inner, "outer": n_outer}, "p": {"inner": p_inner, "outer": p_outer}}, room
+
+
+def plan_straps(title, columns, output, bus, room):
+    """Contacts of every contacted diffusion and the Metal1 straps that join an inner node.
+
+    A net other than a supply or the output that is contacted in more than one diffusion of a row is
+    joined by straps from each contact to the next, each strap on the inner or the outer contact
+    level of the row. A strap may not pass over a contact on its own level, and the supplies must
+    reach their rail and the output the other row, so the levels are chosen by trying all of them.
+    """
+    contacts, segments = {}, []
+    for side in SIDES:
+        found = {}
+        for index, column in enumerate(columns):
+            part = getattr(column, side) if isinstance(column, Diffusion) else None
+            if part and part[1]:
+                found.setdefault(part[0], []).append(index)
+        for net, places in found.items():
+            if net in (SUPPLIES[side], output) or len(places) == 1:
+                for index in places:
+                    contacts[(side, index)] = "stack"
+                continue
+            segments += [(side, net, first, last) for first, last in zip(places, places[1:])]
+    if len(segments) > 12:
+        raise TopologyError(f"{title}: {len(segments)} straps are more than the planner tries")
+
+    best = None
+    for choice in range(2 ** len(segments)):
+        straps = [(*segment, ("inner", "outer")[(choice >> k) & 1]) for k, segment in enumerate(segments)]
+        levels = dict(contacts)
+        for side, net, first, last, level in straps:
+            for index in (first, last):
+                held = levels.get((side, index), ())
+                levels[(side, index)] = tuple(sorted({*held, level}))
+        if not straps_fit(columns, output, bus, straps, levels, room):
+            continue
+        turns = sum(len(value) - 1 for value in levels.values() if value != "stack")
+        if best is None or turns < best[0]:
+            best = (turns, straps, levels)
+    if best is None:
+        raise TopologyError(f"{title}: the inner nodes cannot be strapped on two levels of each row")
+    _, straps, levels = best
+    return levels, straps
+
+
+def straps_fit(columns, output, bus, straps, levels, room):
+    """Whether straps on these levels keep clear of each other, the bus and the other contacts."""
+    if any(not room[side] for side, *_ in straps):
+        return False
+    covers = {}
+    for side, net, first, last, level in straps:
+        for index in range(first + 1, last):
+            column = columns[index]
+            part = getattr(column, side) if isinstance(column, Diffusion) else None
+            if part and part[1] and part[0] != net:
+                covers.setdefault((side, index), set()).add(level)
+    if bus:
+        for index in range(bus[0], bus[1] + 1):
+            part = getattr(columns[index], "p") if isinstance(columns[index], Diffusion) else None
+            if part and part[1] and part[0] != output:
+                covers.setdefault(("p", index), set()).add("inner")
+    for key, covering in covers.items():
+        side, index = key
+        net = getattr(columns[index], side)[0]
+        held = levels[key]
+        if held == "stack":
+            # a supply still reaches its rail from the outer level, and the output the other row from the inner
+            wanted = "outer" if net == SUPPLIES[side] else "inner"
+            if wanted in covering:
+                return False
+            levels[key] = (wanted,)
+        elif covering & set(held):
+            return False
+    for a in range(len(straps)):
+        for b in range(a + 1, len(straps)):
+            side, net, first, last, level = straps[a]
+            other = straps[b]
+            if other[0] == side and other[4] == level and other[1] != net and \
+                    not (last < other[2] or other[3] < first):
+                return False
+    if bus:
+        for side, net, first, last, level in straps:
+            if side == "p" and level == "inner" and not (last < bus[0] or bus[1] < first):
+                return False
+    return True
+
+
+def draw_at(plan, places, length, width, offset):
+    title, columns, rows, output = plan.title, plan.columns, plan.rows, plan.output
     piece = Slice(title, width)
     piece.draw_template()
     xs = [offset + place for place in places]
-    diffusions = [(column, x) for column, x in zip(columns, xs) if isinstance(column, Diffusion)]
-    gates = [(column, x) for column, x in zip(columns, xs) if isinstance(column, Gate)]
+    reach = CONT_HALF + RULES["Cnt.c"]
 
-    # ACTIVE AND GATES
-    for side in ("n", "p"):
-        piece.box("Activ", offset, rows[side][0], offset + length, rows[side][1])
-    for column, left in gates:
-        piece.box("GatPoly", left, rows["n"][0] - RULES["Gat.c"], left + RULES["Gat.a"],
-                  rows["p"][1] + RULES["Gat.c"], column.n[0])
+    # ACTIVE, one strip a row
+    activ = {}
+    for side in SIDES:
+        first, last = plan.extent[side]
+        activ[side] = piece.box("Activ", xs[first] - reach, rows[side][0], xs[last] + reach, rows[side][1])
+
+    # GATES, each as tall as it may grow until the pads are placed
+    gates = []
+    for index, column in enumerate(columns):
+        if not isinstance(column, Gate):
+            continue
+        left = xs[index]
+        bottom = rows["n"][0] - RULES["Gat.c"] if column.n else \
+            (rows["n"][1] + RULES["Gat.d"] if under(activ["n"], left) else rows["n"][0] - RULES["Gat.c"])
+        top = rows["p"][1] + RULES["Gat.c"] if column.p else \
+            (rows["p"][0] - RULES["Gat.d"] if under(activ["p"], left) else rows["p"][1] + RULES["Gat.c"])
+        net = (column.n or column.p)[0]
+        shape = piece.box("GatPoly", left, bottom, left + RULES["Gat.a"], top, net)
+        gates.append((column, left, shape))
 
     # OUTPUT BUS over the pMOS Activ, below the VDD contacts
-    outputs = [x for column, x in diffusions if output in (column.n[0], column.p[0])]
     bus = None
-    if len(outputs) > 1:
-        bus = (min(outputs) - OUTPUT_HALF, max(outputs) + OUTPUT_HALF)
+    if plan.bus:
+        bus = (xs[plan.bus[0]] - OUTPUT_HALF, xs[plan.bus[1]] + OUTPUT_HALF)
         piece.box("Metal1", bus[0], BUS[0], bus[1], BUS[1], output)
-    elif not outputs:
-        raise TopologyError(f"{title}: no diffusion column carries {output}")
 
     # CONTACTS, SUPPLIES AND OUTPUT COLUMNS
-    for column, x in diffusions:
+    for index, column in enumerate(columns):
+        if not isinstance(column, Diffusion):
+            continue
+        x = xs[index]
         spans = []
-        for side in ("n", "p"):
-            net, contacted = getattr(column, side)
-            if not contacted:
+        for side in SIDES:
+            part = getattr(column, side)
+            if not part or not part[1]:
                 continue
-            if side == "n":
-                low, high = rows["n"][0] + RULES["Cnt.c"], min(rows["n"][1] - RULES["Cnt.c"], N_CONTACT_TOP)
+            net = part[0]
+            held = plan.contacts[(side, index)]
+            if held == "stack":
+                centres = stacked(plan, side, net, x, bus)
             else:
-                low, high = max(rows["p"][0] + RULES["Cnt.c"], P_CONTACT_BOTTOM), rows["p"][1] - RULES["Cnt.c"]
-                near_bus = bus and bus[0] - RULES["M1.b"] < x + CONT_HALF and x - CONT_HALF < bus[1] + RULES["M1.b"]
-                if net != output and near_bus:
-                    low = max(low, UNDER_BUS_CONTACT_BOTTOM)
-            centres = contact_stack(low, high, from_top=(side == "p"))
+                centres = [sum(plan.levels[side][level]) // 2 for level in held]
             if not centres:
                 raise TopologyError(f"{title}: no room for a contact on {net} at x = {x} nm")
             for y in centres:
@@ -317,43 +510,86 @@ def draw_at(title, columns, rows, places, length, width, offset, output):
             bottom, top = min(centres) - CONT_HALF - END_CAP, max(centres) + CONT_HALF + END_CAP
             if net == output:
                 spans.append((bottom, top))
-            else:
+            elif net == SUPPLIES[side]:
                 bottom, top = (0, top) if side == "n" else (bottom, HEIGHT)
                 piece.box("Metal1", x - SUPPLY_HALF, bottom, x + SUPPLY_HALF, top, net)
-        if output in (column.n[0], column.p[0]):
+            elif len(centres) > 1:
+                piece.box("Metal1", x - CONT_HALF, bottom, x + CONT_HALF, top, net)
+        if spans:
             if bus:
                 spans.append(BUS)
-            elif len(spans) < 2:
-                raise TopologyError(f"{title}: a single output column must carry {output} on both rows")
             low, high = min(span[0] for span in spans), max(span[1] for span in spans)
             piece.box("Metal1", x - OUTPUT_HALF, low, x + OUTPUT_HALF, high, output)
 
+    # STRAPS of the inner nodes
+    for side, net, first, last, level in plan.straps:
+        bottom, top = plan.levels[side][level]
+        piece.box("Metal1", xs[first] - CONT_HALF - END_CAP, bottom, xs[last] + CONT_HALF + END_CAP, top, net)
+
     # INPUT PADS
-    names = list(dict.fromkeys(column.n[0] for column, _ in gates))
+    names = list(dict.fromkeys((column.n or column.p)[0] for column, _, _ in gates))
     tracks = []
     cost = 0
+    bands = {}
     for net in names:
-        lefts = [left for column, left in gates if column.n[0] == net]
-        between = [left for column, left in gates if column.n[0] != net and min(lefts) < left < max(lefts)]
+        lefts = [left for column, left, _ in gates if (column.n or column.p)[0] == net]
+        between = [left for column, left, _ in gates
+                   if (column.n or column.p)[0] != net and min(lefts) < left < max(lefts)]
         if between:
             raise TopologyError(f"{title}: input {net} has gates on both sides of another input")
-        track, length = place_pad(piece, net, min(lefts), max(lefts) + RULES["Gat.a"], tracks)
-        tracks.append(track)
+        taken, length, band = place_pad(piece, net, min(lefts), max(lefts) + RULES["Gat.a"], tracks,
+                                        plan.input_tracks)
+        tracks += taken
         cost += length
+        bands[net] = band
+
+    # GATES of one row cut back to their row and their input's pad
+    for column, left, shape in gates:
+        if column.n and column.p:
+            continue
+        band = bands[(column.n or column.p)[0]]
+        if column.n:
+            bottom, top = shape.bottom, max(rows["n"][1] + RULES["Gat.c"], band[1])
+        else:
+            bottom, top = min(rows["p"][0] - RULES["Gat.c"], band[0]), shape.top
+        piece.reshape(shape, db.Box(shape.left, bottom, shape.right, top))
 
     # OUTPUT LABEL on a Metal2 track that no input uses
     label_output(piece, output, tracks)
     return piece, cost
 
 
-def place_pad(piece, net, gate_left, gate_right, taken):
-    """Poly band, contact and Metal1 pad with a Via1 landing on a free track crossing.
+def under(activ, left):
+    """Whether a gate column at `left` comes within Gat.d of `activ` along x."""
+    return activ.left - RULES["Gat.d"] < left + RULES["Gat.a"] and left < activ.right + RULES["Gat.d"]
 
-    Returns the Metal2 track and the length of poly and Metal1 added, the least such length found.
+
+def stacked(plan, side, net, x, bus):
+    """Centres of a full contact stack on one diffusion of a row."""
+    rows = plan.rows
+    if side == "n":
+        low, high = rows["n"][0] + RULES["Cnt.c"], min(rows["n"][1] - RULES["Cnt.c"], N_CONTACT_TOP)
+    else:
+        low, high = max(rows["p"][0] + RULES["Cnt.c"], P_CONTACT_BOTTOM), rows["p"][1] - RULES["Cnt.c"]
+        near_bus = bus and bus[0] - RULES["M1.b"] < x + CONT_HALF and x - CONT_HALF < bus[1] + RULES["M1.b"]
+        if net != plan.output and near_bus:
+            low = max(low, UNDER_BUS_CONTACT_BOTTOM)
+    return contact_stack(low, high, from_top=(side == "p"))
+
+
+def place_pad(piece, net, gate_left, gate_right, taken, count=1):
+    """Poly band, contact and Metal1 pad with Via1 landings on `count` adjacent free tracks.
+
+    The pad is placed where the poly and Metal1 that it adds, and the length over which they run
+    along another input's poly or Metal1, are least. Returns the Metal2 tracks, that length and the
+    band's bottom and top.
     """
     width = piece.width
-    inner = [track for track in range(TRACK_X, width, TRACK_X) if track not in taken]
+    inner = [track for track in range(TRACK_X, width, TRACK_X)]
+    starts = [track for track in inner
+              if all(track + k * TRACK_X in inner and track + k * TRACK_X not in taken for k in range(count))]
     activ = piece.on("Activ")
+    other_poly, other_metal = piece.others("GatPoly", net), piece.others("Metal1", net)
     best = None
     for y in PAD_TRACKS:
         metal = blocked(piece.others("Metal1", net), y - PIN_HALF, y + PIN_HALF, RULES["M1.b"])
@@ -366,14 +602,18 @@ def place_pad(piece, net, gate_left, gate_right, taken):
                 continue
             if not free(contact, x - CONT_HALF, x + CONT_HALF) or not free(poly, *band):
                 continue
-            for track in inner:
-                if abs(track - x) > PAD_REACH:
+            for track in starts:
+                last = track + (count - 1) * TRACK_X
+                if min(abs(track - x), abs(last - x)) > PAD_REACH:
                     continue
-                hull = (min(x - PAD_END, track - LANDING_ALONG), max(x + PAD_END, track + LANDING_ALONG))
+                hull = (min(x - PAD_END, track - LANDING_ALONG), max(x + PAD_END, last + LANDING_ALONG))
                 for left, right in pad_choices(hull):
                     if left < EDGE_OTHER or right > width - EDGE_OTHER or not free(metal, left, right):
                         continue
-                    rank = ((right - left) + (band[1] - band[0]) - (gate_right - gate_left), y, abs(x - gate_left))
+                    added = (right - left) + (band[1] - band[0]) - (gate_right - gate_left)
+                    crossed = overlap(other_poly, left, right, y - PIN_HALF, y + PIN_HALF) \
+                        + overlap(other_metal, band[0], band[1], y - POLY_HALF, y + POLY_HALF)
+                    rank = (added + crossed, y, abs(x - gate_left))
                     if best is None or rank < best[0]:
                         best = (rank, y, x, band, (left, right), track)
     if best is None:
@@ -384,7 +624,13 @@ def place_pad(piece, net, gate_left, gate_right, taken):
     piece.box("Cont", x - CONT_HALF, y - CONT_HALF, x + CONT_HALF, y + CONT_HALF, net)
     piece.box("Metal1", left, y - PIN_HALF, right, y + PIN_HALF, net)
     piece.label(net, track, y)
-    return track, length
+    return [track + k * TRACK_X for k in range(count)], length, (y - POLY_HALF, y + POLY_HALF)
+
+
+def overlap(boxes, left, right, bottom, top):
+    """Length along x over which a shape from left to right and bottom to top lies over `boxes`."""
+    return sum(max(0, min(right, box.right) - max(left, box.left)) for box in boxes
+               if box.bottom < top and bottom < box.top)
 
 
 def pad_choices(hull):

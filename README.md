@@ -2,7 +2,7 @@
 
 kumo-decoder builds the address decoder and wordline drivers of a 16-word by 32-bit register file on IHP SG13G2. The path from the address pins to the wordlines is sized by the method of logical effort, from g, p and tau measured on our own extracted cells. The leaf slices are our own `klayout.db` PCells, drawn from the kit's raw layers on the kit's CoreSite template, and a tiler will place them into the hard macro `kumo_dec4x16` with a PMOS header for standby.
 
-This release holds the first two central slices, `kumo_inv_1` and `kumo_nand2_1`, with their layout, schematic, functional Verilog and LEF. Everything of the plan that is not built or not met yet is listed in `signoff/pending`.
+This release holds the four central slices, `kumo_inv_1`, `kumo_nand2_1`, `kumo_nand4f_1` (a NAND4 that favours input A) and `kumo_nor2_1`, with their layout, schematic, functional Verilog and LEF. Everything of the plan that is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -39,4 +39,4 @@ The other tools are the ones installed on the machine: Python 3.11 with its `ven
 | `cells/`, `verilog/`, `lef/` | committed views, written by the generators above |
 | `signoff/` | sign-off configuration, the kit cells' extraction configuration and the pending list |
 | `doc/` | design notes, run records, the design review table, and `doc/results/`, the quality tables that `make quality` writes |
-| `tests/` | unit tests; `tests/cases/` holds the inputs we wrote for them |
+| `tests/` | unit tests; `tests/cases/` holds the inputs we wrote for them, and `tests/faults/` the planted faults of the `[[fault]]` rows of `signoff/kumo.toml` |
