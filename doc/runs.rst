@@ -43,13 +43,16 @@ macro's arcs will dominate the budget.
 Cell-quality bench in CI
 ------------------------
 
-``.ci/run`` on a clean clone, on 8 cores, 2026-12-20, after the 0.48 um unit landed: 59 s of wall
-time and 2.0 core-minutes in all, against 39 s and 1.0 core-minute before it. The extraction of our
-cells and of the kit's took 1.4 s and 1.5 s, ``make quality`` 3.8 s (28 ngspice runs, 0.38
-core-minutes), and ``signoff``'s own run of the two quality benches (the ``spec`` check, 6 s) ran
-beside its other checks, so the ``signoff`` step took 6.9 s of wall time and 0.78 core-minutes. The
-unit tests grew from about 20 s to 34 s, of which the bench's own tests take about 8 s and the sweep
-of accepted widths about 6 s.
+``.ci/run`` on a clean clone, on 8 cores, 2026-12-20, after the NAND4 and the NOR2 landed: 102 s of
+``make check`` and 5.6 core-minutes in all, against 59 s and 2.0 core-minutes with two cells. The unit
+tests took 46 s (266 tests). The extraction of our four cells and of the kit's four took 1.2 s and
+1.3 s. ``make quality`` took 18 s and 2.2 core-minutes for 68 ngspice runs, most of them the NAND4s,
+whose four inputs each take a transient and whose sixteen input states take one leakage run. The
+``signoff`` step took 24 s and 2.4 core-minutes; its ``spec`` check runs the four quality benches again
+(20 s), beside ``drc`` (8 s), ``abutment`` (11 s), ``logic`` (14 s) and ``faults`` (3 s).
+
+With two cells, after the 0.48 um unit landed, the extraction took 1.4 s and 1.5 s, ``make quality``
+3.8 s (28 ngspice runs, 0.38 core-minutes), and the ``signoff`` step 6.9 s.
 
 Generator limits
 ----------------
