@@ -209,9 +209,9 @@ the inverter's nMOS width in series and pulls down half as strongly as its own i
 holds for the NAND4 and the NOR2. The series nMOS of ``kumo_nand4f_1`` (0.96 um next to Y, then three
 devices of 2.88 um) pull down like one unit nMOS, while the four 0.74 um devices of
 ``sg13g2_nand4_1`` pull down like one of 0.185 um. The series pMOS of ``kumo_nor2_1`` pull up like one
-unit pMOS (0.96 um), and those of ``sg13g2_nor2_1`` like one of 0.56 um. ``sg13g2_nor2_2`` (p 2.24 um in series, n 1.48 um
-per input) is as large as ``kumo_nor2_1`` and drives more on both rows, because its nMOS fill the row
-in two fingers while ours are the unit. The NAND4 needs 12 sites because every one of its eleven
+unit pMOS (0.96 um), and those of ``sg13g2_nor2_1`` like one of 0.56 um. ``sg13g2_nor2_2`` is as large as ``kumo_nor2_1`` and drives more on
+both rows, since its series pMOS are 2.24 um against our 1.92 um and its nMOS 1.48 um against the
+unit's 0.48 um. The NAND4 needs 12 sites because every one of its eleven
 nMOS diffusions is contacted; the kit has no NAND4 at our drive. Areas are the ``lvs`` figures of
 ``signoff run signoff/kumo.toml``.
 
