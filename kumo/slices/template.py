@@ -255,6 +255,7 @@ class Plan:
     levels: dict          # side: {"inner": (bottom, top), "outer": (bottom, top)} of one contact
     contacts: dict        # (side, column index): "stack" or a tuple of levels
     straps: list          # (side, net, first index, last index, level)
+    inputs: dict          # input: (first, last) index of its gate columns, left to right
     bus: tuple = None     # (first, last) column index of the output bus, or None
 
 
@@ -265,8 +266,7 @@ def draw_strip(title, columns, output, input_tracks=1):
     interior diffusions are searched; the drawing with the least input wiring is kept.
     """
     plan = plan_strip(title, columns, output, input_tracks)
-    inputs = {(column.n or column.p)[0] for column in columns if isinstance(column, Gate)}
-    narrowest = (len(inputs) * input_tracks + 2) * SITE       # a Metal2 track for each landing and the output
+    narrowest = (len(plan.inputs) * input_tracks + 2) * SITE       # a Metal2 track for each landing and the output
     interior = [index for index, column in enumerate(columns)
                 if isinstance(column, Diffusion) and 0 < index < len(columns) - 1]
     patterns = []
@@ -306,6 +306,14 @@ def plan_strip(title, columns, output, input_tracks):
                 raise TopologyError(f"{title}: a gate column has no device")
             if len(set(present)) > 1:
                 raise TopologyError(f"{title}: gate column joins {present[0]} and {present[1]}")
+    inputs = {}
+    for index, column in enumerate(columns):
+        if isinstance(column, Gate):
+            net = (column.n or column.p)[0]
+            inputs[net] = (inputs.get(net, (index,))[0], index)
+    for net, (first, last) in inputs.items():
+        if any(other != net and first < other_first < last for other, (other_first, _) in inputs.items()):
+            raise TopologyError(f"{title}: input {net} has gates on both sides of another input")
     extent = {side: side_extent(title, columns, side) for side in SIDES}
     rows = device_rows(title, columns)
     levels, room = contact_levels(rows)
@@ -320,7 +328,7 @@ def plan_strip(title, columns, output, input_tracks):
         if not all(part and part[0] == output and part[1] for part in (column.n, column.p)):
             raise TopologyError(f"{title}: a single output column must carry {output} on both rows")
     contacts, straps = plan_straps(title, columns, output, bus, room)
-    return Plan(title, columns, output, input_tracks, rows, extent, levels, contacts, straps, bus)
+    return Plan(title, columns, output, input_tracks, rows, extent, levels, contacts, straps, inputs, bus)
 
 
 def side_extent(title, columns, side):
@@ -527,17 +535,11 @@ def draw_at(plan, places, length, width, offset):
         piece.box("Metal1", xs[first] - CONT_HALF - END_CAP, bottom, xs[last] + CONT_HALF + END_CAP, top, net)
 
     # INPUT PADS
-    names = list(dict.fromkeys((column.n or column.p)[0] for column, _, _ in gates))
     tracks = []
     cost = 0
     bands = {}
-    for net in names:
-        lefts = [left for column, left, _ in gates if (column.n or column.p)[0] == net]
-        between = [left for column, left, _ in gates
-                   if (column.n or column.p)[0] != net and min(lefts) < left < max(lefts)]
-        if between:
-            raise TopologyError(f"{title}: input {net} has gates on both sides of another input")
-        taken, length, band = place_pad(piece, net, min(lefts), max(lefts) + RULES["Gat.a"], tracks,
+    for net, (first, last) in plan.inputs.items():
+        taken, length, band = place_pad(piece, net, xs[first], xs[last] + RULES["Gat.a"], tracks,
                                         plan.input_tracks)
         tracks += taken
         cost += length
