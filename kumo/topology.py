@@ -4,6 +4,7 @@ from dataclasses import dataclass
 UNIT_UM = 0.48         # one unit of width: the unit nMOS; the unit inverter's pMOS is 2 units
 LENGTH_UM = 0.13
 MIN_FINGER_NM = 300
+MAX_DEVICE_NM = 24000    # 50 units; the widest device that the plan foresees is the driver's pMOS, 5.75 um
 GRID_NM = 5
 ROW_NM = {"n": 960, "p": 1240}      # widest finger that each device row of the template holds
 NMOS = "sg13_lv_nmos"
@@ -74,8 +75,8 @@ CELLS = {
 
 
 def cell_named(name):
-    if name not in CELLS:
-        raise TopologyError(f"topology: {name!r} is not in the topology table")
+    if not isinstance(name, str) or name not in CELLS:
+        raise TopologyError(f"{name!r}: not in the topology table ({', '.join(CELLS)})")
     return CELLS[name]
 
 
@@ -96,20 +97,23 @@ def is_number(value):
 
 
 # WIDTHS in um, one per device, as the PCells and the netlist generator take them
-def parse_widths(items):
-    """Widths from PCell text such as ["nA=0.96", "pA=0.96"]."""
+def parse_widths(items, name):
+    """Widths from PCell text such as ["nA=0.96", "pA=0.96"]; a refusal begins with the slice `name`."""
+    if not isinstance(items, (list, tuple)):
+        raise TopologyError(f"{name}: widths must be a list of KEY=WIDTH texts such as ['nA=0.96'], "
+                            f"not {type(items).__name__} {items!r}")
     widths = {}
     for item in items:
-        key, equals, value = str(item).partition("=")
+        key, equals, value = item.partition("=") if isinstance(item, str) else ("", "", "")
         key = key.strip()
         try:
             number = float(value)
         except ValueError:
             number = None
         if not equals or not key or number is None:
-            raise TopologyError(f"widths: {item!r} is not KEY=WIDTH in um, as nA=0.96")
+            raise TopologyError(f"{name}: widths: {item!r} is not KEY=WIDTH in um, as nA=0.96")
         if key in widths:
-            raise TopologyError(f"widths: {key} is given twice")
+            raise TopologyError(f"{name}: widths: {key} is given twice")
         widths[key] = number
     return widths
 
@@ -127,6 +131,9 @@ def sizes(cell, widths=None):
         value = widths.get(key, round(count * UNIT_UM, 6))
         if not is_number(value):
             raise TopologyError(f"{cell.name}: {key} = {value!r} is not a width in um")
+        if value * 1000 > MAX_DEVICE_NM:
+            raise TopologyError(f"{cell.name}: {key} = {value:g} um is wider than the "
+                                f"{MAX_DEVICE_NM / 1000:g} um that a slice device may be")
         nm = value * 1000
         if abs(nm - round(nm / GRID_NM) * GRID_NM) > 1e-6:
             raise TopologyError(f"{cell.name}: {key} = {value:g} um is off the {GRID_NM} nm grid")

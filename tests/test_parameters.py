@@ -1,6 +1,10 @@
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
+from helpers import ROOT
 from kumo.slices import inverter, stack
 from kumo.tech import RULES
 from kumo.topology import CELLS, ROW_NM, TopologyError, folding, parse_widths, sizes
@@ -25,6 +29,8 @@ def test_inverter_at_the_limits_is_drawn(widths):
 
 
 @pytest.mark.parametrize("widths, words", [
+    ({"nA": 24.005, "pA": 24}, "nA = 24.005 um is wider than the 24 um that a slice device may be"),
+    ({"nA": 480000, "pA": 1240000}, "nA = 480000 um is wider than the 24 um"),
     ({"nA": 0.295}, "nA = 0.295 um is narrower than 0.3 um"),
     ({"nA": 0.482}, "nA = 0.482 um is off the 5 nm grid"),
     ({"nA": 0.96, "pA": 2.5}, "pA in 3 equal fingers is off the 5 nm grid"),   # 1.24 um a finger is the most
@@ -41,6 +47,10 @@ def test_inverter_refuses_what_cannot_be_drawn(widths, words):
     with pytest.raises(TopologyError, match=words) as refusal:
         inverter.build("kumo_inv_1", widths)
     assert refusal.match("^kumo_inv_1")
+
+
+def test_the_widest_inverter_is_drawn():
+    assert inverter.build("kumo_inv_1", {"nA": 24, "pA": 24}).width == 28 * 480
 
 
 def test_folding_counts_fingers():
@@ -83,6 +93,13 @@ def test_nand2_refuses_what_cannot_be_drawn(widths, words):
     assert refusal.match("^kumo_nand2_1")
 
 
+def test_nand2_with_rows_of_two_widths_names_the_row_first():
+    with pytest.raises(TopologyError) as refusal:
+        stack.build("kumo_nand2_1", {"nA": 0.96, "nB": 0.6})
+    assert str(refusal.value) == ("kumo_nand2_1 at nA = 0.96, nB = 0.6, pA = 0.96, pB = 0.96 um: "
+                                  "nMOS fingers must share one width, found [600, 960]")
+
+
 def test_nand2_with_two_fingers_a_device_shares_its_inner_node():
     piece = stack.build("kumo_nand2_1", nand2(1.92, 0.96))
     inner = {box.center().x for kind, box, net in piece.boxes
@@ -112,7 +129,8 @@ def test_nand4_and_nor2_at_the_limits_are_drawn(name, widths):
     ("kumo_nand4f_1", nand4(0.96, 2.885), "nB in 4 equal fingers is off the 5 nm grid"),
     ("kumo_nand4f_1", nand4(0.965, 2.88), "nA in 2 equal fingers is off the 5 nm grid"),
     ("kumo_nand4f_1", nand4(0.96, 2.88, 1.245), "pA in 2 equal fingers is off the 5 nm grid"),
-    ("kumo_nand4f_1", nand4(0.96, 2.9), "no order of the folded nMOS chain shares every diffusion"),
+    ("kumo_nand4f_1", nand4(0.96, 3.84), "no order of the folded nMOS chain shares every diffusion"),
+    ("kumo_nand4f_1", nand4(0.96, 2.9), "nMOS fingers must share one width, found \\[725, 960\\]"),
     ("kumo_nand4f_1", nand4(0.3, 0.9), "nMOS fingers must share one width"),
     ("kumo_nand4f_1", nand4(0.96, 2.88, 0.295), "pA = 0.295 um is narrower than 0.3 um"),
     ("kumo_nand4f_1", {"nE": 0.96}, "nE is no device"),
@@ -128,6 +146,21 @@ def test_nand4_and_nor2_refuse_what_cannot_be_drawn(name, widths, words):
     assert refusal.match(f"^{name}")
 
 
+# At the width limit the stack family's search is bounded by count, so a refusal comes at once
+@pytest.mark.parametrize("name, widths, words", [
+    ("kumo_nand4f_1", nand4(24, 24), "the pMOS devices have 390625 placements, more than the 4096"),
+    ("kumo_nand4f_1", nand4(0.96, 20.16), "the pMOS devices have 9261 placements"),
+    ("kumo_nand4f_1", nand4(0.96, 8.64), "(64 tried, least output diffusion first); the first gave: 20 straps"),
+    ("kumo_nand2_1", nand2(24, 24), "the first gave: 24 straps are more than the planner tries"),
+    ("kumo_nor2_1", nor2(0.48, 24), "no placement of the nMOS devices can be drawn (64 tried"),
+    ("kumo_nor2_1", nor2(24, 24), "nA needs 25 fingers, more than the 20 gate column(s)"),
+])
+def test_wide_stacks_are_refused_by_count(name, widths, words):
+    with pytest.raises(TopologyError) as refusal:
+        stack.build(name, widths)
+    assert refusal.match(f"^{name} at ") and words in str(refusal.value)
+
+
 def test_stack_family_folds_each_device_on_its_own():
     cell = CELLS["kumo_nand4f_1"]
     assert folding(cell, sizes(cell)) == {"nA": (1, 960), "nB": (3, 960), "nC": (3, 960), "nD": (3, 960),
@@ -140,19 +173,59 @@ def test_stack_family_folds_each_device_on_its_own():
 
 # PCELL TEXT
 def test_widths_from_text():
-    assert parse_widths(["nA=0.96", " pA = 1.2 "]) == {"nA": 0.96, "pA": 1.2}
-    assert parse_widths([]) == {}
+    assert parse_widths(["nA=0.96", " pA = 1.2 "], "kumo_inv_1") == {"nA": 0.96, "pA": 1.2}
+    assert parse_widths([], "kumo_inv_1") == parse_widths((), "kumo_inv_1") == {}
 
 
 @pytest.mark.parametrize("items, words", [
-    (["nA"], "'nA' is not KEY=WIDTH"),
-    (["nA=wide"], "'nA=wide' is not KEY=WIDTH"),
-    (["=0.48"], "not KEY=WIDTH"),
-    (["nA=0.48", "nA=0.96"], "nA is given twice"),
+    (["nA"], "kumo_inv_1: widths: 'nA' is not KEY=WIDTH"),
+    (["nA=wide"], "kumo_inv_1: widths: 'nA=wide' is not KEY=WIDTH"),
+    (["nA=abc"], "kumo_inv_1: widths: 'nA=abc' is not KEY=WIDTH"),
+    (["=0.48"], "kumo_inv_1: widths: '=0.48' is not KEY=WIDTH"),
+    ([0.48], "kumo_inv_1: widths: 0.48 is not KEY=WIDTH"),
+    (["nA=0.48", "nA=0.96"], "kumo_inv_1: widths: nA is given twice"),
+    (None, "kumo_inv_1: widths must be a list of KEY=WIDTH texts such as ['nA=0.96'], not NoneType None"),
+    ("nA=0.96", "kumo_inv_1: widths must be a list of KEY=WIDTH texts such as ['nA=0.96'], not str 'nA=0.96'"),
 ])
 def test_garbled_widths_are_refused(items, words):
-    with pytest.raises(TopologyError, match=words):
-        parse_widths(items)
+    with pytest.raises(TopologyError) as refusal:
+        parse_widths(items, "kumo_inv_1")
+    assert str(refusal.value).startswith(words)
+
+
+# PCELLS in KLayout, which prints a refusal and leaves the variant empty
+PCELL_RUN = """
+import klayout.db as db
+from kumo.slices import LIBRARY, Slices
+Slices()
+layout = db.Layout()
+cell = layout.create_cell({pcell!r}, LIBRARY, {{"topology": {topology!r}, "widths": {widths!r}}})
+print("shapes", sum(cell.shapes(index).size() for index in layout.layer_indexes()))
+"""
+
+
+@pytest.mark.parametrize("pcell, topology, widths, words", [
+    ("Inverter", "kumo_inv_1", None, "kumo_inv_1: widths must be a list"),
+    ("Inverter", "kumo_inv_1", "nA=0.96", "kumo_inv_1: widths must be a list"),
+    ("Inverter", "kumo_inv_1", ["nA=abc"], "kumo_inv_1: widths: 'nA=abc' is not KEY=WIDTH"),
+    ("Inverter", "kumo_inv_1", ["nA=480000", "pA=1240000"], "kumo_inv_1: nA = 480000 um is wider than the 24 um"),
+    ("Stack", "kumo_nand2_1", ["nA=0.96", "nB=0.6"], "kumo_nand2_1 at nA = 0.96, nB = 0.6, pA = 0.96, pB = 0.96 um: "
+                                                     "nMOS fingers must share one width"),
+    ("Stack", "kumo_inv_1", [], "kumo_inv_1: a slice of the inverter family, not of the stack family"),
+    ("Inverter", "kumo_inv_9", [], "'kumo_inv_9': not in the topology table"),
+])
+def test_a_pcell_refusal_begins_with_the_slice(pcell, topology, widths, words):
+    result = subprocess.run([sys.executable, "-c", PCELL_RUN.format(pcell=pcell, topology=topology, widths=widths)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and result.stdout.strip() == "shapes 0", result.stdout + result.stderr
+    assert f"ERROR: TopologyError: {words}" in result.stderr, result.stderr
+
+
+def test_a_pcell_draws_from_its_widths():
+    result = subprocess.run([sys.executable, "-c", PCELL_RUN.format(pcell="Inverter", topology="kumo_inv_1",
+                                                                    widths=["nA=0.96", "pA=1.92"])],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and int(result.stdout.split()[1]) > 20 and "ERROR" not in result.stderr
 
 
 # METAL AREA: every Metal1 island of a spread of drawn variants meets M1.d
@@ -183,8 +256,13 @@ def test_every_drawn_metal_meets_the_area_rule():
     assert count > 50
 
 
-@pytest.mark.parametrize("family, name", [(inverter, "kumo_nand2_1"), (stack, "kumo_inv_1"),
-                                          (inverter, "kumo_inv_9"), (stack, "")])
-def test_wrong_topology_is_refused(family, name):
-    with pytest.raises(TopologyError, match="topology"):
+@pytest.mark.parametrize("family, name, words", [
+    (inverter, "kumo_nand2_1", "kumo_nand2_1: a slice of the stack family, not of the inverter family"),
+    (stack, "kumo_inv_1", "kumo_inv_1: a slice of the inverter family, not of the stack family"),
+    (inverter, "kumo_inv_9", "'kumo_inv_9': not in the topology table (kumo_inv_1, "),
+    (stack, "", "'': not in the topology table"),
+])
+def test_wrong_topology_is_refused(family, name, words):
+    with pytest.raises(TopologyError) as refusal:
         family.build(name)
+    assert str(refusal.value).startswith(words)

@@ -1,9 +1,12 @@
 import itertools
+import math
 
-from kumo.topology import TopologyError, cell_named, folding, where
+from kumo.topology import POLARITY, TopologyError, cell_named, folding, where
 from kumo.slices.template import Diffusion, FamilyPCell, Gate, draw_family, plan_strip
 
 SUPPLY = {"n": "VSS", "p": "VDD"}
+MAX_PLACEMENTS = 4096      # placements of the parallel devices that are ranked
+MAX_PLANNED = 64           # of those, the best ranked that are planned before the search gives up
 
 
 def series_side(cell):
@@ -50,12 +53,17 @@ def chain_columns(title, chain, side, folded, output):
 def columns_for(cell, nm):
     """Series chain folded device by device, the parallel devices placed on columns of their inputs.
 
-    Inner nodes that recur are contacted and strapped. Of the placements of the parallel devices
-    that the template can join, the one with the least output diffusion on the parallel row is kept,
-    so that its drain capacitance is least.
+    Inner nodes that recur are contacted and strapped. The placements of the parallel devices are
+    ranked by their output diffusion on the parallel row, so that its drain capacitance is least, and
+    the first that the template can join is kept.
     """
     title = where(cell, nm)
     folded = folding(cell, nm)
+    for side, polarity in POLARITY.items():
+        fingers = sorted({finger for key, (_, finger) in folded.items() if key[0] == side})
+        if len(fingers) > 1:
+            # Each row is one strip of Activ, so this is refused before any placement is tried
+            raise TopologyError(f"{title}: {polarity} fingers must share one width, found {fingers}")
     series = series_side(cell)
     parallel = "p" if series == "n" else "n"
     networks = {"n": cell.pull_down, "p": cell.pull_up}
@@ -79,25 +87,31 @@ def columns_for(cell, nm):
         choices.append([(gate, finger, tuple(places[start:start + count]))
                         for start in range(len(places) - count + 1)])
 
-    best, first_error = None, None
+    placements = math.prod(len(choice) for choice in choices)
+    if placements > MAX_PLACEMENTS:
+        raise TopologyError(f"{title}: the {parallel}MOS devices have {placements} placements, more than the "
+                            f"{MAX_PLACEMENTS} that the search ranks")
+    ranked = []
     for order, placement in enumerate(itertools.product(*choices)):
         held = {place: (gate, finger) for gate, finger, places in placement for place in places}
-        for phase in (SUPPLY[parallel], cell.output):
+        for phase_index, phase in enumerate((SUPPLY[parallel], cell.output)):
             columns = parallel_columns(cell.output, SUPPLY[parallel], series, parallel, series_diffusions, gates,
                                        held, phase)
-            try:
-                plan_strip(title, columns, cell.output, cell.input_tracks)
-            except TopologyError as error:
-                first_error = first_error or error
-                continue
-            rank = (output_reach(columns, parallel, cell.output), order)
-            if best is None or rank < best[0]:
-                best = (rank, columns)
-    if best is None:
-        reason = str(first_error).removeprefix(f"{title}: ")
-        raise TopologyError(f"{title}: no placement of the {parallel}MOS devices can be drawn; the first "
-                            f"tried gave: {reason}")
-    return best[1]
+            ranked.append(((output_reach(columns, parallel, cell.output), order, phase_index), columns))
+    ranked.sort(key=lambda entry: entry[0])
+
+    first_error = None
+    for _, columns in ranked[:MAX_PLANNED]:
+        try:
+            plan_strip(title, columns, cell.output, cell.input_tracks)
+        except TopologyError as error:
+            first_error = first_error or error
+            continue
+        return columns
+    reason = str(first_error).removeprefix(f"{title}: ")
+    raise TopologyError(f"{title}: no placement of the {parallel}MOS devices can be drawn "
+                        f"({min(len(ranked), MAX_PLANNED)} tried, least output diffusion first); the first gave: "
+                        f"{reason}")
 
 
 def parallel_columns(output, supply, series, parallel, series_diffusions, gates, held, phase):

@@ -220,7 +220,7 @@ def free(intervals, left, right):
 def draw_family(cell, widths, family, columns_for):
     """A cell of `family` at the given widths (um), its columns laid out by the family's `columns_for`."""
     if cell.family != family:
-        raise TopologyError(f"topology: {cell.name!r} is not of the {family} family")
+        raise TopologyError(f"{cell.name}: a slice of the {cell.family} family, not of the {family} family")
     nm = sizes(cell, widths)
     return draw_strip(where(cell, nm), columns_for(cell, nm), cell.output, cell.input_tracks)
 
@@ -240,7 +240,7 @@ class FamilyPCell(db.PCellDeclarationHelper):
         return " ".join([self.topology, *self.widths])
 
     def produce_impl(self):
-        self.build(self.topology, parse_widths(self.widths)).produce(self.layout, self.cell)
+        self.build(self.topology, parse_widths(self.widths, self.topology)).produce(self.layout, self.cell)
 
 
 # PLAN of a strip: what depends on the columns and rows alone, worked out once per drawing
