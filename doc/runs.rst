@@ -138,4 +138,11 @@ drc 15 of 15, logic 61 of 61, abutment 1 of 1, which laid 500 of the 645 side-by
 
 The record of the 0.5 um unit's variants, whose NAND2 drew one or two chain copies and failed M1.d on
 its one-chain straps without their growth, was superseded by the run of eight variants after the
-unit change, and that one by this run.
+unit change, and that one by the run above.
+
+On 2026-12-20 again, after the stack family's placement search became ranked and bounded and the
+generators came to write all their files together, ``make limits`` passed the same five checks on the
+same fifteen variants with the same item counts. It took 145 s of wall time and 5.2 core-minutes,
+while a test run shared the cores, and 102 s of it was the drawing, 86 s of that the NAND4 with one
+finger a device. Before the run, every variant was drawn with the old and the new search and the two
+GDS files compared layer by layer: the XOR of every pair was empty.

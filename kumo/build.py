@@ -4,7 +4,7 @@ import time
 
 import klayout.db as db
 
-from kumo.files import OutputError, folder, write_whole
+from kumo.files import OutputError, Outputs
 from kumo.tech import DBU_UM
 from kumo.topology import CELLS, TopologyError
 from kumo.slices import LIBRARY, Slices, family_of
@@ -27,10 +27,11 @@ def layout_of(topology, widths=None, name=None):
     return layout
 
 
-def write_gds(layout, path):
+def gds_writer(layout):
+    """A writer of the layout as GDS, for Outputs.add."""
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
-    return write_whole(path, writer=lambda temporary: layout.write(temporary, options))
+    return lambda path: layout.write(path, options)
 
 
 def main(argv=None):
@@ -41,22 +42,23 @@ def main(argv=None):
     unknown = [name for name in args.cells if name not in CELLS]
     if unknown:
         sys.exit(f"build: not in the topology table: {' '.join(unknown)}")
-    try:
-        out = folder(args.out, "--out")
-    except OutputError as error:
-        sys.exit(f"build: {error}")
 
-    Slices()
     names = args.cells or list(CELLS)
-    try:
-        layouts = {name: layout_of(name) for name in names}
-    except TopologyError as error:
-        sys.exit(f"build: {error}")
     start = time.monotonic()
-    for count, (name, layout) in enumerate(layouts.items(), 1):
-        path = write_gds(layout, out / f"{name}.gds")
-        box = layout.top_cell().dbbox()
-        print(f"[layout {count}/{len(names)} {time.monotonic() - start:.1f} s] {path} {box}")
+    try:
+        with Outputs() as outputs:
+            out = outputs.folder(args.out, "--out")
+            targets = {name: outputs.target(out / f"{name}.gds") for name in names}
+            Slices()
+            for count, name in enumerate(names, 1):
+                layout = layout_of(name)
+                outputs.add(targets[name], writer=gds_writer(layout))
+                print(f"[layout {count}/{len(names)} {time.monotonic() - start:.1f} s] {name} "
+                      f"{layout.top_cell().dbbox()}")
+            outputs.commit()
+    except (TopologyError, OutputError) as error:
+        sys.exit(f"build: {error}")
+    print(f"build: {len(names)} GDS files in {out}")
 
 
 if __name__ == "__main__":

@@ -1,14 +1,17 @@
 import argparse
 import os
+import pathlib
 import sys
+import tempfile
 import time
 
-from kumo.build import layout_of, write_gds
-from kumo.files import OutputError, folder, write_whole
+from kumo import kit
+from kumo.build import gds_writer, layout_of
+from kumo.files import OutputError, Outputs
 from kumo.netlist import spice, verilog
 from kumo.slices import Slices
 from kumo.topology import CELLS, TopologyError
-from kumo.views.lef import LefError, write_lef
+from kumo.views.lef import LefError, lef_text, read_layout
 
 # LIMIT VARIANTS: topology and device widths in um
 NAND2 = ("nA", "nB", "pA", "pB")
@@ -29,6 +32,10 @@ VARIANTS = (
     ("kumo_nor2_1", {"nA": 0.96, "nB": 0.96, "pA": 2.48, "pB": 2.48}),    # the widest rows
     ("kumo_nor2_1", {"pA": 1.24, "pB": 1.24}),                            # one finger a device
 )
+
+
+# VIEWS of each variant: folder and file ending
+VIEWS = (("gds", ".gds"), ("cells", ".spice"), ("verilog", ".v"), ("lef", ".lef"), ("lef", ".magic.log"))
 
 
 def variant_name(topology, widths):
@@ -58,28 +65,36 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the generator's limit variants with all their views and a signoff configuration.")
     parser.add_argument("--out", required=True, help="folder of the variants")
     args = parser.parse_args(argv)
-    try:
-        out = folder(args.out, "--out")
-        places = {view: folder(out / view, "--out") for view in ("gds", "cells", "verilog", "lef")}
-    except OutputError as error:
-        sys.exit(f"limits: {error}")
-
-    Slices()
     start = time.monotonic()
-    names = []
-    for count, (topology, widths) in enumerate(VARIANTS, 1):
-        cell, name = CELLS[topology], variant_name(topology, widths)
-        try:
-            gds = write_gds(layout_of(topology, widths, name), places["gds"] / f"{name}.gds")
-            write_whole(places["cells"] / f"{name}.spice", spice(cell, widths, name))
-            write_whole(places["verilog"] / f"{name}.v", verilog(cell, name))
-            write_lef(cell, gds, places["lef"] / f"{name}.lef", name)
-        except (TopologyError, LefError) as error:
-            sys.exit(f"limits: {error}")
-        names.append(name)
-        print(f"[limits {count}/{len(VARIANTS)} {time.monotonic() - start:.1f} s] {name}")
-    path = write_whole(out / "kumo_limits.toml", configuration(names, out))
-    print(f"limits: {path}")
+    names = [variant_name(topology, widths) for topology, widths in VARIANTS]
+    try:
+        kit.path("magicrc")
+        with Outputs() as outputs:
+            out = outputs.folder(args.out, "--out")
+            places = {view: outputs.folder(out / view, "--out") for view, _ in VIEWS}
+            configuration_path = outputs.target(out / "kumo_limits.toml")
+            targets = {name: {ending: outputs.target(places[view] / f"{name}{ending}") for view, ending in VIEWS}
+                       for name in names}
+            Slices()
+            for count, ((topology, widths), name) in enumerate(zip(VARIANTS, names), 1):
+                cell, target = CELLS[topology], targets[name]
+                layout = layout_of(topology, widths, name)
+                outputs.add(target[".gds"], writer=gds_writer(layout))
+                outputs.add(target[".spice"], spice(cell, widths, name))
+                outputs.add(target[".v"], verilog(cell, name))
+                # Magic reads the GDS from disk, so it gets a scratch copy before the batch is written
+                with tempfile.TemporaryDirectory(prefix="kumo-limits-") as scratch:
+                    copy = pathlib.Path(scratch) / f"{name}.gds"
+                    gds_writer(layout)(str(copy))
+                    text, log = lef_text(cell, copy, read_layout(copy, cell, name), name)
+                outputs.add(target[".lef"], text)
+                outputs.add(target[".magic.log"], log)
+                print(f"[limits {count}/{len(VARIANTS)} {time.monotonic() - start:.1f} s] {name}")
+            outputs.add(configuration_path, configuration(names, out))
+            outputs.commit()
+    except (kit.KitError, TopologyError, LefError, OutputError) as error:
+        sys.exit(f"limits: {error}")
+    print(f"limits: {configuration_path}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from kumo.files import OutputError, folder, write_whole
+from kumo.files import OutputError, Outputs
 from kumo.topology import CELLS, LENGTH_UM, devices
 
 
@@ -41,19 +41,16 @@ def main(argv=None):
     parser.add_argument("--verilog", required=True, help="folder of the Verilog models")
     args = parser.parse_args(argv)
     try:
-        cells = folder(args.cells, "--cells")
-        models = folder(args.verilog, "--verilog")
+        with Outputs() as outputs:
+            cells = outputs.folder(args.cells, "--cells")
+            models = outputs.folder(args.verilog, "--verilog")
+            for cell in CELLS.values():
+                outputs.add(cells / f"{cell.name}.spice", spice(cell))
+                outputs.add(models / f"{cell.name}.v", verilog(cell))
+            outputs.commit()
     except OutputError as error:
         sys.exit(f"netlist: {error}")
-
-    texts = {}
-    for cell in CELLS.values():
-        texts[cells / f"{cell.name}.spice"] = spice(cell)
-        texts[models / f"{cell.name}.v"] = verilog(cell)
-    for path, text in texts.items():
-        write_whole(path, text)
     print(f"netlist: {len(CELLS)} schematics in {cells}, {len(CELLS)} models in {models}")
-
 
 if __name__ == "__main__":
     main()

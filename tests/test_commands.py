@@ -1,6 +1,11 @@
+import shutil
+
 import pytest
 
 from helpers import one_line_error, run_module
+from kumo.build import gds_writer, layout_of
+from kumo.files import OutputError
+from kumo.slices import Slices
 from kumo.topology import CELLS
 from kumo.views.commit import commit
 
@@ -13,6 +18,14 @@ def test_build_checks_every_name_before_writing(tmp_path):
     result = run_module("kumo.build", "kumo_inv_1", "nosuchcell", "--out", "gds", cwd=tmp_path)
     one_line_error(result, "nosuchcell")
     assert not (tmp_path / "gds").exists()
+
+
+def test_build_writes_nothing_when_a_target_is_a_folder(tmp_path):
+    (tmp_path / "gds" / "kumo_nand2_1.gds").mkdir(parents=True)
+    result = run_module("kumo.build", "--out", "gds", cwd=tmp_path)
+    one_line_error(result, "build: gds/kumo_nand2_1.gds is in the way")
+    assert [path.name for path in (tmp_path / "gds").iterdir()] == ["kumo_nand2_1.gds"]
+    assert "[layout" not in result.stdout        # refused before any cell was drawn
 
 
 def test_build_writes_whole_files(tmp_path):
@@ -58,7 +71,21 @@ def test_netlist_writes_nothing_when_one_folder_fails(tmp_path):
     (tmp_path / "file").write_text("")
     result = run_module("kumo.netlist", "--cells", "cells", "--verilog", "file/verilog", cwd=tmp_path)
     one_line_error(result, "--verilog file/verilog")
-    assert list((tmp_path / "cells").iterdir()) == []
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["file"]
+
+
+def test_netlist_leaves_no_folder_when_the_second_cannot_be_made(tmp_path):
+    result = run_module("kumo.netlist", "--cells", "A/B", "--verilog", "/proc/x", cwd=tmp_path)
+    one_line_error(result, "--verilog /proc/x")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_netlist_writes_nothing_when_a_target_is_a_folder(tmp_path):
+    (tmp_path / "cells" / "kumo_nor2_1.spice").mkdir(parents=True)
+    result = run_module("kumo.netlist", "--cells", "cells", "--verilog", "verilog", cwd=tmp_path)
+    one_line_error(result, "netlist: cells/kumo_nor2_1.spice is in the way")
+    assert [path.name for path in (tmp_path / "cells").iterdir()] == ["kumo_nor2_1.spice"]
+    assert not (tmp_path / "verilog").exists()
 
 
 def test_netlist_writes_every_view(tmp_path):
@@ -78,6 +105,40 @@ def test_lef_needs_every_gds_and_the_kit(tmp_path, nokit):
     result = run_module("kumo.views.lef", "nosuchcell", "--gds", "gds", "--out", "lef", cwd=tmp_path)
     one_line_error(result, "nosuchcell")
     assert not (tmp_path / "lef").exists()
+
+
+def test_lef_writes_nothing_from_a_truncated_gds(tmp_path, layouts):
+    shutil.copytree(layouts, tmp_path / "gds")
+    whole = (tmp_path / "gds" / "kumo_nor2_1.gds").read_bytes()
+    (tmp_path / "gds" / "kumo_nor2_1.gds").write_bytes(whole[:len(whole) // 2])
+    result = run_module("kumo.views.lef", "--gds", "gds", "--out", "lef", cwd=tmp_path)
+    one_line_error(result, "lef: gds/kumo_nor2_1.gds: KLayout cannot read it")
+    assert not (tmp_path / "lef").exists()
+
+
+def test_lef_writes_nothing_when_a_later_target_is_a_folder(tmp_path, layouts):
+    (tmp_path / "lef" / "kumo_nor2_1.magic.log").mkdir(parents=True)
+    result = run_module("kumo.views.lef", "--gds", str(layouts), "--out", "lef", cwd=tmp_path)
+    one_line_error(result, "lef: lef/kumo_nor2_1.magic.log is in the way")
+    assert [path.name for path in (tmp_path / "lef").iterdir()] == ["kumo_nor2_1.magic.log"]
+
+
+def test_lef_refuses_a_label_the_table_lacks(tmp_path):
+    # the NAND2 drawn and saved under the inverter's name, so that its B pad has no port
+    Slices()
+    (tmp_path / "gds").mkdir()
+    gds_writer(layout_of("kumo_nand2_1", name="kumo_inv_1"))(str(tmp_path / "gds" / "kumo_inv_1.gds"))
+    result = run_module("kumo.views.lef", "kumo_inv_1", "--gds", "gds", "--out", "lef", cwd=tmp_path)
+    one_line_error(result, "lef: gds/kumo_inv_1.gds: cell kumo_inv_1 labels B, which kumo_inv_1 has no port for")
+    assert not (tmp_path / "lef").exists()
+
+
+def test_limits_check_every_target_before_drawing(tmp_path):
+    (tmp_path / "limits" / "lef" / "kumo_nor2_1_pA1p24_pB1p24.magic.log").mkdir(parents=True)
+    result = run_module("kumo.limits", "--out", "limits", cwd=tmp_path)
+    one_line_error(result, "limits: limits/lef/kumo_nor2_1_pA1p24_pB1p24.magic.log is in the way")
+    assert "[limits" not in result.stdout
+    assert sorted(path.name for path in (tmp_path / "limits").iterdir()) == ["lef"]
 
 
 # PICTURES
@@ -105,12 +166,12 @@ def test_views_copy_nothing_unless_all_were_rebuilt(tmp_path):
     built_views(tmp_path / "root", names)
     for path in (tmp_path / "root").rglob("*.*"):
         path.write_text("old\n")
-    with pytest.raises(FileNotFoundError, match="build/lef/kumo_nand2_1.lef"):
+    with pytest.raises(OutputError, match="build/lef/kumo_nand2_1.lef"):
         commit(tmp_path / "build", tmp_path / "root", names)
     assert {path.read_text() for path in (tmp_path / "root").rglob("*.*")} == {"old\n"}
 
     (tmp_path / "build" / "lef" / "kumo_nand2_1.lef").write_text("")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(OutputError):
         commit(tmp_path / "build", tmp_path / "root", names)
 
     (tmp_path / "build" / "lef" / "kumo_nand2_1.lef").write_text("new kumo_nand2_1\n")
@@ -125,9 +186,22 @@ def test_views_copy_no_quality_table_unless_each_corner_was_measured(tmp_path):
     for ending in (".csv", ".rst"):
         (tmp_path / "build" / "results" / f"quality_typ_1p20V_25C{ending}").write_text("new\n")
     (tmp_path / "build" / "results" / "quality_typ_0p60V_25C.rst").write_text("new\n")
-    with pytest.raises(FileNotFoundError, match="quality_typ_0p60V_25C.csv"):
+    with pytest.raises(OutputError, match="quality_typ_0p60V_25C.csv"):
         commit(tmp_path / "build", tmp_path / "root", names, ["typ_1p20V_25C", "typ_0p60V_25C"])
     assert not (tmp_path / "root").exists()
     (tmp_path / "build" / "results" / "quality_typ_0p60V_25C.csv").write_text("new\n")
     copied = commit(tmp_path / "build", tmp_path / "root", names, ["typ_1p20V_25C", "typ_0p60V_25C"])
     assert len(copied) == 7 and (tmp_path / "root" / "doc" / "results" / "quality_typ_0p60V_25C.csv").is_file()
+
+
+def test_views_copy_nothing_when_a_target_is_in_the_way(tmp_path):
+    names = ["kumo_inv_1", "kumo_nand2_1"]
+    built_views(tmp_path / "build", names)
+    built_views(tmp_path / "root", names)
+    for path in (tmp_path / "root").rglob("*.*"):
+        path.write_text("old\n")
+    (tmp_path / "root" / "lef" / "kumo_nand2_1.lef").unlink()
+    (tmp_path / "root" / "lef" / "kumo_nand2_1.lef").mkdir()
+    with pytest.raises(OutputError, match="lef/kumo_nand2_1.lef is in the way"):
+        commit(tmp_path / "build", tmp_path / "root", names)
+    assert {path.read_text() for path in (tmp_path / "root").rglob("*.*") if path.is_file()} == {"old\n"}

@@ -5,11 +5,11 @@ import pytest
 
 from helpers import CASES
 from kumo import kit
-from kumo.build import layout_of, write_gds
+from kumo.build import gds_writer, layout_of
 from kumo.slices import Slices, inverter
 from kumo.tech import LAYERS
 from kumo.topology import CELLS
-from kumo.views.lef import LefError, boundary_um, check_lef, read_lef, without_poly, write_lef
+from kumo.views.lef import LefError, check_lef, lef_text, magic_error, read_layout, read_lef, without_poly
 
 INVERTER = dataclasses.replace(CELLS["kumo_inv_1"], name="probe_inv")
 SIZE = (1.44, 3.78)
@@ -71,14 +71,39 @@ def library():
     Slices()
 
 
-def built(tmp_path, name="kumo_inv_1"):
-    return write_gds(layout_of("kumo_inv_1", name=name), tmp_path / f"{name}.gds")
+def built(tmp_path, name="kumo_inv_1", topology="kumo_inv_1"):
+    path = tmp_path / f"{name}.gds"
+    gds_writer(layout_of(topology, name=name))(str(path))
+    return path
+
+
+def lef_of(cell, gds, name=None):
+    return lef_text(cell, gds, read_layout(gds, cell, name), name)
 
 
 def test_magic_writes_the_tables_pins(tmp_path, library):
-    path = write_lef(CELLS["kumo_inv_1"], built(tmp_path), tmp_path / "kumo_inv_1.lef")
-    found = read_lef(path.read_text())
+    text, log = lef_of(CELLS["kumo_inv_1"], built(tmp_path))
+    found = read_lef(text)
     assert list(found["pins"]) == ["A", "Y", "VDD", "VSS"] and found["size"] == (1.44, 3.78)
+    assert text.startswith("# kumo_inv_1: written by kumo.views.lef") and "Magic" in log
+
+
+def test_a_label_that_names_no_port_is_refused(tmp_path, library):
+    # the NAND2's drawing saved under the inverter's name: its B pad would be merged into a pin
+    gds = built(tmp_path, "kumo_inv_1", "kumo_nand2_1")
+    with pytest.raises(LefError, match=r"cell kumo_inv_1 labels B, which kumo_inv_1 has no port for "
+                                       r"\(ports: A Y VDD VSS\)"):
+        read_layout(gds, CELLS["kumo_inv_1"])
+
+
+@pytest.mark.parametrize("log, line", [
+    ("Magic 8.3\nlef.tcl: Magic read no cell x from y.gds\n", "lef.tcl: Magic read no cell x from y.gds"),
+    ("Loading\nError parsing GDS\nDone\n", "Error parsing GDS"),
+    ("first\nlast\n\n", "last"),
+    ("", "(Magic printed nothing)"),
+])
+def test_the_telling_line_of_magics_log(log, line):
+    assert magic_error(log) == line
 
 
 def test_magic_losing_a_label_fails(tmp_path, library):
@@ -91,35 +116,35 @@ def test_magic_losing_a_label_fails(tmp_path, library):
             texts.erase(shape)
     layout.write(str(gds))
     with pytest.raises(LefError, match="no PIN A"):
-        write_lef(CELLS["kumo_inv_1"], gds, tmp_path / "kumo_inv_1.lef")
-    assert not (tmp_path / "kumo_inv_1.lef").exists()
+        lef_of(CELLS["kumo_inv_1"], gds)
 
 
 def test_magic_without_the_kits_technology_fails(tmp_path, nokit, monkeypatch, library):
     gds = built(tmp_path)
-    for relative in kit.FILES.values():
+    for key, relative in kit.FILES.items():
         (nokit / kit.KIT / relative).parent.mkdir(parents=True, exist_ok=True)
-        (nokit / kit.KIT / relative).write_text("")
+        (nokit / kit.KIT / relative).symlink_to(kit.path(key))
+    (nokit / kit.KIT / kit.FILES["magicrc"]).unlink()
+    (nokit / kit.KIT / kit.FILES["magicrc"]).write_text(f"tech load {nokit}/nowhere.tech\n")
     monkeypatch.setenv("PDK_ROOT", str(nokit))
-    with pytest.raises(LefError, match="Magic exited"):
-        write_lef(CELLS["kumo_inv_1"], gds, tmp_path / "kumo_inv_1.lef")
-    assert not (tmp_path / "kumo_inv_1.lef").exists()
+    with pytest.raises(LefError, match="kumo_inv_1: Magic exited 3: 'lef.tcl: Magic read no cell kumo_inv_1"):
+        lef_of(CELLS["kumo_inv_1"], gds)
 
 
 def test_missing_kit_is_named(tmp_path, nokit, monkeypatch, library):
     gds = built(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(nokit))
     with pytest.raises(kit.KitError, match="PDK_ROOT=.*nokit"):
-        write_lef(CELLS["kumo_inv_1"], gds, tmp_path / "kumo_inv_1.lef")
+        lef_of(CELLS["kumo_inv_1"], gds)
 
 
 def test_cell_missing_from_the_gds(tmp_path, library):
     with pytest.raises(LefError, match="no cell kumo_nand2_1"):
-        write_lef(CELLS["kumo_nand2_1"], built(tmp_path), tmp_path / "x.lef", "kumo_nand2_1")
+        read_layout(built(tmp_path), CELLS["kumo_nand2_1"])
     with pytest.raises(LefError, match="cannot read"):
-        boundary_um(CASES / "not_a_layout.txt", "probe_inv")
+        read_layout(CASES / "not_a_layout.txt", INVERTER)
     with pytest.raises(LefError, match="no prBoundary"):
-        boundary_um(CASES / "lef" / "inv.lef", "probe_inv")      # KLayout reads a LEF as a layout
+        read_layout(CASES / "lef" / "inv.lef", INVERTER)      # KLayout reads a LEF as a layout
 
 
 def test_output_name_comes_from_the_table(tmp_path):
@@ -127,6 +152,7 @@ def test_output_name_comes_from_the_table(tmp_path):
     layout = db.Layout()
     layout.dbu = 0.001
     inverter.draw(driver).produce(layout, layout.create_cell("probe_driver"))
-    gds = write_gds(layout, tmp_path / "probe_driver.gds")
-    found = read_lef(write_lef(driver, gds, tmp_path / "probe_driver.lef").read_text())
+    gds = tmp_path / "probe_driver.gds"
+    gds_writer(layout)(str(gds))
+    found = read_lef(lef_of(driver, gds)[0])
     assert found["pins"]["WL"]["direction"] == "output" and "Y" not in found["pins"]

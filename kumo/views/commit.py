@@ -4,6 +4,7 @@ import shutil
 import sys
 
 from kumo.char.quality import CORNERS
+from kumo.files import OutputError, Outputs
 from kumo.topology import CELLS
 
 # VIEWS: built folder, committed folder, file ending
@@ -13,28 +14,31 @@ RESULTS = ("results", "doc/results")
 
 def commit(built, root, names, corners=()):
     """Copy every built view of `names` and the quality table of each corner over the committed ones,
-    or nothing if any is missing."""
+    or nothing if any is missing or cannot be written."""
     pairs = [(pathlib.Path(built, source, name + ending), pathlib.Path(root, target, name + ending))
              for source, target, ending in VIEWS for name in names]
     pairs += [(pathlib.Path(built, RESULTS[0], f"quality_{corner}{ending}"),
-               pathlib.Path(root, RESULTS[1], f"quality_{corner}{ending}")) for corner in corners for ending in (".csv", ".rst")]
+               pathlib.Path(root, RESULTS[1], f"quality_{corner}{ending}"))
+              for corner in corners for ending in (".csv", ".rst")]
     missing = [str(source) for source, _ in pairs if not source.is_file() or source.stat().st_size == 0]
     if missing:
-        raise FileNotFoundError(f"not rebuilt, so nothing was copied: {' '.join(missing)}")
-    for source, target in pairs:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(source, target)
-    return [target for _, target in pairs]
+        raise OutputError(f"not rebuilt, so nothing was copied: {' '.join(missing)}")
+    with Outputs() as outputs:
+        for source, target in pairs:
+            outputs.folder(target.parent, "--to")
+            outputs.add(target, writer=lambda path, source=source: shutil.copyfile(source, path))
+        return outputs.commit()
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog, LEF and quality tables over the committed ones.")
+    parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog, LEF and quality tables over "
+                                                 "the committed ones.")
     parser.add_argument("--built", required=True, help="the build folder")
     parser.add_argument("--to", required=True, help="the project's root")
     args = parser.parse_args(argv)
     try:
         copied = commit(args.built, args.to, list(CELLS), CORNERS)
-    except OSError as error:
+    except OutputError as error:
         sys.exit(f"views: {error}")
     print(f"views: {len(copied)} files copied")
 

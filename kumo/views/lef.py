@@ -9,7 +9,7 @@ import time
 import klayout.db as db
 
 from kumo import kit
-from kumo.files import OutputError, folder, write_whole
+from kumo.files import OutputError, Outputs
 from kumo.tech import LAYERS
 from kumo.topology import CELLS
 
@@ -105,30 +105,47 @@ def without_poly(text):
     return "\n".join(kept) + "\n"
 
 
-def boundary_um(gds, name):
+def read_layout(gds, cell, name=None):
+    """Size of the prBoundary in um, after checking that every label of the layout names a port."""
+    name = name or cell.name
     layout = db.Layout()
     try:
         layout.read(str(gds))
     except RuntimeError as error:
         raise LefError(f"{gds}: KLayout cannot read it ({error})") from None
-    cell = layout.cell(name)
-    if cell is None:
+    top = layout.cell(name)
+    if top is None:
         raise LefError(f"{gds}: no cell {name}")
-    box = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+    box = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
     if box.empty():
         raise LefError(f"{gds}: cell {name} has no prBoundary")
+
+    # Magic makes a port of every label, and a stray one ends up merged into a pin of the table
+    labels = set()
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.STexts
+        labels.update(found.shape().text_string for found in shapes.each())
+    stray = sorted(labels - set(cell.ports))
+    if stray:
+        raise LefError(f"{gds}: cell {name} labels {' '.join(stray)}, which {cell.name} has no port for "
+                       f"(ports: {' '.join(cell.ports)})")
     return (round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
 
 
-def write_lef(cell, gds, out, name=None):
-    """Run Magic's `lef write` on one cell, check the result and write it whole to `out`."""
+def magic_error(log):
+    """The line of a Magic log that tells most about its failure."""
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    telling = [line for line in lines if "error" in line.lower() or line.startswith("lef.tcl:")]
+    return (telling or lines or ["(Magic printed nothing)"])[-1]
+
+
+def lef_text(cell, gds, size, name=None):
+    """LEF text of one cell by Magic's `lef write`, checked against the table, and Magic's log."""
     name = name or cell.name
     gds = pathlib.Path(gds).resolve()
-    out = pathlib.Path(out)
-    size = boundary_um(gds, name)
-    log = out.with_name(f"{name}.magic.log")
     with tempfile.TemporaryDirectory(prefix="kumo-lef-") as scratch:
-        raw = pathlib.Path(scratch) / f"{name}.lef"
+        raw, log = pathlib.Path(scratch) / f"{name}.lef", pathlib.Path(scratch) / f"{name}.magic.log"
         environment = dict(os.environ, CELL=name, GDS=str(gds), OUT=str(raw),
                            PORTS=" ".join(pin for pin, _, _ in cell.pins),
                            DIRECTIONS=" ".join(direction for _, direction, _ in cell.pins),
@@ -141,16 +158,17 @@ def write_lef(cell, gds, out, name=None):
                                          stdout=record, stderr=subprocess.STDOUT)
         except OSError as error:
             raise LefError(f"cannot run {command[0]}: {error.strerror}") from None
+        record = log.read_text(errors="replace")
         if status != 0:
-            raise LefError(f"{name}: Magic exited {status}; see {log}")
+            raise LefError(f"{name}: Magic exited {status}: {magic_error(record)!r}")
         if not raw.is_file():
-            raise LefError(f"{name}: Magic wrote no LEF; see {log}")
+            raise LefError(f"{name}: Magic wrote no LEF: {magic_error(record)!r}")
         text = without_poly(raw.read_text())
     problems = check_lef(read_lef(text), cell, name, size)
     if problems:
-        raise LefError(f"{name}: " + "; ".join(problems) + f" (Magic's log: {log})")
+        raise LefError(f"{name}: " + "; ".join(problems))
     header = f"# {name}: written by kumo.views.lef (Magic lef write, scripts/lef.tcl) from the built GDS\n"
-    return write_whole(out, header + text)
+    return header + text, record
 
 
 def main(argv=None):
@@ -166,20 +184,24 @@ def main(argv=None):
     missing = [name for name in names if not pathlib.Path(args.gds, f"{name}.gds").is_file()]
     if missing:
         sys.exit(f"lef: no GDS in {args.gds} for {' '.join(missing)}")
-    try:
-        kit.path("magicrc")
-        out = folder(args.out, "--out")
-    except (kit.KitError, OutputError) as error:
-        sys.exit(f"lef: {error}")
 
     start = time.monotonic()
-    for count, name in enumerate(names, 1):
-        try:
-            path = write_lef(CELLS[name], pathlib.Path(args.gds, f"{name}.gds"), out / f"{name}.lef")
-        except (LefError, OSError) as error:
-            sys.exit(f"lef: {error}")
-        print(f"[lef {count}/{len(names)} {time.monotonic() - start:.1f} s] {path}")
-
+    try:
+        kit.path("magicrc")
+        sizes = {name: read_layout(pathlib.Path(args.gds, f"{name}.gds"), CELLS[name]) for name in names}
+        with Outputs() as outputs:
+            out = outputs.folder(args.out, "--out")
+            targets = {name: (outputs.target(out / f"{name}.lef"), outputs.target(out / f"{name}.magic.log"))
+                       for name in names}
+            for count, name in enumerate(names, 1):
+                text, log = lef_text(CELLS[name], pathlib.Path(args.gds, f"{name}.gds"), sizes[name])
+                outputs.add(targets[name][0], text)
+                outputs.add(targets[name][1], log)
+                print(f"[lef {count}/{len(names)} {time.monotonic() - start:.1f} s] {name}")
+            outputs.commit()
+    except (kit.KitError, LefError, OutputError) as error:
+        sys.exit(f"lef: {error}")
+    print(f"lef: {len(names)} LEF files in {out}")
 
 if __name__ == "__main__":
     main()

@@ -5,16 +5,17 @@ import sys
 import klayout.lay as lay
 
 from kumo import kit
-from kumo.files import OutputError, folder, write_whole
+from kumo.files import OutputError, Outputs
 
 
-def picture(gds, png, layer_properties, width=600, height=900):
+def picture(gds, layer_properties, width=600, height=900):
+    """A writer of the PNG of a GDS in the kit's colours, for Outputs.add."""
     view = lay.LayoutView()
     view.load_layout(str(gds))
     view.load_layer_props(str(layer_properties))
     view.max_hier()
     view.zoom_fit()
-    write_whole(png, writer=lambda temporary: view.save_image(temporary, width, height))
+    return lambda path: view.save_image(path, width, height)
 
 
 def main(argv=None):
@@ -27,13 +28,17 @@ def main(argv=None):
         sys.exit(f"picture: no such GDS file: {' '.join(missing)}")
     try:
         layer_properties = kit.path("layer_properties")
-        out = folder(args.out, "--out")
+        with Outputs() as outputs:
+            out = outputs.folder(args.out, "--out")
+            targets = [outputs.target(out / (pathlib.Path(gds).stem + ".png")) for gds in args.gds]
+            for gds, png in zip(args.gds, targets):
+                outputs.add(png, writer=picture(gds, layer_properties))
+            written = outputs.commit()
     except (kit.KitError, OutputError) as error:
         sys.exit(f"picture: {error}")
-    for gds in args.gds:
-        png = out / (pathlib.Path(gds).stem + ".png")
-        picture(gds, png, layer_properties)
-        print(f"picture: {png}")
+    except RuntimeError as error:
+        sys.exit(f"picture: KLayout cannot read a GDS ({error})")
+    print(f"picture: {' '.join(map(str, written))}")
 
 
 if __name__ == "__main__":
