@@ -4,6 +4,8 @@ PYTHON = $(VENV)/bin/python
 export MAGIC ?= magic
 export PDK_ROOT ?= /opt/pdk
 TIMED = $(HOST_PYTHON) scripts/timed.py
+# ngspice runs at a time; the CPUs that this process may use unless set (make quality WORKERS=4)
+WORKERS ?= $(shell $(HOST_PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 # Each top-level run starts its own table of step times
 ifeq ($(MAKELEVEL),0)
@@ -12,18 +14,22 @@ endif
 
 .PHONY: all kit install layout schematics lef extract quality views pictures limits test signoff check clean
 
-all: kit install layout schematics lef
+# Everything that signoff run signoff/kumo.toml reads
+all: kit install layout schematics lef extract quality
 
-# KIT files that the build reads, checked before anything else
+# KIT files and TOOLS that the build reads and calls, checked before anything else
 KIT_PROBLEM = $(shell $(HOST_PYTHON) -m kumo.kit 2>&1)
+TOOLS = $(MAGIC) ngspice signoff
+MISSING_TOOLS = $(strip $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool)),,$(tool))))
 
 kit:
 	$(if $(KIT_PROBLEM),$(error $(KIT_PROBLEM)))
+	$(if $(MISSING_TOOLS),$(error tools: $(MISSING_TOOLS) not on PATH; the build calls $(TOOLS)))
 
 # INSTALL into the project's own environment
 install: kit $(VENV)/.installed
 
-$(VENV)/.installed: pyproject.toml
+$(VENV)/.installed: pyproject.toml | kit
 	$(TIMED) install sh -c '$(HOST_PYTHON) -m venv --clear $(VENV) && \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"'
 	touch $@
@@ -47,7 +53,7 @@ extract: layout schematics
 
 # CELL QUALITY against the kit's cells at the typical corners
 quality: extract
-	$(TIMED) quality $(PYTHON) -m kumo.char.quality --out build/results
+	$(TIMED) quality $(PYTHON) -m kumo.char.quality --out build/results --workers $(WORKERS)
 
 # Copy the built views and quality tables over the committed ones after a deliberate change
 views: schematics lef quality
@@ -64,8 +70,7 @@ limits: install
 test: install
 	$(TIMED) test $(PYTHON) -m pytest -q
 
-# The quality benches read the kit cells' extracted netlists, and rebuilt compares the tables
-signoff: all quality
+signoff: all
 	$(TIMED) signoff signoff run signoff/kumo.toml
 
 check: all test signoff

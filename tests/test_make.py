@@ -1,4 +1,5 @@
 import json
+import os
 import pathlib
 import re
 import subprocess
@@ -23,17 +24,66 @@ def test_make_stops_on_a_missing_kit(project, nokit, target):
     assert (project / "lef" / "kumo_inv_1.lef").read_text() == committed
 
 
-def test_views_copy_nothing_from_a_kit_of_empty_files(project, nokit, tmp_path):
+def kit_of_links(place):
+    """A kit under `place` whose files are links to the real kit's, for one of them to be spoilt."""
+    for key, relative in kit.FILES.items():
+        (place / kit.KIT / relative).parent.mkdir(parents=True, exist_ok=True)
+        (place / kit.KIT / relative).symlink_to(kit.path(key))
+    return place
+
+
+def spoil(place, key, text):
+    target = place / kit.KIT / kit.FILES[key]
+    target.unlink()
+    target.write_text(text)
+    return target
+
+
+@pytest.mark.parametrize("key, text, words", [
+    ("magicrc", "", "ihp-sg13g2.magicrc is empty"),
+    ("magicrc", "   \n\n", "ihp-sg13g2.magicrc is empty"),
+    ("magicrc", "puts stdout hello\n", "ihp-sg13g2.magicrc has no 'tech load' line"),
+    ("magic_tech", "tech\n  format 35\n  other\nend\n", "ihp-sg13g2.tech does not open with a tech section naming"),
+    ("layer_properties", "<?xml version='1.0'?>\n<layer-properties>", "sg13g2.lyp is not a KLayout layer-properties"),
+    ("layer_properties", "<?xml version='1.0'?>\n<other/>\n", "sg13g2.lyp is not a KLayout layer-properties"),
+    ("tech_json", "{\"techParams\": ", "sg13g2_tech.json is not JSON with a techParams table"),
+    ("tech_json", "[1, 2]", "sg13g2_tech.json is not JSON with a techParams table"),
+])
+def test_kit_check_reads_each_file(nokit, monkeypatch, key, text, words):
+    spoil(kit_of_links(nokit), key, text)
+    monkeypatch.setenv("PDK_ROOT", str(nokit))
+    for other in kit.FILES:
+        if other != key:
+            kit.path(other)
+    with pytest.raises(kit.KitError, match=words):
+        kit.path(key)
+
+
+def test_kit_check_refuses_a_file_it_cannot_decode(nokit, monkeypatch):
+    (spoil(kit_of_links(nokit), "magicrc", "")).write_bytes(b"tech load \xff\xfe\n")
+    monkeypatch.setenv("PDK_ROOT", str(nokit))
+    with pytest.raises(kit.KitError, match="ihp-sg13g2.magicrc: cannot read it"):
+        kit.path("magicrc")
+
+
+def test_make_stops_on_an_empty_magicrc(project, nokit):
+    spoil(kit_of_links(nokit), "magicrc", "")
+    committed = {path: path.read_text() for path in (project / "lef").iterdir()}
+    result = make(project, "views", PDK_ROOT=str(nokit))
+    one_line_error(result, "kit: ", "ihp-sg13g2.magicrc is empty")
+    assert not (project / ".venv").exists() and not (project / "build" / "gds").exists()
+    assert {path: path.read_text() for path in (project / "lef").iterdir()} == committed
+
+
+def test_views_copy_nothing_when_magic_fails(project, nokit, tmp_path):
     # The copy installs its own environment, which also shows that two checkouts share none.
-    for relative in kit.FILES.values():
-        (nokit / kit.KIT / relative).parent.mkdir(parents=True, exist_ok=True)
-        (nokit / kit.KIT / relative).write_text("")
+    spoil(kit_of_links(nokit), "magicrc", f"tech load {nokit}/nowhere.tech\n")
     committed = {path: path.read_text() for path in (project / "lef").iterdir()}
     result = make(project, "views", PDK_ROOT=str(nokit))
     assert result.returncode != 0
     assert "lef: kumo_inv_1: Magic exited 3" in result.stderr
     assert {path: path.read_text() for path in (project / "lef").iterdir()} == committed
-    assert not (project / "build" / "lef" / "kumo_inv_1.lef").exists()
+    assert not (project / "build" / "lef").exists()
 
     where = subprocess.run([project / ".venv" / "bin" / "python", "-c", "import kumo; print(kumo.__file__)"],
                            cwd=tmp_path, capture_output=True, text=True)
@@ -47,13 +97,60 @@ def test_make_stops_on_an_empty_kit_root(project):
 def test_kit_names_the_first_missing_file(nokit, monkeypatch):
     magic = nokit / kit.KIT / kit.FILES["magicrc"]
     magic.parent.mkdir(parents=True)
-    magic.write_text("")
+    magic.write_text("tech load somewhere\n")
     monkeypatch.setenv("PDK_ROOT", str(nokit))
     assert kit.path("magicrc") == magic
     with pytest.raises(kit.KitError, match="has no ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech"):
         kit.path("magic_tech")
     with pytest.raises(SystemExit, match="kit: PDK_ROOT=.*nokit has no .*ihp-sg13g2.tech"):
         kit.main()
+
+
+# TOOLS that make calls, named before anything runs
+def path_without(tmp_path, *tools):
+    """PATH with a copy of each of its folders that holds any of `tools`, less those tools."""
+    folders = []
+    for index, place in enumerate(os.environ["PATH"].split(os.pathsep)):
+        place = pathlib.Path(place)
+        if not any((place / tool).exists() for tool in tools):
+            folders.append(str(place))
+            continue
+        copy = tmp_path / f"bin{index}"
+        copy.mkdir()
+        for entry in place.iterdir():
+            if entry.name not in tools:
+                (copy / entry.name).symlink_to(entry)
+        folders.append(str(copy))
+    return os.pathsep.join(folders)
+
+
+@pytest.mark.parametrize("target, missing", [("check", ("signoff",)), ("all", ("ngspice",)),
+                                             ("test", ("magic", "signoff"))])
+def test_make_names_a_missing_tool_first(project, tmp_path, target, missing):
+    result = make(project, target, PATH=path_without(tmp_path, *missing))
+    line = one_line_error(result, f"tools: {' '.join(missing)} not on PATH; the build calls magic ngspice signoff")
+    assert "kit:" not in line
+    assert not (project / ".venv").exists() and not (project / "build" / "gds").exists()
+
+
+# WORKERS of the parallel steps
+def test_quality_takes_its_worker_count_from_make(project):
+    default = make(project, "--dry-run", "--always-make", "quality")
+    assert f"--workers {len(os.sched_getaffinity(0))}" in default.stdout, default.stdout
+    chosen = make(project, "--dry-run", "--always-make", "quality", "WORKERS=3")
+    assert "kumo.char.quality --out build/results --workers 3" in chosen.stdout
+
+
+# MAKE builds what signoff run reads
+def test_make_builds_what_signoff_reads(project):
+    import tomllib
+    configuration = tomllib.loads((ROOT / "signoff" / "kumo.toml").read_text())
+    recipes = make(project, "--dry-run", "--always-make").stdout
+    assert "signoff extract signoff/kumo.toml" in recipes and "signoff extract signoff/kit_cells.toml" in recipes
+    for entry in configuration["rebuilt"]:
+        folder = entry["built"].split("/")[1]
+        assert f"build/{folder}" in recipes, folder
+    assert "signoff run" not in recipes
 
 
 def test_kit_is_complete_here():

@@ -8,24 +8,24 @@ This release holds the four central slices, `kumo_inv_1`, `kumo_nand2_1`, `kumo_
 
 | command | what it does |
 |---|---|
-| `make` | checks the kit under `$PDK_ROOT`, installs the Python package into the project's own `.venv`, draws every slice into `build/gds/`, writes the schematics and Verilog into `build/` and the LEF by Magic into `build/lef/`. The sizer and the macro of the note's example are not built yet (see `signoff/pending`). |
-| `make check` | all of the above, the unit tests, the extraction and cell-quality bench below, and `signoff run signoff/kumo.toml`; it fails when sign-off fails. `.ci/run` runs it in CI with an empty HOME. |
+| `make` | checks the kit under `$PDK_ROOT` and the tools on PATH, installs the Python package into the project's own `.venv`, draws every slice into `build/gds/`, writes the schematics and Verilog into `build/` and the LEF by Magic into `build/lef/`, extracts our cells and the kit's nearest ones and measures their quality. That is everything `signoff run signoff/kumo.toml` reads. The sizer and the macro of the note's example are not built yet (see `signoff/pending`). |
+| `make check` | all of the above, the unit tests and `signoff run signoff/kumo.toml`; it fails when sign-off fails. `.ci/run` runs it in CI with an empty HOME. |
 
-`make extract` runs `signoff extract` on our cells and on the kit's nearest cells (`signoff/kit_cells.toml`), with wire resistance, into `build/extracted/`. `make quality` measures pin capacitance, wiring, FO4 delay, leakage and area of each on those netlists with ngspice, at 1.2 V and 0.6 V, into `build/results/`. `make views` copies the built schematics, Verilog, LEF and quality tables over the committed ones after a deliberate change, and copies nothing unless every one was rebuilt. Sign-off's `rebuilt` check holds the committed views equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`. `make limits` draws the generator's limit variants into `build/limits/` and runs them through `signoff`; it is not part of CI (`doc/runs.rst` holds its last result).
+`make extract` runs `signoff extract` on our cells and on the kit's nearest cells (`signoff/kit_cells.toml`), with wire resistance, into `build/extracted/`. `make quality` measures pin capacitance, wiring, FO4 delay, leakage and area of each on those netlists with ngspice, at 1.2 V and 0.6 V, into `build/results/`. It runs as many ngspice processes at a time as the CPUs this process may use, and `make quality WORKERS=4` sets the count, so that runs can share the cores. `make views` copies the built schematics, Verilog, LEF and quality tables over the committed ones after a deliberate change, and copies nothing unless every one was rebuilt. Sign-off's `rebuilt` check holds the committed views equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`. `make limits` draws the generator's limit variants into `build/limits/` and runs them through `signoff`; it is not part of CI (`doc/runs.rst` holds its last result).
 
-Each generator stops with one line that names the problem when the kit, an argument or an output folder is wrong, before it writes anything. Each step's wall time, CPU time and exit status go to `build/times.tsv`, which each top-level `make` starts afresh.
+Each generator checks its arguments, its inputs and every file it will write before it starts, and then writes all its files together or none. A failed run stops with one line that names the problem, and leaves no folder and no file behind. The quality bench keeps the decks and logs of its ngspice runs in its run folder (`build/char/quality/`), where a failed run's message points. Each step's wall time, CPU time and exit status go to `build/times.tsv`, which each top-level `make` starts afresh.
 
 ## Tools
 
 The project needs the machine's `signoff` command, which is its sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, and it is not a sign-off.
 
-The other tools are the ones installed on the machine: Python 3.11 with its `venv` module, GNU make, Magic, Netgen, ngspice and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `make` creates `.venv` and installs into it exactly the Python packages that the project imports: `klayout`, and `pytest` for the tests. Two checkouts therefore never share an installed package.
+The other tools are the ones installed on the machine: Python 3.11 with its `venv` module, GNU make, Magic, Netgen, ngspice and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `make` names a missing kit file, a kit file it cannot use, or a missing `magic`, `ngspice` or `signoff` before it runs anything. `make` creates `.venv` and installs into it exactly the Python packages that the project imports: `klayout`, and `pytest` for the tests. Two checkouts therefore never share an installed package.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `kumo/kit.py` | the kit files that the build reads, checked before anything else |
+| `kumo/kit.py` | the kit files that the build reads, each read and checked before anything else |
 | `kumo/tech.py` | SG13G2 layer numbers and the layout rules that the generators draw to |
 | `kumo/topology.py` | the transistor topology and pins of every slice, shared by the PCells, the netlist generator and the LEF step |
 | `kumo/slices/` | the PCell library: the slice template and one module per family (`inverter`, `stack`) |
@@ -34,7 +34,7 @@ The other tools are the ones installed on the machine: Python 3.11 with its `ven
 | `kumo/views/` | LEF by Magic (`lef.py`, with `scripts/lef.tcl`), the copy of built views (`commit.py`), pictures |
 | `kumo/char/` | the ngspice runner (`runner.py`: one folder a worker, one thread a run, fixed seed, a limit on transient steps), the kit's models by corner (`models.py`) and the cell-quality bench (`quality.py`), which `signoff` also runs through the `[[bench]]` rows of `signoff/kumo.toml` |
 | `kumo/limits.py` | the generator's limit variants with their views and a `signoff` configuration |
-| `kumo/files.py` | output folders probed before writing, and files written whole |
+| `kumo/files.py` | the output folders and files of a generator run, written together at the end or not at all |
 | `scripts/timed.py` | runs one build step and records its times |
 | `cells/`, `verilog/`, `lef/` | committed views, written by the generators above |
 | `signoff/` | sign-off configuration, the kit cells' extraction configuration and the pending list |
