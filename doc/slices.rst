@@ -156,16 +156,34 @@ that no input uses. Of the offsets that draw, the routine keeps the one with the
 unit NAND2 and ``kumo_nand4f_1`` need their first interior diffusion 0.05 um wider than the contacted
 pitch, so that A's pad clears both the output vertical and B's gate.
 
-Each PCell takes the width in um of each device, named by its row and input (``nA``, ``pB``), and the
-table's sizes where none is given. The netlist generator takes the same widths and folds them the same
-way, so the schematic always has the PCell's fingers, and the fingers of a device share its two nets.
-A width off the 5 nm grid or under 0.3 um is refused, and so are a finger count off the grid, a
-parallel device with more fingers than its input has gate columns, a row whose fingers differ, a
-chain that cannot share each diffusion, and inner nodes that cannot be strapped. Every refusal begins
-with the slice and its widths, for example ``kumo_nand2_1 at nA = 0.965, nB = 0.965, pA = 0.96, pB =
-0.96 um: nA in 2 equal fingers is off the 5 nm grid``. ``tests/test_parameters.py`` holds a case at
-and just past each limit, and a test draws a spread of accepted widths and holds every Metal1 island
-to M1.d.
+Each PCell takes the width in um of each device, named by its row and input (``nA``, ``pB``), as a
+list of texts such as ``nA=0.96``, and the table's sizes where none is given. The netlist generator
+takes the same widths and folds them the same way, so the schematic always has the PCell's fingers,
+and the fingers of a device share its two nets. These are refused:
+
+- a width off the 5 nm grid, under 0.3 um, or over 24 um (50 units), and a finger count off the grid;
+- a row of the stack family whose fingers differ in width;
+- a parallel device with more fingers than its input has gate columns;
+- a chain that cannot share each diffusion, and inner nodes that cannot be strapped;
+- ``widths`` that is not a list of ``KEY=WIDTH`` texts, and a key that names no device.
+
+The widest device that the plan foresees is the wordline driver's pMOS, 5.75 um at z = 17.9, so the
+24 um limit leaves a factor of four. It is there to keep a mistyped width from running KLayout out of
+memory (an inverter with a million fingers), and it is checked before any folding. The stack
+family's search is bounded by count as well. It ranks at most 4096 placements of the parallel
+devices by their output diffusion and plans at most the 64 best ranked, so that a wide stack is
+refused at once rather than searched for minutes. A NAND4 with 4.8 um on B, C and D (five fingers
+each, near the 1.46 times the unit that the plan expects at the specification's lag) took over five
+minutes in the exhaustive search that this replaced and 12.6 s now, most of it in the pad search
+(one run of ``stack.build`` on this machine, on 2026-12-20, with other runs sharing the cores). The
+ranked search draws the four library cells and the fifteen limit variants exactly as before.
+
+Every refusal begins with the slice, and with its widths once they have been read, for example
+``kumo_nand2_1 at nA = 0.965, nB = 0.965, pA = 0.96, pB = 0.96 um: nA in 2 equal fingers is off the 5
+nm grid``. Inside KLayout a refused variant is drawn empty, and KLayout prints the refusal after
+``ERROR: TopologyError:``. ``tests/test_parameters.py`` holds a case at and just past each limit,
+runs refusals through KLayout's own PCell call, and draws a spread of accepted widths and holds every
+Metal1 island to M1.d.
 
 Pin names and directions come from the topology table (``kumo.topology.Cell.pins``): the PCells
 label the table's output net, the netlist generator writes it, and ``kumo.views.lef`` passes names,
@@ -238,7 +256,10 @@ their non-controlling level.
   nets included whole.
 - FO4 delay is taken at 50% of VDD, rise for the output rising, and a cell's FO4 is the mean of rise
   and fall on its slowest input.
-- Leakage is the current from VDD in each input state, at the DC operating point.
+- Leakage in each input state is the current drawn from VDD plus the current into the inputs that
+  are high, at the DC operating point, which is how the kit's Liberty counts it. Each high input
+  sits on a source of its own, so the CSV tables give both parts by state, and the document tables
+  give the mean of the input part beside the mean of the whole.
 - Area is the LEF SIZE.
 
 The plan bounds two figures at ``typ_1p20V_25C``, as ``[[spec]]`` rows of ``signoff/kumo.toml`` that
@@ -270,6 +291,15 @@ times the kit's NOR2. Input A of the NAND4 has 86 ps of FO4 delay against the 13
 input of ``sg13g2_nand4_1``, which is what the favoured input is for. Its slow inputs take 152 to
 165 ps into a load twice as large. Its wiring share is highest on A (0.135), whose pad reaches the
 two Metal2 tracks right of the output vertical.
+
+Counting the gate current of the high inputs changes the NAND4 most. Its B, C and D are 2.88 um
+devices against the kit's 0.74 um, so with all four inputs high 331 pW of its 522 pW flows into the
+inputs (1.2 V times the currents), and its mean over the sixteen states is 158 pW, against 62 pW from
+VDD alone and the kit's 91.6 pW (``cell_leakage_power`` of ``sg13g2_nand4_1`` in the kit's typical
+Liberty). The inverter, NAND2 and NOR2 rose by 7 to 25 pW in their mean. On the kit's own four cells
+the bench now gives 73% to 95% of the Liberty figure of every state, where the VDD pin alone gave
+21% to 86% (the NOR2 with both inputs high drew 13.9 pW from VDD, against the Liberty's 65.7 pW).
+These figures come from the tables of 2026-12-20 below and from the previous commit's tables.
 
 The NAND2 of the previous drawing, with the pMOS reading Y, VDD, Y, gave 82.0 ps on B and 0.974 times
 the kit's product on the same bench.

@@ -1,4 +1,6 @@
 import io
+import os
+import pathlib
 import re
 
 import pytest
@@ -6,11 +8,11 @@ import pytest
 from helpers import CASES, ROOT, one_line_error, run_module
 from kumo import kit
 from kumo.char import models
-from kumo.char.quality import (CellFigures, InputFigures, QualityError, Subject, Timing, bench_lines, check_fo4,
-                               leakage_figures, leakage_run, rst_table,
+from kumo.char.quality import (CellFigures, InputFigures, Leakage, QualityError, Subject, Timing, bench_lines,
+                               check_fo4, leakage_deck, leakage_figures, leakage_run, rst_table, table,
                                fo4_area_ratio, fo4_deck, fo4_run, lef_area, measure, pin_capacitance, read_netlist,
                                side_values, stage, state_name, wiring_fF)
-from kumo.char.runner import Pool, Run, figures
+from kumo.char.runner import Pool, Run, RunError, figures
 from kumo.topology import Cell
 
 CHAR = CASES / "char"
@@ -105,7 +107,7 @@ def test_a_corner_without_models_is_refused(monkeypatch, nokit):
 # FIGURES on hand-made numbers
 def cell(name="ours", area=1.0, inputs=None):
     inputs = inputs or (InputFigures("A", 2.0, 2.0, 0.2, 100.0, 100.0),)
-    return CellFigures(name, CORNER, area, inputs, {"!A": 10.0, "A": 30.0})
+    return CellFigures(name, CORNER, area, inputs, {"!A": Leakage(10.0, 0.0), "A": Leakage(22.0, 8.0)})
 
 
 def printed(ours, theirs):
@@ -145,6 +147,87 @@ def test_wiring_share_just_past_its_bound(wiring, over):
     ours = cell(inputs=(InputFigures("A", 2.0, 2.0, wiring, 100.0, 100.0),))
     assert (ours.wiring_share > 0.15) == over
     assert (printed(ours, cell("kit"))["wiring_share"] > 0.15) == over
+
+
+def nand_leakage(supply=None, inputs=None):
+    """A log's figures for the NAND's leakage deck, each state's parts apart, in A."""
+    supply = supply or {"00": 11e-12, "01": 12e-12, "10": 13e-12, "11": 14e-12}
+    inputs = inputs or {"01": 3e-12, "10": 4e-12, "11": 5e-12}
+    found = {f"out_{key}": 0.0 if key == "11" else 1.2 for key in supply}
+    found.update({f"supply_{key}": value for key, value in supply.items()})
+    found.update({f"inputs_{key}": value for key, value in inputs.items()})
+    return found
+
+
+def nand_subject():
+    return Subject(read_netlist(CHAR / "wiring.spice", "wired", logic=NAND), 1.0, pathlib.Path("header.spice"),
+                   models.Corner(CORNER, "tt", 1.2, 25.0))
+
+
+def test_leakage_reads_the_high_inputs_on_a_source_of_their_own():
+    deck, expected = leakage_deck(nand_subject().netlist, 1.2, "header.spice")
+    lines = deck.splitlines()
+    assert "xstate_00 0 0 y_00 vdd_00 0 wired" in lines and "xstate_01 0 inputs_01 y_01 vdd_01 0 wired" in lines
+    assert "xstate_11 inputs_11 inputs_11 y_11 vdd_11 0 wired" in lines
+    assert "vinputs_11 inputs_11 0 1.2" in lines and "vinputs_00" not in deck
+    assert "let inputs_10 = -i(vinputs_10)" in lines and "let supply_10 = -i(vsupply_10)" in lines
+    assert expected == ("supply_00", "out_00", "supply_01", "out_01", "inputs_01", "supply_10", "out_10",
+                        "inputs_10", "supply_11", "out_11", "inputs_11")
+
+
+def test_leakage_of_a_state_is_its_supply_and_input_parts():
+    found = leakage_figures(nand_subject(), nand_leakage())
+    assert list(found) == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert found["!A&!B"] == Leakage(pytest.approx(11.0), 0.0)
+    assert found["A&!B"] == Leakage(pytest.approx(13.0), pytest.approx(4.0))
+    measured = CellFigures("wired", CORNER, 1.0, (InputFigures("A", 2.0, 2.0, 0.2, 100.0, 100.0),), found)
+    assert measured.leakage_pA == pytest.approx({"!A&!B": 11.0, "!A&B": 15.0, "A&!B": 17.0, "A&B": 19.0})
+    assert measured.leakage_mean_pA == pytest.approx(15.5)
+    assert measured.leakage_supply_mean_pA == pytest.approx(12.5)
+    assert measured.leakage_inputs_mean_pA == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("part, value, refused", [
+    ("inputs", -1e-20, True), ("inputs", 0.0, False),
+    ("supply", 0.0, True), ("supply", 1e-20, False),
+])
+def test_leakage_just_past_its_limits(part, value, refused):
+    found = nand_leakage()
+    found[f"{part}_01"] = value
+    if refused:
+        words = "flows out of the high inputs" if part == "inputs" else "is not drawn from VDD"
+        with pytest.raises(QualityError, match=f"wired {CORNER}: .* at !A&B {words}"):
+            leakage_figures(nand_subject(), found)
+    else:
+        assert leakage_figures(nand_subject(), found)["!A&B"].pA > 0
+
+
+@pytest.mark.parametrize("printed_input, words", [(None, "inputs_11 is missing"),
+                                                   ("garbage", "inputs_11 = garbage is not a number")])
+def test_a_leakage_log_without_a_readable_input_part_fails(printed_input, words):
+    _, expected = leakage_deck(nand_subject().netlist, 1.2, "header.spice")
+    found = nand_leakage()
+    log = [f"{name} = {value:.6e}" for name, value in found.items() if name != "inputs_11"]
+    if printed_input is not None:
+        log.append(f"inputs_11 = {printed_input}")
+    with pytest.raises(RunError, match=words):
+        figures("\n".join(log), expected)
+
+
+def test_the_table_and_the_bench_give_both_parts_of_the_leakage():
+    ours = cell("kumo_inv_1")
+    theirs = CellFigures("sg13g2_inv_1", CORNER, 1.0, ours.inputs, {"!A": Leakage(30.0, 0.0),
+                                                                    "A": Leakage(45.0, 21.0)})
+    comment, columns, row = table([ours], "the run").splitlines()
+    values = dict(zip(columns.split(","), row.split(",")))
+    assert values["leakage_mean_pA"] == "20" and values["leakage_pA"] == "!A:10 A:30"
+    assert values["leakage_supply_pA"] == "!A:10 A:22" and values["leakage_inputs_pA"] == "!A:0 A:8"
+    bench = figures("\n".join(bench_lines(ours, theirs)),
+                    ("leakage_mean_pA", "leakage_supply_mean_pA", "leakage_inputs_mean_pA",
+                     "kit_leakage_mean_pA", "kit_leakage_supply_mean_pA", "kit_leakage_inputs_mean_pA"))
+    assert bench == pytest.approx({"leakage_mean_pA": 20.0, "leakage_supply_mean_pA": 16.0,
+                                   "leakage_inputs_mean_pA": 4.0, "kit_leakage_mean_pA": 48.0,
+                                   "kit_leakage_supply_mean_pA": 37.5, "kit_leakage_inputs_mean_pA": 10.5})
 
 
 # SIMULATION against hand figures
@@ -207,26 +290,43 @@ def test_leakage_agrees_with_the_off_device_alone(typical, pool):
     corner, header = typical
     subject = Subject(read_netlist(ROOT / "cells" / "kumo_inv_1.spice", "kumo_inv_1"), 1.0, header, corner)
     found = leakage_figures(subject, pool.run([leakage_run(subject)])[0])
-    # With A low, VDD feeds the off nMOS and the gate of the on pMOS; with A high, the off pMOS alone,
-    # since the on nMOS draws its gate current from the input. Each device here has its own supply.
+    # With A low, VDD feeds the off nMOS and the gate of the on pMOS. With A high, VDD feeds the off
+    # pMOS, and the input source feeds the gate of the on nMOS and the gate of the off pMOS, whose
+    # drain sits at 0. Each device of A low has its own supply; those of A high share the cell's two.
     deck = "\n".join([
         "* devices of kumo_inv_1 on their own supplies", f'.include "{header}"',
         f"vnoff nd 0 {corner.vdd:g}", "xnoff nd 0 0 0 sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1",
         f"vpon pn 0 {corner.vdd:g}", "xpon pn 0 pn pn sg13_lv_pmos w=0.96u l=0.13u ng=1 m=1",
-        f"vpoff ps 0 {corner.vdd:g}", "xpoff 0 ps ps ps sg13_lv_pmos w=0.96u l=0.13u ng=1 m=1",
-        ".control", "op", "let low = -i(vnoff) - i(vpon)", "let high = -i(vpoff)", "print low high", ".endc", ".end",
-        ""])
-    alone = pool.run([Run("inverter devices", deck, ("low", "high"))])[0]
-    low, high = alone["low"] * 1e12, alone["high"] * 1e12
-    assert abs(low - high) > 0.25 * max(low, high)     # far enough apart that a swapped state shows
-    assert 0.9 < found["!A"] / low < 1.1 and 0.9 < found["A"] / high < 1.1, (found, low, high)
+        f"vsupply ps 0 {corner.vdd:g}", f"vinput gate 0 {corner.vdd:g}",
+        "xnon 0 gate 0 0 sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1",
+        "xpoff 0 gate ps ps sg13_lv_pmos w=0.96u l=0.13u ng=1 m=1",
+        ".control", "op", "let low = -i(vnoff) - i(vpon)", "let supply = -i(vsupply)", "let inputs = -i(vinput)",
+        "print low supply inputs", ".endc", ".end", ""])
+    alone = pool.run([Run("inverter devices", deck, ("low", "supply", "inputs"))])[0]
+    low, supply, inputs = (alone[name] * 1e12 for name in ("low", "supply", "inputs"))
+    high = found["A"]
+    assert abs(low - supply) > 0.25 * max(low, supply)          # far enough apart that a swapped state shows
+    assert abs(supply - inputs) > 0.25 * max(supply, inputs)    # and a swapped part
+    assert found["!A"].inputs_pA == 0.0 and 0.9 < found["!A"].pA / low < 1.1, (found, low)
+    assert 0.9 < high.supply_pA / supply < 1.1 and 0.9 < high.inputs_pA / inputs < 1.1, (high, supply, inputs)
+    assert high.pA == high.supply_pA + high.inputs_pA
 
 
 # COMMAND LINE
-def table_run(tmp_path, *extra):
+def table_run(tmp_path, *extra, **environment):
     return run_module("kumo.char.quality", "--corners", CORNER, "--out", str(tmp_path / "out"), "--cells",
                       "kumo_inv_1", "--extracted", str(CHAR / "extracted"), "--lef", str(CHAR / "lef"),
-                      "--runs", str(tmp_path / "runs"), *extra, cwd=ROOT)
+                      "--runs", str(tmp_path / "runs"), *extra, cwd=ROOT, **environment)
+
+
+def failing_ngspice(tmp_path):
+    """A PATH whose ngspice leaves a mark and fails, so that a test sees whether any run started."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(f"#!/bin/sh\ntouch {tmp_path / 'started'}\necho 'Error: no simulation here'\nexit 1\n")
+    program.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
 
 
 def test_the_table_names_its_run_and_repeats_exactly(tmp_path):
@@ -240,6 +340,12 @@ def test_the_table_names_its_run_and_repeats_exactly(tmp_path):
     assert values["cell"] == "kumo_inv_1" and values["area_um2"] == "5.4432" and values["wiring_fF"] == "0.300"
     assert 1.5 < float(values["pin_fF"]) < 4 and 30 < float(values["fo4_ps"]) < 150
     assert values["kit_cell"] == values["fo4_area_ratio"] == ""
+    parts = {name: dict(item.split(":") for item in values[name].split())
+             for name in ("leakage_pA", "leakage_supply_pA", "leakage_inputs_pA")}
+    assert parts["leakage_inputs_pA"]["!A"] == "0" and float(parts["leakage_inputs_pA"]["A"]) > 0
+    for state in ("!A", "A"):
+        assert float(parts["leakage_pA"][state]) == pytest.approx(
+            float(parts["leakage_supply_pA"][state]) + float(parts["leakage_inputs_pA"][state]), rel=1e-3)
     assert table_run(tmp_path, "--workers", "1").returncode == 0
     assert (tmp_path / "out" / f"quality_{CORNER}.csv").read_text() == text
 
@@ -257,6 +363,10 @@ def test_the_bench_prints_figures_for_signoff(tmp_path, typical):
     assert found["fo4_area_ratio"] == pytest.approx(found["fo4_area_ps_um2"] / found["kit_fo4_area_ps_um2"], rel=1e-5)
     assert found["wiring_share"] == pytest.approx(found["wiring_A_fF"] / found["pin_A_fF"], rel=1e-5)
     assert found["wiring_A_fF"] == pytest.approx(0.3) and found["kit_wiring_A_fF"] == pytest.approx(0.35)
+    for prefix in ("", "kit_"):
+        leakage = figures(result.stdout, tuple(f"{prefix}leakage_{part}mean_pA" for part in ("", "supply_", "inputs_")))
+        supply, inputs = leakage[f"{prefix}leakage_supply_mean_pA"], leakage[f"{prefix}leakage_inputs_mean_pA"]
+        assert 0 < inputs < supply and leakage[f"{prefix}leakage_mean_pA"] == pytest.approx(supply + inputs, rel=1e-5)
 
 
 @pytest.mark.parametrize("arguments, environment, words", [
@@ -285,6 +395,41 @@ def test_a_missing_kit_stops_with_one_line(tmp_path, nokit):
     assert not (tmp_path / "out").exists()
 
 
+def test_a_garbled_netlist_line_is_named_in_its_file(tmp_path):
+    netlist = CHAR / "garbled" / "kumo_inv_1.spice"
+    result = table_run(tmp_path, "--extracted", str(CHAR / "garbled"), "--workers", "2")
+    line = one_line_error(result, "quality: kumo_inv_1 typ_1p20V_25C ", f"on line 7 of {netlist}: ",
+                          "'Cw1 A__t0 Y 0.1f Cw2 Y VSS 0.3f'", "unknown parameter (cw2)")
+    assert "(deck " in line
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_failed_run_writes_no_table(tmp_path):
+    result = table_run(tmp_path, "--workers", "1", PATH=failing_ngspice(tmp_path))
+    one_line_error(result, "quality: kumo_inv_1 typ_1p20V_25C ", "ngspice exited 1: 'Error: no simulation here'")
+    assert (tmp_path / "started").exists() and (tmp_path / "runs").is_dir()
+    assert not (tmp_path / "out").exists() and result.stdout == ""
+
+
+def test_a_failed_run_leaves_the_old_tables_alone(tmp_path):
+    old = tmp_path / "out" / f"quality_{CORNER}.csv"
+    old.parent.mkdir()
+    old.write_text("old\n")
+    result = table_run(tmp_path, "--workers", "1", PATH=failing_ngspice(tmp_path))
+    one_line_error(result, "ngspice exited 1")
+    assert old.read_text() == "old\n" and os.listdir(old.parent) == [old.name]
+
+
+@pytest.mark.parametrize("suffix", [".csv", ".rst"])
+def test_a_target_in_the_way_is_refused_before_any_run(tmp_path, suffix):
+    blocked = tmp_path / "out" / f"quality_{CORNER}{suffix}"
+    blocked.mkdir(parents=True)
+    result = table_run(tmp_path, PATH=failing_ngspice(tmp_path))
+    one_line_error(result, f"quality: {blocked} is in the way")
+    assert not (tmp_path / "started").exists() and not (tmp_path / "runs").exists()
+    assert os.listdir(tmp_path / "out") == [blocked.name] and not any(blocked.iterdir())
+
+
 def test_the_document_table_holds_the_csv_figures():
     ours = cell("kumo_inv_1", area=5.4432, inputs=(InputFigures("A", 2.4, 2.42, 0.33, 57.0, 63.0),))
     theirs = cell("sg13g2_inv_1", area=5.4432, inputs=(InputFigures("A", 3.1, 3.1, 0.36, 55.0, 59.0),))
@@ -296,4 +441,5 @@ def test_the_document_table_holds_the_csv_figures():
     assert len(rows) == 3 and rows[1].split("\n     - ")[:3] == ["``kumo_inv_1``", "A", "5.44"]
     assert "     - 1.053\n" in rows[1] and "     - 60.0\n" in rows[1]      # 326.6 / 310.3 and the mean FO4
     kit_row = rows[2].rstrip("\n").split("\n")
-    assert kit_row[-2] == "     -" and kit_row[-1] == "     - 20.0"    # no ratio of the kit's cell to itself
+    assert kit_row[-3] == "     -" and kit_row[-1] == "     - 20.0"    # no ratio of the kit's cell to itself
+    assert kit_row[-2] == "     - 4.0"                                 # the mean input part beside the mean

@@ -1,10 +1,13 @@
 import io
 import math
 import os
+import subprocess
+import sys
 
 import pytest
 
-from kumo.char.runner import Pool, Run, RunError, figures, spice_number, transient_points
+from helpers import ROOT
+from kumo.char.runner import Pool, Run, RunError, figures, locate, spice_number, transient_points
 
 RC = """* rc
 v1 in 0 pwl(0 0 1n 0 1.1n 1)
@@ -79,9 +82,26 @@ def test_a_pool_runs_each_deck_in_its_own_worker_folder(tmp_path):
 
 
 def test_the_pool_is_sized_by_count(tmp_path):
-    assert Pool(tmp_path).count == (os.cpu_count() or 1)
+    assert Pool(tmp_path).count == len(os.sched_getaffinity(0))
     with pytest.raises(RunError, match="at least 1"):
         Pool(tmp_path, workers=0)
+
+
+@pytest.mark.parametrize("allowed", [{3}, {0, 2, 5}])
+def test_the_default_pool_takes_the_cpus_this_process_may_use(tmp_path, monkeypatch, allowed):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(allowed))
+    assert Pool(tmp_path).count == len(allowed)
+    assert Pool(tmp_path, workers=2).count == 2
+
+
+def test_the_default_pool_follows_a_narrowed_affinity(tmp_path):
+    allowed = sorted(os.sched_getaffinity(0))[:2]
+    script = (f"import os; os.sched_setaffinity(0, {allowed!r}); from kumo.char.runner import Pool; "
+              f"print(Pool({str(tmp_path)!r}).count, len(os.sched_getaffinity(0)))")
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == [str(len(allowed))] * 2
 
 
 @pytest.mark.parametrize("deck, words", [
@@ -91,6 +111,12 @@ def test_the_pool_is_sized_by_count(tmp_path):
     (rc("meas tran never trig v(in) val=0.5 rise=3 targ v(out) val=0.5 rise=1"), "ngspice reports 'Error: measure"),
     (rc().replace("meas tran delay", "meas tran other"), "delay is missing"),
     (rc("echo delay = 1e-9"), "printed more than once"),
+    (rc().replace("r1 in out 1k", "r1 in out {nosuchparam}"),
+     "ngspice exited 1: 'Undefined parameter [nosuchparam]' on line 3 of the deck: 'r1 in out {nosuchparam}'"),
+    (rc().replace("r1 in out 1k", "r1 in out 1k\nGARBLED LINE here"),
+     "ngspice exited 1: 'Error: not enough parameters in line' on line 4 of the deck: 'GARBLED LINE here'"),
+    (rc().replace("r1 in out 1k", "r1 in out"),
+     "ngspice reports \"Warning: 'r1 in out' is not a valid resistor instance line, ignored!\" on line 3 of the deck"),
 ])
 def test_a_failed_run_names_itself_and_its_cause(tmp_path, deck, words):
     pool = Pool(tmp_path, workers=1, out=io.StringIO())
@@ -98,6 +124,82 @@ def test_a_failed_run_names_itself_and_its_cause(tmp_path, deck, words):
         pool.run([Run("rc bad", deck, ("delay",))])
     message = str(caught.value)
     assert message.startswith("rc bad: ") and words in message and "\n" not in message
+
+
+def test_a_rejected_line_is_named_in_the_file_that_holds_it(tmp_path):
+    cell = tmp_path / "cells" / "inv.spice"
+    cell.parent.mkdir()
+    cell.write_text("* inverter\n.subckt inv A Y\nr1 A Y 1k\nC2 A Y\n+ ZZ garbage\n.ends inv\n")
+    deck = rc().replace("r1 in out 1k", f'.include "{cell}"\nx1 in out inv')
+    pool = Pool(tmp_path / "runs", workers=1, out=io.StringIO())
+    with pytest.raises(RunError) as caught:
+        pool.run([Run("rc bad", deck, ("delay",))])
+    message = str(caught.value)
+    assert f"ngspice exited 1: 'unknown parameter (zz)' on line 4 of {cell}: 'C2 A Y + ZZ garbage' (deck " in message
+    assert "\n" not in message
+
+
+# LOCATING a rejected line
+def chain(tmp_path):
+    """A deck, a file that it includes, and one that that file includes, which includes the first back."""
+    (tmp_path / "lib" / "cells").mkdir(parents=True)
+    deck = tmp_path / "deck.sp"
+    deck.write_text('* top\n.include "lib/cells.spice"\nx1 in out top\nv1 in 0 1\n.lib models.lib typical\n'
+                    "r1 in 0 1k\n.end\n")
+    (tmp_path / "lib" / "cells.spice").write_text(
+        "* cells\n.include cells/inner.spice\nr3 a b 1k\n.subckt top A Y\nx2 A Y inner\nR1 a 0 1k\n.ends\n"
+        "c9 a b 1f\n")
+    (tmp_path / "lib" / "cells" / "inner.spice").write_text(
+        "* inner\n.subckt inner P Q\nr1 P Q 1k\nC9 P Q ZZ garbage\n.include ../cells.spice\n.ends\n")
+    (tmp_path / "models.lib").write_text(".lib typical\n.subckt psp d g s b\nn1 d g s b psp_model\n.ends\n.endl\n")
+    return deck
+
+
+REJECTED = "Error on line {number} or its substitute:\n  {printed}\n  unknown parameter (zz)\n" \
+           "    Simulation interrupted due to error!\n"
+
+
+def test_a_rejected_line_is_found_through_the_includes(tmp_path):
+    deck = chain(tmp_path)
+    found = locate(deck, "Circuit: * top\n" + REJECTED.format(number=4, printed="c.x1.x2.c9 x1.p x1.q zz garbage"))
+    assert (found.path, found.number, found.text) == (tmp_path / "lib" / "cells" / "inner.spice", 4,
+                                                     "C9 P Q ZZ garbage")
+    assert found.describe(deck) == f"'unknown parameter (zz)' on line 4 of {found.path}: 'C9 P Q ZZ garbage'"
+
+
+def test_a_misnumbered_line_is_found_by_the_line_that_ngspice_quotes(tmp_path):
+    deck = chain(tmp_path)
+    log = ("warning, can't find model 'zz' from line\n    c9 p q zz garbage\n"
+           + REJECTED.format(number=1, printed="c.x1.x2.c9 x1.p x1.q zz garbage"))
+    found = locate(deck, log)
+    assert (found.path.name, found.number, found.text) == ("inner.spice", 4, "C9 P Q ZZ garbage")
+
+
+def test_a_line_in_a_named_file_is_read_there(tmp_path):
+    deck = chain(tmp_path)
+    log = 'Error: unknown subckt: x1.x2 in out inner\n    in line no. 5 from file "lib/cells.spice\n'
+    found = locate(deck, log)
+    assert (found.path.name, found.number, found.text) == ("cells.spice", 5, "x2 A Y inner")
+    assert found.reported == "Error: unknown subckt: x1.x2 in out inner"
+
+
+@pytest.mark.parametrize("log, words", [
+    (REJECTED.format(number=3, printed="n.x1.x2.n1 x1.d x1.g x1.s x1.b psp_model"),
+     "'unknown parameter (zz)' on line 3, a line not found in the deck or the files it includes: "
+     "'n.x1.x2.n1 x1.d x1.g x1.s x1.b psp_model'"),
+    (REJECTED.format(number=6, printed="r1 in 0 1k zz"), "on line 6, a line not found"),
+    (REJECTED.format(number=9, printed="c.x1.x2.c9 x1.p x1.q zz garbage"), "on line 9, a line not found"),
+    ("Warning: 'r.x1.r1 x1.a 0 ' is not a valid resistor instance line, ignored!\n", "on a line, a line not found"),
+    ("Netlist line no. 6:\nCannot compute substitute\n", "'Cannot compute substitute' on line 6, a line not found"),
+], ids=["in a lib section", "two files at that line", "no such name at that line", "ignored", "number alone"])
+def test_a_line_that_cannot_be_found_is_quoted_as_ngspice_reports_it(tmp_path, log, words):
+    deck = chain(tmp_path)
+    found = locate(deck, log)
+    assert found.path is None and words in found.describe(deck), found.describe(deck)
+
+
+def test_a_log_without_a_rejected_line_locates_nothing(tmp_path):
+    assert locate(chain(tmp_path), "Circuit: * top\ndelay = 1e-9\n") is None
 
 
 def test_a_non_zero_exit_fails_with_a_clean_log(tmp_path):

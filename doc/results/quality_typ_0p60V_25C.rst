@@ -14,6 +14,7 @@
      - FO4 (ps)
      - FO4 x area (ps um2)
      - over the kit's
+     - leakage into inputs (pA)
      - leakage (pA)
    * - ``kumo_inv_1``
      - A
@@ -26,7 +27,8 @@
      - 698.2
      - 3801
      - 1.110
-     - 14.7
+     - 0.1
+     - 14.9
    * - ``sg13g2_inv_1``
      - A
      - 5.44
@@ -38,7 +40,8 @@
      - 628.9
      - 3423
      -
-     - 18.2
+     - 0.2
+     - 18.4
    * - ``kumo_nand2_1``
      - A
      - 7.26
@@ -50,7 +53,8 @@
      - 886.1
      - 6605
      - 0.854
-     - 19.7
+     - 0.3
+     - 20.0
    * -
      - B
      -
@@ -60,6 +64,7 @@
      - 860.8
      - 959.2
      - 910.0
+     -
      -
      -
      -
@@ -74,7 +79,8 @@
      - 1045.5
      - 7730
      -
-     - 19.3
+     - 0.3
+     - 19.6
    * -
      - B
      -
@@ -84,6 +90,7 @@
      - 1019.9
      - 1110.4
      - 1065.1
+     -
      -
      -
      -
@@ -98,7 +105,8 @@
      - 1032.6
      - 40054
      - 1.848
-     - 19.9
+     - 1.3
+     - 21.2
    * -
      - B
      -
@@ -108,6 +116,7 @@
      - 1747.4
      - 1865.5
      - 1806.4
+     -
      -
      -
      -
@@ -123,6 +132,7 @@
      -
      -
      -
+     -
    * -
      - D
      -
@@ -132,6 +142,7 @@
      - 1756.3
      - 1922.9
      - 1839.6
+     -
      -
      -
      -
@@ -146,7 +157,8 @@
      - 1991.1
      - 21675
      -
-     - 12.7
+     - 0.3
+     - 13.0
    * -
      - B
      -
@@ -156,6 +168,7 @@
      - 1820.4
      - 2128.4
      - 1974.4
+     -
      -
      -
      -
@@ -171,6 +184,7 @@
      -
      -
      -
+     -
    * -
      - D
      -
@@ -180,6 +194,7 @@
      - 1772.8
      - 2163.0
      - 1967.9
+     -
      -
      -
      -
@@ -194,7 +209,8 @@
      - 1185.4
      - 12905
      - 1.710
-     - 30.4
+     - 0.3
+     - 30.8
    * -
      - B
      -
@@ -204,6 +220,7 @@
      - 1014.3
      - 1102.8
      - 1058.5
+     -
      -
      -
      -
@@ -218,7 +235,8 @@
      - 1039.7
      - 7546
      -
-     - 20.4
+     - 0.4
+     - 20.7
    * -
      - B
      -
@@ -228,6 +246,7 @@
      - 943.9
      - 1030.1
      - 987.0
+     -
      -
      -
      -

@@ -14,6 +14,7 @@
      - FO4 (ps)
      - FO4 x area (ps um2)
      - over the kit's
+     - leakage into inputs (pA)
      - leakage (pA)
    * - ``kumo_inv_1``
      - A
@@ -26,7 +27,8 @@
      - 60.0
      - 326
      - 1.055
-     - 30.9
+     - 5.7
+     - 36.6
    * - ``sg13g2_inv_1``
      - A
      - 5.44
@@ -38,7 +40,8 @@
      - 56.8
      - 309
      -
-     - 38.1
+     - 10.2
+     - 48.3
    * - ``kumo_nand2_1``
      - A
      - 7.26
@@ -50,7 +53,8 @@
      - 74.6
      - 562
      - 0.919
-     - 44.6
+     - 20.8
+     - 65.4
    * -
      - B
      -
@@ -60,6 +64,7 @@
      - 76.3
      - 78.5
      - 77.4
+     -
      -
      -
      -
@@ -74,7 +79,8 @@
      - 82.1
      - 611
      -
-     - 46.2
+     - 15.1
+     - 61.4
    * -
      - B
      -
@@ -84,6 +90,7 @@
      - 79.8
      - 88.6
      - 84.2
+     -
      -
      -
      -
@@ -98,7 +105,8 @@
      - 86.4
      - 3601
      - 2.390
-     - 51.7
+     - 80.1
+     - 131.8
    * -
      - B
      -
@@ -108,6 +116,7 @@
      - 162.9
      - 141.1
      - 152.0
+     -
      -
      -
      -
@@ -123,6 +132,7 @@
      -
      -
      -
+     -
    * -
      - D
      -
@@ -132,6 +142,7 @@
      - 182.2
      - 148.6
      - 165.4
+     -
      -
      -
      -
@@ -146,7 +157,8 @@
      - 134.2
      - 1507
      -
-     - 46.6
+     - 20.3
+     - 66.8
    * -
      - B
      -
@@ -156,6 +168,7 @@
      - 118.9
      - 152.5
      - 135.7
+     -
      -
      -
      -
@@ -171,6 +184,7 @@
      -
      -
      -
+     -
    * -
      - D
      -
@@ -180,6 +194,7 @@
      - 121.8
      - 155.0
      - 138.4
+     -
      -
      -
      -
@@ -194,7 +209,8 @@
      - 100.3
      - 1092
      - 1.594
-     - 65.6
+     - 11.7
+     - 77.3
    * -
      - B
      -
@@ -204,6 +220,7 @@
      - 83.3
      - 97.2
      - 90.2
+     -
      -
      -
      -
@@ -218,7 +235,8 @@
      - 94.4
      - 685
      -
-     - 43.0
+     - 20.2
+     - 63.2
    * -
      - B
      -
@@ -228,6 +246,7 @@
      - 92.2
      - 87.4
      - 89.8
+     -
      -
      -
      -

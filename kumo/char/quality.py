@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from kumo import kit
 from kumo.char import models
 from kumo.char.runner import PROGRAM, Pool, Run, RunError, spice_number
-from kumo.files import OutputError, folder, write_whole
+from kumo.files import OutputError, Outputs, folder, write_whole
 from kumo.topology import CELLS
 
 KIT_OF = {"kumo_inv_1": "sg13g2_inv_1", "kumo_nand2_1": "sg13g2_nand2_1",
@@ -297,17 +297,22 @@ def bits(netlist, values):
 
 
 def leakage_deck(netlist, vdd, header):
-    """One copy for each input state, each on its own supply so that its current is read alone."""
+    """One copy for each input state on a supply of its own, its high inputs on a second source, so
+    that the current from VDD and the gate current into the high inputs are each read alone."""
     lines = deck_start(f"standby leakage of {netlist.cell}", header, netlist, vdd)
     commands, figures = [], []
     for values in states(netlist):
         key = bits(netlist, values)
-        nodes = {name: ("vdd" if level else "0") for name, level in values.items()}
+        nodes = {name: (f"inputs_{key}" if level else "0") for name, level in values.items()}
         nodes.update({netlist.output: f"y_{key}", "VDD": f"vdd_{key}", "VSS": "0"})
         lines += [f"vsupply_{key} vdd_{key} 0 {vdd:g}", instance(netlist, f"state_{key}", nodes)]
-        commands += [f"let leak_{key} = -i(vsupply_{key})", f"let out_{key} = v(y_{key})",
-                     f"print leak_{key} out_{key}"]
-        figures += [f"leak_{key}", f"out_{key}"]
+        commands += [f"let supply_{key} = -i(vsupply_{key})", f"let out_{key} = v(y_{key})",
+                     f"print supply_{key} out_{key}"]
+        figures += [f"supply_{key}", f"out_{key}"]
+        if any(values.values()):
+            lines.append(f"vinputs_{key} inputs_{key} 0 {vdd:g}")
+            commands += [f"let inputs_{key} = -i(vinputs_{key})", f"print inputs_{key}"]
+            figures.append(f"inputs_{key}")
     lines += [".control", "op", *commands, ".endc", ".end", ""]
     return "\n".join(lines), tuple(figures)
 
@@ -341,12 +346,22 @@ class InputFigures:
 
 
 @dataclass(frozen=True)
+class Leakage:
+    supply_pA: float              # from the VDD pin
+    inputs_pA: float              # into the high inputs
+
+    @property
+    def pA(self):
+        return self.supply_pA + self.inputs_pA
+
+
+@dataclass(frozen=True)
 class CellFigures:
     cell: str
     corner: str
     area_um2: float
     inputs: tuple                 # InputFigures in port order
-    leakage_pA: dict              # state name to current from VDD
+    leakage: dict                 # state name to Leakage
 
     @property
     def worst(self):
@@ -366,8 +381,21 @@ class CellFigures:
         return max(figures.wiring_share for figures in self.inputs)
 
     @property
+    def leakage_pA(self):
+        """Current from VDD and into the high inputs of each state, as the kit's Liberty counts it."""
+        return {state: part.pA for state, part in self.leakage.items()}
+
+    @property
     def leakage_mean_pA(self):
-        return sum(self.leakage_pA.values()) / len(self.leakage_pA)
+        return sum(self.leakage_pA.values()) / len(self.leakage)
+
+    @property
+    def leakage_supply_mean_pA(self):
+        return sum(part.supply_pA for part in self.leakage.values()) / len(self.leakage)
+
+    @property
+    def leakage_inputs_mean_pA(self):
+        return sum(part.inputs_pA for part in self.leakage.values()) / len(self.leakage)
 
 
 def fo4_area_ratio(ours, theirs):
@@ -430,16 +458,20 @@ def leakage_run(subject):
 
 
 def leakage_figures(subject, found):
+    """The Leakage of each state; a state with every input low has no input part."""
     netlist, vdd = subject.netlist, subject.corner.vdd
     currents = {}
     for values in states(netlist):
-        key = bits(netlist, values)
+        key, state = bits(netlist, values), state_name(netlist, values)
         rail = vdd if evaluate(netlist.function, values) else 0.0
-        settled(found[f"out_{key}"], rail, vdd, f"{subject.label}: {netlist.output} at {state_name(netlist, values)}")
-        if found[f"leak_{key}"] <= 0:
-            raise QualityError(f"{subject.label}: a standby current of {found[f'leak_{key}']:.4g} A "
-                               f"at {state_name(netlist, values)} is not drawn from VDD")
-        currents[state_name(netlist, values)] = found[f"leak_{key}"] * 1e12
+        settled(found[f"out_{key}"], rail, vdd, f"{subject.label}: {netlist.output} at {state}")
+        supply, inputs = found[f"supply_{key}"], found[f"inputs_{key}"] if any(values.values()) else 0.0
+        if supply <= 0:
+            raise QualityError(f"{subject.label}: a standby current of {supply:.4g} A at {state} is not drawn from VDD")
+        if inputs < 0:
+            raise QualityError(f"{subject.label}: an input current of {inputs:.4g} A at {state} flows out of "
+                               f"the high inputs, not into them")
+        currents[state] = Leakage(supply * 1e12, inputs * 1e12)
     return currents
 
 
@@ -470,23 +502,30 @@ def measure(subjects, pool):
 
 COLUMNS = ("cell", "input", "area_um2", "pin_rise_fF", "pin_fall_fF", "pin_fF", "wiring_fF", "wiring_share",
            "fo4_rise_ps", "fo4_fall_ps", "fo4_ps", "cell_fo4_ps", "fo4_area_ps_um2", "kit_cell", "fo4_area_ratio",
-           "leakage_mean_pA", "leakage_pA")
+           "leakage_mean_pA", "leakage_pA", "leakage_supply_pA", "leakage_inputs_pA")
+
+
+def by_state(currents):
+    return " ".join(f"{state}:{current:.4g}" for state, current in currents.items())
 
 
 def table(results, command):
-    """CSV text of one corner: a row for each cell and input, leakage by state in Liberty's `when` form."""
+    """CSV text of one corner: a row for each cell and input, leakage by state in Liberty's `when` form,
+    whole and in its supply and input parts."""
     by_cell = {figures.cell: figures for figures in results}
     lines = [f"# {command}", ",".join(COLUMNS)]
     for figures in results:
         theirs = by_cell.get(KIT_OF.get(figures.cell))
         ratio = f"{fo4_area_ratio(figures, theirs):.4f}" if theirs else ""
-        states_text = " ".join(f"{state}:{current:.4g}" for state, current in figures.leakage_pA.items())
+        leakage = [by_state(figures.leakage_pA),
+                   by_state({state: part.supply_pA for state, part in figures.leakage.items()}),
+                   by_state({state: part.inputs_pA for state, part in figures.leakage.items()})]
         for row in figures.inputs:
             lines.append(",".join([
                 figures.cell, row.pin, f"{figures.area_um2:.4f}", f"{row.pin_rise_fF:.3f}", f"{row.pin_fall_fF:.3f}",
                 f"{row.pin_fF:.3f}", f"{row.wiring_fF:.3f}", f"{row.wiring_share:.4f}", f"{row.fo4_rise_ps:.2f}",
                 f"{row.fo4_fall_ps:.2f}", f"{row.fo4_ps:.2f}", f"{figures.fo4_ps:.2f}", f"{figures.fo4_area:.1f}",
-                theirs.cell if theirs else "", ratio, f"{figures.leakage_mean_pA:.4g}", states_text]))
+                theirs.cell if theirs else "", ratio, f"{figures.leakage_mean_pA:.4g}", *leakage]))
     return "\n".join(lines) + "\n"
 
 
@@ -494,7 +533,8 @@ def rst_table(results, corner, command):
     """The same figures as a table for doc/slices.rst, which includes it."""
     by_cell = {figures.cell: figures for figures in results}
     heads = ("cell", "input", "area (um2)", "pin (fF)", "wiring (fF)", "wiring share", "FO4 rise (ps)",
-             "FO4 fall (ps)", "FO4 (ps)", "FO4 x area (ps um2)", "over the kit's", "leakage (pA)")
+             "FO4 fall (ps)", "FO4 (ps)", "FO4 x area (ps um2)", "over the kit's", "leakage into inputs (pA)",
+             "leakage (pA)")
     rows = []
     for figures in results:
         theirs = by_cell.get(KIT_OF.get(figures.cell))
@@ -505,6 +545,7 @@ def rst_table(results, corner, command):
                          f"{row.fo4_rise_ps:.1f}", f"{row.fo4_fall_ps:.1f}", f"{row.fo4_ps:.1f}",
                          f"{figures.fo4_area:.0f}" if first else "",
                          f"{fo4_area_ratio(figures, theirs):.3f}" if first and theirs else "",
+                         f"{figures.leakage_inputs_mean_pA:.1f}" if first else "",
                          f"{figures.leakage_mean_pA:.1f}" if first else ""])
     lines = [f".. Written by {command}.", "",
              f".. list-table:: {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C",
@@ -521,7 +562,9 @@ def bench_lines(ours, theirs):
     for prefix, figures in (("", ours), ("kit_", theirs)):
         lines += [f"{prefix}area_um2 = {figures.area_um2:.6g}", f"{prefix}fo4_ps = {figures.fo4_ps:.6g}",
                   f"{prefix}fo4_area_ps_um2 = {figures.fo4_area:.6g}",
-                  f"{prefix}leakage_mean_pA = {figures.leakage_mean_pA:.6g}"]
+                  f"{prefix}leakage_mean_pA = {figures.leakage_mean_pA:.6g}",
+                  f"{prefix}leakage_supply_mean_pA = {figures.leakage_supply_mean_pA:.6g}",
+                  f"{prefix}leakage_inputs_mean_pA = {figures.leakage_inputs_mean_pA:.6g}"]
         for row in figures.inputs:
             lines += [f"{prefix}pin_{row.pin}_fF = {row.pin_fF:.6g}",
                       f"{prefix}wiring_{row.pin}_fF = {row.wiring_fF:.6g}",
@@ -607,17 +650,24 @@ def run_table(args, argv, options):
     subjects = [subject(cell, pathlib.Path(args.extracted) / f"{cell}.spice", args.lef, headers[name][0], known[name])
                 for name in args.corners for cell in cells]
 
-    out = folder(args.out, "--out")
-    folder(args.runs, "--runs")
-    for path, text in headers.values():
-        write_whole(path, text)
-    pool = Pool(args.runs, **options)
-    results = measure(subjects, pool)
-    for name in args.corners:
-        found = [figures for figures in results if figures.corner == name]
-        command = provenance(argv, known[name])
-        print(f"quality: {write_whole(out / f'quality_{name}.csv', table(found, command))}")
-        print(f"quality: {write_whole(out / f'quality_{name}.rst', rst_table(found, known[name], command))}")
+    # The runs folder is scratch and stays after a failure, since errors name its decks.
+    with Outputs() as outputs:
+        out = outputs.folder(args.out, "--out")
+        targets = {name: (outputs.target(out / f"quality_{name}.csv"), outputs.target(out / f"quality_{name}.rst"))
+                   for name in args.corners}
+        folder(args.runs, "--runs")
+        for path, text in headers.values():
+            write_whole(path, text)
+        pool = Pool(args.runs, **options)
+        results = measure(subjects, pool)
+
+        for name, (csv_path, rst_path) in targets.items():
+            found = [figures for figures in results if figures.corner == name]
+            command = provenance(argv, known[name])
+            outputs.add(csv_path, table(found, command))
+            outputs.add(rst_path, rst_table(found, known[name], command))
+        for path in outputs.commit():
+            print(f"quality: {path}")
     return pool
 
 
@@ -633,7 +683,8 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef", help="folder of our cells' LEF")
     parser.add_argument("--limits", default=str(models.LIMITS), help="TOML file with the [[corner]] tables")
     parser.add_argument("--runs", default="build/char/quality", help="folder of the worker folders")
-    parser.add_argument("--workers", type=int, help="ngspice runs at a time (default: one per CPU)")
+    parser.add_argument("--workers", type=int,
+                        help="ngspice runs at a time (default: one for each CPU that this process may run on)")
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
     if args.bench:

@@ -24,6 +24,14 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 TRANSIENT = re.compile(r"^\s*\.?tran\s+(.*)$", re.IGNORECASE)
 
+# NGSPICE'S COMPLAINTS about one line of a deck
+ON_LINE = re.compile(r"^\s*Error on line (\d+) or its substitute:", re.IGNORECASE)
+IN_FILE = re.compile(r"^\s*(?:in )?line no\.? (\d+),?(?: from)? file \"?([^\"]+?)\"?\s*$", re.IGNORECASE)
+NETLIST_LINE = re.compile(r"^\s*Netlist line no\. (\d+):", re.IGNORECASE)
+IGNORED = re.compile(r"^\s*Warning: '(.*)' is not a valid \w+ instance line, ignored!", re.IGNORECASE)
+QUOTING = re.compile(r"\bfrom line\s*$", re.IGNORECASE)
+INCLUDE = re.compile(r"""^\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))""", re.IGNORECASE)
+
 
 class RunError(RuntimeError):
     """An ngspice run that gave no trustworthy figure, named with its cause in one line."""
@@ -94,6 +102,160 @@ def figures(log, expected):
     return values
 
 
+# LINES OF A DECK
+
+@dataclass(frozen=True)
+class Card:
+    path: pathlib.Path
+    number: int                   # of its first line in the file
+    lines: tuple                  # as written, continuation lines after the first
+
+    @property
+    def text(self):
+        return " ".join(self.lines)
+
+    @property
+    def words(self):
+        return [word.lower() for line in self.lines for word in line.lstrip("+").split()]
+
+
+def file_cards(path):
+    """The cards of one file, comments left out and continuation lines joined to their card."""
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except OSError:
+        return []
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and found:
+            found[-1] = Card(found[-1].path, found[-1].number, (*found[-1].lines, line))
+        else:
+            found.append(Card(pathlib.Path(path), number, (line,)))
+    return found
+
+
+def cards(deck, folder=None, seen=None):
+    """The cards of a deck and of every file that it .includes, in reading order.
+
+    A relative include is looked for beside the file that names it, then in the run's folder, as
+    ngspice does. .lib sections are not followed.
+    """
+    deck = pathlib.Path(deck)
+    folder = deck.parent if folder is None else folder
+    seen = {deck.resolve()} if seen is None else seen
+    for card in file_cards(deck):
+        yield card
+        found = INCLUDE.match(card.lines[0])
+        if not found:
+            continue
+        name = pathlib.Path(next(group for group in found.groups() if group))
+        for place in ([name] if name.is_absolute() else [deck.parent / name, folder / name]):
+            if place.is_file():
+                if place.resolve() not in seen:
+                    seen.add(place.resolve())
+                    yield from cards(place, folder, seen)
+                break
+
+
+@dataclass(frozen=True)
+class Rejection:
+    reported: str                 # ngspice's words, on one line
+    number: int = 0               # of the line, as ngspice gives it or as found; 0 when unknown
+    path: pathlib.Path = None     # the file that holds the line, when it is found
+    text: str = ""                # the line as written there
+    printed: str = ""             # the line as ngspice printed it, flattened and lower case
+    named: str = ""               # the file that ngspice names
+
+    def describe(self, deck=None):
+        if self.path is not None:
+            holder = "the deck" if deck and self.path.resolve() == pathlib.Path(deck).resolve() else self.path
+            return f"{self.reported!r} on line {self.number} of {holder}: {self.text!r}"
+        where = " of ".join(part for part in (f"line {self.number}" if self.number else "a line", self.named) if part)
+        return (f"{self.reported!r} on {where}, a line not found in the deck or the files it includes"
+                + (f": {self.printed!r}" if self.printed else ""))
+
+
+def one_line(text):
+    return " ".join(text.split())
+
+
+def complaint(log):
+    """The first complaint of a log about one line of the deck, not yet looked for in the files."""
+    lines = [line.strip() for line in log.splitlines()]
+    for index, line in enumerate(lines):
+        following = [text for text in lines[index + 1:index + 4] if text]
+        found = ON_LINE.match(line)
+        if found:
+            printed = following[0] if following else ""
+            reason = following[1] if len(following) > 1 and not following[1].startswith("Simulation") else line
+            return Rejection(one_line(reason), int(found.group(1)), printed=one_line(printed))
+        found = IN_FILE.match(line)
+        if found:
+            earlier = [text for text in lines[max(0, index - 3):index] if text]
+            reported = next((text for text in reversed(earlier) if ERROR.search(text)), line)
+            return Rejection(one_line(reported), int(found.group(1)), named=found.group(2))
+        found = NETLIST_LINE.match(line)
+        if found:
+            return Rejection(one_line(following[0] if following else line), int(found.group(1)))
+        found = IGNORED.match(line)
+        if found:
+            return Rejection(one_line(line), printed=one_line(found.group(1)))
+    return None
+
+
+def locate(deck, log):
+    """ngspice's complaint about one line, with the file, number and text of that line where the deck or
+    a file that it includes holds it; None when the log complains of no line.
+
+    Some complaints name the file. Others give the line's number in the file that holds it and print
+    the line flattened, the instance path dotted into its first word, so the line is found by that
+    number and its own name. ngspice numbers a line of a file included from an included file as
+    line 1 at times; where a warning also quotes the line as written, the quote decides. A line that
+    fits no card or more than one is left unlocated rather than guessed.
+    """
+    said = complaint(log)
+    if said is None:
+        return None
+    deck = pathlib.Path(deck)
+    every = list(cards(deck))
+    if said.named:
+        holder = pathlib.Path(said.named)
+        holder = (holder if holder.is_absolute() else deck.parent / holder).resolve()
+        chosen = [card for card in every if card.path.resolve() == holder and card.number == said.number]
+        chosen = chosen or [card for card in file_cards(holder) if card.number == said.number]
+    elif said.printed:
+        name = said.printed.split()[0].lower().rsplit(".", 1)[-1]
+        same_name = [card for card in every if card.words[:1] == [name]]
+        originals = quoted_lines(log)
+        matching = [card for card in same_name if card.words in originals]
+        numbered = [card for card in same_name if card.number == said.number]
+        if len(numbered) == 1 and (not matching or numbered[0] in matching):
+            chosen = numbered
+        elif matching or said.number:
+            chosen = matching
+        else:
+            chosen = [card for card in same_name if len(card.words) == len(said.printed.split())]
+    else:
+        chosen = [card for card in every if card.number == said.number]
+        missing = re.search(r"\[(\w+)\]", said.reported)
+        if missing:
+            chosen = [card for card in chosen if missing.group(1).lower() in card.text.lower()]
+    if len(chosen) != 1:
+        return said
+    return Rejection(said.reported, chosen[0].number, chosen[0].path, chosen[0].text, said.printed, said.named)
+
+
+def quoted_lines(log):
+    """The lines that ngspice's warnings quote from the netlist as written, in lower case, as lists of words."""
+    lines = log.splitlines()
+    return [lines[index + 1].lower().split() for index, line in enumerate(lines[:-1]) if QUOTING.search(line)]
+
+
+# RUNS
+
 def spiceinit(lines=()):
     """Every run is single-threaded with a fixed seed; `lines` adds the kit's osdi loads."""
     return "\n".join(["set num_threads=1", f"set rndseed={SEED}", *lines, ""])
@@ -108,7 +270,8 @@ def stem(name):
 
 
 class Pool:
-    """Worker folders under `root`, each running its decks one at a time.
+    """Worker folders under `root`, each running its decks one at a time, by default one for each CPU
+    that this process may run on.
 
     No run is timed out. A transient is refused before it starts when it asks for more than
     `max_points`, and ngspice's own iteration limits end a run that does not converge.
@@ -116,7 +279,7 @@ class Pool:
 
     def __init__(self, root, workers=None, step="ngspice", init=(), program=PROGRAM, max_points=MAX_POINTS,
                  out=None):
-        self.count = workers if workers is not None else (os.cpu_count() or 1)
+        self.count = workers if workers is not None else len(os.sched_getaffinity(0))
         if not isinstance(self.count, int) or self.count < 1:
             raise RunError(f"workers: must be a whole number of at least 1, not {self.count!r}")
         self.step = step
@@ -149,6 +312,11 @@ class Pool:
             except OSError as error:
                 raise RunError(f"cannot run {self.program}: {error.strerror}") from None
             text = log.read_text(errors="replace")
+            rejected = locate(deck, text)
+            if rejected is not None:
+                said = rejected.describe(deck)
+                raise RunError(f"{self.program} exited {status}: {said}" if status
+                               else f"{self.program} reports {said}")
             if status != 0:
                 reported = [line.strip() for line in text.splitlines() if ERROR.search(line)]
                 raise RunError(f"{self.program} exited {status}" + (f": {reported[0]!r}" if reported else ""))
