@@ -51,6 +51,17 @@ whose four inputs each take a transient and whose sixteen input states take one 
 ``signoff`` step took 24 s and 2.4 core-minutes; its ``spec`` check runs the four quality benches again
 (20 s), beside ``drc`` (8 s), ``abutment`` (11 s), ``logic`` (14 s) and ``faults`` (3 s).
 
+After the generators came to write all or nothing and leakage came to count the input current
+(2026-12-20), ``.ci/run`` on a clean clone on 8 cores took 262 s of ``make check`` and 13.2
+core-minutes. The unit tests took 135 s (356 tests, 2.3 core-minutes), ``make quality`` 42.7 s (68
+ngspice runs, 5.3 core-minutes) and the ``signoff`` step 50.5 s. A run of ``.ci/run`` on the commit
+before this change, on the same machine that day, took 244 s: 118 s of unit tests (266 tests) and
+46.8 s of ``make quality``. The quality step is therefore as long as before this change, and both runs
+took longer than the record above. The unit tests are over the plan's first estimate of 1 min
+(``budget:unit_tests`` on ``signoff/pending``). No single test dominates: the slowest are the
+``make views`` run of ``tests/test_make.py`` that installs its own environment (23 s) and the sweep of
+drawn widths against M1.d (20 s).
+
 With two cells, after the 0.48 um unit landed, the extraction took 1.4 s and 1.5 s, ``make quality``
 3.8 s (28 ngspice runs, 0.38 core-minutes), and the ``signoff`` step 6.9 s.
 
