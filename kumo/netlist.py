@@ -52,5 +52,6 @@ def main(argv=None):
         sys.exit(f"netlist: {error}")
     print(f"netlist: {len(CELLS)} schematics in {cells}, {len(CELLS)} models in {models}")
 
+
 if __name__ == "__main__":
     main()

@@ -1,8 +1,8 @@
 import itertools
 import math
 
-from kumo.topology import POLARITY, TopologyError, cell_named, folding, where
-from kumo.slices.template import Diffusion, FamilyPCell, Gate, draw_family, plan_strip
+from kumo.topology import TopologyError, cell_named, folding, where
+from kumo.slices.template import SIDES, Diffusion, FamilyPCell, Gate, draw_family, one_width, plan_strip
 
 SUPPLY = {"n": "VSS", "p": "VDD"}
 MAX_PLACEMENTS = 4096      # placements of the parallel devices that are ranked
@@ -59,11 +59,9 @@ def columns_for(cell, nm):
     """
     title = where(cell, nm)
     folded = folding(cell, nm)
-    for side, polarity in POLARITY.items():
-        fingers = sorted({finger for key, (_, finger) in folded.items() if key[0] == side})
-        if len(fingers) > 1:
-            # Each row is one strip of Activ, so this is refused before any placement is tried
-            raise TopologyError(f"{title}: {polarity} fingers must share one width, found {fingers}")
+    for side in SIDES:
+        # refused here, before any placement is tried, so that the message names the rows
+        one_width(title, side, {finger for key, (_, finger) in folded.items() if key[0] == side})
     series = series_side(cell)
     parallel = "p" if series == "n" else "n"
     networks = {"n": cell.pull_down, "p": cell.pull_up}

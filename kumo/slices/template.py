@@ -173,11 +173,16 @@ def column_positions(columns, stretch=None):
     return places, x
 
 
-def finger_of(columns, side, label):
-    widths = {getattr(column, side)[1] for column in columns if isinstance(column, Gate) and getattr(column, side)}
+def one_width(label, side, widths):
+    """The one finger width of a row, which is a single strip of Activ."""
     if len(widths) != 1:
         raise TopologyError(f"{label}: {side}MOS fingers must share one width, found {sorted(widths)}")
-    width = widths.pop()
+    return next(iter(widths))
+
+
+def finger_of(columns, side, label):
+    width = one_width(label, side, {getattr(column, side)[1] for column in columns
+                                    if isinstance(column, Gate) and getattr(column, side)})
     if width > MAX_FINGER[side]:
         raise TopologyError(f"{label}: {side}MOS finger of {width / 1000:g} um is wider than the "
                             f"{MAX_FINGER[side] / 1000:g} um that the row holds")

@@ -203,5 +203,6 @@ def main(argv=None):
         sys.exit(f"lef: {error}")
     print(f"lef: {len(names)} LEF files in {out}")
 
+
 if __name__ == "__main__":
     main()
