@@ -12,10 +12,10 @@ ifeq ($(MAKELEVEL),0)
 $(shell rm -f build/times.tsv)
 endif
 
-.PHONY: all kit install layout schematics lef extract quality views pictures limits test signoff check clean
+.PHONY: all kit install layout schematics lef extract quality char verilog views pictures limits test signoff check clean
 
 # Everything that signoff run signoff/kumo.toml reads
-all: kit install layout schematics lef extract quality
+all: kit install layout schematics lef extract quality char verilog
 
 # KIT files and TOOLS that the build reads and calls, checked before anything else
 KIT_PROBLEM = $(shell $(HOST_PYTHON) -m kumo.kit 2>&1)
@@ -38,9 +38,9 @@ $(VENV)/.installed: pyproject.toml | kit
 layout: install
 	$(TIMED) layout $(PYTHON) -m kumo.build --out build/gds
 
-# SCHEMATICS AND VERILOG from the topology table, into build/ for the rebuilt check
+# SCHEMATICS from the topology table, into build/ for the rebuilt check
 schematics: install
-	$(TIMED) schematics $(PYTHON) -m kumo.netlist --cells build/cells --verilog build/verilog
+	$(TIMED) schematics $(PYTHON) -m kumo.netlist --cells build/cells
 
 # LEF by Magic from the built GDS
 lef: layout
@@ -55,8 +55,16 @@ extract: layout schematics
 quality: extract
 	$(TIMED) quality $(PYTHON) -m kumo.char.quality --out build/results --workers $(WORKERS)
 
+# LIBERTY of every corner from our own ngspice runs on the extracted netlists
+char: extract
+	$(TIMED) char $(PYTHON) -m kumo.char.nldm --out build/lib --workers $(WORKERS)
+
+# VERILOG from the topology table, with path delays from the typical Liberty
+verilog: char
+	$(TIMED) verilog $(PYTHON) -m kumo.netlist --verilog build/verilog --liberty build/lib/kumo_typ_1p20V_25C.lib
+
 # Copy the built views and quality tables over the committed ones after a deliberate change
-views: schematics lef quality
+views: schematics lef quality char verilog
 	$(PYTHON) -m kumo.views.commit --built build --to .
 
 pictures: layout

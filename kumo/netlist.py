@@ -1,8 +1,11 @@
 import argparse
+import pathlib
 import sys
 
 from kumo.files import OutputError, Outputs
 from kumo.topology import CELLS, LENGTH_UM, devices
+
+SPECIFY_POINT = (2, 2)            # slew and load index of the delays that the Verilog carries, from 0
 
 
 def spice(cell, widths=None, name=None):
@@ -16,41 +19,85 @@ def spice(cell, widths=None, name=None):
     return "\n".join(lines)
 
 
-def verilog(cell, name=None):
+def verilog(cell, name=None, timing=None):
+    """The functional model; `timing` adds a specify block: (source, {input: (rise_ns, fall_ns)})."""
     name = name or cell.name
     ports = [pin for pin in cell.pins if pin[2] == "signal"]
     outputs = [pin for pin, direction, _ in ports if direction == "output"]
     inputs = [pin for pin, direction, _ in ports if direction == "input"]
+    lines = [f"// {name}: written by kumo.netlist from kumo/topology.py"]
+    specify = []
+    if timing is not None:
+        source, delays = timing
+        lines.append(f"// Path delays from {source}.")
+        specify = ["  specify", *(f"    ({pin} => {cell.output}) = ({delays[pin][0]:.4f}, {delays[pin][1]:.4f});"
+                                  for pin in inputs), "  endspecify"]
     return "\n".join([
-        f"// {name}: written by kumo.netlist from kumo/topology.py",
-        "`timescale 1ns/10ps",
+        *lines,
+        "`timescale 1ns/100fs" if timing is not None else "`timescale 1ns/10ps",
         "`celldefine",
         f"module {name} ({', '.join(outputs + inputs)});",
         *[f"  output {pin};" for pin in outputs],
         *[f"  input {pin};" for pin in inputs],
         f"  assign {cell.output} = {cell.function};",
+        *specify,
         "endmodule",
         "`endcelldefine",
         "",
     ])
 
 
+def liberty_timing(path, cells, point=SPECIFY_POINT):
+    """Each cell's rise and fall delay from each input at one point of the tables of a Liberty file,
+    with a line that names the file and the point."""
+    from kumo.char import liberty
+
+    library = liberty.read(path)
+    slews, loads = liberty.template_index(library, path)
+    slew_index, load_index = point
+    if slew_index >= len(slews) or load_index >= len(loads):
+        raise liberty.LibertyError(f"{path}: its tables have no point ({slew_index + 1}, {load_index + 1})")
+    source = (f"{pathlib.Path(path).name}, cell_rise and cell_fall at an input slew of {slews[slew_index]:g} ns "
+              f"and a load of {loads[load_index]:g} pF (index point {slew_index + 1}, {load_index + 1})")
+    found = {}
+    for cell in cells:
+        found[cell.name] = (source, {pin: liberty.delay_at(library, cell.name, cell.output, pin, slew_index,
+                                                           load_index, path) for pin in cell.inputs})
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the schematics and functional Verilog of the slices from the topology table.")
-    parser.add_argument("--cells", required=True, help="folder of the SPICE schematics")
-    parser.add_argument("--verilog", required=True, help="folder of the Verilog models")
+    parser.add_argument("--cells", help="folder of the SPICE schematics")
+    parser.add_argument("--verilog", help="folder of the Verilog models")
+    parser.add_argument("--liberty", help="with --verilog: the typical Liberty, whose delays the models carry")
     args = parser.parse_args(argv)
+    if args.cells is None and args.verilog is None:
+        parser.error("--cells or --verilog is required")
+    if args.liberty is not None and args.verilog is None:
+        parser.error("--liberty goes with --verilog")
+
+    from kumo.char.liberty import LibertyError
+
+    written = []
     try:
+        timing = liberty_timing(args.liberty, CELLS.values()) if args.liberty else {}
         with Outputs() as outputs:
-            cells = outputs.folder(args.cells, "--cells")
-            models = outputs.folder(args.verilog, "--verilog")
+            cells = outputs.folder(args.cells, "--cells") if args.cells is not None else None
+            models = outputs.folder(args.verilog, "--verilog") if args.verilog is not None else None
             for cell in CELLS.values():
-                outputs.add(cells / f"{cell.name}.spice", spice(cell))
-                outputs.add(models / f"{cell.name}.v", verilog(cell))
+                if cells is not None:
+                    outputs.add(cells / f"{cell.name}.spice", spice(cell))
+                if models is not None:
+                    outputs.add(models / f"{cell.name}.v", verilog(cell, timing=timing.get(cell.name)))
             outputs.commit()
-    except OutputError as error:
+    except (OutputError, LibertyError) as error:
         sys.exit(f"netlist: {error}")
-    print(f"netlist: {len(CELLS)} schematics in {cells}, {len(CELLS)} models in {models}")
+    if cells is not None:
+        written.append(f"{len(CELLS)} schematics in {cells}")
+    if models is not None:
+        written.append(f"{len(CELLS)} models in {models}" + (" with path delays" if timing else ""))
+    print(f"netlist: {', '.join(written)}")
 
 
 if __name__ == "__main__":

@@ -194,6 +194,19 @@ def test_views_copy_no_quality_table_unless_each_corner_was_measured(tmp_path):
     assert len(copied) == 7 and (tmp_path / "root" / "doc" / "results" / "quality_typ_0p60V_25C.csv").is_file()
 
 
+def test_views_copy_no_liberty_unless_each_corner_was_characterised(tmp_path):
+    names = ["kumo_inv_1"]
+    built_views(tmp_path / "build", names)
+    (tmp_path / "build" / "lib").mkdir()
+    (tmp_path / "build" / "lib" / "kumo_typ_1p20V_25C.lib").write_text("new\n")
+    with pytest.raises(OutputError, match="build/lib/kumo_slow_0p54V_m40C.lib"):
+        commit(tmp_path / "build", tmp_path / "root", names, libraries=["typ_1p20V_25C", "slow_0p54V_m40C"])
+    assert not (tmp_path / "root").exists()
+    (tmp_path / "build" / "lib" / "kumo_slow_0p54V_m40C.lib").write_text("new\n")
+    copied = commit(tmp_path / "build", tmp_path / "root", names, libraries=["typ_1p20V_25C", "slow_0p54V_m40C"])
+    assert len(copied) == 5 and (tmp_path / "root" / "lib" / "kumo_slow_0p54V_m40C.lib").read_text() == "new\n"
+
+
 def test_views_copy_nothing_when_a_target_is_in_the_way(tmp_path):
     names = ["kumo_inv_1", "kumo_nand2_1"]
     built_views(tmp_path / "build", names)

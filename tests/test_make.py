@@ -141,6 +141,13 @@ def test_quality_takes_its_worker_count_from_make(project):
     assert "kumo.char.quality --out build/results --workers 3" in chosen.stdout
 
 
+def test_characterisation_takes_its_worker_count_from_make(project):
+    chosen = make(project, "--dry-run", "--always-make", "verilog", "WORKERS=5")
+    assert "kumo.char.nldm --out build/lib --workers 5" in chosen.stdout
+    assert "kumo.netlist --verilog build/verilog --liberty build/lib/kumo_typ_1p20V_25C.lib" in chosen.stdout
+    assert chosen.stdout.index("kumo.char.nldm") < chosen.stdout.index("--liberty")
+
+
 # MAKE builds what signoff run reads
 def test_make_builds_what_signoff_reads(project):
     import tomllib
@@ -199,7 +206,8 @@ def test_dependencies_are_the_imports():
                 imported |= {alias.name.split(".")[0] for alias in node.names}
             elif isinstance(node, ast.ImportFrom) and node.level == 0:
                 imported.add(node.module.split(".")[0])
-    third_party = imported - set(sys.stdlib_module_names) - {"kumo"}
+    distribution = {"liberty": "liberty-parser"}       # the import names that differ from their package's
+    third_party = {distribution.get(name, name) for name in imported - set(sys.stdlib_module_names) - {"kumo"}}
     text = (ROOT / "pyproject.toml").read_text()
     listed = re.search(r"^dependencies = \[(.*)\]$", text, re.M).group(1)
     names = {re.match(r'"([A-Za-z0-9_.-]+)', item.strip()).group(1) for item in listed.split(",") if item.strip()}

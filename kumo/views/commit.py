@@ -3,6 +3,7 @@ import pathlib
 import shutil
 import sys
 
+from kumo.char.models import ModelError, corners as limit_corners
 from kumo.char.quality import CORNERS
 from kumo.files import OutputError, Outputs
 from kumo.topology import CELLS
@@ -10,13 +11,16 @@ from kumo.topology import CELLS
 # VIEWS: built folder, committed folder, file ending
 VIEWS = (("cells", "cells", ".spice"), ("verilog", "verilog", ".v"), ("lef", "lef", ".lef"))
 RESULTS = ("results", "doc/results")
+LIBERTY = ("lib", "lib")
 
 
-def commit(built, root, names, corners=()):
-    """Copy every built view of `names` and the quality table of each corner over the committed ones,
-    or nothing if any is missing or cannot be written."""
+def commit(built, root, names, corners=(), libraries=()):
+    """Copy every built view of `names`, the quality table of each of `corners` and the Liberty of each
+    of `libraries` over the committed ones, or nothing if any is missing or cannot be written."""
     pairs = [(pathlib.Path(built, source, name + ending), pathlib.Path(root, target, name + ending))
              for source, target, ending in VIEWS for name in names]
+    pairs += [(pathlib.Path(built, LIBERTY[0], f"kumo_{corner}.lib"),
+               pathlib.Path(root, LIBERTY[1], f"kumo_{corner}.lib")) for corner in libraries]
     pairs += [(pathlib.Path(built, RESULTS[0], f"quality_{corner}{ending}"),
                pathlib.Path(root, RESULTS[1], f"quality_{corner}{ending}"))
               for corner in corners for ending in (".csv", ".rst")]
@@ -31,14 +35,15 @@ def commit(built, root, names, corners=()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog, LEF and quality tables over "
-                                                 "the committed ones.")
+    parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog, LEF, Liberty and quality "
+                                                 "tables over the committed ones.")
     parser.add_argument("--built", required=True, help="the build folder")
     parser.add_argument("--to", required=True, help="the project's root")
     args = parser.parse_args(argv)
     try:
-        copied = commit(args.built, args.to, list(CELLS), CORNERS)
-    except OutputError as error:
+        corners = limit_corners(pathlib.Path(args.to) / "signoff" / "kumo.limits.toml")
+        copied = commit(args.built, args.to, list(CELLS), CORNERS, list(corners))
+    except (OutputError, ModelError) as error:
         sys.exit(f"views: {error}")
     print(f"views: {len(copied)} files copied")
 

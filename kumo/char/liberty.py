@@ -1,0 +1,260 @@
+import math
+import pathlib
+
+LIBRARY = "kumo"
+DELAY_TEMPLATE = "kumo_delay_7x7"
+ENERGY_TEMPLATE = "kumo_energy_7x7"
+NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
+DIGITS = 6
+AGREE = 1e-5                      # read back against written, relative to the largest value of a table
+
+
+class LibertyError(ValueError):
+    """A Liberty library that cannot be written or read back as it should be."""
+
+
+def library_name(corner):
+    return f"{LIBRARY}_{corner}"
+
+
+def number(value):
+    text = f"{value:.{DIGITS}g}"
+    return "0" if text == "-0" else text
+
+
+def index(values, scale):
+    return ", ".join(number(value / scale) for value in values)
+
+
+def liberty_function(verilog):
+    """A Verilog expression of ~ & | ^ over the inputs as Liberty writes it."""
+    return verilog.replace("~", "!").replace(" ", "")
+
+
+def when(state):
+    return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def states(inputs):
+    found = []
+    for number_ in range(2 ** len(inputs)):
+        found.append({name: (number_ >> (len(inputs) - 1 - k)) & 1 for k, name in enumerate(inputs)})
+    return found
+
+
+def table_lines(name, template, rows, scale, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{", f"{pad}  values ( \\"]
+    for k, row in enumerate(rows):
+        end = ", \\" if k < len(rows) - 1 else " \\"
+        lines.append(f'{pad}    "{", ".join(number(value / scale) for value in row)}"{end}')
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def cell_lines(model, grid):
+    lines = [f"  cell ({model.cell}) {{", f"    area : {number(model.area_um2)};"]
+    by_state = {when(state): model.leakage[when(state)] for state in states(model.inputs)}
+    lines.append(f"    cell_leakage_power : {number(sum(by_state.values()) / len(by_state) / PW)};")
+    for state, power in by_state.items():
+        lines += ["    leakage_power () {", f"      value : {number(power / PW)};", f'      when : "{state}";',
+                  "    }"]
+    lines += [f"    pin ({model.output}) {{", '      direction : "output";',
+              f'      function : "{liberty_function(model.function)}";',
+              f"      max_capacitance : {number(grid.loads[-1] / PF)};"]
+    for arc, tables in model.arcs:
+        lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
+                  "        timing_type : combinational;"]
+        for name, rows in (("cell_rise", tables.cell_rise), ("rise_transition", tables.rise_transition),
+                           ("cell_fall", tables.cell_fall), ("fall_transition", tables.fall_transition)):
+            lines += table_lines(name, DELAY_TEMPLATE, rows, NS, 8)
+        lines.append("      }")
+    for arc, tables in model.arcs:
+        lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+        lines += table_lines("rise_power", ENERGY_TEMPLATE, tables.rise_energy, PJ, 8)
+        lines += table_lines("fall_power", ENERGY_TEMPLATE, tables.fall_energy, PJ, 8)
+        lines.append("      }")
+    lines.append("    }")
+    for arc, tables in model.arcs:
+        rise, fall = tables.rise_capacitance, tables.fall_capacitance
+        lines += [f"    pin ({arc.pin}) {{", '      direction : "input";',
+                  f"      capacitance : {number((rise + fall) / 2 / PF)};",
+                  f"      rise_capacitance : {number(rise / PF)};", f"      fall_capacitance : {number(fall / PF)};",
+                  f"      max_transition : {number(grid.slews[-1] / NS)};", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def library_text(corner_model, command):
+    corner, grid = corner_model.corner, corner_model.grid
+    name = library_name(corner.name)
+    slews, loads = index(grid.slews, NS), index(grid.loads, PF)
+    lines = [
+        f"/* Written by kumo.char.nldm ({command}) from ngspice runs on the netlists of signoff extract,",
+        f"   with the kit's mos_{corner.process} models at {corner.vdd:g} V and {corner.temp:g} C. The slew index",
+        f"   scales with the FO4 delay of kumo_inv_1 here, {grid.unit / NS:.4g} ns. */",
+        "",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;",
+        f"  default_max_transition : {number(grid.slews[-1] / NS)};",
+        "  default_output_pin_cap : 0;",
+        "  input_threshold_pct_fall : 50;",
+        "  input_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  slew_derate_from_library : 1;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  operating_conditions ({corner.name}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{slews}");',
+        f'    index_2 ("{loads}");',
+        "  }",
+        f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{slews}");',
+        f'    index_2 ("{loads}");',
+        "  }",
+    ]
+    for model in corner_model.cells:
+        lines += cell_lines(model, grid)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+# READING BACK
+
+def parse(text, where):
+    from liberty.parser import parse_liberty
+
+    try:
+        return parse_liberty(text)
+    except Exception as error:      # the parser raises its own and lark's errors
+        raise LibertyError(f"{where}: liberty-parser cannot read it ({str(error).splitlines()[0] if str(error) else type(error).__name__})") from None
+
+
+def read(path):
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read it ({error.strerror})") from None
+    return parse(text, path)
+
+
+def group(parent, kind, name, where):
+    try:
+        return parent.get_group(kind, name)
+    except Exception:
+        raise LibertyError(f"{where}: no {kind} ({name})") from None
+
+
+def attribute(found, name, where):
+    value = found[name] if name in found else None
+    if value is None:
+        raise LibertyError(f"{where}: no {name}")
+    return str(value).strip('"')
+
+
+def timing_of(pin, related, where):
+    for timing in pin.get_groups("timing"):
+        if attribute(timing, "related_pin", where) == related:
+            return timing
+    raise LibertyError(f"{where}: no timing from {related}")
+
+
+def power_of(pin, related, where):
+    for power in pin.get_groups("internal_power"):
+        if attribute(power, "related_pin", where) == related:
+            return power
+    raise LibertyError(f"{where}: no internal_power from {related}")
+
+
+def values(table_group, where):
+    try:
+        rows = table_group.get_array("values")
+    except Exception:
+        raise LibertyError(f"{where}: no values") from None
+    return [[float(value) for value in row] for row in rows]
+
+
+def agree(read_rows, written_rows, scale, where):
+    written = [[value / scale for value in row] for row in written_rows]
+    if [len(row) for row in read_rows] != [len(row) for row in written]:
+        raise LibertyError(f"{where}: read back as {len(read_rows)} rows, written as {len(written)}")
+    largest = max(abs(value) for row in written for value in row) or 1.0
+    for found, meant in zip((v for row in read_rows for v in row), (v for row in written for v in row)):
+        if not math.isclose(found, meant, rel_tol=0, abs_tol=AGREE * largest):
+            raise LibertyError(f"{where}: read back {found:g}, written {meant:g}")
+
+
+def check_text(text, corner_model):
+    """Reads the written library back with liberty-parser and compares every table, area and leakage."""
+    name = library_name(corner_model.corner.name)
+    library = parse(text, name)
+    for model in corner_model.cells:
+        where = f"{name} {model.cell}"
+        cell = group(library, "cell", model.cell, name)
+        if not math.isclose(float(attribute(cell, "area", where)), model.area_um2, rel_tol=AGREE):
+            raise LibertyError(f"{where}: the area reads back as {attribute(cell, 'area', where)}")
+        output = group(cell, "pin", model.output, where)
+        for arc, tables in model.arcs:
+            timing = timing_of(output, arc.pin, where)
+            for kind, rows in (("cell_rise", tables.cell_rise), ("rise_transition", tables.rise_transition),
+                               ("cell_fall", tables.cell_fall), ("fall_transition", tables.fall_transition)):
+                agree(values(group(timing, kind, DELAY_TEMPLATE, where), where), rows, NS, f"{where} {arc.pin} {kind}")
+            power = power_of(output, arc.pin, where)
+            for kind, rows in (("rise_power", tables.rise_energy), ("fall_power", tables.fall_energy)):
+                agree(values(group(power, kind, ENERGY_TEMPLATE, where), where), rows, PJ, f"{where} {arc.pin} {kind}")
+        leakage = {attribute(found, "when", where): float(attribute(found, "value", where))
+                   for found in cell.get_groups("leakage_power")}
+        meant = {state: power / PW for state, power in model.leakage.items()}
+        if set(leakage) != set(meant) or any(not math.isclose(leakage[s], meant[s], rel_tol=AGREE) for s in meant):
+            raise LibertyError(f"{where}: leakage reads back as {leakage}")
+
+
+def delay_at(library, cell, output, related, slew_index, load_index, where):
+    """cell_rise and cell_fall of one arc at one point of its tables, in ns, with the point's slew and load."""
+    found = group(library, "cell", cell, where)
+    timing = timing_of(group(found, "pin", output, f"{where} {cell}"), related, f"{where} {cell}")
+    result = []
+    for kind in ("cell_rise", "cell_fall"):
+        table = group(timing, kind, DELAY_TEMPLATE, f"{where} {cell}")
+        rows = values(table, f"{where} {cell} {kind}")
+        try:
+            result.append(rows[slew_index][load_index])
+        except IndexError:
+            raise LibertyError(f"{where} {cell} {kind}: no point ({slew_index + 1}, {load_index + 1})") from None
+    return tuple(result)
+
+
+def template_index(library, where):
+    """The slew and load index of the delay template, in ns and pF."""
+    template = group(library, "lu_table_template", DELAY_TEMPLATE, where)
+    try:
+        return tuple([float(value) for value in template.get_array(name)[0]] for name in ("index_1", "index_2"))
+    except Exception:
+        raise LibertyError(f"{where}: the template {DELAY_TEMPLATE} has no readable index") from None
