@@ -49,8 +49,13 @@ rising output from A at ``slow_1p08V_125C`` came out 8% fast against ``signoff``
 between its series pMOS had not yet leaked up to its resting level.
 
 The timebase of each transient follows an estimate of the output transition, taken from the corner's
-FO4 delay and the point's load. The run lasts the ramp plus twelve such transitions, and its largest
-step is a fortieth of the longer of the ramp and the transition. A point is refused, and no library
+FO4 delay and the point's load. The run lasts the ramp plus twelve such transitions. Its largest step
+is a fortieth of that transition, or of an eighth of the ramp where the ramp is longer. A slow input
+can still give a fast output edge, so the step must not follow the ramp alone. With a step of a
+fortieth of the longer of the two, the NOR2's rising slew from A at ``slow_0p54V_m40C`` (163 ns input,
+7 fF) came out 4.7% slow against ``signoff``. With the present step it lies within 0.1% of a run at a
+fortieth of the transition throughout, and every table of the four corners lies within 1.5% of that
+run (0.23 ps at the worst point). A point is refused, and no library
 is written, when the output is not within 1% of VDD of its rail before and after the edge, when its
 50% crossing falls outside the transient, or when ngspice prints an error, leaves out a figure or
 prints one that is not a number.
@@ -87,7 +92,9 @@ Checks
 ------
 
 ``signoff run signoff/kumo.toml`` on 2026-12-20 passed ``liberty`` (100 items), ``arcs`` (251 items)
-and ``logic`` (33 items) for the four cells at all four corners. Both planted faults were caught.
+and ``logic`` (33 items) for the four cells at all four corners. The largest gap between a table and
+``signoff``'s own run was 1.25% for a delay (the NAND4's rising output from B at slow_0p54V_m40C,
+150 fF) and 1.13% for a slew. Both planted faults were caught.
 ``nand4_swap`` exchanges the NAND4's favoured input A and its slow input D in the topology table, and
 the re-simulated fall delay of A at the typical corner missed the committed table by 13.4%
 (121.3 ps in Liberty against 140.1 ps).
@@ -135,8 +142,8 @@ larger, is loaded more heavily and drives harder.
 Run time
 --------
 
-``make char`` on 8 cores (2026-12-20) took 50 s of wall time and 5.3 core-minutes for 60 ngspice
-runs. Run one corner at a time with 4 workers, each corner took between 1.26 and 1.34
-core-minutes (75.8 s of CPU at typ_1p20V_25C, 80.4 s at slow_1p08V_125C, 80.2 s at typ_0p60V_25C
-and 79.2 s at slow_0p54V_m40C). ``signoff run --only arcs`` took 9.4 s of wall time and 0.64
-core-minutes, and ``--only logic`` 5.9 s and 0.30 core-minutes.
+``make char`` on 8 cores (2026-12-20) took 75 s of wall time and 8.4 core-minutes for 60 ngspice
+runs. Run one corner at a time with 4 workers, the corners took 2.51 (typ_1p20V_25C), 2.65
+(slow_1p08V_125C), 2.58 (typ_0p60V_25C) and 2.40 (slow_0p54V_m40C) core-minutes. ``signoff run
+--only arcs`` took 10.8 s of wall time and 0.65 core-minutes, and ``--only logic`` 6.2 s and 0.31
+core-minutes.

@@ -9,7 +9,7 @@ from kumo.char import liberty, models
 from kumo.char.nldm import (EDGES, POINT_FIGURES, Arc, CellModel, CharError, CornerModel, Grid, Tables, Window,
                             arcs_of, leakage_watts, point_tables, slowest, table_deck)
 from kumo.char.quality import Subject, leakage_run, read_netlist
-from kumo.char.runner import Pool, Run, RunError
+from kumo.char.runner import MAX_POINTS, Pool, Run, RunError
 from kumo.netlist import liberty_timing, verilog
 from kumo.topology import CELLS, Cell
 
@@ -94,7 +94,8 @@ def test_a_window_holds_the_ramp_and_the_settling_output():
             window = Window.at(grid, slew, load)
             assert window.ramp == pytest.approx(slew / 0.6)
             assert window.event > window.ramp + 10 * grid.output_estimate(load)
-            assert 0 < window.step < min(window.event, max(window.ramp, grid.output_estimate(load))) / 20
+            assert 0 < window.step <= max(grid.output_estimate(load), window.ramp / 8) / 40 * (1 + 1e-12)
+            assert window.stop / window.step < MAX_POINTS
             assert window.stop == pytest.approx(window.first + window.event)
 
 
@@ -162,6 +163,12 @@ def test_energy_is_the_supplys_less_the_loads_charge_and_leakage():
 def test_a_point_that_is_not_trustworthy_is_refused(change, words):
     with pytest.raises(CharError, match=words):
         point_tables(INVERTER, {}, GRID, VDD, figures_of(**change), (0.0, 0.0))
+
+
+def test_an_output_just_inside_its_settling_band_is_taken():
+    tables = point_tables(INVERTER, {}, GRID, VDD, figures_of(start_rise_1=VDD * 0.995, end_fall_0=VDD * 0.995),
+                          (0.0, 0.0))
+    assert tables.cell_fall[0][1] == 50e-12
 
 
 @pytest.mark.parametrize("past", [True, False])

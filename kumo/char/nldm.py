@@ -22,7 +22,8 @@ LOADS_PF = (0.001, 0.003, 0.007, 0.015, 0.032, 0.07, 0.15)
 RAMP_SHARE = 0.6                  # of a straight ramp between its 20% and 80% points
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SETTLE = 12                       # estimated output transitions after each input ramp
-STEPS = 40                        # largest step: this share of the longer of ramp and output transition
+STEPS = 40                        # largest step: the estimated output transition over this,
+RAMP_STEPS = 8                    # or an eighth of a longer ramp over it
 SETTLED = 0.01                    # an output within this share of VDD of its rail at the end of an event
 SIGNIFICANT = 3                   # figures of each slew index point
 
@@ -115,7 +116,7 @@ class Window:
     def at(cls, grid, slew, load):
         ramp = slew / RAMP_SHARE
         estimate = grid.output_estimate(load)
-        return cls(ramp, ramp + SETTLE * estimate, max(ramp, estimate) / STEPS, estimate)
+        return cls(ramp, ramp + SETTLE * estimate, max(estimate, ramp / RAMP_STEPS) / STEPS, estimate)
 
 
 # DECKS
