@@ -157,3 +157,14 @@ same fifteen variants with the same item counts. It took 145 s of wall time and 
 while a test run shared the cores, and 102 s of it was the drawing, 86 s of that the NAND4 with one
 finger a device. Before the run, every variant was drawn with the old and the new search and the two
 GDS files compared layer by layer: the XOR of every pair was empty.
+
+Characterisation in CI
+----------------------
+
+``.ci/run`` on a clean clone of 215454c, on 8 cores, 2026-12-20, passed in 417 s of ``make check``
+and 23.1 core-minutes. Another characterisation run shared the cores for part of it. ``make char``
+took 95.8 s and 9.1 core-minutes for 60 ngspice runs, the unit tests 162 s (399 tests, 2.8
+core-minutes) and the ``signoff`` step 61.9 s and 5.6 core-minutes, of which ``arcs`` took 32 s and
+``logic`` 29 s of wall time in parallel with the other checks. The plan's estimate for
+characterisation is 15 minutes on 8 cores, so it is well inside. ``doc/characterisation.rst`` gives the
+time of each corner.

@@ -2,6 +2,7 @@ import argparse
 import pathlib
 import sys
 
+from kumo.char import liberty
 from kumo.files import OutputError, Outputs
 from kumo.topology import CELLS, LENGTH_UM, devices
 
@@ -50,8 +51,6 @@ def verilog(cell, name=None, timing=None):
 def liberty_timing(path, cells, point=SPECIFY_POINT):
     """Each cell's rise and fall delay from each input at one point of the tables of a Liberty file,
     with a line that names the file and the point."""
-    from kumo.char import liberty
-
     library = liberty.read(path)
     slews, loads = liberty.template_index(library, path)
     slew_index, load_index = point
@@ -67,7 +66,8 @@ def liberty_timing(path, cells, point=SPECIFY_POINT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the schematics and functional Verilog of the slices from the topology table.")
+    parser = argparse.ArgumentParser(description="Write the schematics and Verilog of the slices from the topology table, "
+                                                 "the Verilog with path delays from a Liberty file if one is given.")
     parser.add_argument("--cells", help="folder of the SPICE schematics")
     parser.add_argument("--verilog", help="folder of the Verilog models")
     parser.add_argument("--liberty", help="with --verilog: the typical Liberty, whose delays the models carry")
@@ -76,8 +76,6 @@ def main(argv=None):
         parser.error("--cells or --verilog is required")
     if args.liberty is not None and args.verilog is None:
         parser.error("--liberty goes with --verilog")
-
-    from kumo.char.liberty import LibertyError
 
     written = []
     try:
@@ -91,7 +89,7 @@ def main(argv=None):
                 if models is not None:
                     outputs.add(models / f"{cell.name}.v", verilog(cell, timing=timing.get(cell.name)))
             outputs.commit()
-    except (OutputError, LibertyError) as error:
+    except (OutputError, liberty.LibertyError) as error:
         sys.exit(f"netlist: {error}")
     if cells is not None:
         written.append(f"{len(CELLS)} schematics in {cells}")

@@ -1,6 +1,8 @@
 import math
 import pathlib
 
+from liberty.parser import parse_liberty
+
 LIBRARY = "kumo"
 DELAY_TEMPLATE = "kumo_delay_7x7"
 ENERGY_TEMPLATE = "kumo_energy_7x7"
@@ -31,17 +33,6 @@ def liberty_function(verilog):
     return verilog.replace("~", "!").replace(" ", "")
 
 
-def when(state):
-    return "&".join(name if level else f"!{name}" for name, level in state.items())
-
-
-def states(inputs):
-    found = []
-    for number_ in range(2 ** len(inputs)):
-        found.append({name: (number_ >> (len(inputs) - 1 - k)) & 1 for k, name in enumerate(inputs)})
-    return found
-
-
 def table_lines(name, template, rows, scale, indent):
     pad = " " * indent
     lines = [f"{pad}{name} ({template}) {{", f"{pad}  values ( \\"]
@@ -54,9 +45,9 @@ def table_lines(name, template, rows, scale, indent):
 
 def cell_lines(model, grid):
     lines = [f"  cell ({model.cell}) {{", f"    area : {number(model.area_um2)};"]
-    by_state = {when(state): model.leakage[when(state)] for state in states(model.inputs)}
-    lines.append(f"    cell_leakage_power : {number(sum(by_state.values()) / len(by_state) / PW)};")
-    for state, power in by_state.items():
+    leakage = model.leakage           # by state in `when` form, as the quality bench names them
+    lines.append(f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage) / PW)};")
+    for state, power in leakage.items():
         lines += ["    leakage_power () {", f"      value : {number(power / PW)};", f'      when : "{state}";',
                   "    }"]
     lines += [f"    pin ({model.output}) {{", '      direction : "output";',
@@ -148,12 +139,11 @@ def library_text(corner_model, command):
 # READING BACK
 
 def parse(text, where):
-    from liberty.parser import parse_liberty
-
     try:
         return parse_liberty(text)
     except Exception as error:      # the parser raises its own and lark's errors
-        raise LibertyError(f"{where}: liberty-parser cannot read it ({str(error).splitlines()[0] if str(error) else type(error).__name__})") from None
+        said = str(error).splitlines()[0] if str(error) else type(error).__name__
+        raise LibertyError(f"{where}: liberty-parser cannot read it ({said})") from None
 
 
 def read(path):
