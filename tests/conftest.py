@@ -1,8 +1,13 @@
+import io
 import shutil
 
 import pytest
 
 from helpers import ROOT
+from kumo.char import models
+from kumo.char.runner import Pool
+
+TYPICAL = "typ_1p20V_25C"
 
 
 @pytest.fixture
@@ -23,3 +28,17 @@ def project(tmp_path):
     for name in ("kumo", "scripts", "cells", "verilog", "lef"):
         shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
     return copy
+
+
+@pytest.fixture
+def typical(tmp_path):
+    """The typical corner and a header that loads its models."""
+    corner = models.corners(ROOT / models.LIMITS)[TYPICAL]
+    header = tmp_path / "header.spice"
+    header.write_text(models.header(corner))
+    return corner, header
+
+
+@pytest.fixture
+def pool(tmp_path):
+    return Pool(tmp_path / "runs", workers=2, init=models.osdi_lines(), out=io.StringIO())

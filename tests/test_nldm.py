@@ -30,19 +30,6 @@ def netlist_of(cell):
     return stub
 
 
-@pytest.fixture
-def typical(tmp_path):
-    corner = models.corners(ROOT / models.LIMITS)[CORNER]
-    header = tmp_path / "header.spice"
-    header.write_text(models.header(corner))
-    return corner, header
-
-
-@pytest.fixture
-def pool(tmp_path):
-    return Pool(tmp_path / "runs", workers=2, init=models.osdi_lines(), out=io.StringIO())
-
-
 # ARCS
 def test_each_input_of_a_nand_switches_with_the_others_high():
     found = arcs_of(netlist_of(CELLS["kumo_nand4f_1"]))

@@ -1,4 +1,3 @@
-import io
 import os
 import pathlib
 import re
@@ -20,19 +19,6 @@ CORNER = "typ_1p20V_25C"
 NAND = Cell("wired", "stack", ("A", "B"), "~(A & B)", pull_down=(), pull_up=())
 NOR = Cell("nor", "stack", ("A", "B"), "~(A | B)", pull_down=(), pull_up=())
 INVERTER = Cell("skewed", "inverter", ("A",), "~A", pull_down=(), pull_up=())
-
-
-@pytest.fixture
-def typical(tmp_path):
-    corner = models.corners(ROOT / models.LIMITS)[CORNER]
-    header = tmp_path / "header.spice"
-    header.write_text(models.header(corner))
-    return corner, header
-
-
-@pytest.fixture
-def pool(tmp_path):
-    return Pool(tmp_path / "runs", workers=2, init=models.osdi_lines(), out=io.StringIO())
 
 
 # NETLISTS AND AREAS

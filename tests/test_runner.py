@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from helpers import ROOT
-from kumo.char.runner import Pool, Run, RunError, figures, locate, spice_number, transient_points
+from kumo.char.runner import Pool, Run, RunError, figures, lasting_words, locate, spice_number, transient_points
 
 RC = """* rc
 v1 in 0 pwl(0 0 1n 0 1.1n 1)
@@ -234,3 +234,9 @@ def test_two_runs_of_one_name_are_refused(tmp_path):
     pool = Pool(tmp_path, workers=1, out=io.StringIO())
     with pytest.raises(RunError, match="share the deck name rc_1"):
         pool.run([Run("rc 1", rc()), Run("rc/1", rc())])
+
+
+def test_run_options_leave_the_provenance():
+    assert lasting_words(["--out", "x", "--workers", "4", "--runs=r", "--corners", "a", "--runs", "s"]) == [
+        "--out", "x", "--corners", "a"]
+    assert lasting_words(["--workers-per-run", "2"]) == ["--workers-per-run", "2"]

@@ -2,17 +2,15 @@ import argparse
 import itertools
 import math
 import pathlib
-import resource
 import shutil
 import sys
-import time
 from dataclasses import dataclass
 
 from kumo import kit
 from kumo.char import liberty, models
 from kumo.char.quality import (QualityError, Subject, Timing, check_fo4, evaluate, leakage_figures, leakage_run,
                                lef_area, fo4_run, mean, pin_capacitance, read_netlist, state_name)
-from kumo.char.runner import PROGRAM, Pool, Run, RunError
+from kumo.char.runner import PROGRAM, Pool, Run, RunError, lasting_words
 from kumo.files import OutputError, Outputs, folder, write_whole
 from kumo.topology import CELLS
 
@@ -330,15 +328,7 @@ def fail(message):
 
 
 def provenance(argv):
-    words, skip = [], False
-    for word in argv:
-        if skip:
-            skip = False
-        elif word in ("--workers", "--runs"):
-            skip = True
-        elif not word.startswith(("--workers=", "--runs=")):
-            words.append(word)
-    return f"python -m kumo.char.nldm {' '.join(words)}".strip()
+    return f"python -m kumo.char.nldm {' '.join(lasting_words(argv))}".strip()
 
 
 def main(argv=None):
@@ -363,7 +353,6 @@ def main(argv=None):
     if shutil.which(PROGRAM) is None:
         fail(f"{PROGRAM} is not on PATH")
 
-    start, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         known = models.corners(args.limits)
         names = args.corners or list(known)
@@ -398,10 +387,7 @@ def main(argv=None):
     except (CharError, QualityError, RunError, models.ModelError, kit.KitError, OutputError,
             liberty.LibertyError) as error:
         fail(error)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"nldm: {pool.runs} ngspice runs on {pool.count} workers, {time.monotonic() - start:.1f} s wall, "
-          f"{cpu:.1f} s CPU", file=sys.stderr)
+    print(f"nldm: {pool.summary()}", file=sys.stderr)
 
 
 if __name__ == "__main__":

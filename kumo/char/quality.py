@@ -4,15 +4,13 @@ import math
 import os
 import pathlib
 import re
-import resource
 import shutil
 import sys
-import time
 from dataclasses import dataclass
 
 from kumo import kit
 from kumo.char import models
-from kumo.char.runner import PROGRAM, Pool, Run, RunError, spice_number
+from kumo.char.runner import PROGRAM, Pool, Run, RunError, lasting_words, spice_number
 from kumo.files import OutputError, Outputs, folder, write_whole
 from kumo.topology import CELLS
 
@@ -592,15 +590,7 @@ def subject(cell, netlist_path, lef_folder, header, corner):
 
 def provenance(argv, corner):
     """The command and its inputs, without the options that cannot change a figure, so a rerun writes the same line."""
-    words, skip = [], False
-    for word in argv:
-        if skip:
-            skip = False
-        elif word in ("--workers", "--runs"):
-            skip = True
-        elif not word.startswith(("--workers=", "--runs=")):
-            words.append(word)
-    return (f"python -m kumo.char.quality {' '.join(words)}: netlists CELL.spice from signoff extract, areas from "
+    return (f"python -m kumo.char.quality {' '.join(lasting_words(argv))}: netlists CELL.spice from signoff extract, areas from "
             f"the LEF SIZE, ngspice with the kit's mos_{corner.process} at {corner.vdd:g} V and {corner.temp:g} C")
 
 
@@ -697,16 +687,12 @@ def main(argv=None):
     if shutil.which(PROGRAM) is None:
         fail(f"{PROGRAM} is not on PATH")
 
-    start, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         options = {"workers": args.workers, "init": models.osdi_lines(), "step": "quality"}
         pool = run_bench(args, options) if args.bench else run_table(args, argv, options)
     except (QualityError, RunError, models.ModelError, kit.KitError, OutputError) as error:
         fail(error)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"quality: {pool.runs} ngspice runs on {pool.count} workers, {time.monotonic() - start:.1f} s wall, "
-          f"{cpu:.1f} s CPU", file=sys.stderr)
+    print(f"quality: {pool.summary()}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import os
 import pathlib
 import queue
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -256,6 +257,25 @@ def quoted_lines(log):
 
 # RUNS
 
+def lasting_words(argv, dropped=("--workers", "--runs")):
+    """The words of a command line without the options that cannot change a figure, so that a rerun
+    writes the same provenance."""
+    words, skip = [], False
+    for word in argv:
+        if skip:
+            skip = False
+        elif word in dropped:
+            skip = True
+        elif not word.startswith(tuple(f"{option}=" for option in dropped)):
+            words.append(word)
+    return words
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def spiceinit(lines=()):
     """Every run is single-threaded with a fixed seed; `lines` adds the kit's osdi loads."""
     return "\n".join(["set num_threads=1", f"set rndseed={SEED}", *lines, ""])
@@ -287,6 +307,7 @@ class Pool:
         self.max_points = max_points
         self.out = out
         self.start = time.monotonic()
+        self.cpu_start = children_cpu()
         self.runs = 0
         self.stems = set()
         self.folders = []
@@ -297,6 +318,11 @@ class Pool:
                 stale.unlink()
             write_whole(place / ".spiceinit", spiceinit(init))
             self.folders.append(place)
+
+    def summary(self):
+        """Runs, workers, wall time and the CPU time of the runs, so far."""
+        return (f"{self.runs} ngspice runs on {self.count} workers, {time.monotonic() - self.start:.1f} s wall, "
+                f"{children_cpu() - self.cpu_start:.1f} s CPU")
 
     def run_in(self, place, run):
         deck, log = place / f"{stem(run.name)}.sp", place / f"{stem(run.name)}.log"
