@@ -9,6 +9,9 @@ ENERGY_TEMPLATE = "kumo_energy_7x7"
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
 DIGITS = 6
 AGREE = 1e-5                      # read back against written, relative to the largest value of a table
+DELAY_TABLES = (("cell_rise", "cell_rise"), ("rise_transition", "rise_transition"), ("cell_fall", "cell_fall"),
+                ("fall_transition", "fall_transition"))      # Liberty group, Tables field
+ENERGY_TABLES = (("rise_power", "rise_energy"), ("fall_power", "fall_energy"))
 
 
 class LibertyError(ValueError):
@@ -56,14 +59,13 @@ def cell_lines(model, grid):
     for arc, tables in model.arcs:
         lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
                   "        timing_type : combinational;"]
-        for name, rows in (("cell_rise", tables.cell_rise), ("rise_transition", tables.rise_transition),
-                           ("cell_fall", tables.cell_fall), ("fall_transition", tables.fall_transition)):
-            lines += table_lines(name, DELAY_TEMPLATE, rows, NS, 8)
+        for name, field in DELAY_TABLES:
+            lines += table_lines(name, DELAY_TEMPLATE, getattr(tables, field), NS, 8)
         lines.append("      }")
     for arc, tables in model.arcs:
         lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
-        lines += table_lines("rise_power", ENERGY_TEMPLATE, tables.rise_energy, PJ, 8)
-        lines += table_lines("fall_power", ENERGY_TEMPLATE, tables.fall_energy, PJ, 8)
+        for name, field in ENERGY_TABLES:
+            lines += table_lines(name, ENERGY_TEMPLATE, getattr(tables, field), PJ, 8)
         lines.append("      }")
     lines.append("    }")
     for arc, tables in model.arcs:
@@ -169,18 +171,12 @@ def attribute(found, name, where):
     return str(value).strip('"')
 
 
-def timing_of(pin, related, where):
-    for timing in pin.get_groups("timing"):
-        if attribute(timing, "related_pin", where) == related:
-            return timing
-    raise LibertyError(f"{where}: no timing from {related}")
-
-
-def power_of(pin, related, where):
-    for power in pin.get_groups("internal_power"):
-        if attribute(power, "related_pin", where) == related:
-            return power
-    raise LibertyError(f"{where}: no internal_power from {related}")
+def related_group(pin, kind, related, where):
+    """The `timing` or `internal_power` group of an output pin from one input."""
+    for found in pin.get_groups(kind):
+        if attribute(found, "related_pin", where) == related:
+            return found
+    raise LibertyError(f"{where}: no {kind} from {related}")
 
 
 def values(table_group, where):
@@ -212,13 +208,12 @@ def check_text(text, corner_model):
             raise LibertyError(f"{where}: the area reads back as {attribute(cell, 'area', where)}")
         output = group(cell, "pin", model.output, where)
         for arc, tables in model.arcs:
-            timing = timing_of(output, arc.pin, where)
-            for kind, rows in (("cell_rise", tables.cell_rise), ("rise_transition", tables.rise_transition),
-                               ("cell_fall", tables.cell_fall), ("fall_transition", tables.fall_transition)):
-                agree(values(group(timing, kind, DELAY_TEMPLATE, where), where), rows, NS, f"{where} {arc.pin} {kind}")
-            power = power_of(output, arc.pin, where)
-            for kind, rows in (("rise_power", tables.rise_energy), ("fall_power", tables.fall_energy)):
-                agree(values(group(power, kind, ENERGY_TEMPLATE, where), where), rows, PJ, f"{where} {arc.pin} {kind}")
+            for kind, template, tables_of, scale in (("timing", DELAY_TEMPLATE, DELAY_TABLES, NS),
+                                                     ("internal_power", ENERGY_TEMPLATE, ENERGY_TABLES, PJ)):
+                parent = related_group(output, kind, arc.pin, where)
+                for name, field in tables_of:
+                    agree(values(group(parent, name, template, where), where), getattr(tables, field), scale,
+                          f"{where} {arc.pin} {name}")
         leakage = {attribute(found, "when", where): float(attribute(found, "value", where))
                    for found in cell.get_groups("leakage_power")}
         meant = {state: power / PW for state, power in model.leakage.items()}
@@ -229,7 +224,7 @@ def check_text(text, corner_model):
 def delay_at(library, cell, output, related, slew_index, load_index, where):
     """cell_rise and cell_fall of one arc at one point of its tables, in ns, with the point's slew and load."""
     found = group(library, "cell", cell, where)
-    timing = timing_of(group(found, "pin", output, f"{where} {cell}"), related, f"{where} {cell}")
+    timing = related_group(group(found, "pin", output, f"{where} {cell}"), "timing", related, f"{where} {cell}")
     result = []
     for kind in ("cell_rise", "cell_fall"):
         table = group(timing, kind, DELAY_TEMPLATE, f"{where} {cell}")

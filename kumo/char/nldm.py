@@ -315,9 +315,9 @@ def characterise(subjects, units, pool):
     by_corner = {name: [] for name in corners}
     for index, subject in enumerate(subjects):
         netlist = subject.netlist
-        arcs = tuple((arc, slowest(tables)) for arc, tables in results[index].values())
+        tabled = tuple((arc, slowest(tables)) for arc, tables in results[index].values())
         by_corner[subject.corner.name].append(CellModel(netlist.cell, subject.area_um2, netlist.function,
-                                                        netlist.inputs, netlist.output, arcs, standby[index]))
+                                                        netlist.inputs, netlist.output, tabled, standby[index]))
     return [CornerModel(units[name].corner, grids[name], tuple(by_corner[name])) for name in corners]
 
 
