@@ -12,10 +12,10 @@ ifeq ($(MAKELEVEL),0)
 $(shell rm -f build/times.tsv)
 endif
 
-.PHONY: all kit install layout schematics lef extract quality char verilog views pictures limits test signoff check clean
+.PHONY: all kit install sizes layout schematics lef extract quality char verilog views pictures limits test signoff check clean
 
-# Everything that signoff run signoff/kumo.toml reads
-all: kit install layout schematics lef extract quality char verilog
+# The sizes of the note's decoder, and everything that signoff run signoff/kumo.toml reads
+all: kit install sizes layout schematics lef extract quality char verilog
 
 # KIT files and TOOLS that the build reads and calls, checked before anything else
 KIT_PROBLEM = $(shell $(HOST_PYTHON) -m kumo.kit 2>&1)
@@ -33,6 +33,11 @@ $(VENV)/.installed: pyproject.toml | kit
 	$(TIMED) install sh -c '$(HOST_PYTHON) -m venv --clear $(VENV) && \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"'
 	touch $@
+
+# SIZES by logical effort: the note's example as printed, and the macro's specification into build/sizes
+sizes: install
+	$(TIMED) sizes_note $(PYTHON) -m kumo.sizer
+	$(TIMED) sizes $(PYTHON) -m kumo.sizer --spec spec/kumo_dec4x16.toml --out build/sizes
 
 # LAYOUT from our PCells
 layout: install
@@ -64,7 +69,7 @@ verilog: char
 	$(TIMED) verilog $(PYTHON) -m kumo.netlist --verilog build/verilog --liberty build/lib/kumo_typ_1p20V_25C.lib
 
 # Copy the built views and quality tables over the committed ones after a deliberate change
-views: schematics lef quality char verilog
+views: sizes schematics lef quality char verilog
 	$(PYTHON) -m kumo.views.commit --built build --to .
 
 pictures: layout

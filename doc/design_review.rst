@@ -78,7 +78,9 @@ the end, with their source.
      - medium
      - Each stage carries b - 1 copies for its own branching (1 and 3 for the NAND2 designs, 7 for the
        NAND4 ones), and a shaping inverter drives the 10-unit input.
-     - not built yet: ``study:R2_eight_designs``, ``study:R7_ranking``
+     - the branching of each stage is in ``kumo/designs.py``, held to B = 8 by
+       ``tests/test_effort.py::test_branching_multiplies_to_eight``; the path bench is not built yet
+       (``study:R7_ranking``)
    * - 8
      - The routed block used no NAND2 and no NOR2, so ``routed`` fails, and the twin decoder needed
        sized cells without LEF or Liberty.
@@ -238,7 +240,8 @@ power-gating sweep of the same review.
        both devices by one count, so the driver at z = 17.9 is refused
        (``test_devices_are_folded_alike``). The stack family folds each device on its own
        (``test_stack_family_folds_each_device_on_its_own``), and the inverter family follows with
-       ``slice:kumo_wldrv``. The sizer's side is ``study:R1_sizer``
+       ``slice:kumo_wldrv``. The sizer rounds each device on its own and clamps at 0.3 um
+       (``tests/test_sizer.py::test_sizes_file_is_written``)
    * - U6
      - One shared header cannot meet both power-gating targets. The delay penalty reaches 1.10 only
        near 50 um of header, while the standby ratio passes 0.25 only below about 30 um at the hot

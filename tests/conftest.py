@@ -25,7 +25,7 @@ def project(tmp_path):
     copy.mkdir()
     for name in ("Makefile", "pyproject.toml"):
         shutil.copy(ROOT / name, copy / name)
-    for name in ("kumo", "scripts", "cells", "verilog", "lef"):
+    for name in ("kumo", "scripts", "spec", "cells", "verilog", "lef"):
         shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
     return copy
 

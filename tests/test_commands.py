@@ -218,3 +218,15 @@ def test_views_copy_nothing_when_a_target_is_in_the_way(tmp_path):
     with pytest.raises(OutputError, match="lef/kumo_nand2_1.lef is in the way"):
         commit(tmp_path / "build", tmp_path / "root", names)
     assert {path.read_text() for path in (tmp_path / "root").rglob("*.*") if path.is_file()} == {"old\n"}
+
+
+def test_views_copy_no_sizes_unless_they_were_rebuilt(tmp_path):
+    names = ["kumo_inv_1"]
+    built_views(tmp_path / "build", names)
+    (tmp_path / "build" / "sizes").mkdir()
+    with pytest.raises(OutputError, match="build/sizes/kumo_dec4x16.sizes.toml"):
+        commit(tmp_path / "build", tmp_path / "root", names, sizes=["kumo_dec4x16"])
+    assert not (tmp_path / "root").exists()
+    (tmp_path / "build" / "sizes" / "kumo_dec4x16.sizes.toml").write_text("new\n")
+    copied = commit(tmp_path / "build", tmp_path / "root", names, sizes=["kumo_dec4x16"])
+    assert len(copied) == 4 and (tmp_path / "root" / "spec" / "kumo_dec4x16.sizes.toml").read_text() == "new\n"

@@ -160,6 +160,12 @@ def test_make_builds_what_signoff_reads(project):
     assert "signoff run" not in recipes
 
 
+def test_make_runs_the_sizer_on_the_note_and_the_macro(project):
+    recipes = make(project, "--dry-run", "--always-make").stdout.splitlines()
+    assert any(line.endswith("-m kumo.sizer") for line in recipes)
+    assert any(line.endswith("-m kumo.sizer --spec spec/kumo_dec4x16.toml --out build/sizes") for line in recipes)
+
+
 def test_kit_is_complete_here():
     for key in kit.FILES:
         assert kit.path(key).is_file()

@@ -12,13 +12,17 @@ from kumo.topology import CELLS
 VIEWS = (("cells", "cells", ".spice"), ("verilog", "verilog", ".v"), ("lef", "lef", ".lef"))
 RESULTS = ("results", "doc/results")
 LIBERTY = ("lib", "lib")
+SIZES = ("sizes", "spec")
 
 
-def commit(built, root, names, corners=(), libraries=()):
-    """Copy every built view of `names`, the quality table of each of `corners` and the Liberty of each
-    of `libraries` over the committed ones, or nothing if any is missing or cannot be written."""
+def commit(built, root, names, corners=(), libraries=(), sizes=()):
+    """Copy every built view of `names`, the quality table of each of `corners`, the Liberty of each
+    of `libraries` and the sizes file of each specification in `sizes` over the committed ones, or
+    nothing if any is missing or cannot be written."""
     pairs = [(pathlib.Path(built, source, name + ending), pathlib.Path(root, target, name + ending))
              for source, target, ending in VIEWS for name in names]
+    pairs += [(pathlib.Path(built, SIZES[0], f"{name}.sizes.toml"), pathlib.Path(root, SIZES[1], f"{name}.sizes.toml"))
+              for name in sizes]
     pairs += [(pathlib.Path(built, LIBERTY[0], f"kumo_{corner}.lib"),
                pathlib.Path(root, LIBERTY[1], f"kumo_{corner}.lib")) for corner in libraries]
     pairs += [(pathlib.Path(built, RESULTS[0], f"quality_{corner}{ending}"),
@@ -35,14 +39,14 @@ def commit(built, root, names, corners=(), libraries=()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog, LEF, Liberty and quality "
-                                                 "tables over the committed ones.")
+    parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog, LEF, Liberty, quality "
+                                                 "tables and sizes over the committed ones.")
     parser.add_argument("--built", required=True, help="the build folder")
     parser.add_argument("--to", required=True, help="the project's root")
     args = parser.parse_args(argv)
     try:
         corners = limit_corners(pathlib.Path(args.to) / "signoff" / "kumo.limits.toml")
-        copied = commit(args.built, args.to, list(CELLS), CORNERS, list(corners))
+        copied = commit(args.built, args.to, list(CELLS), CORNERS, list(corners), ["kumo_dec4x16"])
     except (OutputError, ModelError) as error:
         sys.exit(f"views: {error}")
     print(f"views: {len(copied)} files copied")

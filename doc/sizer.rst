@@ -1,0 +1,222 @@
+Sizer
+=====
+
+The sizer applies the method of logical effort to the decoder of Harris's notes (Logical Effort:
+Designing for Speed on the Back of an Envelope, sections "Example: Number of Stages", "Example: Gate
+Sizes & Delay" and "Example: Alternative Decoders"). It reads a specification, sizes the design that
+the specification names, compares the note's eight designs, and writes the sizes that the tiler
+will read.
+
+::
+
+    python -m kumo.sizer                                                   # the note's example
+    python -m kumo.sizer --spec spec/kumo_dec4x16.toml --out build/sizes   # the macro
+
+``make sizes`` runs both, and ``make`` runs it first. ``make views`` copies
+``build/sizes/kumo_dec4x16.sizes.toml`` over ``spec/kumo_dec4x16.sizes.toml``, and a unit test holds
+the committed file equal to a fresh run.
+
+Method
+------
+
+A design is a list of stages from the address inputs to the wordline. Every gate of a word's
+decoder gets its own copy of the stages before each of its inputs, so the decoder of one word is a
+tree with one leaf for each address bit. Input A of every gate takes the highest bits, which brings
+the late bit 3 to the favoured input of ``kumo_nand4f_1``.
+
+Each stage carries its own branching, the count of copies of the gate on the net that drives it.
+An address line feeds 8 NAND4s, or 2 predecoding NAND2s whose lines each feed 4 second-level NAND2s,
+so B = 8 in every design.
+
+Sizes are input capacitances in C_u, a third of the input of ``kumo_inv_1``. A gate of drive d
+(the input of an inverter that drives as well) shows g d on each input, and its delay through input
+X is C_out / d + p_X in tau. A gate on the address inputs is made as large as the input limit allows
+on its most capacitive input, because a larger gate could only be faster. The other drives are
+chosen for the least delay of the latest path, lag included. That is a convex problem in the
+logarithm of the drives. It is solved by Newton steps on a smooth maximum of the path delays whose
+sharpness is raised from 1/4 to about 10^6 per tau, and the reported delays are the plain path delays
+at the drives found.
+
+With equal arrival times and equal inputs, every path is the note's chain, and the sizer gives
+D = N F^(1/N) + P with every stage effort equal to f. A unit test holds the two to 1e-6 in all eight
+designs.
+
+Specification
+-------------
+
+A specification is a TOML file. Paths are relative to the folder where the sizer is run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - meaning
+   * - ``name``
+     - name of the sizes file (default: the file's name)
+   * - ``words``
+     - words of the register file; the eight designs decode 16
+   * - ``bits``
+     - bits a word, each a load on the wordline
+   * - ``units_per_bit``
+     - load of one bit in C_u (3 in the note)
+   * - ``wire``
+     - wordline wire capacitance in C_u beside the gates (default 0, as in the note)
+   * - ``input_limit``
+     - C_u that each true or complementary address input may drive (10 in the note)
+   * - ``lag_fo4``
+     - lag of each address bit from a0 to a3, in FO4 delays of the table's inverter (4 g + p)
+   * - ``table``
+     - ``note`` (the note's catalogue), ``topology`` (our cells) or a CSV file of measured g and p
+   * - ``design``
+     - the design whose sizes are written (default ``INV;NAND4;INV``)
+
+Every field but ``name``, ``wire`` and ``design`` must be given. A field that is missing, unknown
+or not a number, a load or limit of zero or less, fewer than two words, an input limit above the
+load, a negative lag, and a table without a gate that one of the eight designs uses are refused
+with one line that names the field, and nothing is written.
+
+The ``topology`` table counts our cells' device widths the way the note counts its gates. The g of
+an input is its gate width over the unit inverter's 3 units, since every central cell drives like
+the unit inverter, and p is the diffusion width on the output over 3. That gives 4/3 on input A of
+``kumo_nand4f_1`` and 8/3 on B to D, and p = 10/3 on every input, because the note leaves internal
+nodes out. A measured table is a CSV file with the columns ``gate``, ``input``, ``g`` and ``p`` and
+one row for each input of ``inv``, ``nand2`` and ``nand4``, in the tau of one run. Further
+columns are allowed and ignored.
+
+The note's decoder
+------------------
+
+``python -m kumo.sizer`` on 2026-12-20 gives the note's figures (``tests/test_effort.py`` holds each
+to the note's printed precision).
+
+.. list-table::
+   :header-rows: 1
+
+   * - H
+     - B
+     - G
+     - F
+     - stage count, rho = 4
+     - f
+     - y
+     - z
+     - D (tau)
+   * - 9.6
+     - 8
+     - 2
+     - 154
+     - 3.13 (G = 1)
+     - 5.36
+     - 6.69
+     - 17.9
+     - 22.1
+
+With p_inv = 1 the stage effort of least delay is rho = 3.59, which gives 3.4 stages for F = 76.8.
+
+.. list-table:: The note's eight designs, same run
+   :header-rows: 1
+
+   * - design
+     - stages
+     - G
+     - P
+     - D (tau)
+   * - NAND4;INV
+     - 2
+     - 2
+     - 5
+     - 29.8
+   * - INV;NAND4;INV
+     - 3
+     - 2
+     - 6
+     - 22.1
+   * - INV;NAND4;INV;INV
+     - 4
+     - 2
+     - 7
+     - 21.1
+   * - NAND2;INV;NAND2;INV
+     - 4
+     - 16/9
+     - 6
+     - 19.7
+   * - INV;NAND2;INV;NAND2;INV
+     - 5
+     - 16/9
+     - 7
+     - 20.4
+   * - NAND2;INV;NAND2;INV;INV;INV
+     - 6
+     - 16/9
+     - 8
+     - 21.6
+   * - INV;NAND2;INV;NAND2;INV;INV;INV
+     - 7
+     - 16/9
+     - 9
+     - 23.1
+   * - NAND2;INV;NAND2;INV;INV;INV;INV;INV
+     - 8
+     - 16/9
+     - 10
+     - 24.8
+
+The NAND4 of NAND4;INV sits on the address input at 10 / 8 = 1.25 C_u, a fifth of the unit cell,
+and its 2-unit devices would be 0.2 um wide. The sizer draws them at 0.3 um and marks the design as
+clamped.
+
+The macro
+---------
+
+``spec/kumo_dec4x16.toml`` is the note's decoder with bit 3 one FO4 (5 tau) late and the
+``topology`` table, so the NAND4 is ``kumo_nand4f_1``. ``make sizes`` on 2026-12-20 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - cell
+     - input (C_u)
+     - drive (times the unit)
+     - devices
+   * - address buffer
+     - ``kumo_inv_1``
+     - 10
+     - 3.33
+     - nMOS 2 x 0.80 um, pMOS 3 x 1.065 um
+   * - NAND4
+     - ``kumo_nand4f_1``
+     - A 5.85, B to D 11.7
+     - 1.46
+     - nA 2 x 0.70 um, nB to nD 5 x 0.84 um each, pMOS 2 x 0.70 um each
+   * - wordline driver
+     - ``kumo_inv_1``
+     - 20.5
+     - 6.84
+     - nMOS 4 x 0.82 um, pMOS 6 x 1.095 um
+
+The late path through A is the latest, at 24.4 tau. The paths through B to D arrive at 24.0 tau.
+Without the lag the slow inputs decide (F = 8/3 x 8 x 9.6 = 204.8, D = 23.0 tau), the NAND4 is 0.92
+times the unit and z = 16.3. Two hand calculations stand beside the sizer in ``tests/test_effort.py``.
+
+- **Lag of 5 tau.** Only the path through A is latest, a chain of F = 102.4 and f = 4.678. The
+  NAND4's drive is 4.386 (1.46 times the unit), z = 20.52 and D = 24.37 tau. Through B the buffer
+  sees twice the load, and D_B = 24.05 tau.
+- **Lag of 4 tau.** Both paths are latest. Their difference 4 - 0.8 (8/3 - 4/3) d vanishes at
+  d = 3.75, so z = (96 d)^(1/2) = 18.97 and D = 23.45 tau.
+
+A lag of up to 2.95 tau leaves the sizes of the decoder without lag, and from 4.68 tau on the path
+through A alone sets them. In between, both paths are latest.
+
+Limits
+------
+
+- The eight designs are the note's 4:16 decoders, so the sizer refuses any other word count.
+- A gate that only early paths pass through has no unique best size. With a late bit in a NAND2
+  design, the predecoder of the early pair keeps the drives of the first, smoothest solution.
+- Sizes are chosen for delay alone. Nothing weighs area or leakage.
+- The sizes file rounds each device to whole fingers on the 5 nm grid by itself. The inverter
+  family folds both devices of a cell by one count and the stack family wants one finger width a
+  row, so neither draws the macro's sizes yet (``slice:drives`` and ``slice:kumo_wldrv`` in
+  ``signoff/pending``).

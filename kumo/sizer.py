@@ -1,0 +1,346 @@
+import argparse
+import math
+import pathlib
+import sys
+import tomllib
+from dataclasses import dataclass
+from fractions import Fraction
+
+from kumo import effort, topology
+from kumo.designs import ADDRESS_BITS, DESIGNS, design_named, sized
+from kumo.effort import EffortError
+from kumo.files import OutputError, Outputs
+
+# The note's example: 16 words of 32 bits, 3 unit transistors a bit, address inputs limited to 10 units
+NOTE = {
+    "name": "note",
+    "words": 16,
+    "bits": 32,
+    "units_per_bit": 3,
+    "input_limit": 10,
+    "lag_fo4": [0, 0, 0, 0],
+    "table": "note",
+}
+DEFAULTS = {"wire": 0, "design": "INV;NAND4;INV"}
+REQUIRED = ("words", "bits", "units_per_bit", "input_limit", "lag_fo4", "table")
+
+
+class SpecError(ValueError):
+    """A specification that cannot be sized, named by its field."""
+
+
+@dataclass(frozen=True)
+class Spec:
+    name: str
+    words: int
+    bits: int
+    units_per_bit: float
+    wire: float
+    input_limit: float
+    lag_fo4: tuple
+    table: effort.Table
+    design: object
+    source: str
+
+    @property
+    def load(self):
+        return self.bits * self.units_per_bit + self.wire
+
+    @property
+    def address_bits(self):
+        return round(math.log2(self.words))
+
+    def lags(self):
+        """Lag of each address bit in tau."""
+        return {bit: lag * float(self.table.fo4) for bit, lag in enumerate(self.lag_fo4)}
+
+
+# SPECIFICATION
+def whole(fields, key, least):
+    value = fields[key]
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SpecError(f"{key}: {value!r} is not a whole number")
+    if value < least:
+        raise SpecError(f"{key}: {value} is below {least}")
+    return value
+
+
+def real(fields, key, least=None, above=None):
+    value = fields[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{key}: {value!r} is not a number")
+    if above is not None and value <= above:
+        raise SpecError(f"{key}: {value:g} must be above {above:g}")
+    if least is not None and value < least:
+        raise SpecError(f"{key}: {value:g} must be at least {least:g}")
+    return float(value)
+
+
+def spec_of(fields, source):
+    """A checked specification from the fields of a TOML file (or of the note's example)."""
+    unknown = sorted(set(fields) - set(REQUIRED) - set(DEFAULTS) - {"name"})
+    if unknown:
+        raise SpecError(f"{', '.join(unknown)}: no such field (fields: name, {', '.join(REQUIRED)}, "
+                        f"{', '.join(DEFAULTS)})")
+    missing = [key for key in REQUIRED if key not in fields]
+    if missing:
+        raise SpecError(f"{', '.join(missing)}: missing")
+    fields = DEFAULTS | fields
+
+    name = fields.get("name", pathlib.Path(source).stem)
+    if not isinstance(name, str) or not name.replace("_", "").isalnum():
+        raise SpecError(f"name: {name!r} is not a name of letters, digits and underscores")
+    words = fields["words"]
+    if isinstance(words, int) and not isinstance(words, bool) and words < 2:
+        raise SpecError(f"words: {words} is fewer than two words")
+    words = whole(fields, "words", 2)
+    if words & (words - 1):
+        raise SpecError(f"words: {words} is not a power of two")
+    if words != 2 ** ADDRESS_BITS:
+        raise SpecError(f"words: the note's eight designs decode {ADDRESS_BITS} address bits "
+                        f"({2 ** ADDRESS_BITS} words), not {round(math.log2(words))}")
+    bits = whole(fields, "bits", 1)
+    units = real(fields, "units_per_bit", above=0)
+    wire = real(fields, "wire", least=0)
+    limit = real(fields, "input_limit", above=0)
+    load = bits * units + wire
+    if limit > load:
+        raise SpecError(f"input_limit: {limit:g} units is above the load of {load:g} units")
+
+    lags = fields["lag_fo4"]
+    if not isinstance(lags, list) or len(lags) != ADDRESS_BITS:
+        raise SpecError(f"lag_fo4: {lags!r} is not a list of {ADDRESS_BITS} lags, one for each address bit "
+                        f"from a0")
+    for bit, lag in enumerate(lags):
+        real({f"lag_fo4[{bit}]": lag}, f"lag_fo4[{bit}]", least=0)
+
+    if not isinstance(fields["table"], str) or not fields["table"].strip():
+        raise SpecError(f"table: {fields['table']!r} is neither {' nor '.join(effort.CATALOGUES)} nor a CSV path")
+    try:
+        table = effort.table_named(fields["table"])
+    except EffortError as error:
+        raise SpecError(f"table: {error}") from None
+    if not isinstance(fields["design"], str):
+        raise SpecError(f"design: {fields['design']!r} is not a design name such as INV;NAND4;INV")
+    try:
+        chosen = design_named(fields["design"])
+    except EffortError as error:
+        raise SpecError(f"design: {error}") from None
+    for candidate in DESIGNS:
+        for stage in candidate.stages:
+            if stage.gate not in table.rows:
+                raise SpecError(f"table: {table.name} has no g and p for {stage.gate}, which design "
+                                f"{candidate.number} ({candidate.name}) uses")
+    return Spec(name, words, bits, units, wire, limit, tuple(float(lag) for lag in lags), table, chosen,
+                str(source))
+
+
+def read_spec(path):
+    try:
+        with open(path, "rb") as handle:
+            fields = tomllib.load(handle)
+    except OSError as error:
+        raise SpecError(f"{path}: cannot read it ({error.strerror or error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not TOML ({error})") from None
+    try:
+        return spec_of(fields, path)
+    except SpecError as error:
+        raise SpecError(f"{path}: {error}") from None
+
+
+# FIGURES
+def shown(value, digits=3):
+    """A Fraction of small denominator as it is, anything else to `digits` significant figures."""
+    if isinstance(value, Fraction) and value.denominator <= 12:
+        return str(value)
+    value = float(value)
+    if value == 0:
+        return "0"
+    places = max(digits - 1 - math.floor(math.log10(abs(value))), 0)
+    text = f"{round(value, places):.{places}f}"
+    return text.rstrip("0").rstrip(".") if "." in text else text
+
+
+@dataclass(frozen=True)
+class Result:
+    design: object
+    sizing: effort.Sizing
+
+    @property
+    def path(self):
+        return self.sizing.critical
+
+    @property
+    def logical_effort(self):
+        return self.sizing.logical_effort(self.path)
+
+    @property
+    def branching(self):
+        return self.sizing.branching(self.path)
+
+    @property
+    def parasitic(self):
+        return self.sizing.parasitic(self.path)
+
+    @property
+    def path_effort(self):
+        return self.logical_effort * self.branching * (self.sizing.load / self.sizing.limit)
+
+    @property
+    def stage_effort(self):
+        return float(self.path_effort) ** (1 / len(self.design.stages))
+
+    @property
+    def delay(self):
+        return self.sizing.delay
+
+    def clamped(self):
+        return any(device["clamped"] for gate in self.sizing.gates for device in folded(gate).values())
+
+
+def size_all(spec):
+    return [Result(candidate, sized(candidate, spec.table, spec.load, spec.input_limit, spec.lags()))
+            for candidate in DESIGNS]
+
+
+def folded(gate):
+    """Devices of the gate's cell at its drive, each in whole fingers on the grid, none under 0.3 um."""
+    cell = topology.cell_named(effort.CELLS[gate.kind])
+    scale = gate.drive / effort.UNIT_INPUT
+    found = {}
+    for key, units in cell.units().items():
+        width = units * scale * topology.UNIT_UM * 1000
+        fingers = max(1, math.ceil(width / topology.ROW_NM[key[0]] - 1e-9))
+        finger = round(width / fingers / topology.GRID_NM) * topology.GRID_NM
+        clamped = finger < topology.MIN_FINGER_NM
+        finger = max(finger, topology.MIN_FINGER_NM)
+        found[key] = {"fingers": fingers, "finger_um": finger / 1000, "width_um": fingers * finger / 1000,
+                      "clamped": clamped}
+    return found
+
+
+# REPORT
+def report(spec, results):
+    chosen = next(result for result in results if result.design == spec.design)
+    sizing = chosen.sizing
+    load, limit = spec.load, spec.input_limit
+    electrical = load / limit
+    branching = chosen.branching
+    rho = effort.best_stage_effort(spec.table.p_inv)
+    lines = [
+        f"{spec.name}: {spec.words} words of {spec.bits} bits at {shown(spec.units_per_bit)} units a bit and "
+        f"{shown(spec.wire)} units of wire, a load of {shown(load)} units; each address input may drive "
+        f"{shown(limit)} units",
+        f"table {spec.table.name}: p_inv = {shown(spec.table.p_inv)}, FO4 = {shown(spec.table.fo4)} tau; "
+        "lag in FO4 of a0 to a3: " + ", ".join(shown(lag) for lag in spec.lag_fo4),
+        "",
+        f"H = {shown(electrical)}   B = {shown(branching)}   F with G = 1: {shown(electrical * branching)}",
+        f"stage count: {shown(effort.best_stages(electrical * branching))} at the note's rho = {effort.RHO}, "
+        f"{shown(effort.best_stages(electrical * branching, rho))} at rho = {shown(rho)} for p_inv = "
+        f"{shown(spec.table.p_inv)}",
+        "",
+        f"{spec.design.name}, latest path from a{chosen.path.bit} through input "
+        + ", ".join(pin for gate, pin in chosen.path.steps if len(gate.inputs) > 1) + ":",
+        f"G = {shown(chosen.logical_effort)}   F = {shown(chosen.path_effort)}   N = {len(spec.design.stages)}   "
+        f"f = {shown(chosen.stage_effort)}   P = {shown(chosen.parasitic)}   D = {shown(chosen.delay)} tau",
+        "",
+        f"{'stage':<6}{'gate':<7}{'input':<7}{'branching':>10}{'size':>8}{'drive':>8}{'effort':>8}{'delay':>8}",
+    ]
+    for number, (gate, pin) in enumerate(chosen.path.steps, 1):
+        stage_effort = sizing.load_of(gate) / gate.drive
+        lines.append(f"{number:<6}{gate.kind:<7}{pin:<7}{gate.branching:>10}{shown(sizing.input_of(gate, pin)):>8}"
+                     f"{shown(gate.drive / effort.UNIT_INPUT):>8}{shown(stage_effort):>8}"
+                     f"{shown(stage_effort + float(spec.table.effort(gate.kind, pin).p)):>8}")
+    lines += ["size: input capacitance of the pin in C_u; drive: times the unit cell; delay in tau", "",
+              "the note's eight designs:",
+              f"{'':<3}{'design':<38}{'stages':>7}{'G':>7}{'P':>7}{'D':>7}  clamped"]
+    best = min(results, key=lambda result: result.delay)
+    for result in results:
+        lines.append(f"{result.design.number:<3}{result.design.name:<38}{len(result.design.stages):>7}"
+                     f"{shown(result.logical_effort):>7}{shown(result.parasitic):>7}{shown(result.delay):>7}  "
+                     f"{'yes' if result.clamped() else 'no'}")
+    lines.append(f"least delay: design {best.design.number}, {best.design.name}")
+    return "\n".join(lines) + "\n"
+
+
+# SIZES FILE for the tiler
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
+    if isinstance(value, int):
+        return str(value)
+    return repr(round(float(value), 4))
+
+
+def sizes_text(spec, result, command):
+    sizing = result.sizing
+    lines = [
+        f"# Written by {command}; the tiler reads it.",
+        f"name = {toml_value(spec.name)}",
+        f"design = {toml_value(spec.design.name)}",
+        f"table = {toml_value(spec.table.name)}",
+        f"load_units = {toml_value(spec.load)}",
+        f"input_limit_units = {toml_value(spec.input_limit)}",
+        f"lag_fo4 = {toml_value(list(spec.lag_fo4))}",
+        f"delay_tau = {toml_value(sizing.delay)}",
+        f"latest_bit = {sizing.critical.bit}",
+    ]
+    depth = {id(sizing.root): len(spec.design.stages)}
+    for gate in reversed(sizing.gates):
+        for _, source in gate.pins():
+            if isinstance(source, effort.Gate):
+                depth[id(source)] = depth[id(gate)] - 1
+    for gate in sizing.gates:
+        bits = sorted({path.bit for path in sizing.paths if any(step is gate for step, _ in path.steps)},
+                      reverse=True)
+        lines += ["", "[[gate]]",
+                  f"stage = {depth[id(gate)]}",
+                  f"cell = {toml_value(effort.CELLS[gate.kind])}",
+                  f"bits = {toml_value(bits)}",
+                  f"drive = {toml_value(gate.drive / effort.UNIT_INPUT)}",
+                  f"inputs_units = {toml_value({pin: sizing.input_of(gate, pin) for pin, _ in gate.pins()})}",
+                  f"load_units = {toml_value(sizing.load_of(gate))}",
+                  f"devices = {toml_value(folded(gate))}"]
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND LINE
+def fail(message):
+    sys.exit(f"sizer: {message}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the decoder by logical effort and compare the note's "
+                                                 "eight designs.", allow_abbrev=False)
+    parser.add_argument("--spec", help="TOML specification (default: the note's example)")
+    parser.add_argument("--out", help="folder of NAME.sizes.toml, the sizes of the specification's design")
+    args = parser.parse_args(argv)
+    try:
+        spec = read_spec(args.spec) if args.spec else spec_of(NOTE, "note")
+        with Outputs() as outputs:
+            target = None
+            if args.out:
+                target = outputs.target(outputs.folder(args.out, "--out") / f"{spec.name}.sizes.toml")
+            results = size_all(spec)
+            text = report(spec, results)
+            if target:
+                chosen = next(result for result in results if result.design == spec.design)
+                command = "python -m kumo.sizer" + (f" --spec {args.spec}" if args.spec else "")
+                outputs.add(target, sizes_text(spec, chosen, command))
+                outputs.commit()
+    except (SpecError, EffortError, OutputError) as error:
+        fail(error)
+    sys.stdout.write(text)
+    if target:
+        print(f"sizer: {target}")
+
+
+if __name__ == "__main__":
+    main()

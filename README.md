@@ -2,16 +2,16 @@
 
 kumo-decoder builds the address decoder and wordline drivers of a 16-word by 32-bit register file on IHP SG13G2. The path from the address pins to the wordlines is sized by the method of logical effort, from g, p and tau measured on our own extracted cells. The leaf slices are our own `klayout.db` PCells, drawn from the kit's raw layers on the kit's CoreSite template, and a tiler will place them into the hard macro `kumo_dec4x16` with a PMOS header for standby.
 
-This release holds the four central slices, `kumo_inv_1`, `kumo_nand2_1`, `kumo_nand4f_1` (a NAND4 that favours input A) and `kumo_nor2_1`, with their layout, schematic, LEF, Liberty at the four corners of the specification, and Verilog with path delays from the typical Liberty. Everything of the plan that is not built or not met yet is listed in `signoff/pending`.
+This release holds the sizer, which recomputes the note's decoder and its eight alternative designs and sizes the macro, and the four central slices, `kumo_inv_1`, `kumo_nand2_1`, `kumo_nand4f_1` (a NAND4 that favours input A) and `kumo_nor2_1`, with their layout, schematic, LEF, Liberty at the four corners of the specification, and Verilog with path delays from the typical Liberty. Everything of the plan that is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | checks the kit under `$PDK_ROOT` and the tools on PATH, installs the Python package into the project's own `.venv`, draws every slice into `build/gds/`, writes the schematics and Verilog into `build/` and the LEF by Magic into `build/lef/`, extracts our cells and the kit's nearest ones, measures their quality, characterises our cells into `build/lib/` and writes the Verilog with path delays into `build/verilog/`. That is everything `signoff run signoff/kumo.toml` reads. The sizer and the macro of the note's example are not built yet (see `signoff/pending`). |
+| `make` | checks the kit under `$PDK_ROOT` and the tools on PATH, installs the Python package into the project's own `.venv`, sizes the note's decoder by logical effort and prints its figures and the note's eight designs, writes the macro's sizes into `build/sizes/`, draws every slice into `build/gds/`, writes the schematics and Verilog into `build/` and the LEF by Magic into `build/lef/`, extracts our cells and the kit's nearest ones, measures their quality, characterises our cells into `build/lib/` and writes the Verilog with path delays into `build/verilog/`. That is everything `signoff run signoff/kumo.toml` reads. The macro itself is not built yet (see `signoff/pending`). |
 | `make check` | all of the above, the unit tests and `signoff run signoff/kumo.toml`; it fails when sign-off fails. `.ci/run` runs it in CI with an empty HOME. |
 
-`make extract` runs `signoff extract` on our cells and on the kit's nearest cells (`signoff/kit_cells.toml`), with wire resistance, into `build/extracted/`. `make quality` measures pin capacitance, wiring, FO4 delay, leakage and area of each on those netlists with ngspice, at 1.2 V and 0.6 V, into `build/results/`. It runs as many ngspice processes at a time as the CPUs this process may use, and `make quality WORKERS=4` sets the count, so that runs can share the cores. `make char` characterises our four cells on the extracted netlists at every corner of `signoff/kumo.limits.toml` into one Liberty file a corner, `build/lib/kumo_CORNER.lib`, and `make verilog` writes the Verilog models with `specify` delays from the typical one (`doc/characterisation.rst`). Both take `WORKERS` as `make quality` does. `make views` copies the built schematics, Verilog, LEF, Liberty and quality tables over the committed ones after a deliberate change, and copies nothing unless every one was rebuilt. Sign-off's `rebuilt` check holds the committed views equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`. `make limits` draws the generator's limit variants into `build/limits/` and runs them through `signoff`; it is not part of CI (`doc/runs.rst` holds its last result).
+`make sizes` runs the sizer: `python -m kumo.sizer` prints the note's example, and `python -m kumo.sizer --spec spec/kumo_dec4x16.toml --out build/sizes` sizes the macro's specification (bit 3 one FO4 late, g and p of our cells) into `build/sizes/kumo_dec4x16.sizes.toml`, which the tiler will read (`doc/sizer.rst`). `make extract` runs `signoff extract` on our cells and on the kit's nearest cells (`signoff/kit_cells.toml`), with wire resistance, into `build/extracted/`. `make quality` measures pin capacitance, wiring, FO4 delay, leakage and area of each on those netlists with ngspice, at 1.2 V and 0.6 V, into `build/results/`. It runs as many ngspice processes at a time as the CPUs this process may use, and `make quality WORKERS=4` sets the count, so that runs can share the cores. `make char` characterises our four cells on the extracted netlists at every corner of `signoff/kumo.limits.toml` into one Liberty file a corner, `build/lib/kumo_CORNER.lib`, and `make verilog` writes the Verilog models with `specify` delays from the typical one (`doc/characterisation.rst`). Both take `WORKERS` as `make quality` does. `make views` copies the built sizes, schematics, Verilog, LEF, Liberty and quality tables over the committed ones after a deliberate change, and copies nothing unless every one was rebuilt. Sign-off's `rebuilt` check holds the committed views equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`. `make limits` draws the generator's limit variants into `build/limits/` and runs them through `signoff`; it is not part of CI (`doc/runs.rst` holds its last result).
 
 Each generator checks its arguments, its inputs and every file it will write before it starts, and then writes all its files together or none. A failed run stops with one line that names the problem, and leaves no folder and no file behind. The quality bench keeps the decks and logs of its ngspice runs in its run folder (`build/char/quality/`), where a failed run's message points. Each step's wall time, CPU time and exit status go to `build/times.tsv`, which each top-level `make` starts afresh.
 
@@ -25,6 +25,8 @@ The other tools are the ones installed on the machine: Python 3.11 with its `ven
 
 | path | contents |
 |---|---|
+| `kumo/effort.py`, `kumo/designs.py`, `kumo/sizer.py` | logical effort (g and p tables, the stage count, sizing a decoder tree for its latest path), the note's eight designs, and the sizer's command line |
+| `spec/` | the macro's specification for the sizer and the sizes it gives, written by `make views` |
 | `kumo/kit.py` | the kit files that the build reads, each read and checked before anything else |
 | `kumo/tech.py` | SG13G2 layer numbers and the layout rules that the generators draw to |
 | `kumo/topology.py` | the transistor topology and pins of every slice, shared by the PCells, the netlist generator and the LEF step |
@@ -39,4 +41,4 @@ The other tools are the ones installed on the machine: Python 3.11 with its `ven
 | `cells/`, `verilog/`, `lef/`, `lib/` | committed views, written by the generators above |
 | `signoff/` | sign-off configuration, the kit cells' extraction configuration and the pending list |
 | `doc/` | design notes, run records, the design review table, and `doc/results/`, the quality tables that `make quality` writes |
-| `tests/` | unit tests; `tests/cases/` holds the inputs we wrote for them, and `tests/faults/` the planted faults of the `[[fault]]` rows of `signoff/kumo.toml` |
+| `tests/` | unit tests; `tests/cases/` holds the inputs we wrote for them, and `tests/faults/` the planted faults of the `[[fault]]` rows of `signoff/kumo.toml`; `sizer_branching` is caught by the sizer's own test of the note's decoder |
