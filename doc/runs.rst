@@ -168,3 +168,11 @@ core-minutes) and the ``signoff`` step 61.9 s and 5.6 core-minutes, of which ``a
 ``logic`` 29 s of wall time in parallel with the other checks. The plan's estimate for
 characterisation is 15 minutes on 8 cores, so it is well inside. ``doc/characterisation.rst`` gives the
 time of each corner.
+
+Sizer in CI
+-----------
+
+``.ci/run`` on a clean clone of 01c6bfe, on 8 cores, 2026-12-20, passed in 391 s of ``make check``
+and 21.7 core-minutes, with ``SIGNOFF OPEN`` (only ``routed`` open) and 3 of 3 faults caught. The two
+sizer runs of ``make sizes`` took 0.2 s and 0.1 s. The unit tests took 181 s and 3.5 core-minutes for
+486 tests, of which the sizer's own 84 take about 5 s, most of it in the command-line cases.

@@ -56,12 +56,12 @@ class Spec:
 
 
 # SPECIFICATION
-def whole(fields, key, least):
+def whole(fields, key, least, below=None):
     value = fields[key]
     if isinstance(value, bool) or not isinstance(value, int):
         raise SpecError(f"{key}: {value!r} is not a whole number")
     if value < least:
-        raise SpecError(f"{key}: {value} is below {least}")
+        raise SpecError(f"{key}: {value} {below or f'is below {least}'}")
     return value
 
 
@@ -90,10 +90,7 @@ def spec_of(fields, source):
     name = fields.get("name", pathlib.Path(source).stem)
     if not isinstance(name, str) or not name.replace("_", "").isalnum():
         raise SpecError(f"name: {name!r} is not a name of letters, digits and underscores")
-    words = fields["words"]
-    if isinstance(words, int) and not isinstance(words, bool) and words < 2:
-        raise SpecError(f"words: {words} is fewer than two words")
-    words = whole(fields, "words", 2)
+    words = whole(fields, "words", 2, "is fewer than two words")
     if words & (words - 1):
         raise SpecError(f"words: {words} is not a power of two")
     if words != 2 ** ADDRESS_BITS:

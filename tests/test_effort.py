@@ -107,7 +107,7 @@ def test_late_bit_reaches_input_a():
         assert all(pin == "A" for _, pin in path.steps), design.name
 
 
-# ASYMMETRIC NAND4, by hand beside the sizer
+# ASYMMETRIC NAND4, hand calculations written out in each test's comment beside the sizer's answer
 def lagged(lag):
     return sized(design_named("INV;NAND4;INV"), topology_catalogue(), LOAD, LIMIT, {3: lag})
 
