@@ -213,11 +213,9 @@ class Path:
 @dataclass
 class Sizing:
     """Drives of a sized tree and the arrival of every address bit at the load, in tau."""
-    root: Gate
     table: Table
     load: float
     limit: float
-    lags: dict
     gates: tuple            # every gate, inputs before outputs
     paths: tuple
     parents: dict           # id of a gate: (the gate it drives, that gate's pin), or (None, None) at the root
@@ -353,7 +351,7 @@ def size(root, table, load, limit, lags=None, beta_steps=12, newton_steps=200):
     for gate in free:
         gate.drive = math.exp(u[index[id(gate)]])
     delays = {path.bit: path_delay(term, u)[0] for path, term in zip(paths, terms)}
-    return Sizing(root, table, load, limit, lags, gates, paths, parents, delays)
+    return Sizing(table, load, limit, gates, paths, parents, delays)
 
 
 def path_delay(term, u):

@@ -289,18 +289,17 @@ def sizes_text(spec, result, command):
         f"delay_tau = {toml_value(sizing.delay)}",
         f"latest_bit = {sizing.critical.bit}",
     ]
-    depth = {id(sizing.root): len(spec.design.stages)}
-    for gate in reversed(sizing.gates):
-        for _, source in gate.pins():
-            if isinstance(source, effort.Gate):
-                depth[id(source)] = depth[id(gate)] - 1
+    # every path runs through one gate a stage, from the input to the load
+    stages, bits = {}, {}
+    for path in sizing.paths:
+        for stage, (gate, _) in enumerate(path.steps, 1):
+            stages[id(gate)] = stage
+            bits.setdefault(id(gate), set()).add(path.bit)
     for gate in sizing.gates:
-        bits = sorted({path.bit for path in sizing.paths if any(step is gate for step, _ in path.steps)},
-                      reverse=True)
         lines += ["", "[[gate]]",
-                  f"stage = {depth[id(gate)]}",
+                  f"stage = {stages[id(gate)]}",
                   f"cell = {toml_value(effort.CELLS[gate.kind])}",
-                  f"bits = {toml_value(bits)}",
+                  f"bits = {toml_value(sorted(bits[id(gate)], reverse=True))}",
                   f"drive = {toml_value(gate.drive / effort.UNIT_INPUT)}",
                   f"inputs_units = {toml_value({pin: sizing.input_of(gate, pin) for pin, _ in gate.pins()})}",
                   f"load_units = {toml_value(sizing.load_of(gate))}",
