@@ -35,11 +35,29 @@ on its most capacitive input, because a larger gate could only be faster. The ot
 chosen for the least delay of the latest path, lag included. That is a convex problem in the
 logarithm of the drives. It is solved by Newton steps on a smooth maximum of the path delays whose
 sharpness is raised from 1/4 to about 10^6 per tau, and the reported delays are the plain path delays
-at the drives found.
+at the drives found. The steps work on drives relative to the input limit, so only H = load / limit
+enters them and the absolute scale of the capacitances cannot overflow them.
 
 With equal arrival times and equal inputs, every path is the note's chain, and the sizer gives
 D = N F^(1/N) + P with every stage effort equal to f. A unit test holds the two to 1e-6 in all eight
 designs.
+
+Every sizing is checked before it is reported or written:
+
+- Every drive and every path delay must be finite, and every drive positive.
+- No path may arrive before its chain bound N F^(1/N) + P + lag. Here F = G B H takes the g of the
+  first gate's heaviest input in place of the path's own, because that input sets the first
+  gate's drive.
+- The latest arrival may not exceed the delay of one sizing that is always possible: a chain whose
+  stages have the heaviest g and the widest branching of their gates, plus the largest P + lag of
+  any path. This needs every path to have the same stage count, as in the eight designs, and a
+  tree without it is refused.
+
+Both bounds hold to a relative 1e-6. With equal inputs and no lag they meet, so the delay must then
+be the chain formula itself. A sizing that fails the check, or a solver that does not settle in 200
+Newton steps, is refused with one line that names the specification's file and the fields that set
+the problem (``bits``, ``units_per_bit``, ``wire``, ``input_limit``, every ``lag_fo4`` entry that is
+not 0, and ``table`` for a measured table). No report is printed and no sizes file is written.
 
 Specification
 -------------
@@ -72,8 +90,52 @@ A specification is a TOML file. Paths are relative to the folder where the sizer
 
 Every field but ``name``, ``wire`` and ``design`` must be given. A field that is missing, unknown
 or not a number, a load or limit of zero or less, fewer than two words, an input limit above the
-load, a negative lag, and a table without a gate that one of the eight designs uses are refused
-with one line that names the field, and nothing is written.
+load, a negative lag, a value past the bounds below, and a table without a gate that one of the
+eight designs uses are refused with one line that names the field, and nothing is written. So is a
+specification or table file that is not text.
+
+The sizer accepts only these values, which are generous for a decoder and far inside the range
+where the solver holds the chain formula:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - least
+     - most
+   * - ``units_per_bit`` and ``input_limit``
+     - 1e-3 C_u
+     - 1e6 C_u
+   * - ``wire``
+     - 0
+     - 1e6 C_u
+   * - H = (``bits`` x ``units_per_bit`` + ``wire``) / ``input_limit``
+     - 1
+     - 1e6
+   * - each entry of ``lag_fo4``
+     - 0
+     - 100 FO4
+
+We found the range of the solver with sweeps over the eight designs and the ``note``, ``topology``
+and ``tests/cases/sizer/measured.csv`` tables, with the check switched off
+(``PYTHONPATH=. .venv/bin/python scripts/sizer_range.py electrical --decades 30`` and ``... lag
+--decades 16``, 2026-12-20):
+
+- Without lag, the delay matched the chain formula to 1.8e-15 (relative) at every quarter decade of
+  H from 1 to 1e29. From H = 10^29.25 some sizings no longer settle in 200 Newton steps, and at
+  10^29.75 one that did settle came out at 2.3 times the chain formula.
+- With one address bit late and alone on the latest path (H = 1, 9.6, 1e3, 1e6 and 1e12, each bit
+  in turn), that path's own delay without its lag matched its chain formula to 6e-15 up to a lag
+  of 100 FO4 and to 1.4e-13 up to 1e4 FO4. It drifts to 1.5e-11 at 1e6 FO4, 8e-5 at 1e12 FO4 and
+  50% at 1e16 FO4, because the lag swamps the rest of the delay in double precision. At 1e300 FO4
+  the macro's stage efforts came out as 33, 1 and 3.1 in place of 4.68 each.
+
+The check compares whole delays, lag included, so it cannot see a sizing spoilt by such a lag. The
+bound on the lag keeps it out. With the check on (``scripts/sizer_range.py grid --decades 6``), 17,400
+sizings inside the bounds (H at every quarter decade up to 1e6, no lag or a lag of 0.1 to 100 FO4 on
+each bit in turn) all passed it.
+There the note's catalogue without lag matched the chain formula to 6e-16, and no path came below
+its chain bound by more than 1.2e-15.
 
 The ``topology`` table counts our cells' device widths the way the note counts its gates. The g of
 an input is its gate width over the unit inverter's 3 units, since every central cell drives like
@@ -198,7 +260,8 @@ The macro
 
 The late path through A is the latest, at 24.4 tau. The paths through B to D arrive at 24.0 tau.
 Without the lag the slow inputs decide (F = 8/3 x 8 x 9.6 = 204.8, D = 23.0 tau), the NAND4 is 0.92
-times the unit and z = 16.3. Two hand calculations stand beside the sizer in ``tests/test_effort.py``.
+times the unit and z = 16.3. Two calculations written out in ``tests/test_effort.py`` stand beside the
+sizer.
 
 - **Lag of 5 tau.** Only the path through A is latest, a chain of F = 102.4 and f = 4.678. The
   NAND4's drive is 4.386 (1.46 times the unit), z = 20.52 and D = 24.37 tau. Through B the buffer
@@ -216,6 +279,8 @@ Limits
 - A gate that only early paths pass through has no unique best size. With a late bit in a NAND2
   design, the predecoder of the early pair keeps the drives of the first, smoothest solution.
 - Sizes are chosen for delay alone. Nothing weighs area or leakage.
+- The g and p of a measured table must be finite, g above 0 and p at least 0, and neither above 100,
+  some twenty times the largest entry of the note's catalogue.
 - The sizes file rounds each device to whole fingers on the 5 nm grid by itself. The inverter
   family folds both devices of a cell by one count and the stack family wants one finger width a
   row, so neither draws the macro's sizes yet (``slice:drives`` and ``slice:kumo_wldrv`` in

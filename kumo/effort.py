@@ -9,6 +9,8 @@ PINS = {"inv": ("A",), "nand2": ("A", "B"), "nand4": ("A", "B", "C", "D"), "nor2
 CELLS = {"inv": "kumo_inv_1", "nand2": "kumo_nand2_1", "nand4": "kumo_nand4f_1", "nor2": "kumo_nor2_1"}
 UNIT_INPUT = 3          # input capacitance of kumo_inv_1 in C_u, and the drive of every unit cell
 RHO = 4                 # the note's stage effort for a quick stage count
+MOST_EFFORT = 100       # of a measured g or p; the note's largest catalogue entry is a few units
+TOLERANCE = 1e-6        # of a sizing's delays against the chain bounds, relative
 
 
 class EffortError(ValueError):
@@ -83,7 +85,7 @@ def topology_catalogue():
 CATALOGUES = {"note": note_catalogue, "topology": topology_catalogue}
 
 
-def number(text, where, least=None, above=None):
+def number(text, where, least=None, above=None, most=None):
     try:
         value = float(text)
     except (TypeError, ValueError):
@@ -94,6 +96,8 @@ def number(text, where, least=None, above=None):
         raise EffortError(f"{where}: {text} must be above {above:g}")
     if least is not None and value < least:
         raise EffortError(f"{where}: {text} must be at least {least:g}")
+    if most is not None and value > most:
+        raise EffortError(f"{where}: {text} must be at most {most:g}")
     return value
 
 
@@ -109,6 +113,8 @@ def read_table(path):
                      if line.strip() and not line.lstrip().startswith("#")]
     except OSError as error:
         raise EffortError(f"table {path}: cannot read it ({error.strerror or error})") from None
+    except UnicodeDecodeError as error:
+        raise EffortError(f"table {path}: not a CSV text file ({error})") from None
     if not lines:
         raise EffortError(f"table {path}: no header line with gate,input,g,p")
     reader = csv.reader(line for _, line in lines)
@@ -129,8 +135,8 @@ def read_table(path):
             raise EffortError(f"{where}: {gate} has no input {pin!r} ({', '.join(PINS[gate])})")
         if pin in rows.setdefault(gate, {}):
             raise EffortError(f"{where}: input {pin} of {gate} is given twice")
-        rows[gate][pin] = Effort(number(record["g"], f"{where}: g", above=0),
-                                 number(record["p"], f"{where}: p", least=0))
+        rows[gate][pin] = Effort(number(record["g"], f"{where}: g", above=0, most=MOST_EFFORT),
+                                 number(record["p"], f"{where}: p", least=0, most=MOST_EFFORT))
     if not rows:
         raise EffortError(f"table {path}: no rows under the header")
     for gate, pins in rows.items():
@@ -292,6 +298,8 @@ def size(root, table, load, limit, lags=None, beta_steps=12, newton_steps=200):
     gates = gates_of(root)
     paths = paths_of(root)
     lags = {path.bit: 0.0 for path in paths} | dict(lags or {})
+    for bit, lag in lags.items():
+        number(lag, f"lag of a{bit}")
     for gate in gates:
         if gate.kind not in PINS:
             raise EffortError(f"gate {gate.kind!r} is none of {', '.join(PINS)}")
@@ -302,6 +310,11 @@ def size(root, table, load, limit, lags=None, beta_steps=12, newton_steps=200):
             raise EffortError(f"{gate.kind}: branching {gate.branching!r} is not a whole number of at least 1")
         for pin, _ in gate.pins():
             table.effort(gate.kind, pin)
+
+    # Solve for drives relative to the input limit. The delays are the same, and no scale of load and
+    # limit can overflow the steps.
+    given_load, given_limit = load, limit
+    load, limit = load / limit, 1.0
 
     parents = {id(root): (None, None)}
     for gate in gates:
@@ -350,8 +363,64 @@ def size(root, table, load, limit, lags=None, beta_steps=12, newton_steps=200):
             beta *= 4
     for gate in free:
         gate.drive = math.exp(u[index[id(gate)]])
+    for gate in gates:
+        gate.drive *= given_limit
     delays = {path.bit: path_delay(term, u)[0] for path, term in zip(paths, terms)}
-    return Sizing(table, load, limit, gates, paths, parents, delays)
+    sizing = Sizing(table, given_load, given_limit, gates, paths, parents, delays)
+    check(sizing, lags)
+    return sizing
+
+
+# CHECK of a sizing against the chain formula
+def chain_bound(sizing, path, lag):
+    """N F^(1/N) + P + lag, the least delay that the path can have.
+
+    The first gate's drive is set by the limit on its heaviest input, so its stage counts that
+    input's g in place of the path's own.
+    """
+    first, pin = path.steps[0]
+    heaviest = max(sizing.table.effort(first.kind, other).g for other, _ in first.pins())
+    logical = sizing.logical_effort(path) / sizing.table.effort(first.kind, pin).g * heaviest
+    path_effort = float(logical) * sizing.branching(path) * (sizing.load / sizing.limit)
+    return chain_delay(path_effort, len(path.steps), float(sizing.parasitic(path))) + lag
+
+
+def check(sizing, lags=None):
+    """Refuse drives or delays that are not finite, or delays outside the chain bounds.
+
+    Every path is at least its own chain bound. The latest arrival is at most the delay of one
+    feasible sizing: each stage sized as a chain on the heaviest input and widest branching of
+    its gates, with the largest P + lag of any path.
+    """
+    lags = {path.bit: 0.0 for path in sizing.paths} | dict(lags or {})
+    for gate in sizing.gates:
+        if not (isinstance(gate.drive, (int, float)) and math.isfinite(gate.drive) and gate.drive > 0):
+            raise EffortError(f"sizing: a {gate.kind} gate came out at a drive of {gate.drive!r}")
+    for path in sizing.paths:
+        delay = sizing.delays.get(path.bit)
+        if not (isinstance(delay, (int, float)) and math.isfinite(delay)):
+            raise EffortError(f"sizing: a{path.bit} came out at a delay of {delay!r}")
+        least = chain_bound(sizing, path, lags[path.bit])
+        if delay < least * (1 - TOLERANCE):
+            raise EffortError(f"sizing: a{path.bit} arrives at {delay:.6g} tau, below its chain bound of "
+                              f"{least:.6g} tau")
+
+    # one feasible sizing
+    counts = {len(path.steps) for path in sizing.paths}
+    if len(counts) != 1:
+        raise EffortError(f"sizing: paths of {' and '.join(map(str, sorted(counts)))} stages, which the "
+                          f"chain bounds do not cover")
+    (count,) = counts
+    logical, branching = 1, 1
+    for stage in range(count):
+        gates = [path.steps[stage][0] for path in sizing.paths]
+        logical *= max(sizing.table.effort(gate.kind, pin).g for gate in gates for pin, _ in gate.pins())
+        branching *= max(gate.branching for gate in gates)
+    latest = max(float(sizing.parasitic(path)) + lags[path.bit] for path in sizing.paths)
+    most = chain_delay(float(logical) * branching * (sizing.load / sizing.limit), count, latest)
+    if sizing.delay > most * (1 + TOLERANCE):
+        raise EffortError(f"sizing: the latest arrival of {sizing.delay:.6g} tau is above the "
+                          f"{most:.6g} tau of a chain on the heaviest inputs")
 
 
 def path_delay(term, u):

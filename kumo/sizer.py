@@ -24,6 +24,12 @@ NOTE = {
 DEFAULTS = {"wire": 0, "design": "INV;NAND4;INV"}
 REQUIRED = ("words", "bits", "units_per_bit", "input_limit", "lag_fo4", "table")
 
+# Bounds of a specification, far inside the range where the solver holds the chain formula
+LEAST_CAPACITANCE = 1e-3        # C_u, of units_per_bit and input_limit
+MOST_CAPACITANCE = 1e6          # C_u, of units_per_bit, input_limit and wire
+MOST_ELECTRICAL = 1e6           # H = load / input_limit
+MOST_LAG_FO4 = 100
+
 
 class SpecError(ValueError):
     """A specification that cannot be sized, named by its field."""
@@ -54,6 +60,14 @@ class Spec:
         """Lag of each address bit in tau."""
         return {bit: lag * float(self.table.fo4) for bit, lag in enumerate(self.lag_fo4)}
 
+    def fields(self):
+        """The fields that set the sizing problem, for a refusal of its solution."""
+        named = ["bits", "units_per_bit", "wire", "input_limit"]
+        named += [f"lag_fo4[{bit}]" for bit, lag in enumerate(self.lag_fo4) if lag]
+        if self.table.name not in effort.CATALOGUES:
+            named.append("table")
+        return named
+
 
 # SPECIFICATION
 def whole(fields, key, least, below=None):
@@ -65,7 +79,7 @@ def whole(fields, key, least, below=None):
     return value
 
 
-def real(fields, key, least=None, above=None):
+def real(fields, key, least=None, above=None, most=None):
     value = fields[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SpecError(f"{key}: {value!r} is not a number")
@@ -73,6 +87,8 @@ def real(fields, key, least=None, above=None):
         raise SpecError(f"{key}: {value:g} must be above {above:g}")
     if least is not None and value < least:
         raise SpecError(f"{key}: {value:g} must be at least {least:g}")
+    if most is not None and value > most:
+        raise SpecError(f"{key}: {value:g} must be at most {most:g}")
     return float(value)
 
 
@@ -97,19 +113,25 @@ def spec_of(fields, source):
         raise SpecError(f"words: the note's eight designs decode {ADDRESS_BITS} address bits "
                         f"({2 ** ADDRESS_BITS} words), not {round(math.log2(words))}")
     bits = whole(fields, "bits", 1)
-    units = real(fields, "units_per_bit", above=0)
-    wire = real(fields, "wire", least=0)
-    limit = real(fields, "input_limit", above=0)
-    load = bits * units + wire
+    units = real(fields, "units_per_bit", above=0, least=LEAST_CAPACITANCE, most=MOST_CAPACITANCE)
+    wire = real(fields, "wire", least=0, most=MOST_CAPACITANCE)
+    limit = real(fields, "input_limit", above=0, least=LEAST_CAPACITANCE, most=MOST_CAPACITANCE)
+    try:
+        load = bits * units + wire
+    except OverflowError:       # a count of bits beyond any float
+        load = math.inf
     if limit > load:
         raise SpecError(f"input_limit: {limit:g} units is above the load of {load:g} units")
+    if load / limit > MOST_ELECTRICAL:
+        raise SpecError(f"bits, units_per_bit, wire, input_limit: H = {load:g} / {limit:g} = {load / limit:g} "
+                        f"must be at most {MOST_ELECTRICAL:g}")
 
     lags = fields["lag_fo4"]
     if not isinstance(lags, list) or len(lags) != ADDRESS_BITS:
         raise SpecError(f"lag_fo4: {lags!r} is not a list of {ADDRESS_BITS} lags, one for each address bit "
                         f"from a0")
     for bit, lag in enumerate(lags):
-        real({f"lag_fo4[{bit}]": lag}, f"lag_fo4[{bit}]", least=0)
+        real({f"lag_fo4[{bit}]": lag}, f"lag_fo4[{bit}]", least=0, most=MOST_LAG_FO4)
 
     if not isinstance(fields["table"], str) or not fields["table"].strip():
         raise SpecError(f"table: {fields['table']!r} is neither {' nor '.join(effort.CATALOGUES)} nor a CSV path")
@@ -138,7 +160,7 @@ def read_spec(path):
             fields = tomllib.load(handle)
     except OSError as error:
         raise SpecError(f"{path}: cannot read it ({error.strerror or error})") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: not TOML ({error})") from None
     try:
         return spec_of(fields, path)
@@ -197,8 +219,11 @@ class Result:
 
 
 def size_all(spec):
-    return [Result(candidate, sized(candidate, spec.table, spec.load, spec.input_limit, spec.lags()))
-            for candidate in DESIGNS]
+    try:
+        return [Result(candidate, sized(candidate, spec.table, spec.load, spec.input_limit, spec.lags()))
+                for candidate in DESIGNS]
+    except EffortError as error:
+        raise SpecError(f"{spec.source}: {', '.join(spec.fields())}: {error}") from None
 
 
 def folded(gate):

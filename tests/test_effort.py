@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import replace
 from fractions import Fraction
 
 import pytest
@@ -112,7 +113,7 @@ def lagged(lag):
     return sized(design_named("INV;NAND4;INV"), topology_catalogue(), LOAD, LIMIT, {3: lag})
 
 
-def test_lagged_a3_by_hand():
+def test_lagged_a3_worked_out():
     # a3 late by 5 tau (one FO4 of the catalogue). With g_A = 4/3 only the path through A is
     # latest, a chain of F = 1 x (4/3) x 8 x 9.6 = 102.4, f = 4.678. The NAND4's drive is
     # f 10 / (8 x 4/3) = 4.386 (1.462 times the unit), z = 96 / f = 20.52, and
@@ -129,7 +130,7 @@ def test_lagged_a3_by_hand():
     assert sizing.critical.bit == 3
 
 
-def test_lag_between_the_two_paths_by_hand():
+def test_lag_between_the_two_paths_worked_out():
     # a3 late by 4 tau: both paths are latest. Their difference is 4 - 0.8 (8/3 - 4/3) d, so
     # d = 3.75; z = sqrt(96 d) = 18.97, and D = 0.8 (8/3) 3.75 + 2 sqrt(96 / 3.75) + 16/3 = 23.45 tau.
     sizing = lagged(4)
@@ -197,10 +198,19 @@ def test_measured_table_is_read():
     ("short_row.csv", "4 fields against the header's 5"),
     ("bad_header.csv", "no column input"),
     ("absent.csv", "cannot read it"),
+    ("binary.csv", "not a CSV text file"),
+    ("p_past.csv", "p: 100.001 must be at most 100"),
+    ("g_past.csv", "g: 100.001 must be at most 100"),
+    ("huge_g.csv", "g: 1e150 must be at most 100"),
 ])
 def test_bad_table_fails(name, words):
     with pytest.raises(EffortError, match=words):
         effort.read_table(TABLE_CASES / name)
+
+
+def test_effort_at_its_bound_is_read():
+    table = effort.read_table(TABLE_CASES / "effort_at_most.csv")
+    assert table.effort("nand4", "D") == Effort(100, 100)
 
 
 def test_gate_missing_from_the_table_fails():
@@ -213,6 +223,12 @@ def test_gate_missing_from_the_table_fails():
 def test_sizing_refuses_no_load(load, limit, words):
     with pytest.raises(EffortError, match=words):
         sized(design_named("INV;NAND4;INV"), NOTE, load, limit)
+
+
+@pytest.mark.parametrize("lag", [math.inf, math.nan])
+def test_sizing_refuses_a_lag_that_is_not_finite(lag):
+    with pytest.raises(EffortError, match="lag of a3: .* is not a finite number"):
+        sized(design_named("INV;NAND4;INV"), NOTE, LOAD, LIMIT, {3: lag})
 
 
 def test_mixed_gate_is_refused():
@@ -229,3 +245,71 @@ def test_mixed_gate_is_refused():
 def test_malformed_tree_is_refused(gate, words):
     with pytest.raises(EffortError, match=re.escape(words)):
         effort.size(gate, NOTE, LOAD, LIMIT)
+
+
+@pytest.mark.parametrize("scale", [1e-300, 1e300])
+def test_sizing_is_free_of_scale(scale):
+    plain = sized(design_named("INV;NAND4;INV"), NOTE, LOAD, LIMIT)
+    scaled = sized(design_named("INV;NAND4;INV"), NOTE, LOAD * scale, LIMIT * scale)
+    assert scaled.delay == pytest.approx(plain.delay, rel=1e-12)
+    for gate, other in zip(scaled.gates, plain.gates):
+        assert gate.drive / scale == pytest.approx(other.drive, rel=1e-12)
+
+
+# CHECK of a sizing against the chain formula
+def test_check_takes_a_right_sizing():
+    sizing = sized(design_named("INV;NAND4;INV"), NOTE, LOAD, LIMIT)
+    effort.check(sizing)
+    effort.check(lagged(5), {3: 5})
+
+
+@pytest.mark.parametrize("factor, words", [(0.5, "a0 arrives at 11.0332 tau, below its chain bound of 22.0664 tau"),
+                                          (2, "latest arrival of 44.1328 tau is above the 22.0664 tau")])
+def test_check_refuses_a_delay_off_by_two(factor, words):
+    sizing = sized(design_named("INV;NAND4;INV"), NOTE, LOAD, LIMIT)
+    wrong = replace(sizing, delays={bit: factor * delay for bit, delay in sizing.delays.items()})
+    with pytest.raises(EffortError, match=words):
+        effort.check(wrong)
+
+
+def test_check_counts_the_lag():
+    # a3 one FO4 late arrives at 24.37 tau, past the 23.02 tau of the chain on B to D without the lag
+    with pytest.raises(EffortError, match="arrival of 24.3686 tau is above the 23.0167 tau"):
+        effort.check(lagged(5))
+
+
+@pytest.mark.parametrize("figure", ["drive", "delay"])
+def test_check_refuses_what_is_not_finite(figure):
+    sizing = sized(design_named("INV;NAND4;INV"), NOTE, LOAD, LIMIT)
+    if figure == "drive":
+        sizing.gates[-1].drive = math.inf
+    else:
+        sizing.delays[2] = math.nan
+    with pytest.raises(EffortError, match=f"came out at a {figure} of"):
+        effort.check(sizing)
+
+
+@pytest.mark.parametrize("slow", ["A", "D"])
+def test_chain_bound_takes_the_heaviest_first_input(slow):
+    # NAND4;INV with g = 4 on one input: the NAND4 is sized for that input, so every path has
+    # F = 4 x 8 x 9.6 = 307.2 and the bound 2 sqrt(F) + 5, and the path through the heavy input meets it
+    sizing = sized(design_named("NAND4;INV"), skewed(slow), LOAD, LIMIT)
+    bound = 2 * math.sqrt(307.2) + 5
+    for path in sizing.paths:
+        assert effort.chain_bound(sizing, path, 0) == pytest.approx(bound, rel=1e-12)
+    assert sizing.delay == pytest.approx(bound, rel=1e-9)
+
+
+@pytest.mark.parametrize("widths", [(1, 4), (4, 1)])
+def test_check_takes_the_widest_branching_of_a_stage(widths):
+    # input inverters of branching 1 and 4 before one NAND2: the wide path is a chain of
+    # F = (4/3) x 4 x 9.6 = 51.2, D = 3 F^(1/3) + 4 = 15.14 tau, against 11.02 tau for a chain of branching 1
+    root = Gate("inv", 1, (Gate("nand2", 1, (Gate("inv", widths[0], (1,)), Gate("inv", widths[1], (0,)))),))
+    sizing = effort.size(root, NOTE, LOAD, LIMIT)
+    assert sizing.delay == pytest.approx(3 * 51.2 ** (1 / 3) + 4, rel=1e-9)
+
+
+def test_paths_of_unequal_stage_counts_are_refused():
+    root = Gate("nand2", 1, (Gate("inv", 1, (Gate("inv", 1, (1,)),)), Gate("inv", 1, (0,))))
+    with pytest.raises(EffortError, match="paths of 2 and 3 stages"):
+        effort.size(root, NOTE, LOAD, LIMIT)

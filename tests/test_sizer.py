@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from helpers import CASES, ROOT, one_line_error, run_module
-from kumo import sizer
+from kumo import effort, sizer
 
 SPECS = CASES / "sizer"
 COMMITTED = ROOT / "spec" / "kumo_dec4x16.sizes.toml"
@@ -17,6 +17,16 @@ def run(tmp_path, *arguments):
 def figures(text):
     """Every 'NAME = VALUE' of the report."""
     return dict(re.findall(r"(\w+) = ([\w./]+)", text))
+
+
+def refused(tmp_path, name, *words):
+    """A refusal of the spec file `name`: one line that names the file, no report and no sizes file."""
+    out = tmp_path / "sizes"
+    result = run(tmp_path, "--spec", str(SPECS / name), "--out", str(out))
+    line = one_line_error(result, *words)
+    assert line.startswith(f"sizer: {SPECS / name}: ")
+    assert not out.exists() and result.stdout == ""
+    return line
 
 
 def test_note_example_is_the_default(tmp_path):
@@ -93,11 +103,73 @@ def test_measured_table_is_sized(tmp_path):
     ("absent.toml", "cannot read it"),
 ])
 def test_bad_spec_writes_nothing(tmp_path, name, words):
-    out = tmp_path / "sizes"
-    result = run(tmp_path, "--spec", str(SPECS / name), "--out", str(out))
-    line = one_line_error(result, words)
-    assert line.startswith(f"sizer: {SPECS / name}: ")
-    assert not out.exists() and result.stdout == ""
+    refused(tmp_path, name, words)
+
+
+# LOADS, LIMITS AND LAGS that the solver cannot hold to the chain formula
+@pytest.mark.parametrize("name, words", [
+    ("units_1e300.toml", "units_per_bit: 1e+300 must be at most 1e+06"),
+    ("wire_1e300.toml", "wire: 1e+300 must be at most 1e+06"),
+    ("units_1e60.toml", "units_per_bit: 1e+60 must be at most 1e+06"),
+    ("units_1e40.toml", "units_per_bit: 1e+40 must be at most 1e+06"),
+    ("wire_1e50.toml", "wire: 1e+50 must be at most 1e+06"),
+    ("lag_1e300.toml", "lag_fo4[3]: 1e+300 must be at most 100"),
+    ("both_huge.toml", "units_per_bit: 1e+300 must be at most 1e+06"),
+    ("both_tiny.toml", "units_per_bit: 1e-300 must be at least 0.001"),
+    ("bits_overflow.toml", "bits, units_per_bit, wire, input_limit: H = inf"),
+    ("binary.toml", "not TOML"),
+    ("table_binary.toml", "table: table tests/cases/sizer/binary.csv: not a CSV text file"),
+    ("table_huge_g.toml", "table: table tests/cases/sizer/huge_g.csv:4: g: 1e150 must be at most 100"),
+])
+def test_unsolvable_spec_is_refused(tmp_path, name, words):
+    refused(tmp_path, name, words)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("past_units_high.toml", "units_per_bit: 1.00001e+06 must be at most 1e+06"),
+    ("past_units_low.toml", "units_per_bit: 0.00099 must be at least 0.001"),
+    ("past_limit_high.toml", "input_limit: 1.00001e+06 must be at most 1e+06"),
+    ("past_limit_low.toml", "input_limit: 0.00099 must be at least 0.001"),
+    ("past_wire.toml", "wire: 1.00001e+06 must be at most 1e+06"),
+    ("past_electrical.toml", "bits, units_per_bit, wire, input_limit: H = 1.00003e+06 / 1 = 1.00003e+06 must be "
+                             "at most 1e+06"),
+    ("past_lag.toml", "lag_fo4[0]: 100.01 must be at most 100"),
+])
+def test_spec_just_past_a_bound_is_refused(tmp_path, name, words):
+    refused(tmp_path, name, words)
+
+
+@pytest.mark.parametrize("name", ["inside_capacitance_high.toml", "inside_capacitance_low.toml", "inside_wire.toml",
+                                  "inside_electrical.toml", "inside_lag.toml"])
+def test_spec_just_inside_the_bounds_is_sized(tmp_path, name):
+    result = run(tmp_path, "--spec", str(SPECS / name), "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / name.replace(".toml", ".sizes.toml")).is_file()
+    spec = sizer.read_spec(SPECS / name)
+    (chosen,) = [result for result in sizer.size_all(spec) if result.design == spec.design]
+    closed = effort.chain_delay(float(chosen.path_effort), len(chosen.path.steps), float(chosen.parasitic))
+    assert chosen.delay == pytest.approx(closed + spec.lags()[chosen.path.bit], rel=1e-9)
+
+
+def test_unsettled_sizing_names_the_file_and_fields(monkeypatch):
+    settle = effort.newton
+    monkeypatch.setattr(effort, "newton", lambda terms, u, beta, steps: settle(terms, u, beta, 1))
+    with pytest.raises(SystemExit) as stop:
+        sizer.main(["--spec", str(SPECS / "good.toml")])
+    assert str(stop.value.code).startswith(f"sizer: {SPECS / 'good.toml'}: bits, units_per_bit, wire, input_limit, "
+                                           "lag_fo4[3]: sizing did not settle in 1 Newton steps")
+
+
+def test_sizing_off_the_chain_formula_is_refused(monkeypatch, tmp_path):
+    # The Newton steps are skipped, so every free drive stays at its first guess, sqrt(H) times the limit.
+    monkeypatch.setattr(effort, "newton", lambda terms, u, beta, steps: u)
+    with pytest.raises(SystemExit) as stop:
+        sizer.main(["--spec", str(SPECS / "good.toml"), "--out", str(tmp_path / "sizes")])
+    message = str(stop.value.code)
+    assert message.startswith(f"sizer: {SPECS / 'good.toml'}: bits, units_per_bit, wire, input_limit, lag_fo4[3]: "
+                              "sizing: ")
+    assert "above the" in message and "\n" not in message
+    assert not (tmp_path / "sizes").exists()
 
 
 def test_bad_spec_keeps_an_old_sizes_file(tmp_path):

@@ -1,0 +1,7 @@
+words = 16
+bits = 32
+units_per_bit = 1e6
+wire = 1e6
+input_limit = 1e6
+lag_fo4 = [0, 0, 0, 0]
+table = "note"

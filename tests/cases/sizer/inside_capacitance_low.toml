@@ -1,0 +1,6 @@
+words = 16
+bits = 32
+units_per_bit = 1e-3
+input_limit = 1e-3
+lag_fo4 = [0, 0, 0, 0]
+table = "note"

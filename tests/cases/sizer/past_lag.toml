@@ -1,0 +1,6 @@
+words = 16
+bits = 32
+units_per_bit = 3
+input_limit = 10
+lag_fo4 = [100.01, 0, 0, 0]
+table = "topology"

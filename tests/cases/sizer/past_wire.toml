@@ -1,0 +1,7 @@
+words = 16
+bits = 32
+units_per_bit = 3
+wire = 1.00001e6
+input_limit = 10
+lag_fo4 = [0, 0, 0, 0]
+table = "note"
