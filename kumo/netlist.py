@@ -7,6 +7,8 @@ from kumo.files import OutputError, Outputs
 from kumo.topology import CELLS, LENGTH_UM, devices
 
 SPECIFY_POINT = (2, 2)            # slew and load index of the delays that the Verilog carries, from 0
+DELAY_FLOOR_NS = 1e-4             # the 100 fs precision of the models' timescale
+DELAY_CEILING = 10                # times the largest slew index of the template
 
 
 def spice(cell, widths=None, name=None):
@@ -48,6 +50,19 @@ def verilog(cell, name=None, timing=None):
     ])
 
 
+def specify_delay(value, ceiling_ns, where):
+    """A table delay as the specify block may carry it."""
+    if value <= 0:
+        raise liberty.LibertyError(f"{where}: a delay of {value:g} ns, where the Verilog needs a positive one")
+    if value < DELAY_FLOOR_NS:
+        raise liberty.LibertyError(f"{where}: a delay of {value:g} ns, below the {DELAY_FLOOR_NS * 1e6:g} fs "
+                                   f"that the Verilog timescale resolves")
+    if value >= ceiling_ns:
+        raise liberty.LibertyError(f"{where}: a delay of {value:g} ns, not below {DELAY_CEILING} times the largest "
+                                   f"slew index ({ceiling_ns:g} ns)")
+    return value
+
+
 def liberty_timing(path, cells, point=SPECIFY_POINT):
     """Each cell's rise and fall delay from each input at one point of the tables of a Liberty file,
     with a line that names the file and the point."""
@@ -58,10 +73,19 @@ def liberty_timing(path, cells, point=SPECIFY_POINT):
         raise liberty.LibertyError(f"{path}: its tables have no point ({slew_index + 1}, {load_index + 1})")
     source = (f"{pathlib.Path(path).name}, cell_rise and cell_fall at an input slew of {slews[slew_index]:g} ns "
               f"and a load of {loads[load_index]:g} pF (index point {slew_index + 1}, {load_index + 1})")
+
+    # A slip of units or a stray digit in the table shows as a delay far beyond the slowest input edge.
+    ceiling_ns = DELAY_CEILING * slews[-1]
     found = {}
     for cell in cells:
-        found[cell.name] = (source, {pin: liberty.delay_at(library, cell.name, cell.output, pin, slew_index,
-                                                           load_index, path) for pin in cell.inputs})
+        delays = {}
+        for pin in cell.inputs:
+            pair = liberty.delay_at(library, cell.name, cell.output, pin, slew_index, load_index, path)
+            delays[pin] = tuple(
+                specify_delay(value, ceiling_ns, f"{liberty.table_where(path, cell.name, cell.output, pin, kind)} "
+                                                 f"point ({slew_index + 1}, {load_index + 1})")
+                for value, kind in zip(pair, ("cell_rise", "cell_fall")))
+        found[cell.name] = (source, delays)
     return found
 
 

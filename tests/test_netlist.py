@@ -3,6 +3,7 @@ from dataclasses import replace
 
 import pytest
 
+from helpers import CASES, ROOT, one_line_error, run_module
 from kumo.netlist import spice, verilog
 from kumo.topology import CELLS, Device, TopologyError, devices
 
@@ -155,3 +156,50 @@ def test_pins_in_port_order():
     assert CELLS["kumo_nand2_1"].pins == (("A", "input", "signal"), ("B", "input", "signal"),
                                           ("Y", "output", "signal"), ("VDD", "inout", "power"),
                                           ("VSS", "inout", "ground"))
+
+
+# PATH DELAYS FROM A LIBERTY FILE
+POINT = "kumo_inv_1 pin Y from A cell_rise"
+
+
+@pytest.mark.parametrize("case, where, words", [
+    ("nan_at_point", POINT, "row 3 column 3: 'nan' is not finite"),
+    ("nan_elsewhere", "kumo_nand2_1 pin Y from B cell_fall", "row 7 column 1: 'nan' is not finite"),
+    ("garbled", POINT, "'0.069l683' is not a number"),
+    ("row_removed", POINT, "6 rows, but index_1 of kumo_delay_7x7 holds 7 values"),
+    ("row_added", POINT, "8 rows, but index_1 of kumo_delay_7x7 holds 7 values"),
+    ("short_row", POINT, "row 3 holds 6 values"),
+    ("long_row", POINT, "row 3 holds 8 values"),
+    ("template_short", POINT, "7 rows, but index_1 of kumo_delay_7x7 holds 6 values"),
+    ("template_falling", "lu_table_template (kumo_delay_7x7) index_1", "value 4 (0.09) does not rise above"),
+    ("negative", f"{POINT} point (3, 3)", "a delay of -0.0691683 ns, where the Verilog needs a positive one"),
+    ("zero", f"{POINT} point (3, 3)", "a delay of 0 ns, where the Verilog needs a positive one"),
+    ("below_floor", f"{POINT} point (3, 3)", "a delay of 9e-05 ns, below the 100 fs"),
+    ("digits_300", POINT, "a number of 300 significant digits"),
+    ("fraction_300", POINT, "a number of 298 significant digits"),
+    ("past_ceiling", f"{POINT} point (3, 3)", "a delay of 18.6001 ns, not below 10 times the largest slew index "
+                                              "(18.6 ns)"),
+])
+def test_a_bad_liberty_writes_no_verilog(tmp_path, case, where, words):
+    path = CASES / "liberty" / f"{case}.lib"
+    result = run_module("kumo.netlist", "--verilog", "out", "--liberty", str(path), cwd=tmp_path)
+    line = one_line_error(result, words)
+    assert line.startswith(f"netlist: {path} {where}"), line
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("case, delays", [
+    ("at_floor", "(0.0001, 0.0747)"), ("inside_ceiling", "(18.5999, 0.0747)"),
+    ("energy_template_short", "(0.0692, 0.0747)"),
+])
+def test_a_delay_within_bounds_is_carried(tmp_path, case, delays):
+    result = run_module("kumo.netlist", "--verilog", "out", "--liberty", str(CASES / "liberty" / f"{case}.lib"),
+                        cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    for name in CELLS:
+        text = (tmp_path / "out" / f"{name}.v").read_text()
+        committed = (ROOT / "verilog" / f"{name}.v").read_text()
+        if name == "kumo_inv_1":
+            assert f"    (A => Y) = {delays};" in text
+            committed = committed.replace("(A => Y) = (0.0692, 0.0747);", f"(A => Y) = {delays};")
+        assert text == committed.replace("kumo_typ_1p20V_25C.lib", f"{case}.lib")

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 
 from liberty.parser import parse_liberty
 
@@ -12,6 +13,8 @@ AGREE = 1e-5                      # read back against written, relative to the l
 DELAY_TABLES = (("cell_rise", "cell_rise"), ("rise_transition", "rise_transition"), ("cell_fall", "cell_fall"),
                 ("fall_transition", "fall_transition"))      # Liberty group, Tables field
 ENERGY_TABLES = (("rise_power", "rise_energy"), ("fall_power", "fall_energy"))
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+SIGNIFICANT = 17                  # digits that a double holds
 
 
 class LibertyError(ValueError):
@@ -179,12 +182,73 @@ def related_group(pin, kind, related, where):
     raise LibertyError(f"{where}: no {kind} from {related}")
 
 
-def values(table_group, where):
+def table_where(where, cell, output, related, table):
+    return f"{where} {cell} pin {output} from {related} {table}"
+
+
+def read_number(text, where):
+    """One entry of a table or an index, which must be a finite number that a double holds as written."""
+    text = text.strip()
+    if not NUMBER.fullmatch(text):
+        said = "not finite" if text.lower().lstrip("+-") in ("nan", "inf", "infinity") else "not a number"
+        raise LibertyError(f"{where}: '{text}' is {said}")
+    digits = len(re.sub(r"\D", "", re.split("[eE]", text)[0]).strip("0"))
+    if digits > SIGNIFICANT:
+        raise LibertyError(f"{where}: a number of {digits} significant digits, more than the {SIGNIFICANT} "
+                           f"that a double holds")
+    value = float(text)
+    if math.isinf(value) or (value == 0 and digits):
+        raise LibertyError(f"{where}: {text} is out of the range of a double")
+    return value
+
+
+def strings(found, name, where):
+    """The quoted strings of a complex attribute such as `values` or `index_1`."""
     try:
-        rows = table_group.get_array("values")
-    except Exception:
-        raise LibertyError(f"{where}: no values") from None
-    return [[float(value) for value in row] for row in rows]
+        items = found.get_attribute(name)
+    except AssertionError:
+        raise LibertyError(f"{where}: more than one {name}") from None
+    if items is None:
+        raise LibertyError(f"{where}: no {name}")
+    return [str(getattr(item, "value", item)) for item in (items if isinstance(items, list) else [items])]
+
+
+def index_of(library, kind, name, where):
+    """index_1 and index_2 of a template, each rising."""
+    template = group(library, kind, name, where)
+    found = []
+    for index in ("index_1", "index_2"):
+        place = f"{where} {kind} ({name}) {index}"
+        texts = strings(template, index, place)
+        if len(texts) != 1:
+            raise LibertyError(f"{place}: {len(texts)} strings where one is expected")
+        points = [read_number(text, f"{place} value {k}") for k, text in enumerate(texts[0].split(","), 1)]
+        for k in range(1, len(points)):
+            if points[k] <= points[k - 1]:
+                raise LibertyError(f"{place}: value {k + 1} ({points[k]:g}) does not rise above "
+                                   f"value {k} ({points[k - 1]:g})")
+        found.append(points)
+    return tuple(found)
+
+
+def values(library, table, where):
+    """The rows of one table, every entry finite and the rows and columns as many as its template's index."""
+    energy = table.group_name in {name for name, _ in ENERGY_TABLES}
+    kind = "power_lut_template" if energy else "lu_table_template"
+    if not table.args:
+        raise LibertyError(f"{where}: no template")
+    template = str(table.args[0])
+    slews, loads = index_of(library, kind, template, where)
+    rows = []
+    for k, text in enumerate(strings(table, "values", where), 1):
+        rows.append([read_number(entry, f"{where} row {k} column {j}")
+                     for j, entry in enumerate(text.split(","), 1)])
+        if len(rows[-1]) != len(loads):
+            raise LibertyError(f"{where}: row {k} holds {len(rows[-1])} values, but index_2 of "
+                               f"{template} holds {len(loads)}")
+    if len(rows) != len(slews):
+        raise LibertyError(f"{where}: {len(rows)} rows, but index_1 of {template} holds {len(slews)} values")
+    return rows
 
 
 def agree(read_rows, written_rows, scale, where):
@@ -204,17 +268,20 @@ def check_text(text, corner_model):
     for model in corner_model.cells:
         where = f"{name} {model.cell}"
         cell = group(library, "cell", model.cell, name)
-        if not math.isclose(float(attribute(cell, "area", where)), model.area_um2, rel_tol=AGREE):
-            raise LibertyError(f"{where}: the area reads back as {attribute(cell, 'area', where)}")
+        area = attribute(cell, "area", where)
+        if not math.isclose(read_number(area, f"{where} area"), model.area_um2, rel_tol=AGREE):
+            raise LibertyError(f"{where}: the area reads back as {area}")
         output = group(cell, "pin", model.output, where)
         for arc, tables in model.arcs:
             for kind, template, tables_of, scale in (("timing", DELAY_TEMPLATE, DELAY_TABLES, NS),
                                                      ("internal_power", ENERGY_TEMPLATE, ENERGY_TABLES, PJ)):
                 parent = related_group(output, kind, arc.pin, where)
-                for name, field in tables_of:
-                    agree(values(group(parent, name, template, where), where), getattr(tables, field), scale,
-                          f"{where} {arc.pin} {name}")
-        leakage = {attribute(found, "when", where): float(attribute(found, "value", where))
+                for table, field in tables_of:
+                    place = table_where(name, model.cell, model.output, arc.pin, table)
+                    agree(values(library, group(parent, table, template, place), place), getattr(tables, field),
+                          scale, place)
+        leakage = {attribute(found, "when", where): read_number(attribute(found, "value", where),
+                                                                f"{where} leakage_power")
                    for found in cell.get_groups("leakage_power")}
         meant = {state: power / PW for state, power in model.leakage.items()}
         if set(leakage) != set(meant) or any(not math.isclose(leakage[s], meant[s], rel_tol=AGREE) for s in meant):
@@ -227,19 +294,15 @@ def delay_at(library, cell, output, related, slew_index, load_index, where):
     timing = related_group(group(found, "pin", output, f"{where} {cell}"), "timing", related, f"{where} {cell}")
     result = []
     for kind in ("cell_rise", "cell_fall"):
-        table = group(timing, kind, DELAY_TEMPLATE, f"{where} {cell}")
-        rows = values(table, f"{where} {cell} {kind}")
+        place = table_where(where, cell, output, related, kind)
+        rows = values(library, group(timing, kind, DELAY_TEMPLATE, place), place)
         try:
             result.append(rows[slew_index][load_index])
         except IndexError:
-            raise LibertyError(f"{where} {cell} {kind}: no point ({slew_index + 1}, {load_index + 1})") from None
+            raise LibertyError(f"{place}: no point ({slew_index + 1}, {load_index + 1})") from None
     return tuple(result)
 
 
 def template_index(library, where):
     """The slew and load index of the delay template, in ns and pF."""
-    template = group(library, "lu_table_template", DELAY_TEMPLATE, where)
-    try:
-        return tuple([float(value) for value in template.get_array(name)[0]] for name in ("index_1", "index_2"))
-    except Exception:
-        raise LibertyError(f"{where}: the template {DELAY_TEMPLATE} has no readable index") from None
+    return index_of(library, "lu_table_template", DELAY_TEMPLATE, where)
