@@ -30,3 +30,13 @@ def make(project, *targets, **environment):
     env.update(environment)
     return subprocess.run(["make", "--no-print-directory", *targets], cwd=project, env=env,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def marking_ngspice(tmp_path):
+    """A PATH whose ngspice leaves a mark and fails, so that a test sees whether any run started."""
+    folder = tmp_path / "marking"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(f"#!/bin/sh\ntouch {tmp_path / 'started'}\necho 'Error: no simulation here'\nexit 1\n")
+    program.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"

@@ -4,11 +4,13 @@ import sys
 
 import pytest
 
-from helpers import CASES, ROOT, one_line_error, run_module
+from helpers import CASES, ROOT, marking_ngspice, one_line_error, run_module
 from kumo.char import liberty, models
 from kumo.char.nldm import (EDGES, POINT_FIGURES, Arc, CellModel, CharError, CornerModel, Grid, Tables, Window,
                             arcs_of, leakage_watts, point_tables, slowest, table_deck)
-from kumo.char.quality import Subject, leakage_run, read_netlist
+from kumo.char.decks import Subject
+from kumo.char.extracted import read_netlist
+from kumo.char.leakage import leakage_run
 from kumo.char.runner import MAX_POINTS, Pool, Run, RunError
 from kumo.netlist import liberty_timing, verilog
 from kumo.topology import CELLS, Cell
@@ -368,3 +370,37 @@ def test_internal_energy_is_near_cv2_of_the_output(typical, pool):
     assert 1.0 < (rise + fall) / node < 1.6, (rise, fall, node)
     # the supply charges the node while the output rises, so the rising edge holds the energy
     assert rise > 0.8 * node and abs(fall) < 0.3 * node, (rise, fall, node)
+
+
+# NETLISTS, LIMITS AND OPTIONS refused before any run
+def characterise_inverter(tmp_path, *extra):
+    return run_module("kumo.char.nldm", "--out", str(tmp_path / "lib"), "--corners", CORNER, "--cells", "kumo_inv_1",
+                      "--lef", str(CHAR / "lef"), "--runs", str(tmp_path / "runs"), *extra, cwd=ROOT,
+                      PATH=marking_ngspice(tmp_path))
+
+
+@pytest.mark.parametrize("case, number", [("comma", 6), ("atto", 6), ("farad", 6), ("continued", 8), ("width", 4),
+                                          ("garbage", 9), ("inductor", 5), ("outside", 10), ("second", 9),
+                                          ("node", 8)])
+def test_a_netlist_that_ngspice_would_misread_stops_the_library_before_any_run(tmp_path, case, number):
+    netlist = CHAR / case / "kumo_inv_1.spice"
+    result = characterise_inverter(tmp_path, "--extracted", str(CHAR / case))
+    one_line_error(result, "nldm: ", f" on line {number} of {netlist}: ")
+    assert not (tmp_path / "started").exists()
+    assert not (tmp_path / "lib").exists() and not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("case, words", [("vdd_zero", "has vdd = 0.0, not a finite positive number"),
+                                         ("temp_nan", "has temp = nan, not a finite number")])
+def test_a_corner_without_a_usable_value_stops_the_library_before_any_run(tmp_path, case, words):
+    limits = CHAR / "limits" / f"{case}.toml"
+    result = characterise_inverter(tmp_path, "--extracted", str(CHAR / "extracted"), "--limits", str(limits))
+    one_line_error(result, f"nldm: {limits}: corner {CORNER} {words}")
+    assert not (tmp_path / "started").exists() and not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("value", ["x", "2.5", ""])
+def test_a_worker_count_that_is_no_whole_number_stops_with_one_line(tmp_path, value):
+    result = characterise_inverter(tmp_path, "--workers", value)
+    one_line_error(result, f"nldm: argument --workers: invalid int value: {value!r}")
+    assert not (tmp_path / "started").exists() and not (tmp_path / "lib").exists()

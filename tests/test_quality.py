@@ -4,13 +4,15 @@ import re
 
 import pytest
 
-from helpers import CASES, ROOT, one_line_error, run_module
+from helpers import CASES, ROOT, marking_ngspice, one_line_error, run_module
 from kumo import kit
 from kumo.char import models
-from kumo.char.quality import (CellFigures, InputFigures, Leakage, QualityError, Subject, Timing, bench_lines,
-                               check_fo4, leakage_deck, leakage_figures, leakage_run, rst_table, table,
-                               fo4_area_ratio, fo4_deck, fo4_run, lef_area, measure, pin_capacitance, read_netlist,
-                               side_values, stage, state_name, wiring_fF)
+from kumo.char.decks import MeasurementError, Subject
+from kumo.char.extracted import NetlistError, lef_area, read_netlist, state_name
+from kumo.char.fo4 import Timing, check_fo4, fo4_deck, fo4_run, pin_capacitance, side_values, stage
+from kumo.char.leakage import Leakage, leakage_deck, leakage_figures, leakage_run
+from kumo.char.quality import (CellFigures, InputFigures, QualityError, bench_lines, fo4_area_ratio, measure,
+                               rst_table, table, wiring_fF)
 from kumo.char.runner import Pool, Run, RunError, figures
 from kumo.topology import Cell
 
@@ -47,7 +49,7 @@ def test_port_order_is_read_from_the_subckt_line():
     (CHAR / "kit_order.spice", "kumo_inv_1", "has no .subckt kumo_inv_1"),
 ])
 def test_an_unusable_netlist_is_named(path, cell, words):
-    with pytest.raises(QualityError, match=re.escape(words)):
+    with pytest.raises(NetlistError, match=re.escape(words)):
         read_netlist(path, cell)
 
 
@@ -56,9 +58,9 @@ def test_area_is_the_size_of_the_named_macro():
     assert lef_area(CHAR / "cells.lef", "second") == pytest.approx(2.88 * 3.78)
     assert lef_area(kit.root() / kit.KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
                     "sg13g2_nand2_1") == pytest.approx(1.92 * 3.78)
-    with pytest.raises(QualityError, match="cannot read the SIZE of garbled"):
+    with pytest.raises(NetlistError, match="cannot read the SIZE of garbled"):
         lef_area(CHAR / "cells.lef", "garbled")
-    with pytest.raises(QualityError, match="no SIZE for MACRO third"):
+    with pytest.raises(NetlistError, match="no SIZE for MACRO third"):
         lef_area(CHAR / "cells.lef", "third")
 
 
@@ -69,7 +71,7 @@ def test_the_other_inputs_sit_at_their_non_controlling_level():
     assert side_values(nand, "A") == {"B": 1} and side_values(nand, "B") == {"A": 1}
     assert side_values(nor, "A") == {"B": 0}
     assert state_name(nand, {"A": 0, "B": 1}) == "!A&B"
-    with pytest.raises(QualityError, match="does not invert"):
+    with pytest.raises(MeasurementError, match="does not invert"):
         side_values(read_netlist(CHAR / "wiring.spice", "wired", logic=Cell("wired", "stack", ("A", "B"), "A & B",
                                                                              (), ())), "A")
 
@@ -88,6 +90,32 @@ def test_a_corner_without_models_is_refused(monkeypatch, nokit):
     monkeypatch.setenv("PDK_ROOT", str(nokit))
     with pytest.raises(models.ModelError, match="nokit has no ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"):
         models.header(models.Corner(CORNER, "tt", 1.2, 25))
+
+
+LIMITS = CHAR / "limits"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("vdd_text", "has vdd = '1.2 V', not a finite positive number"),
+    ("vdd_zero", "has vdd = 0.0, not a finite positive number"),
+    ("vdd_negative", "has vdd = -1.2, not a finite positive number"),
+    ("vdd_nan", "has vdd = nan, not a finite positive number"),
+    ("vdd_inf", "has vdd = inf, not a finite positive number"),
+    ("temp_text", "has temp = 'warm', not a finite number"),
+    ("temp_nan", "has temp = nan, not a finite number"),
+    ("temp_inf", "has temp = -inf, not a finite number"),
+])
+def test_a_corner_without_a_usable_supply_or_temperature_is_refused(case, words):
+    path = LIMITS / f"{case}.toml"
+    with pytest.raises(models.ModelError) as caught:
+        models.corners(path)
+    assert str(caught.value) == f"{path}: corner {CORNER} {words}"
+
+
+def test_corners_just_inside_the_limits_are_taken():
+    found = models.corners(LIMITS / "inside.toml")
+    assert found["low"] == models.Corner("low", "tt", 0.001, -40.0)
+    assert found["whole"] == models.Corner("whole", "ss", 1.0, 125.0)
 
 
 # FIGURES on hand-made numbers
@@ -182,7 +210,7 @@ def test_leakage_just_past_its_limits(part, value, refused):
     found[f"{part}_01"] = value
     if refused:
         words = "flows out of the high inputs" if part == "inputs" else "is not drawn from VDD"
-        with pytest.raises(QualityError, match=f"wired {CORNER}: .* at !A&B {words}"):
+        with pytest.raises(MeasurementError, match=f"wired {CORNER}: .* at !A&B {words}"):
             leakage_figures(nand_subject(), found)
     else:
         assert leakage_figures(nand_subject(), found)["!A&B"].pA > 0
@@ -305,16 +333,6 @@ def table_run(tmp_path, *extra, **environment):
                       "--runs", str(tmp_path / "runs"), *extra, cwd=ROOT, **environment)
 
 
-def failing_ngspice(tmp_path):
-    """A PATH whose ngspice leaves a mark and fails, so that a test sees whether any run started."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text(f"#!/bin/sh\ntouch {tmp_path / 'started'}\necho 'Error: no simulation here'\nexit 1\n")
-    program.chmod(0o755)
-    return f"{folder}{os.pathsep}{os.environ['PATH']}"
-
-
 def test_the_table_names_its_run_and_repeats_exactly(tmp_path):
     result = table_run(tmp_path, "--workers", "2")
     assert result.returncode == 0, result.stderr
@@ -367,6 +385,14 @@ def test_the_bench_prints_figures_for_signoff(tmp_path, typical):
       "SIGNOFF_HEADER": str(CHAR / "skewed.spice"), "SIGNOFF_NETLIST": "x", "SIGNOFF_DIR": "x"},
      "no netlist nowhere/sg13g2_inv_1.spice; make extract writes it"),
     (("--corners", CORNER, "--out", "x"), {"PATH": "/nowhere"}, "ngspice is not on PATH"),
+    *((("--bench", "kumo_inv_1", "--kit", "sg13g2_inv_1"),
+       {"SIGNOFF_CORNER": CORNER, "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25", name: value},
+       f"{name} = '{value}' is not a finite{' positive' if name == 'SIGNOFF_VDD' else ''} number")
+      for name, value in (("SIGNOFF_VDD", "nan"), ("SIGNOFF_VDD", "0"), ("SIGNOFF_VDD", "-1.2"),
+                          ("SIGNOFF_VDD", "x"), ("SIGNOFF_TEMP", "inf"), ("SIGNOFF_TEMP", ""))),
+    (("--corners", CORNER, "--out", "x", "--workers", "x"), {}, "argument --workers: invalid int value: 'x'"),
+    (("--corners", CORNER, "--out", "x", "--workers", "2.5"), {}, "argument --workers: invalid int value: '2.5'"),
+    (("--corners", CORNER, "--out", "x", "--workers", "0"), {}, "--workers must be at least 1, not 0"),
 ])
 def test_a_bad_request_stops_with_one_line(tmp_path, arguments, environment, words):
     result = run_module("kumo.char.quality", *arguments, "--runs", str(tmp_path / "runs"), cwd=ROOT, **environment)
@@ -383,15 +409,16 @@ def test_a_missing_kit_stops_with_one_line(tmp_path, nokit):
 
 def test_a_garbled_netlist_line_is_named_in_its_file(tmp_path):
     netlist = CHAR / "garbled" / "kumo_inv_1.spice"
-    result = table_run(tmp_path, "--extracted", str(CHAR / "garbled"), "--workers", "2")
-    line = one_line_error(result, "quality: kumo_inv_1 typ_1p20V_25C ", f"on line 7 of {netlist}: ",
-                          "'Cw1 A__t0 Y 0.1f Cw2 Y VSS 0.3f'", "unknown parameter (cw2)")
-    assert "(deck " in line
-    assert not (tmp_path / "out").exists()
+    result = table_run(tmp_path, "--extracted", str(CHAR / "garbled"), "--workers", "2",
+                       PATH=marking_ngspice(tmp_path))
+    one_line_error(result, "quality: 'Cw2' is no name=value parameter", f"on line 7 of {netlist}: ",
+                   "'Cw1 A__t0 Y 0.1f Cw2 Y VSS 0.3f'")
+    assert not (tmp_path / "started").exists()
+    assert not (tmp_path / "out").exists() and not (tmp_path / "runs").exists()
 
 
 def test_a_failed_run_writes_no_table(tmp_path):
-    result = table_run(tmp_path, "--workers", "1", PATH=failing_ngspice(tmp_path))
+    result = table_run(tmp_path, "--workers", "1", PATH=marking_ngspice(tmp_path))
     one_line_error(result, "quality: kumo_inv_1 typ_1p20V_25C ", "ngspice exited 1: 'Error: no simulation here'")
     assert (tmp_path / "started").exists() and (tmp_path / "runs").is_dir()
     assert not (tmp_path / "out").exists() and result.stdout == ""
@@ -401,7 +428,7 @@ def test_a_failed_run_leaves_the_old_tables_alone(tmp_path):
     old = tmp_path / "out" / f"quality_{CORNER}.csv"
     old.parent.mkdir()
     old.write_text("old\n")
-    result = table_run(tmp_path, "--workers", "1", PATH=failing_ngspice(tmp_path))
+    result = table_run(tmp_path, "--workers", "1", PATH=marking_ngspice(tmp_path))
     one_line_error(result, "ngspice exited 1")
     assert old.read_text() == "old\n" and os.listdir(old.parent) == [old.name]
 
@@ -410,7 +437,7 @@ def test_a_failed_run_leaves_the_old_tables_alone(tmp_path):
 def test_a_target_in_the_way_is_refused_before_any_run(tmp_path, suffix):
     blocked = tmp_path / "out" / f"quality_{CORNER}{suffix}"
     blocked.mkdir(parents=True)
-    result = table_run(tmp_path, PATH=failing_ngspice(tmp_path))
+    result = table_run(tmp_path, PATH=marking_ngspice(tmp_path))
     one_line_error(result, f"quality: {blocked} is in the way")
     assert not (tmp_path / "started").exists() and not (tmp_path / "runs").exists()
     assert os.listdir(tmp_path / "out") == [blocked.name] and not any(blocked.iterdir())
@@ -429,3 +456,35 @@ def test_the_document_table_holds_the_csv_figures():
     kit_row = rows[2].rstrip("\n").split("\n")
     assert kit_row[-3] == "     -" and kit_row[-1] == "     - 20.0"    # no ratio of the kit's cell to itself
     assert kit_row[-2] == "     - 4.0"                                 # the mean input part beside the mean
+
+
+# NETLISTS AND LIMITS refused before any run
+@pytest.mark.parametrize("case, number", [("comma", 6), ("atto", 6), ("farad", 6), ("continued", 8), ("width", 4),
+                                          ("garbage", 9), ("inductor", 5), ("outside", 10), ("second", 9),
+                                          ("node", 8)])
+def test_a_netlist_that_ngspice_would_misread_stops_the_table_before_any_run(tmp_path, case, number):
+    netlist = CHAR / case / "kumo_inv_1.spice"
+    result = table_run(tmp_path, "--extracted", str(CHAR / case), PATH=marking_ngspice(tmp_path))
+    one_line_error(result, "quality: ", f" on line {number} of {netlist}: ")
+    assert not (tmp_path / "started").exists()
+    assert not (tmp_path / "out").exists() and not (tmp_path / "runs").exists()
+
+
+def test_a_netlist_that_ngspice_would_misread_stops_the_bench(tmp_path, typical):
+    corner, header = typical
+    result = run_module("kumo.char.quality", "--bench", "kumo_inv_1", "--kit", "sg13g2_inv_1", "--extracted",
+                        str(CHAR / "extracted"), "--lef", str(CHAR / "lef"), cwd=ROOT, PATH=marking_ngspice(tmp_path),
+                        SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(CHAR / "farad" / "kumo_inv_1.spice"),
+                        SIGNOFF_DIR=str(tmp_path / "signoff"), SIGNOFF_CORNER=CORNER, SIGNOFF_PROCESS="tt",
+                        SIGNOFF_VDD="1.2", SIGNOFF_TEMP="25")
+    one_line_error(result, "quality: '1e-16F' is not a SPICE number", "on line 6 of ")
+    assert not (tmp_path / "started").exists() and not (tmp_path / "signoff").exists()
+
+
+@pytest.mark.parametrize("case", ["vdd_nan", "temp_text"])
+def test_a_corner_without_a_usable_value_stops_the_table_before_any_run(tmp_path, case):
+    limits = LIMITS / f"{case}.toml"
+    result = table_run(tmp_path, "--limits", str(limits), PATH=marking_ngspice(tmp_path))
+    one_line_error(result, f"quality: {limits}: corner {CORNER} has {case.split('_')[0]} = ")
+    assert not (tmp_path / "started").exists()
+    assert not (tmp_path / "out").exists() and not (tmp_path / "runs").exists()

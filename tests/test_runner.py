@@ -1,12 +1,15 @@
 import io
 import math
 import os
+import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
 from helpers import ROOT
+from kumo.char import models
 from kumo.char.runner import Pool, Run, RunError, figures, lasting_words, locate, spice_number, transient_points
 
 RC = """* rc
@@ -55,6 +58,43 @@ def test_spice_numbers():
         [1.5e-16, 2.5e-12, 1e-14, 1e6, 3e-3, 5e-17])
     with pytest.raises(ValueError):
         spice_number("p10")
+
+
+# Words that ngspice reads as the value that spice_number gives, each checked against ngspice below
+READ_ALIKE = {"1.1123e-16": 1.1123e-16, "9.46571e+06": 9.46571e6, "1.": 1.0, ".5": 0.5, "+2": 2.0, "0.1fF": 1e-16,
+              "0.1ff": 1e-16, "2.5pF": 2.5e-12, "2.5pfarad": 2.5e-12, "15ohm": 15.0, "1kohm": 1e3, "1.5megohm": 1.5e6,
+              "1.5mil": 38.1e-6, "1E-16": 1e-16}
+# Words that ngspice reads as something other than what was meant, or refuses
+MISREAD = ["1,1123e-16", "1.1123a-16", "1e-16F", "1e-16fF", "1e-16farad", "1farad", "1e-16x", "1d-16", "1e-16.5",
+           "1ee3", "0x10", "1_000", "nan", "'1f'", "{1f}", ""]
+
+
+def test_a_spice_number_reads_as_ngspice_reads_it():
+    assert {word: spice_number(word) for word in READ_ALIKE} == pytest.approx(READ_ALIKE, rel=1e-12)
+
+
+@pytest.mark.parametrize("word", MISREAD)
+def test_a_word_that_ngspice_misreads_is_no_spice_number(word):
+    with pytest.raises(ValueError, match="is not a SPICE number"):
+        spice_number(word)
+
+
+def capacitances(tmp_path, words):
+    """The value that ngspice gives a capacitor written with each word."""
+    lines = ["* values", "v1 a 0 1", *(f"c{index} a 0 {word}" for index, word in enumerate(words)), ".control",
+             "op", *(f"print @c{index}[capacitance]" for index in range(len(words))), ".endc", ".end", ""]
+    deck = tmp_path / "values.sp"
+    deck.write_text("\n".join(lines))
+    log = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
+    return {word: float(re.search(rf"^@c{index}\[capacitance\] = (\S+)", log, re.M).group(1))
+            for index, word in enumerate(words)}
+
+
+def test_ngspice_reads_each_spice_number_alike_and_misreads_the_others(tmp_path):
+    assert capacitances(tmp_path, list(READ_ALIKE)) == pytest.approx(READ_ALIKE, rel=1e-6)
+    misread = capacitances(tmp_path, ["1e-16F", "1e-16farad", "1.1123a-16", "1,1123e-16", "1d-16"])
+    assert misread == pytest.approx({"1e-16F": 1e-31, "1e-16farad": 1e-31, "1.1123a-16": -16.0,
+                                     "1,1123e-16": 1.123e-13, "1d-16": -16.0})
 
 
 def test_transient_points_are_span_over_step():
@@ -175,9 +215,10 @@ def test_a_misnumbered_line_is_found_by_the_line_that_ngspice_quotes(tmp_path):
     assert (found.path.name, found.number, found.text) == ("inner.spice", 4, "C9 P Q ZZ garbage")
 
 
-def test_a_line_in_a_named_file_is_read_there(tmp_path):
+@pytest.mark.parametrize("ending", ["", '"', '"!', "!"])
+def test_a_line_in_a_named_file_is_read_there(tmp_path, ending):
     deck = chain(tmp_path)
-    log = 'Error: unknown subckt: x1.x2 in out inner\n    in line no. 5 from file "lib/cells.spice\n'
+    log = f'Error: unknown subckt: x1.x2 in out inner\n    in line no. 5 from file "lib/cells.spice{ending}\n'
     found = locate(deck, log)
     assert (found.path.name, found.number, found.text) == ("cells.spice", 5, "x2 A Y inner")
     assert found.reported == "Error: unknown subckt: x1.x2 in out inner"
@@ -240,3 +281,27 @@ def test_run_options_leave_the_provenance():
     assert lasting_words(["--out", "x", "--workers", "4", "--runs=r", "--corners", "a", "--runs", "s"]) == [
         "--out", "x", "--corners", "a"]
     assert lasting_words(["--workers-per-run", "2"]) == ["--workers-per-run", "2"]
+
+
+# MODEL LIBRARIES that do not load
+@pytest.mark.parametrize("content", ["program", "text"])
+def test_a_model_library_that_does_not_load_is_named_in_the_failure(tmp_path, typical, content):
+    _, header = typical
+    broken = tmp_path / "psp103.osdi"
+    if content == "program":
+        shutil.copy("/bin/true", broken)
+    else:
+        broken.write_text("not a library\n")
+    init = [f"osdi {broken}" if line.endswith("/psp103.osdi") else line for line in models.osdi_lines()]
+    deck = "\n".join(["* one kit device", f'.include "{header}"', "v1 d 0 1.2",
+                      "x1 d d 0 0 sg13_lv_nmos w=1u l=0.13u", ".control", "op", "let current = -i(v1)",
+                      "print current", ".endc", ".end", ""])
+    pool = Pool(tmp_path / "runs", workers=1, init=init, out=io.StringIO())
+    with pytest.raises(RunError) as caught:
+        pool.run([Run("kit device", deck, ("current",))])
+    log = (tmp_path / "runs" / "worker00" / "kit_device.log").read_text()
+    first = next(line.strip() for line in log.splitlines() if line.startswith("Error"))
+    assert first.startswith(f'Error opening osdi lib "{broken}"')
+    message = str(caught.value)
+    assert message.startswith("kit device: ngspice exited 1: ") and repr(first) in message, message
+    assert "on loading the libraries of .spiceinit" in message and "\n" not in message

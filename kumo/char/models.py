@@ -1,3 +1,4 @@
+import math
 import pathlib
 import tomllib
 from dataclasses import dataclass
@@ -37,14 +38,25 @@ def corners(path=LIMITS):
     found = {}
     for entry in table.get("corner", []):
         try:
-            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                            entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"))
-        except (KeyError, TypeError, ValueError) as error:
+            corner = Corner(entry["name"], entry["process"], quantity(path, entry, "vdd", positive=True),
+                            quantity(path, entry, "temp"), entry.get("res", "typ"), entry.get("cap", "typ"),
+                            entry.get("hbt", "typ"))
+        except (KeyError, TypeError) as error:
             raise ModelError(f"{path}: a [[corner]] without a usable {error}") from None
         found[corner.name] = corner
     if not found:
         raise ModelError(f"{path}: no [[corner]]")
     return found
+
+
+def quantity(path, entry, key, positive=False):
+    """A finite number of a [[corner]]. TOML's nan and inf are refused, and so is a number written as text."""
+    value = entry[key]
+    number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+    if not number or (positive and value <= 0):
+        kind = "a finite positive number" if positive else "a finite number"
+        raise ModelError(f"{path}: corner {entry['name']} has {key} = {value!r}, not {kind}")
+    return float(value)
 
 
 def sections(path):

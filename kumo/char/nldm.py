@@ -8,8 +8,10 @@ from dataclasses import dataclass
 
 from kumo import kit
 from kumo.char import liberty, models
-from kumo.char.quality import (QualityError, Subject, Timing, check_fo4, evaluate, leakage_figures, leakage_run,
-                               lef_area, fo4_run, mean, pin_capacitance, read_netlist, state_name)
+from kumo.char.decks import MeasurementError, Subject
+from kumo.char.extracted import NetlistError, evaluate, lef_area, read_netlist, state_name
+from kumo.char.fo4 import Timing, check_fo4, fo4_run, mean, pin_capacitance
+from kumo.char.leakage import leakage_figures, leakage_run
 from kumo.char.runner import PROGRAM, Pool, Run, RunError, lasting_words
 from kumo.files import OutputError, Outputs, folder, write_whole
 from kumo.topology import CELLS
@@ -21,7 +23,8 @@ RAMP_SHARE = 0.6                  # of a straight ramp between its 20% and 80% p
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SETTLE = 12                       # estimated output transitions after each input ramp
 STEPS = 40                        # largest step: the estimated output transition over this,
-RAMP_STEPS = 8                    # or an eighth of a longer ramp over it
+RAMP_STEPS = 8                    # or an eighth of a longer ramp over it,
+STEPS_IN_RAMP = 30                # and never longer than the ramp over this
 SETTLED = 0.01                    # an output within this share of VDD of its rail at the end of an event
 SIGNIFICANT = 3                   # figures of each slew index point
 
@@ -114,7 +117,10 @@ class Window:
     def at(cls, grid, slew, load):
         ramp = slew / RAMP_SHARE
         estimate = grid.output_estimate(load)
-        return cls(ramp, ramp + SETTLE * estimate, max(estimate, ramp / RAMP_STEPS) / STEPS, estimate)
+        # A short ramp into a slow output still needs steps of its own. Steps of 0.4 to 0.9 of the ramp
+        # made such delays up to 2.5% fast.
+        step = min(max(estimate, ramp / RAMP_STEPS) / STEPS, ramp / STEPS_IN_RAMP)
+        return cls(ramp, ramp + SETTLE * estimate, step, estimate)
 
 
 # DECKS
@@ -333,7 +339,8 @@ def provenance(argv):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the slices on their extracted netlists into one "
-                                                 "Liberty library for each corner.", allow_abbrev=False)
+                                                 "Liberty library for each corner.", allow_abbrev=False,
+                                     exit_on_error=False)
     parser.add_argument("--out", required=True, help="folder of kumo_CORNER.lib")
     parser.add_argument("--corners", nargs="+", help="corners of the limits file (default: all)")
     parser.add_argument("--cells", nargs="+", help=f"cells of the topology table (default: all {len(CELLS)})")
@@ -344,7 +351,10 @@ def main(argv=None):
     parser.add_argument("--workers", type=int,
                         help="ngspice runs at a time (default: one for each CPU that this process may run on)")
     argv = sys.argv[1:] if argv is None else list(argv)
-    args = parser.parse_args(argv)
+    try:
+        args = parser.parse_args(argv)
+    except argparse.ArgumentError as error:
+        fail(error)
     if args.workers is not None and args.workers < 1:
         fail(f"--workers must be at least 1, not {args.workers}")
     unknown = [name for name in args.cells or () if name not in CELLS]
@@ -384,7 +394,7 @@ def main(argv=None):
                 outputs.add(targets[corner.corner.name], text)
             for path in outputs.commit():
                 print(f"nldm: {path}")
-    except (CharError, QualityError, RunError, models.ModelError, kit.KitError, OutputError,
+    except (CharError, NetlistError, MeasurementError, RunError, models.ModelError, kit.KitError, OutputError,
             liberty.LibertyError) as error:
         fail(error)
     print(f"nldm: {pool.summary()}", file=sys.stderr)

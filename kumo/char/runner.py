@@ -20,18 +20,20 @@ MAX_POINTS = 20000                # tstop over the largest step of a transient
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"\berror\b|\bfailed\b|no such|could not find|aborted|timestep too small|singular matrix",
                    re.IGNORECASE)
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+# SPICE NUMBERS: mantissa, exponent, scale and unit word
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+))(e[+-]?\d+)?(meg|mil|[tgkmunpfa])?(farad|ohms|ohm|f|m)?", re.IGNORECASE)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 TRANSIENT = re.compile(r"^\s*\.?tran\s+(.*)$", re.IGNORECASE)
 
 # NGSPICE'S COMPLAINTS about one line of a deck
 ON_LINE = re.compile(r"^\s*Error on line (\d+) or its substitute:", re.IGNORECASE)
-IN_FILE = re.compile(r"^\s*(?:in )?line no\.? (\d+),?(?: from)? file \"?([^\"]+?)\"?\s*$", re.IGNORECASE)
+IN_FILE = re.compile(r"^\s*(?:in )?line no\.? (\d+),?(?: from)? file \"?([^\"]+?)\"?!?\s*$", re.IGNORECASE)
 NETLIST_LINE = re.compile(r"^\s*Netlist line no\. (\d+):", re.IGNORECASE)
 IGNORED = re.compile(r"^\s*Warning: '(.*)' is not a valid \w+ instance line, ignored!", re.IGNORECASE)
 QUOTING = re.compile(r"\bfrom line\s*$", re.IGNORECASE)
 INCLUDE = re.compile(r"""^\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))""", re.IGNORECASE)
+OSDI_FAILURE = re.compile(r"^\s*Error opening osdi lib\b|^\s*Error: Library .* couldn't be loaded", re.IGNORECASE)
 
 
 class RunError(RuntimeError):
@@ -46,14 +48,22 @@ class Run:
 
 
 def spice_number(text):
-    """A SPICE value such as 1.5e-16, 2.5p or 10fF, as a float."""
-    found = NUMBER.match(text.strip())
+    """A SPICE value such as 1.5e-16, 2.5p or 10fF as ngspice reads it, or ValueError saying why not.
+
+    A scale after an exponent is refused although ngspice takes it, since such a word is nearly
+    always a value in base units with its unit after it: ngspice reads 1e-16F as 1e-31 F. A unit
+    word is taken only after a scale or where it starts with no scale letter, for the same reason.
+    """
+    found = NUMBER.fullmatch(text.strip())
     if not found:
-        raise ValueError(f"{text!r} is not a number")
-    value = float(found.group(1))
-    if found.group(2):
-        value *= SCALE[found.group(2).lower()]
-    return value
+        raise ValueError(f"{text!r} is not a SPICE number")
+    mantissa, exponent, scale, unit = found.groups()
+    if exponent and scale:
+        raise ValueError(f"{text!r} is not a SPICE number, as ngspice reads its {scale!r} as a scale after the "
+                         f"exponent")
+    if unit and not scale and unit[0].lower() in SCALE:
+        raise ValueError(f"{text!r} is not a SPICE number, as ngspice reads its {unit[0]!r} as a scale")
+    return float(mantissa + (exponent or "")) * SCALE.get((scale or "").lower(), 1.0)
 
 
 def transient_points(deck):
@@ -338,6 +348,15 @@ class Pool:
             except OSError as error:
                 raise RunError(f"cannot run {self.program}: {error.strerror}") from None
             text = log.read_text(errors="replace")
+
+            # A model library that did not load leaves its devices undefined, and ngspice then
+            # complains of those instead, so the failed load is reported first.
+            loading = next((line.strip() for line in text.splitlines() if OSDI_FAILURE.search(line)), None)
+            if loading:
+                said = f"{loading!r} on loading the libraries of .spiceinit"
+                raise RunError(f"{self.program} exited {status}: {said}" if status
+                               else f"{self.program} reports {said}")
+
             rejected = locate(deck, text)
             if rejected is not None:
                 said = rejected.describe(deck)

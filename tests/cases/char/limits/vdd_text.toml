@@ -1,0 +1,6 @@
+# A supply written as text with its unit
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = "1.2 V"
+temp = 25
