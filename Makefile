@@ -7,9 +7,10 @@ TIMED = $(HOST_PYTHON) scripts/timed.py
 # ngspice runs at a time; the CPUs that this process may use unless set (make quality WORKERS=4)
 WORKERS ?= $(shell $(HOST_PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-# Each top-level run starts its own table of step times
+# Each top-level run starts its own table of step times at its first timed step, so a refused or dry
+# run leaves the last record alone; a recursive make inherits the run
 ifeq ($(MAKELEVEL),0)
-$(shell rm -f build/times.tsv)
+export KUMO_RUN := $(shell date +%s.%N)
 endif
 
 .PHONY: all kit install sizes layout schematics lef extract quality char verilog views pictures limits test signoff check clean
@@ -21,10 +22,13 @@ all: kit install sizes layout schematics lef extract quality char verilog
 KIT_PROBLEM = $(shell $(HOST_PYTHON) -m kumo.kit 2>&1)
 TOOLS = $(MAGIC) ngspice signoff
 MISSING_TOOLS = $(strip $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool)),,$(tool))))
+NOT_DIGITS = $(subst 0,,$(subst 1,,$(subst 2,,$(subst 3,,$(subst 4,,$(subst 5,,$(subst 6,,$(subst 7,,$(subst 8,,$(subst 9,,$(WORKERS)))))))))))
+WORKERS_OK = $(and $(filter 1,$(words $(WORKERS))),$(if $(NOT_DIGITS),,yes),$(if $(filter 0%,$(WORKERS)),,yes))
 
 kit:
 	$(if $(KIT_PROBLEM),$(error $(KIT_PROBLEM)))
 	$(if $(MISSING_TOOLS),$(error tools: $(MISSING_TOOLS) not on PATH; the build calls $(TOOLS)))
+	$(if $(WORKERS_OK),,$(error WORKERS=$(WORKERS): the ngspice runs at a time must be a whole number of at least 1))
 
 # INSTALL into the project's own environment
 install: kit $(VENV)/.installed

@@ -12,8 +12,15 @@ from kumo.slices import LIBRARY, Slices, family_of
 
 def layout_of(topology, widths=None, name=None):
     """A flat layout of one PCell variant, its top cell named `name` (default: the topology's)."""
+    if not isinstance(topology, str) or topology not in CELLS:
+        raise TopologyError(f"{topology!r} is not a slice of the topology table ({', '.join(CELLS)})")
+    if widths is not None and not (isinstance(widths, dict) and all(isinstance(key, str) for key in widths)):
+        raise TopologyError(f"{topology}: widths must map device names to um, as {{'nA': 0.96}}, "
+                            f"not {widths!r}")
     module, pcell = family_of(CELLS[topology])
     module.build(topology, widths)    # raises with the parameter's name before KLayout swallows it
+    if db.Library.library_by_name(LIBRARY) is None:
+        Slices()
     layout = db.Layout()
     layout.dbu = DBU_UM
     text = [f"{key}={value:g}" for key, value in (widths or {}).items()]
@@ -49,7 +56,6 @@ def main(argv=None):
         with Outputs() as outputs:
             out = outputs.folder(args.out, "--out")
             targets = {name: outputs.target(out / f"{name}.gds") for name in names}
-            Slices()
             for count, name in enumerate(names, 1):
                 layout = layout_of(name)
                 outputs.add(targets[name], writer=gds_writer(layout))

@@ -29,12 +29,29 @@ def folder(value, option, created=None):
     return place
 
 
+def umask():
+    """The process's umask, read without setting it, since the runner's threads write files meanwhile."""
+    try:
+        for line in pathlib.Path("/proc/self/status").read_text().splitlines():
+            if line.startswith("Umask:"):
+                return int(line.split()[1], 8)
+    except (OSError, ValueError, IndexError):
+        pass
+    mask = os.umask(0o022)
+    os.umask(mask)
+    return mask
+
+
 def staged(path, text=None, writer=None):
-    """A temporary file beside `path` holding `text`, or whatever `writer` puts into the path it is handed."""
+    """A temporary file beside `path` holding `text`, or whatever `writer` puts into the path it is handed.
+
+    mkstemp makes the file 0600, so it is given the mode that open() would give a new file.
+    """
     path = pathlib.Path(path)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=path.suffix)
     os.close(handle)
     try:
+        os.chmod(temporary, 0o666 & ~umask())
         if writer is None:
             pathlib.Path(temporary).write_text(text)
         else:

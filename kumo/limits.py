@@ -9,7 +9,6 @@ from kumo import kit
 from kumo.build import gds_writer, layout_of
 from kumo.files import OutputError, Outputs
 from kumo.netlist import spice, verilog
-from kumo.slices import Slices
 from kumo.topology import CELLS, TopologyError
 from kumo.views.lef import LefError, lef_text, read_layout
 
@@ -75,7 +74,6 @@ def main(argv=None):
             configuration_path = outputs.target(out / "kumo_limits.toml")
             targets = {name: {ending: outputs.target(places[view] / f"{name}{ending}") for view, ending in VIEWS}
                        for name in names}
-            Slices()
             for count, ((topology, widths), name) in enumerate(zip(VARIANTS, names), 1):
                 cell, target = CELLS[topology], targets[name]
                 layout = layout_of(topology, widths, name)

@@ -157,9 +157,10 @@ def folding(cell, nm):
     family folds each device by the fewest fingers that fit its row.
     """
     title = where(cell, nm)
+    setter = None
     if cell.family == "inverter":
-        common = max(math.ceil(width / ROW_NM[key[0]]) for key, width in nm.items())
-        counts = dict.fromkeys(nm, common)
+        setter = max(nm, key=lambda key: (math.ceil(nm[key] / ROW_NM[key[0]]), key))
+        counts = dict.fromkeys(nm, math.ceil(nm[setter] / ROW_NM[setter[0]]))
     elif cell.family == "stack":
         counts = {key: math.ceil(width / ROW_NM[key[0]]) for key, width in nm.items()}
     else:
@@ -171,11 +172,15 @@ def folding(cell, nm):
             raise TopologyError(f"{title}: {key} does not fit the {ROW_NM[key[0]] / 1000:g} um {POLARITY[key[0]]} "
                                 f"row in {count} fingers, the count that the {cell.family} family gives it")
         finger = width / count
+        # the inverter family folds every device by the count of its widest, which is then the cause
+        cause = (f"; {setter} needs {count} fingers of the {ROW_NM[setter[0]] / 1000:g} um {POLARITY[setter[0]]} "
+                 f"row, and the {cell.family} family folds every device by that count"
+                 if setter is not None and key != setter else "")
         if finger % GRID_NM:
-            raise TopologyError(f"{title}: {key} in {count} equal fingers is off the {GRID_NM} nm grid")
+            raise TopologyError(f"{title}: {key} in {count} equal fingers is off the {GRID_NM} nm grid{cause}")
         if finger < MIN_FINGER_NM:
             raise TopologyError(f"{title}: {key} in {count} fingers gives {finger / 1000:g} um fingers, "
-                                f"narrower than {MIN_FINGER_NM / 1000:g} um")
+                                f"narrower than {MIN_FINGER_NM / 1000:g} um{cause}")
         folded[key] = (count, int(finger))
     return folded
 

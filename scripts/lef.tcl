@@ -1,3 +1,11 @@
+# Magic skips this script when the magicrc fails, and runs it on its default technology when the
+# magicrc names no usable one, so both are told apart here
+puts stdout "lef.tcl: technology [tech name]"
+if {[tech name] ne $env(KIT)} {
+    puts stderr "lef.tcl: Magic runs technology [tech name], not $env(KIT)"
+    exit 3
+}
+
 gds readonly true
 gds rescale false
 gds read $env(GDS)

@@ -1,3 +1,4 @@
+import os
 import pathlib
 import resource
 import subprocess
@@ -25,9 +26,15 @@ def main(argv):
         status = 127
     wall = time.monotonic() - start
     cpu = children_cpu() - cpu
-    table = pathlib.Path("build")
-    table.mkdir(exist_ok=True)
-    with open(table / "times.tsv", "a") as record:
+    folder = pathlib.Path("build")
+    folder.mkdir(exist_ok=True)
+    # the first step of a new make run starts the table afresh
+    run, marker = os.environ.get("KUMO_RUN", ""), folder / "times.run"
+    mode = "a"
+    if run and (not marker.is_file() or marker.read_text().strip() != run):
+        marker.write_text(run + "\n")
+        mode = "w"
+    with open(folder / "times.tsv", mode) as record:
         record.write(f"{step}\t{wall:.2f}\t{cpu:.2f}\t{status}\n")
     return status
 

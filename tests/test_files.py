@@ -93,3 +93,32 @@ def test_a_folder_below_a_file_is_refused_and_leaves_nothing(tmp_path):
     with pytest.raises(OutputError, match="file/below: cannot write there"):
         folder(tmp_path / "file" / "below", "--out", made)
     assert made == [] and sorted(path.name for path in tmp_path.iterdir()) == ["file"]
+
+
+# MODES follow the umask, as files that open() makes do
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o002, 0o664), (0o077, 0o600), (0o000, 0o666)])
+def test_written_files_take_the_umask(tmp_path, mask, mode):
+    before = os.umask(mask)
+    try:
+        assert files.umask() == mask
+        with Outputs() as outputs:
+            outputs.add(tmp_path / "text.txt", "text\n")
+            outputs.add(tmp_path / "written.txt", writer=lambda path: pathlib.Path(path).write_text("w\n"))
+            outputs.commit()
+        files.write_whole(tmp_path / "whole.txt", "whole\n")
+        open(tmp_path / "plain.txt", "w").close()
+    finally:
+        os.umask(before)
+    modes = {path.name: path.stat().st_mode & 0o777 for path in tmp_path.iterdir()}
+    assert modes == dict.fromkeys(["text.txt", "written.txt", "whole.txt", "plain.txt"], mode)
+
+
+def test_a_replaced_file_takes_the_umask_not_its_old_mode(tmp_path):
+    (tmp_path / "old.txt").write_text("old\n")
+    (tmp_path / "old.txt").chmod(0o600)
+    before = os.umask(0o022)
+    try:
+        files.write_whole(tmp_path / "old.txt", "new\n")
+    finally:
+        os.umask(before)
+    assert (tmp_path / "old.txt").stat().st_mode & 0o777 == 0o644

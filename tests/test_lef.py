@@ -78,7 +78,7 @@ def built(tmp_path, name="kumo_inv_1", topology="kumo_inv_1"):
 
 
 def lef_of(cell, gds, name=None):
-    return lef_text(cell, gds, read_layout(gds, cell, name), name)
+    return lef_text(cell, gds, read_layout(gds, cell, name), name, runs=gds.parent / "runs")
 
 
 def test_magic_writes_the_tables_pins(tmp_path, library):
@@ -97,9 +97,16 @@ def test_a_label_that_names_no_port_is_refused(tmp_path, library):
 
 
 @pytest.mark.parametrize("log, line", [
-    ("Magic 8.3\nlef.tcl: Magic read no cell x from y.gds\n", "lef.tcl: Magic read no cell x from y.gds"),
-    ("Loading\nError parsing GDS\nDone\n", "Error parsing GDS"),
-    ("first\nlast\n\n", "last"),
+    ("Magic 8.3\nlef.tcl: technology ihp-sg13g2\nlef.tcl: Magic read no cell x from y.gds\n",
+     "lef.tcl: Magic read no cell x from y.gds"),
+    ("lef.tcl: technology ihp-sg13g2\nLoading\nError parsing GDS\nDone\n", "Error parsing GDS"),
+    ("lef.tcl: technology ihp-sg13g2\nfirst error\nsecond error\n", "first error"),
+    ("Could not find file 'x.tech'\nlef.tcl: technology minimum\nlef.tcl: Magic runs technology minimum, not k\n",
+     "lef.tcl: Magic runs technology minimum, not k; Could not find file 'x.tech'"),
+    ("Sourcing design .magicrc\nCould not find file '/a/b.tech' in any of these directories:\n. $CAD_ROOT\n",
+     "Magic never ran scripts/lef.tcl, so its magicrc stopped it; Could not find file '/a/b.tech' in any of "
+     "these directories:"),
+    ("lef.tcl: technology ihp-sg13g2\nfirst\nlast\n\n", "last"),
     ("", "(Magic printed nothing)"),
 ])
 def test_the_telling_line_of_magics_log(log, line):
@@ -127,7 +134,29 @@ def test_magic_without_the_kits_technology_fails(tmp_path, nokit, monkeypatch, l
     (nokit / kit.KIT / kit.FILES["magicrc"]).unlink()
     (nokit / kit.KIT / kit.FILES["magicrc"]).write_text(f"tech load {nokit}/nowhere.tech\n")
     monkeypatch.setenv("PDK_ROOT", str(nokit))
-    with pytest.raises(LefError, match="kumo_inv_1: Magic exited 3: 'lef.tcl: Magic read no cell kumo_inv_1"):
+    with pytest.raises(LefError) as refusal:
+        lef_of(CELLS["kumo_inv_1"], gds)
+    said = str(refusal.value)
+    assert said.startswith("kumo_inv_1: Magic exited 3: lef.tcl: Magic runs technology minimum, not ihp-sg13g2; "
+                           f"Could not find file '{nokit}/nowhere.tech'"), said
+    log = tmp_path / "runs" / "kumo_inv_1" / "kumo_inv_1.magic.log"
+    assert said.endswith(f"(log {log})") and "nowhere.tech" in log.read_text()
+
+
+def test_a_magicrc_that_stops_magic_is_named(tmp_path, nokit, monkeypatch, library):
+    # the kit's own magicrc with its tech load pointed nowhere: Magic then skips the script and exits 0
+    gds = built(tmp_path)
+    for key, relative in kit.FILES.items():
+        (nokit / kit.KIT / relative).parent.mkdir(parents=True, exist_ok=True)
+        (nokit / kit.KIT / relative).symlink_to(kit.path(key))
+    rc = nokit / kit.KIT / kit.FILES["magicrc"]
+    text = "\n".join(f"tech load {nokit}/nowhere.tech" if line.startswith("tech load") else line
+                     for line in kit.path("magicrc").read_text().splitlines())
+    rc.unlink()
+    rc.write_text(text + "\n")
+    monkeypatch.setenv("PDK_ROOT", str(nokit))
+    with pytest.raises(LefError, match=f"kumo_inv_1: Magic wrote no LEF: Magic never ran scripts/lef.tcl, so its "
+                                       f"magicrc stopped it; Could not find file '{nokit}/nowhere.tech'"):
         lef_of(CELLS["kumo_inv_1"], gds)
 
 

@@ -3,6 +3,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import pytest
 
@@ -171,15 +172,54 @@ def test_kit_is_complete_here():
         assert kit.path(key).is_file()
 
 
-# STEP TIMES start afresh on each top-level run, and a recursive make keeps them
-def test_times_start_empty_on_each_run(project, nokit):
+# STEP TIMES start afresh at the first timed step of each top-level run, and a recursive make keeps them
+def test_a_dry_or_refused_run_keeps_the_last_times(project, nokit):
     table = project / "build" / "times.tsv"
     table.parent.mkdir()
     table.write_text("install\t1\t1\t0\n")
-    make(project, "--dry-run", "clean", MAKELEVEL="1")
-    assert table.read_text() == "install\t1\t1\t0\n"
     make(project, "--dry-run", "clean")
-    assert not table.exists()
+    make(project, "--dry-run", "--always-make", "check")
+    assert make(project, "sizes", PDK_ROOT=str(nokit)).returncode != 0
+    assert make(project, "char", "WORKERS=0").returncode != 0
+    assert table.read_text() == "install\t1\t1\t0\n"
+
+
+def test_each_top_level_run_is_a_run_of_its_own(project):
+    probe = ("--eval", "probe: ; @echo $$KUMO_RUN", "probe")
+    first, second = (make(project, *probe).stdout.strip() for _ in range(2))
+    assert first and second and first != second
+    assert make(project, *probe, MAKELEVEL="1", KUMO_RUN="outer").stdout.strip() == "outer"
+
+
+def timed(folder, step, run):
+    environment = {key: value for key, value in os.environ.items() if key != "KUMO_RUN"}
+    if run is not None:
+        environment["KUMO_RUN"] = run
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "timed.py"), step, "true"], cwd=folder,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return [line.split("\t")[0] for line in (folder / "build" / "times.tsv").read_text().splitlines()]
+
+
+def test_the_first_step_of_a_new_run_starts_the_table(tmp_path):
+    assert timed(tmp_path, "install", "one") == ["install"]
+    assert timed(tmp_path, "layout", "one") == ["install", "layout"]
+    assert timed(tmp_path, "install", "two") == ["install"]
+    assert timed(tmp_path, "layout", None) == ["install", "layout"]     # outside make: appended
+
+
+# WORKERS is checked with the kit, before anything runs
+@pytest.mark.parametrize("workers", ["0", "x", "", "1 2", "01", "-1", "1.5"])
+def test_a_bad_worker_count_is_refused_first(project, workers):
+    result = make(project, "char", f"WORKERS={workers}")
+    one_line_error(result, f"WORKERS={workers}: the ngspice runs at a time must be a whole number of at least 1")
+    assert not (project / ".venv").exists() and not (project / "build").exists()
+
+
+@pytest.mark.parametrize("workers", ["1", "12"])
+def test_a_worker_count_passes_the_kit_check(project, workers):
+    result = make(project, "kit", f"WORKERS={workers}")
+    assert result.returncode == 0, result.stderr
 
 
 def test_build_needs_no_gnu_time():

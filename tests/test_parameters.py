@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from helpers import ROOT
+from kumo.build import layout_of
 from kumo.slices import inverter, stack
 from kumo.tech import RULES
 from kumo.topology import CELLS, ROW_NM, TopologyError, folding, parse_widths, sizes
@@ -35,6 +36,9 @@ def test_inverter_at_the_limits_is_drawn(widths):
     ({"nA": 0.482}, "nA = 0.482 um is off the 5 nm grid"),
     ({"nA": 0.96, "pA": 2.5}, "pA in 3 equal fingers is off the 5 nm grid"),   # 1.24 um a finger is the most
     ({"nA": 0.48, "pA": 1.245}, "nA in 2 fingers gives 0.24 um fingers"),   # p needs two fingers, n follows
+    ({"nA": 24}, "pA in 25 equal fingers is off the 5 nm grid; nA needs 25 fingers of the 0.96 um nMOS row, "
+                 "and the inverter family folds every device by that count"),
+    ({"nA": 0.48, "pA": 1.245}, "; pA needs 2 fingers of the 1.24 um pMOS row"),
     ({"nA": -0.48}, "narrower"),
     ({"nA": 0}, "narrower"),
     ({"nA": "0.48"}, "nA = '0.48' is not a width"),
@@ -266,3 +270,26 @@ def test_wrong_topology_is_refused(family, name, words):
     with pytest.raises(TopologyError) as refusal:
         family.build(name)
     assert str(refusal.value).startswith(words)
+
+
+# LAYOUT_OF, the entry of the generators and the tests
+@pytest.mark.parametrize("arguments, words", [
+    (("kumo_inv_1", "nA=0.96"), "kumo_inv_1: widths must map device names to um, as {'nA': 0.96}, not 'nA=0.96'"),
+    (("kumo_inv_1", [("nA", 0.96)]), "widths must map device names to um"),
+    (("kumo_inv_1", {1: 0.96}), "widths must map device names to um"),
+    (("kumo_nand3_1",), "'kumo_nand3_1' is not a slice of the topology table (kumo_inv_1, "),
+    ((None,), "None is not a slice of the topology table"),
+])
+def test_layout_of_names_a_bad_argument(arguments, words):
+    with pytest.raises(TopologyError) as refusal:
+        layout_of(*arguments)
+    assert words in str(refusal.value)
+
+
+def test_layout_of_registers_the_library_itself():
+    # a fresh interpreter, since this module registers the library when it is imported
+    probe = ("from kumo.build import layout_of; layout = layout_of('kumo_inv_1', {'nA': 0.96}); "
+             "print(layout.top_cell().name, layout.top_cell().child_cells(), layout.top_cell().bbox().empty())")
+    result = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["kumo_inv_1", "0", "False"]

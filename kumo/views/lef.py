@@ -1,19 +1,20 @@
 import argparse
 import os
 import pathlib
+import re
 import subprocess
 import sys
-import tempfile
 import time
 
 import klayout.db as db
 
 from kumo import kit
-from kumo.files import OutputError, Outputs
+from kumo.files import OutputError, Outputs, folder
 from kumo.tech import LAYERS
 from kumo.topology import CELLS
 
 SCRIPT = pathlib.Path(__file__).resolve().parents[2] / "scripts" / "lef.tcl"
+RUNS = "build/magic"                  # Magic's run folders, a cell each
 BLOCKS = {"MACRO", "PIN", "PORT", "OBS", "END"}
 
 
@@ -133,37 +134,51 @@ def read_layout(gds, cell, name=None):
     return (round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
 
 
+STARTED = "lef.tcl: technology "
+COMPLAINT = re.compile(r"error|could not|couldn't|cannot|no such|not found", re.IGNORECASE)
+
+
 def magic_error(log):
-    """The line of a Magic log that tells most about its failure."""
+    """The lines of a Magic log that tell most about its failure: the script's own refusal, then
+    Magic's first complaint before it, or else the last line."""
     lines = [line.strip() for line in log.splitlines() if line.strip()]
-    telling = [line for line in lines if "error" in line.lower() or line.startswith("lef.tcl:")]
-    return (telling or lines or ["(Magic printed nothing)"])[-1]
+    refusals = [line for line in lines if line.startswith("lef.tcl:") and not line.startswith(STARTED)]
+    complaints = [line for line in lines if COMPLAINT.search(line) and not line.startswith("lef.tcl:")]
+    if not any(line.startswith(STARTED) for line in lines) and lines:
+        refusals = ["Magic never ran scripts/lef.tcl, so its magicrc stopped it"]
+    telling = refusals[-1:] + complaints[:1]
+    return "; ".join(telling or lines[-1:] or ["(Magic printed nothing)"])
 
 
-def lef_text(cell, gds, size, name=None):
-    """LEF text of one cell by Magic's `lef write`, checked against the table, and Magic's log."""
+def lef_text(cell, gds, size, name=None, runs=RUNS):
+    """LEF text of one cell by Magic's `lef write`, checked against the table, and Magic's log.
+
+    Magic runs in `runs`/NAME, where its log stays for a failed run to point at.
+    """
     name = name or cell.name
     gds = pathlib.Path(gds).resolve()
-    with tempfile.TemporaryDirectory(prefix="kumo-lef-") as scratch:
-        raw, log = pathlib.Path(scratch) / f"{name}.lef", pathlib.Path(scratch) / f"{name}.magic.log"
-        environment = dict(os.environ, CELL=name, GDS=str(gds), OUT=str(raw),
-                           PORTS=" ".join(pin for pin, _, _ in cell.pins),
-                           DIRECTIONS=" ".join(direction for _, direction, _ in cell.pins),
-                           USES=" ".join(use for _, _, use in cell.pins))
-        command = [os.environ.get("MAGIC", "magic"), "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
-                   str(SCRIPT)]
-        try:
-            with open(log, "w") as record:
-                status = subprocess.call(command, env=environment, cwd=scratch, stdin=subprocess.DEVNULL,
-                                         stdout=record, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise LefError(f"cannot run {command[0]}: {error.strerror}") from None
-        record = log.read_text(errors="replace")
-        if status != 0:
-            raise LefError(f"{name}: Magic exited {status}: {magic_error(record)!r}")
-        if not raw.is_file():
-            raise LefError(f"{name}: Magic wrote no LEF: {magic_error(record)!r}")
-        text = without_poly(raw.read_text())
+    place = folder(pathlib.Path(runs) / name, "--runs")
+    log = place / f"{name}.magic.log"
+    raw = place / f"{name}.lef"
+    raw.unlink(missing_ok=True)
+    environment = dict(os.environ, CELL=name, GDS=str(gds), OUT=str(raw), KIT=kit.KIT,
+                       PORTS=" ".join(pin for pin, _, _ in cell.pins),
+                       DIRECTIONS=" ".join(direction for _, direction, _ in cell.pins),
+                       USES=" ".join(use for _, _, use in cell.pins))
+    command = [os.environ.get("MAGIC", "magic"), "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
+               str(SCRIPT)]
+    try:
+        with open(log, "w") as record:
+            status = subprocess.call(command, env=environment, cwd=place, stdin=subprocess.DEVNULL,
+                                     stdout=record, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise LefError(f"cannot run {command[0]}: {error.strerror}") from None
+    record = log.read_text(errors="replace")
+    if status != 0:
+        raise LefError(f"{name}: Magic exited {status}: {magic_error(record)} (log {log})")
+    if not raw.is_file():
+        raise LefError(f"{name}: Magic wrote no LEF: {magic_error(record)} (log {log})")
+    text = without_poly(raw.read_text())
     problems = check_lef(read_lef(text), cell, name, size)
     if problems:
         raise LefError(f"{name}: " + "; ".join(problems))
@@ -176,6 +191,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells (default: every cell of the topology table)")
     parser.add_argument("--gds", required=True, help="folder of the built GDS files")
     parser.add_argument("--out", required=True, help="folder of the LEF files")
+    parser.add_argument("--runs", default=RUNS, help="folder of Magic's run folders, where its logs stay")
     args = parser.parse_args(argv)
     names = args.cells or list(CELLS)
     unknown = [name for name in names if name not in CELLS]
@@ -194,7 +210,7 @@ def main(argv=None):
             targets = {name: (outputs.target(out / f"{name}.lef"), outputs.target(out / f"{name}.magic.log"))
                        for name in names}
             for count, name in enumerate(names, 1):
-                text, log = lef_text(CELLS[name], pathlib.Path(args.gds, f"{name}.gds"), sizes[name])
+                text, log = lef_text(CELLS[name], pathlib.Path(args.gds, f"{name}.gds"), sizes[name], runs=args.runs)
                 outputs.add(targets[name][0], text)
                 outputs.add(targets[name][1], log)
                 print(f"[lef {count}/{len(names)} {time.monotonic() - start:.1f} s] {name}")

@@ -11,15 +11,15 @@ This release holds the sizer, which recomputes the note's decoder and its eight 
 | `make` | checks the kit under `$PDK_ROOT` and the tools on PATH, installs the Python package into the project's own `.venv`, sizes the note's decoder by logical effort and prints its figures and the note's eight designs, writes the macro's sizes into `build/sizes/`, draws every slice into `build/gds/`, writes the schematics and Verilog into `build/` and the LEF by Magic into `build/lef/`, extracts our cells and the kit's nearest ones, measures their quality, characterises our cells into `build/lib/` and writes the Verilog with path delays into `build/verilog/`. That is everything `signoff run signoff/kumo.toml` reads. The macro itself is not built yet (see `signoff/pending`). |
 | `make check` | all of the above, the unit tests and `signoff run signoff/kumo.toml`; it fails when sign-off fails. `.ci/run` runs it in CI with an empty HOME. |
 
-`make sizes` runs the sizer: `python -m kumo.sizer` prints the note's example, and `python -m kumo.sizer --spec spec/kumo_dec4x16.toml --out build/sizes` sizes the macro's specification (bit 3 one FO4 late, g and p of our cells) into `build/sizes/kumo_dec4x16.sizes.toml`, which the tiler will read (`doc/sizer.rst`). `make extract` runs `signoff extract` on our cells and on the kit's nearest cells (`signoff/kit_cells.toml`), with wire resistance, into `build/extracted/`. `make quality` measures pin capacitance, wiring, FO4 delay, leakage and area of each on those netlists with ngspice, at 1.2 V and 0.6 V, into `build/results/`. It runs as many ngspice processes at a time as the CPUs this process may use, and `make quality WORKERS=4` sets the count, so that runs can share the cores. `make char` characterises our four cells on the extracted netlists at every corner of `signoff/kumo.limits.toml` into one Liberty file a corner, `build/lib/kumo_CORNER.lib`, and `make verilog` writes the Verilog models with `specify` delays from the typical one (`doc/characterisation.rst`). Both take `WORKERS` as `make quality` does. `make views` copies the built sizes, schematics, Verilog, LEF, Liberty and quality tables over the committed ones after a deliberate change, and copies nothing unless every one was rebuilt. Sign-off's `rebuilt` check holds the committed views equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`. `make limits` draws the generator's limit variants into `build/limits/` and runs them through `signoff`; it is not part of CI (`doc/runs.rst` holds its last result).
+`make sizes` runs the sizer: `python -m kumo.sizer` prints the note's example, and `python -m kumo.sizer --spec spec/kumo_dec4x16.toml --out build/sizes` sizes the macro's specification (bit 3 one FO4 late, g and p of our cells) into `build/sizes/kumo_dec4x16.sizes.toml`, which the tiler will read (`doc/sizer.rst`). `make extract` runs `signoff extract` on our cells and on the kit's nearest cells (`signoff/kit_cells.toml`), with wire resistance, into `build/extracted/`. `make quality` measures pin capacitance, wiring, FO4 delay, leakage and area of each on those netlists with ngspice, at 1.2 V and 0.6 V, into `build/results/`. It runs as many ngspice processes at a time as the CPUs this process may use, and `make quality WORKERS=4` sets the count, so that runs can share the cores. `make char` characterises our four cells on the extracted netlists at every corner of `signoff/kumo.limits.toml` into one Liberty file a corner, `build/lib/kumo_CORNER.lib`, and `make verilog` writes the Verilog models with `specify` delays from the typical one (`doc/characterisation.rst`). Both take `WORKERS` as `make quality` does. `make views` copies the built sizes, schematics, Verilog, LEF, Liberty and quality tables over the committed ones after a deliberate change, and copies nothing unless every one was rebuilt. Sign-off's `rebuilt` check holds the committed views, the sizes file among them, equal to the built ones. `make pictures` draws a PNG of each slice into `doc/pictures/`. `make limits` draws the generator's limit variants into `build/limits/` and runs them through `signoff`; it is not part of CI (`doc/runs.rst` holds its last result).
 
-Each generator checks its arguments, its inputs and every file it will write before it starts, and then writes all its files together or none. A failed run stops with one line that names the problem, and leaves no folder and no file behind. The quality bench keeps the decks and logs of its ngspice runs in its run folder (`build/char/quality/`), where a failed run's message points. Each step's wall time, CPU time and exit status go to `build/times.tsv`, which each top-level `make` starts afresh.
+Each generator checks its arguments, its inputs and every file it will write before it starts, and then writes all its files together or none. A failed run stops with one line that names the problem, and leaves no folder and no file behind. The quality bench and the characteriser keep the decks and logs of their ngspice runs in their run folders (`build/char/quality/`, `build/char/nldm/`), and the LEF step keeps Magic's log of each cell in `build/magic/CELL/`, where a failed run's message points. Each step's wall time, CPU time and exit status go to `build/times.tsv`. The first timed step of each top-level `make` starts the table afresh, so a refused or dry run leaves the last record as it was. Generated files take the umask, as files written with `open` do.
 
 ## Tools
 
 The project needs the machine's `signoff` command, which is its sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, and it is not a sign-off.
 
-The other tools are the ones installed on the machine: Python 3.11 with its `venv` module, GNU make, Magic, Netgen, ngspice and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `make` names a missing kit file, a kit file it cannot use, or a missing `magic`, `ngspice` or `signoff` before it runs anything. `make` creates `.venv` and installs into it exactly the Python packages that the project imports: `klayout`, `liberty-parser` (which reads the Liberty back) and `pytest` for the tests. Two checkouts therefore never share an installed package.
+The other tools are the ones installed on the machine: Python 3.11 with its `venv` module, GNU make, Magic, Netgen, ngspice and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `make` names a missing kit file, a kit file it cannot use, a missing `magic`, `ngspice` or `signoff`, or a `WORKERS` that is not a whole number of at least 1, before it runs anything. `make` creates `.venv` and installs into it exactly the Python packages that the project imports: `klayout`, `liberty-parser` (which reads the Liberty back) and `pytest` for the tests. Two checkouts therefore never share an installed package.
 
 ## Layout
 
