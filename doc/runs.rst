@@ -166,8 +166,7 @@ and 23.1 core-minutes. Another characterisation run shared the cores for part of
 took 95.8 s and 9.1 core-minutes for 60 ngspice runs, the unit tests 162 s (399 tests, 2.8
 core-minutes) and the ``signoff`` step 61.9 s and 5.6 core-minutes, of which ``arcs`` took 32 s and
 ``logic`` 29 s of wall time in parallel with the other checks. The plan's estimate for
-characterisation is 15 minutes on 8 cores, so it is well inside. ``doc/characterisation.rst`` gives the
-time of each corner.
+characterisation is 15 minutes on 8 cores, so it is well inside.
 
 Sizer in CI
 -----------
@@ -176,3 +175,15 @@ Sizer in CI
 and 21.7 core-minutes, with ``SIGNOFF OPEN`` (only ``routed`` open) and 3 of 3 faults caught. The two
 sizer runs of ``make sizes`` took 0.2 s and 0.1 s. The unit tests took 181 s and 3.5 core-minutes for
 486 tests, of which the sizer's own 84 take about 5 s, most of it in the command-line cases.
+
+Input checks in CI
+------------------
+
+``.ci/run`` on a clean clone of 7b49121, on 8 cores, 2026-12-20, passed in 419 s of ``make check``
+and 27.1 core-minutes, with ``SIGNOFF OPEN`` (only ``routed`` open), ``rebuilt`` 21 of 21 items with
+the sizes file among them, and 3 of 3 faults caught. The change refuses bad specifications, tables,
+netlists and Liberty before anything is written, and bounds the characteriser's step by the ramp.
+The step doubles the characterisation: ``make char`` took 125 s and 14.8 core-minutes against 95.8 s
+and 9.1 in the record above, still inside the plan's 15 minutes. The unit tests took 169 s and 3.7
+core-minutes for 719 tests, against 486 tests before the change, and stay over the plan's 1 min.
+The ``signoff`` step took 52 s and 3.9 core-minutes.
