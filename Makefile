@@ -3,6 +3,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export MAGIC ?= magic
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 TIMED = $(HOST_PYTHON) scripts/timed.py
 # ngspice runs at a time; the CPUs that this process may use unless set (make quality WORKERS=4)
 WORKERS ?= $(shell $(HOST_PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
@@ -13,14 +14,14 @@ ifeq ($(MAKELEVEL),0)
 export KUMO_RUN := $(shell date +%s.%N)
 endif
 
-.PHONY: all kit install sizes layout schematics lef extract quality char verilog views pictures limits test signoff check clean
+.PHONY: all kit install sizes layout schematics lef extract quality char verilog wrap route views pictures limits test signoff check clean
 
 # The sizes of the note's decoder, and everything that signoff run signoff/kumo.toml reads
-all: kit install sizes layout schematics lef extract quality char verilog
+all: kit install sizes layout schematics lef extract quality char verilog wrap route
 
 # KIT files and TOOLS that the build reads and calls, checked before anything else
 KIT_PROBLEM = $(shell $(HOST_PYTHON) -m kumo.kit 2>&1)
-TOOLS = $(MAGIC) ngspice signoff
+TOOLS = $(MAGIC) ngspice signoff openroad yosys klayout
 MISSING_TOOLS = $(strip $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool)),,$(tool))))
 NOT_DIGITS = $(subst 0,,$(subst 1,,$(subst 2,,$(subst 3,,$(subst 4,,$(subst 5,,$(subst 6,,$(subst 7,,$(subst 8,,$(subst 9,,$(WORKERS)))))))))))
 WORKERS_OK = $(and $(filter 1,$(words $(WORKERS))),$(if $(NOT_DIGITS),,yes),$(if $(filter 0%,$(WORKERS)),,yes))
@@ -72,12 +73,21 @@ char: extract
 verilog: char
 	$(TIMED) verilog $(PYTHON) -m kumo.netlist --verilog build/verilog --liberty build/lib/kumo_typ_1p20V_25C.lib
 
+# ROUTED BLOCK: our decoders beside a kit-cell decoder, placed and routed by ORFS in build/flow
+wrap: install
+	$(TIMED) wrap $(PYTHON) -m kumo.wrap --out build/wrap/kumo_decoders.v
+
+route: layout wrap
+	$(TIMED) route scripts/route.sh $(WORKERS)
+	$(TIMED) route_report $(PYTHON) -m kumo.wrap --block build/block --report build/results/wrap.csv
+
 # Copy the built views and quality tables over the committed ones after a deliberate change
-views: sizes schematics lef quality char verilog
+views: sizes schematics lef quality char verilog wrap route
 	$(PYTHON) -m kumo.views.commit --built build --to .
 
-pictures: layout
-	$(PYTHON) -m kumo.views.picture build/gds/*.gds --out doc/pictures
+pictures: layout route
+	ln -sf 6_final.gds build/block/kumo_wrap.gds
+	$(PYTHON) -m kumo.views.picture build/gds/*.gds build/block/kumo_wrap.gds --out doc/pictures
 
 # The generator's limit variants through signoff, outside CI
 limits: install

@@ -230,3 +230,18 @@ def test_views_copy_no_sizes_unless_they_were_rebuilt(tmp_path):
     (tmp_path / "build" / "sizes" / "kumo_dec4x16.sizes.toml").write_text("new\n")
     copied = commit(tmp_path / "build", tmp_path / "root", names, sizes=["kumo_dec4x16"])
     assert len(copied) == 4 and (tmp_path / "root" / "spec" / "kumo_dec4x16.sizes.toml").read_text() == "new\n"
+
+
+def test_views_copy_no_routed_files_unless_both_were_rebuilt(tmp_path):
+    names = ["kumo_inv_1"]
+    built_views(tmp_path / "build", names)
+    (tmp_path / "build" / "wrap").mkdir()
+    (tmp_path / "build" / "wrap" / "kumo_decoders.v").write_text("module x; endmodule\n")
+    with pytest.raises(OutputError, match="build/results/wrap.csv"):
+        commit(tmp_path / "build", tmp_path / "root", names, routed=True)
+    assert not (tmp_path / "root").exists()
+    (tmp_path / "build" / "results").mkdir()
+    (tmp_path / "build" / "results" / "wrap.csv").write_text("decoder\n")
+    copied = commit(tmp_path / "build", tmp_path / "root", names, routed=True)
+    assert len(copied) == 5 and (tmp_path / "root" / "doc" / "results" / "wrap.csv").read_text() == "decoder\n"
+    assert (tmp_path / "root" / "flow" / "kumo_wrap" / "kumo_decoders.v").read_text() == "module x; endmodule\n"

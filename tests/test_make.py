@@ -129,7 +129,8 @@ def path_without(tmp_path, *tools):
                                              ("test", ("magic", "signoff"))])
 def test_make_names_a_missing_tool_first(project, tmp_path, target, missing):
     result = make(project, target, PATH=path_without(tmp_path, *missing))
-    line = one_line_error(result, f"tools: {' '.join(missing)} not on PATH; the build calls magic ngspice signoff")
+    line = one_line_error(result, f"tools: {' '.join(missing)} not on PATH; the build calls magic ngspice signoff "
+                                  "openroad yosys klayout")
     assert "kit:" not in line
     assert not (project / ".venv").exists() and not (project / "build" / "gds").exists()
 

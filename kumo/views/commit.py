@@ -13,12 +13,14 @@ VIEWS = (("cells", "cells", ".spice"), ("verilog", "verilog", ".v"), ("lef", "le
 RESULTS = ("results", "doc/results")
 LIBERTY = ("lib", "lib")
 SIZES = ("sizes", "spec")
+ROUTED = (("wrap/kumo_decoders.v", "flow/kumo_wrap/kumo_decoders.v"), ("results/wrap.csv", "doc/results/wrap.csv"))
 
 
-def commit(built, root, names, corners=(), libraries=(), sizes=()):
+def commit(built, root, names, corners=(), libraries=(), sizes=(), routed=False):
     """Copy every built view of `names`, the quality table of each of `corners`, the Liberty of each
-    of `libraries` and the sizes file of each specification in `sizes` over the committed ones, or
-    nothing if any is missing or cannot be written."""
+    of `libraries`, the sizes file of each specification in `sizes` and, with `routed`, the routed
+    block's decoders and report over the committed ones, or nothing if any is missing or cannot be
+    written."""
     pairs = [(pathlib.Path(built, source, name + ending), pathlib.Path(root, target, name + ending))
              for source, target, ending in VIEWS for name in names]
     pairs += [(pathlib.Path(built, SIZES[0], f"{name}.sizes.toml"), pathlib.Path(root, SIZES[1], f"{name}.sizes.toml"))
@@ -28,6 +30,7 @@ def commit(built, root, names, corners=(), libraries=(), sizes=()):
     pairs += [(pathlib.Path(built, RESULTS[0], f"quality_{corner}{ending}"),
                pathlib.Path(root, RESULTS[1], f"quality_{corner}{ending}"))
               for corner in corners for ending in (".csv", ".rst")]
+    pairs += [(pathlib.Path(built, source), pathlib.Path(root, target)) for source, target in (ROUTED if routed else ())]
     missing = [str(source) for source, _ in pairs if not source.is_file() or source.stat().st_size == 0]
     if missing:
         raise OutputError(f"not rebuilt, so nothing was copied: {' '.join(missing)}")
@@ -40,13 +43,13 @@ def commit(built, root, names, corners=(), libraries=(), sizes=()):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog, LEF, Liberty, quality "
-                                                 "tables and sizes over the committed ones.")
+                                                 "tables, sizes and the routed block's decoders and report over the committed ones.")
     parser.add_argument("--built", required=True, help="the build folder")
     parser.add_argument("--to", required=True, help="the project's root")
     args = parser.parse_args(argv)
     try:
         corners = limit_corners(pathlib.Path(args.to) / "signoff" / "kumo.limits.toml")
-        copied = commit(args.built, args.to, list(CELLS), CORNERS, list(corners), ["kumo_dec4x16"])
+        copied = commit(args.built, args.to, list(CELLS), CORNERS, list(corners), ["kumo_dec4x16"], routed=True)
     except (OutputError, ModelError) as error:
         sys.exit(f"views: {error}")
     print(f"views: {len(copied)} files copied")

@@ -1,0 +1,9 @@
+current_design kumo_wrap
+
+set clk_period 2.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_input_delay [expr $clk_period * 0.2] -clock clk [get_ports addr*]
+
+# every wordline leaves on the same load
+set_output_delay [expr $clk_period * 0.2] -clock clk [all_outputs]
+set_load 0.01 [all_outputs]
