@@ -187,3 +187,13 @@ The step doubles the characterisation: ``make char`` took 125 s and 14.8 core-mi
 and 9.1 in the record above, still inside the plan's 15 minutes. The unit tests took 169 s and 3.7
 core-minutes for 719 tests, against 486 tests before the change, and stay over the plan's 1 min.
 The ``signoff`` step took 52 s and 3.9 core-minutes.
+
+Routed block in CI
+------------------
+
+``.ci/run`` on a clean clone of 7f0a80c, on 8 cores, 2026-12-20, passed in 451 s of ``make check``
+and 25.2 core-minutes, and ``signoff run signoff/kumo.toml`` ended in ``SIGNOFF PASS``: ``routed``
+passed 6 of 6 items with the four central cells in the block, beside ``rebuilt`` (22 items), ``arcs``,
+``logic``, ``spec`` and 3 of 3 faults. ORFS on ``flow/kumo_wrap`` took 59.5 s of wall time and 1.3
+core-minutes, against the plan's estimate of 8 minutes, and the OpenSTA report 0.8 s. The unit tests
+took 161 s and 3.5 core-minutes for 746 tests.
