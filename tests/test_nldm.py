@@ -404,3 +404,8 @@ def test_a_worker_count_that_is_no_whole_number_stops_with_one_line(tmp_path, va
     result = characterise_inverter(tmp_path, "--workers", value)
     one_line_error(result, f"nldm: argument --workers: invalid int value: {value!r}")
     assert not (tmp_path / "started").exists() and not (tmp_path / "lib").exists()
+
+
+def test_a_missing_out_stops_with_one_line(tmp_path):
+    result = run_module("kumo.char.nldm", "--runs", str(tmp_path / "runs"), cwd=ROOT)
+    one_line_error(result, "nldm: give --out")

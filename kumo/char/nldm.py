@@ -1,8 +1,6 @@
-import argparse
 import itertools
 import math
 import pathlib
-import shutil
 import sys
 from dataclasses import dataclass
 
@@ -12,7 +10,7 @@ from kumo.char.decks import MeasurementError, Subject
 from kumo.char.extracted import NetlistError, evaluate, lef_area, read_netlist, state_name
 from kumo.char.fo4 import Timing, check_fo4, fo4_run, mean, pin_capacitance
 from kumo.char.leakage import leakage_figures, leakage_run
-from kumo.char.runner import PROGRAM, Pool, Run, RunError, lasting_words
+from kumo.char.runner import Pool, Run, RunError, bench_parser, lasting_words, parsed
 from kumo.files import OutputError, Outputs, folder, write_whole
 from kumo.topology import CELLS
 
@@ -338,30 +336,19 @@ def provenance(argv):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Characterise the slices on their extracted netlists into one "
-                                                 "Liberty library for each corner.", allow_abbrev=False,
-                                     exit_on_error=False)
-    parser.add_argument("--out", required=True, help="folder of kumo_CORNER.lib")
+    parser = bench_parser("Characterise the slices on their extracted netlists into one Liberty library for "
+                          "each corner.", "build/char/nldm")
+    parser.add_argument("--out", help="folder of kumo_CORNER.lib")
     parser.add_argument("--corners", nargs="+", help="corners of the limits file (default: all)")
     parser.add_argument("--cells", nargs="+", help=f"cells of the topology table (default: all {len(CELLS)})")
-    parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--lef", default="lef", help="folder of our cells' LEF, for the areas")
-    parser.add_argument("--limits", default=str(models.LIMITS), help="TOML file with the [[corner]] tables")
-    parser.add_argument("--runs", default="build/char/nldm", help="folder of the worker folders")
-    parser.add_argument("--workers", type=int,
-                        help="ngspice runs at a time (default: one for each CPU that this process may run on)")
     argv = sys.argv[1:] if argv is None else list(argv)
-    try:
-        args = parser.parse_args(argv)
-    except argparse.ArgumentError as error:
-        fail(error)
-    if args.workers is not None and args.workers < 1:
-        fail(f"--workers must be at least 1, not {args.workers}")
+    args = parsed(parser, argv, fail)
+    if not args.out:
+        fail("give --out")
     unknown = [name for name in args.cells or () if name not in CELLS]
     if unknown:
         fail(f"{' '.join(unknown)}: not in the topology table ({', '.join(CELLS)})")
-    if shutil.which(PROGRAM) is None:
-        fail(f"{PROGRAM} is not on PATH")
 
     try:
         known = models.corners(args.limits)

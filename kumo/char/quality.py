@@ -1,8 +1,6 @@
-import argparse
 import math
 import os
 import pathlib
-import shutil
 import sys
 from dataclasses import dataclass
 
@@ -12,7 +10,7 @@ from kumo.char.decks import MeasurementError, Subject
 from kumo.char.extracted import KIT_OF, NetlistError, lef_area, read_netlist
 from kumo.char.fo4 import Timing, check_fo4, fo4_run, mean, pin_capacitance
 from kumo.char.leakage import leakage_figures, leakage_run
-from kumo.char.runner import PROGRAM, Pool, RunError, lasting_words
+from kumo.char.runner import Pool, RunError, bench_parser, lasting_words, parsed
 from kumo.files import OutputError, Outputs, folder, write_whole
 from kumo.topology import CELLS
 
@@ -316,34 +314,22 @@ def run_table(args, argv, options):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure pin capacitance, wiring, FO4 delay, leakage and area "
-                                                 "of cells on their extracted netlists.", allow_abbrev=False,
-                                     exit_on_error=False)
-    parser.add_argument("--corners", nargs="+", help=f"corners of the limits file to measure at (default: {' '.join(CORNERS)})")
+    parser = bench_parser("Measure pin capacitance, wiring, FO4 delay, leakage and area of cells on their "
+                          "extracted netlists.", "build/char/quality")
+    parser.add_argument("--corners", nargs="+",
+                        help=f"corners of the limits file to measure at (default: {' '.join(CORNERS)})")
     parser.add_argument("--out", help="folder of quality_CORNER.csv")
     parser.add_argument("--cells", nargs="+", help="cells (default: ours and their kit counterparts)")
     parser.add_argument("--bench", metavar="CELL", help="run as signoff's command bench for our CELL")
     parser.add_argument("--kit", metavar="CELL", help="with --bench: the kit cell that CELL is compared with")
-    parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--lef", default="lef", help="folder of our cells' LEF")
-    parser.add_argument("--limits", default=str(models.LIMITS), help="TOML file with the [[corner]] tables")
-    parser.add_argument("--runs", default="build/char/quality", help="folder of the worker folders")
-    parser.add_argument("--workers", type=int,
-                        help="ngspice runs at a time (default: one for each CPU that this process may run on)")
     argv = sys.argv[1:] if argv is None else list(argv)
-    try:
-        args = parser.parse_args(argv)
-    except argparse.ArgumentError as error:
-        fail(error)
+    args = parsed(parser, argv, fail)
     if args.bench:
         if not args.kit or args.corners or args.out or args.cells:
             fail("--bench takes --kit, and no --corners, --out or --cells")
     elif not args.out or args.kit:
         fail("give --out, or --bench with --kit")
-    if args.workers is not None and args.workers < 1:
-        fail(f"--workers must be at least 1, not {args.workers}")
-    if shutil.which(PROGRAM) is None:
-        fail(f"{PROGRAM} is not on PATH")
 
     try:
         options = {"workers": args.workers, "init": models.osdi_lines(), "step": "quality"}

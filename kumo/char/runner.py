@@ -1,3 +1,4 @@
+import argparse
 import concurrent.futures
 import math
 import os
@@ -5,6 +6,7 @@ import pathlib
 import queue
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import threading
@@ -406,3 +408,29 @@ class Pool:
                         other.cancel()
                     raise future.exception()
             return [future.result() for future in futures]
+
+
+# COMMAND LINES of the benches
+def bench_parser(description, runs):
+    """A parser with the options that every bench takes; an error is one line, not argparse's usage."""
+    from kumo.char.models import LIMITS       # models imports this module
+    parser = argparse.ArgumentParser(description=description, allow_abbrev=False, exit_on_error=False)
+    parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--limits", default=str(LIMITS), help="TOML file with the [[corner]] tables")
+    parser.add_argument("--runs", default=runs, help="folder of the worker folders")
+    parser.add_argument("--workers", type=int,
+                        help="ngspice runs at a time (default: one for each CPU that this process may run on)")
+    return parser
+
+
+def parsed(parser, argv, fail):
+    """The arguments, or one line through `fail` for a bad option, a bad worker count or no ngspice."""
+    try:
+        args = parser.parse_args(argv)
+    except argparse.ArgumentError as error:
+        fail(error)
+    if args.workers is not None and args.workers < 1:
+        fail(f"--workers must be at least 1, not {args.workers}")
+    if shutil.which(PROGRAM) is None:
+        fail(f"{PROGRAM} is not on PATH")
+    return args
