@@ -14,10 +14,10 @@ ifeq ($(MAKELEVEL),0)
 export KUMO_RUN := $(shell date +%s.%N)
 endif
 
-.PHONY: all kit install sizes layout schematics lef extract quality char verilog wrap route views pictures limits test signoff check clean
+.PHONY: all kit install sizes layout schematics lef extract quality char verilog study wrap route views pictures limits test signoff check clean
 
 # The sizes of the note's decoder, and everything that signoff run signoff/kumo.toml reads
-all: kit install sizes layout schematics lef extract quality char verilog wrap route
+all: kit install sizes layout schematics lef extract quality char verilog study wrap route
 
 # KIT files and TOOLS that the build reads and calls, checked before anything else
 KIT_PROBLEM = $(shell $(HOST_PYTHON) -m kumo.kit 2>&1)
@@ -73,6 +73,15 @@ char: extract
 verilog: char
 	$(TIMED) verilog $(PYTHON) -m kumo.netlist --verilog build/verilog --liberty build/lib/kumo_typ_1p20V_25C.lib
 
+# STUDY of logical effort: g and p fitted on chains of extracted cells, tau from a ring oscillator, at every
+# corner, the plots of the fits, and the macro's sizes under the measured tables beside the note's
+study: extract
+	$(TIMED) study $(PYTHON) -m kumo.char.logical --out build/results --workers $(WORKERS)
+	$(TIMED) study_plots $(PYTHON) -m kumo.views.plot build/results/effort_delays_*.csv --out build/plots
+	$(TIMED) study_sizes $(PYTHON) -m kumo.sizer --spec spec/kumo_dec4x16.toml --beside note \
+	  build/results/effort_typ_1p20V_25C.csv build/results/effort_slow_1p08V_125C.csv \
+	  build/results/effort_typ_0p60V_25C.csv build/results/effort_slow_0p54V_m40C.csv
+
 # ROUTED BLOCK: our decoders beside a kit-cell decoder, placed and routed by ORFS in build/flow
 wrap: install
 	$(TIMED) wrap $(PYTHON) -m kumo.wrap --out build/wrap/kumo_decoders.v
@@ -82,7 +91,7 @@ route: layout wrap
 	$(TIMED) route_report $(PYTHON) -m kumo.wrap --block build/block --report build/results/wrap.csv
 
 # Copy the built views and quality tables over the committed ones after a deliberate change
-views: sizes schematics lef quality char verilog wrap route
+views: sizes schematics lef quality char verilog study wrap route
 	$(PYTHON) -m kumo.views.commit --built build --to .
 
 pictures: layout route

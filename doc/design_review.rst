@@ -101,7 +101,8 @@ the end, with their source.
      - medium
      - g = slope / tau and p = intercept / tau in the ring's tau; the catalogue comparison uses
        g / g_inv. A test checks the inverter's own FO4 delay within 2%.
-     - not built yet: ``study:R6_fits``
+     - ``tests/test_logical.py``, predictor against the quality bench's FO4; a listed miss at 7.1%
+       (``study:fo4_predictor``), since that bench drives the cell with a sharper edge than a chain
    * - 11
      - Issue 9, case 1: only ``kumo_tap`` breaks the top rail, so the logic's VDDV rail reaches the
        macro's right edge and the header's VDD rail its left edge. A kit cell placed against a side

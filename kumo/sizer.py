@@ -3,7 +3,7 @@ import math
 import pathlib
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from fractions import Fraction
 
 from kumo import effort, topology
@@ -286,6 +286,38 @@ def report(spec, results):
     return "\n".join(lines) + "\n"
 
 
+def beside(spec, names):
+    """The drives of the specification's design on its latest path under other tables, beside its own."""
+    tables = [spec.table]
+    for name in names:
+        try:
+            table = effort.table_named(name)
+        except EffortError as error:
+            raise SpecError(f"--beside: {error}") from None
+        absent = sorted({stage.gate for stage in spec.design.stages} - set(table.rows))
+        if absent:
+            raise SpecError(f"--beside: {table.name} has no g and p for {', '.join(absent)}")
+        tables.append(table)
+    results = []
+    for table in tables:
+        other = replace(spec, table=table)
+        try:
+            sizing = sized(spec.design, table, other.load, other.input_limit, other.lags())
+        except EffortError as error:
+            raise SpecError(f"--beside: {table.name}: {error}") from None
+        results.append(sizing)
+    labels = [pathlib.Path(table.name).name for table in tables]
+    width = max(12, *(len(label) + 2 for label in labels))
+    lines = [f"{spec.design.name} under each table, drive of the latest path's gates in times the unit cell:",
+             f"{'stage':<6}{'gate':<7}" + "".join(f"{label:>{width}}" for label in labels)]
+    for number, stage in enumerate(spec.design.stages, 1):
+        drives = [sizing.critical.steps[number - 1][0].drive / effort.UNIT_INPUT for sizing in results]
+        lines.append(f"{number:<6}{stage.gate:<7}" + "".join(f"{shown(drive):>{width}}" for drive in drives))
+    lines.append(f"{'D (tau)':<13}" + "".join(f"{shown(sizing.delay):>{width}}" for sizing in results))
+    lines.append(f"{'latest bit':<13}" + "".join(f"{'a' + str(sizing.critical.bit):>{width}}" for sizing in results))
+    return "\n".join(lines) + "\n"
+
+
 # SIZES FILE for the tiler
 def toml_value(value):
     if isinstance(value, bool):
@@ -342,6 +374,8 @@ def main(argv=None):
                                                  "eight designs.", allow_abbrev=False)
     parser.add_argument("--spec", help="TOML specification (default: the note's example)")
     parser.add_argument("--out", help="folder of NAME.sizes.toml, the sizes of the specification's design")
+    parser.add_argument("--beside", nargs="+", metavar="TABLE",
+                        help="tables (note, topology or a CSV) whose sizes of the design are printed beside its own")
     args = parser.parse_args(argv)
     try:
         spec = read_spec(args.spec) if args.spec else spec_of(NOTE, "note")
@@ -351,6 +385,8 @@ def main(argv=None):
                 target = outputs.target(outputs.folder(args.out, "--out") / f"{spec.name}.sizes.toml")
             results = size_all(spec)
             text = report(spec, results)
+            if args.beside:
+                text += "\n" + beside(spec, args.beside)
             if target:
                 chosen = next(result for result in results if result.design == spec.design)
                 command = "python -m kumo.sizer" + (f" --spec {args.spec}" if args.spec else "")

@@ -245,3 +245,20 @@ def test_views_copy_no_routed_files_unless_both_were_rebuilt(tmp_path):
     copied = commit(tmp_path / "build", tmp_path / "root", names, routed=True)
     assert len(copied) == 5 and (tmp_path / "root" / "doc" / "results" / "wrap.csv").read_text() == "decoder\n"
     assert (tmp_path / "root" / "flow" / "kumo_wrap" / "kumo_decoders.v").read_text() == "module x; endmodule\n"
+
+
+def test_views_copy_no_study_unless_every_table_was_rebuilt(tmp_path):
+    names = ["kumo_inv_1"]
+    built_views(tmp_path / "build", names)
+    results, plots = tmp_path / "build" / "results", tmp_path / "build" / "plots"
+    results.mkdir()
+    plots.mkdir()
+    for name in ("effort_typ_1p20V_25C.csv", "effort_kit_typ_1p20V_25C.csv", "effort_delays_typ_1p20V_25C.csv"):
+        (results / name).write_text("gate\n")
+    (plots / "effort_typ_1p20V_25C.svg").write_text("<svg/>\n")
+    with pytest.raises(OutputError, match="build/results/effort_tau.csv"):
+        commit(tmp_path / "build", tmp_path / "root", names, study=["typ_1p20V_25C"])
+    assert not (tmp_path / "root").exists()
+    (results / "effort_tau.csv").write_text("corner\n")
+    copied = commit(tmp_path / "build", tmp_path / "root", names, study=["typ_1p20V_25C"])
+    assert len(copied) == 3 + 5 and (tmp_path / "root" / "doc" / "pictures" / "effort_typ_1p20V_25C.svg").is_file()

@@ -197,3 +197,26 @@ def test_narrow_devices_are_clamped():
     assert first.clamped()
     inverter = first.sizing.gates[1]
     assert not any(device["clamped"] for device in sizer.folded(inverter).values())
+
+
+# SIZES BESIDE other tables
+def test_sizes_are_printed_beside_other_tables(tmp_path):
+    result = run(tmp_path, "--spec", "spec/kumo_dec4x16.toml", "--beside", "note", str(SPECS / "measured.csv"))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.split("INV;NAND4;INV under each table")[1].splitlines()
+    assert lines[1].split() == ["stage", "gate", "topology", "note", "measured.csv"]
+    # the macro's own column is the sizes file's: buffer 3.33, NAND4 1.46 and z = 20.5 units, 6.84 times the unit
+    assert [line.split()[2] for line in lines[2:5]] == ["3.33", "1.46", "6.84"]
+    assert lines[2].split()[3] == "3.33" and lines[5].split()[:2] == ["D", "(tau)"]
+    assert lines[6].split()[2:] == ["a3", "a3", "a3"]
+
+
+@pytest.mark.parametrize("table, words", [
+    ("absent.csv", "--beside: table absent.csv: cannot read it"),
+    (str(SPECS / "no_nand4.csv"), "no_nand4.csv has no g and p for nand4"),
+    (str(SPECS / "garbled_g.csv"), "'2.8x' is not a number"),
+])
+def test_a_bad_table_beside_is_refused(tmp_path, table, words):
+    result = run(tmp_path, "--spec", "spec/kumo_dec4x16.toml", "--beside", table)
+    one_line_error(result, "sizer: ", words)
+    assert result.stdout == ""

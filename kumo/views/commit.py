@@ -13,14 +13,15 @@ VIEWS = (("cells", "cells", ".spice"), ("verilog", "verilog", ".v"), ("lef", "le
 RESULTS = ("results", "doc/results")
 LIBERTY = ("lib", "lib")
 SIZES = ("sizes", "spec")
+STUDY = ("effort_{corner}.csv", "effort_kit_{corner}.csv", "effort_delays_{corner}.csv")
 ROUTED = (("wrap/kumo_decoders.v", "flow/kumo_wrap/kumo_decoders.v"), ("results/wrap.csv", "doc/results/wrap.csv"))
 
 
-def commit(built, root, names, corners=(), libraries=(), sizes=(), routed=False):
+def commit(built, root, names, corners=(), libraries=(), sizes=(), routed=False, study=()):
     """Copy every built view of `names`, the quality table of each of `corners`, the Liberty of each
-    of `libraries`, the sizes file of each specification in `sizes` and, with `routed`, the routed
-    block's decoders and report over the committed ones, or nothing if any is missing or cannot be
-    written."""
+    of `libraries`, the sizes file of each specification in `sizes`, with `routed` the routed block's
+    decoders and report, and the effort tables and plot of each corner of `study` with the tau table,
+    over the committed ones, or nothing if any is missing or cannot be written."""
     pairs = [(pathlib.Path(built, source, name + ending), pathlib.Path(root, target, name + ending))
              for source, target, ending in VIEWS for name in names]
     pairs += [(pathlib.Path(built, SIZES[0], f"{name}.sizes.toml"), pathlib.Path(root, SIZES[1], f"{name}.sizes.toml"))
@@ -31,6 +32,13 @@ def commit(built, root, names, corners=(), libraries=(), sizes=(), routed=False)
                pathlib.Path(root, RESULTS[1], f"quality_{corner}{ending}"))
               for corner in corners for ending in (".csv", ".rst")]
     pairs += [(pathlib.Path(built, source), pathlib.Path(root, target)) for source, target in (ROUTED if routed else ())]
+    pairs += [(pathlib.Path(built, RESULTS[0], name.format(corner=corner)),
+               pathlib.Path(root, RESULTS[1], name.format(corner=corner))) for corner in study for name in STUDY]
+    pairs += [(pathlib.Path(built, "plots", f"effort_{corner}.svg"),
+               pathlib.Path(root, "doc", "pictures", f"effort_{corner}.svg")) for corner in study]
+    if study:
+        pairs.append((pathlib.Path(built, RESULTS[0], "effort_tau.csv"),
+                      pathlib.Path(root, RESULTS[1], "effort_tau.csv")))
     missing = [str(source) for source, _ in pairs if not source.is_file() or source.stat().st_size == 0]
     if missing:
         raise OutputError(f"not rebuilt, so nothing was copied: {' '.join(missing)}")
@@ -43,13 +51,15 @@ def commit(built, root, names, corners=(), libraries=(), sizes=(), routed=False)
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Copy the built schematics, Verilog, LEF, Liberty, quality "
-                                                 "tables, sizes and the routed block's decoders and report over the committed ones.")
+                                                 "tables, sizes, the routed block's decoders and report, and the "
+                                                 "effort tables and plots over the committed ones.")
     parser.add_argument("--built", required=True, help="the build folder")
     parser.add_argument("--to", required=True, help="the project's root")
     args = parser.parse_args(argv)
     try:
         corners = limit_corners(pathlib.Path(args.to) / "signoff" / "kumo.limits.toml")
-        copied = commit(args.built, args.to, list(CELLS), CORNERS, list(corners), ["kumo_dec4x16"], routed=True)
+        copied = commit(args.built, args.to, list(CELLS), CORNERS, list(corners), ["kumo_dec4x16"], routed=True,
+                        study=list(corners))
     except (OutputError, ModelError) as error:
         sys.exit(f"views: {error}")
     print(f"views: {len(copied)} files copied")
