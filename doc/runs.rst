@@ -197,3 +197,12 @@ passed 6 of 6 items with the four central cells in the block, beside ``rebuilt``
 ``logic``, ``spec`` and 3 of 3 faults. ORFS on ``flow/kumo_wrap`` took 59.5 s of wall time and 1.3
 core-minutes, against the plan's estimate of 8 minutes, and the OpenSTA report 0.8 s. The unit tests
 took 161 s and 3.5 core-minutes for 746 tests.
+
+Logical-effort study in CI
+--------------------------
+
+``.ci/run`` on a clean clone of 7a70bd0, on 8 cores, 2026-12-21, passed in 560 s of ``make check``
+and 35.8 core-minutes, with ``SIGNOFF PASS`` and ``rebuilt`` holding the effort tables and their plots
+(39 items). ``make study`` took 69.7 s of wall time and 8.8 core-minutes for the fits and the rings at
+four corners, against the plan's 8 minutes for fits, ring and the eight designs together. The unit
+tests took 188 s and 4.0 core-minutes for 813 tests and one listed miss (``study:fo4_predictor``).

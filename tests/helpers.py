@@ -5,6 +5,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+EXTRACTED = ROOT / "build" / "extracted"
 
 
 def run_module(module, *arguments, cwd, **environment):
@@ -40,3 +41,10 @@ def marking_ngspice(tmp_path):
     program.write_text(f"#!/bin/sh\ntouch {tmp_path / 'started'}\necho 'Error: no simulation here'\nexit 1\n")
     program.chmod(0o755)
     return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def extracted(cell):
+    """The netlist that signoff extract wrote for a cell in the project's build; the test fails without it."""
+    path = EXTRACTED / f"{cell}.spice"
+    assert path.is_file(), f"no {path}: make extract writes it"
+    return path

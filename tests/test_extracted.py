@@ -13,7 +13,7 @@ NAND = Cell("wired", "stack", ("A", "B"), "~(A & B)", pull_down=(), pull_up=())
 
 # LINES THAT SIGNOFF EXTRACT WRITES
 def test_a_magic_extraction_reads_whole():
-    netlist = read_netlist(CHAR / "magic" / "kumo_nand2_1.spice", "kumo_nand2_1")
+    netlist = read_netlist(ROOT / "tests" / "fixtures" / "signoff_extract" / "kumo_nand2_1.spice", "kumo_nand2_1")
     kinds = [element.name[0] for element in netlist.elements]
     assert (kinds.count("X"), kinds.count("R"), kinds.count("C")) == (4, 15, 22)
     assert len(netlist.body) == len(netlist.elements)

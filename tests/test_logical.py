@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from helpers import CASES, ROOT, marking_ngspice, one_line_error, run_module
+from helpers import CASES, EXTRACTED, ROOT, extracted, marking_ngspice, one_line_error, run_module
 from kumo import effort
 from kumo.char import logical, models
 from kumo.char.decks import MeasurementError
@@ -17,7 +17,6 @@ from kumo.char.logical import (RESIDUAL_LIMIT, RING_STAGES, Bench, Chain, Fit, L
 from kumo.char.runner import Pool, Run, RunError, figures
 
 LOGICAL = CASES / "logical"
-EXTRACTED = LOGICAL / "extracted"
 TYPICAL = "typ_1p20V_25C"
 FANOUTS = logical.FANOUTS
 QUALITY = ROOT / "doc" / "results" / f"quality_{TYPICAL}.csv"
@@ -91,7 +90,7 @@ def test_a_line_needs_two_fanouts():
 
 # CHAIN FIGURES
 def chain(cell="kumo_nand2_1", pin="B"):
-    return Chain(read_netlist(EXTRACTED / f"{cell}.spice", cell), pin, typical_corner(), LOGICAL / "header.spice")
+    return Chain(read_netlist(extracted(cell), cell), pin, typical_corner(), LOGICAL / "header.spice")
 
 
 def chain_log(vdd=1.2, **changed):
@@ -321,7 +320,7 @@ def measured(tmp_path_factory):
     corner = typical_corner()
     header = folder / "header.spice"
     header.write_text(models.header(corner))
-    inverter = read_netlist(EXTRACTED / "kumo_inv_1.spice", "kumo_inv_1")
+    inverter = read_netlist(extracted("kumo_inv_1"), "kumo_inv_1")
     pool = Pool(folder / "runs", workers=2, init=models.osdi_lines(), out=io.StringIO())
     fits, rings = logical.measure([Chain(inverter, "A", corner, header)], [Bench(corner, header, inverter)], pool)
     return fits[0].check(), rings[TYPICAL], pool, header
@@ -356,7 +355,7 @@ def test_the_fit_predicts_the_fo4_of_the_quality_bench(measured):
 
 def test_copies_as_one_instance_match_them_one_by_one(measured):
     _, _, pool, header = measured
-    inverter = read_netlist(EXTRACTED / "kumo_inv_1.spice", "kumo_inv_1")
+    inverter = read_netlist(extracted("kumo_inv_1"), "kumo_inv_1")
     window = Window(50e-12, 50e-12, 1e-9, 2.5e-12)
     found = []
     for name, place in (("merged", copies), ("separate", one_by_one)):

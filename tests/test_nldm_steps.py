@@ -1,6 +1,6 @@
 import pytest
 
-from helpers import CASES, ROOT
+from helpers import CASES, ROOT, extracted
 from kumo.char import models, nldm
 from kumo.char.extracted import read_netlist
 from kumo.char.nldm import EDGES, RAMP_SHARE, Grid, Window, arcs_of, table_deck
@@ -50,7 +50,7 @@ def test_a_fast_ramp_into_a_heavy_load_matches_a_converged_run(tmp_path, pool, m
     corner = models.corners(ROOT / models.LIMITS)[CORNER]
     header = tmp_path / "header.spice"
     header.write_text(models.header(corner))
-    netlist = read_netlist(CASES / "char" / "extracted" / "kumo_nand4f_1.spice", "kumo_nand4f_1")
+    netlist = read_netlist(extracted("kumo_nand4f_1"), "kumo_nand4f_1")
     arc = arcs_of(netlist)[0]
     grid = Grid(UNIT, UNIT_LOAD, (FASTEST,), (70e-15,))
     own, expected = table_deck(netlist, arc, arc.sides[0], corner.vdd, header, grid)
