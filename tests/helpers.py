@@ -33,14 +33,19 @@ def make(project, *targets, **environment):
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
-def marking_ngspice(tmp_path):
-    """A PATH whose ngspice leaves a mark and fails, so that a test sees whether any run started."""
-    folder = tmp_path / "marking"
+def stand_in_ngspice(folder, script):
+    """A PATH whose ngspice is the shell `script`, in `folder`."""
     folder.mkdir()
     program = folder / "ngspice"
-    program.write_text(f"#!/bin/sh\ntouch {tmp_path / 'started'}\necho 'Error: no simulation here'\nexit 1\n")
+    program.write_text(f"#!/bin/sh\n{script}")
     program.chmod(0o755)
     return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def marking_ngspice(tmp_path):
+    """A PATH whose ngspice leaves a mark and fails, so that a test sees whether any run started."""
+    return stand_in_ngspice(tmp_path / "marking",
+                            f"touch {tmp_path / 'started'}\necho 'Error: no simulation here'\nexit 1\n")
 
 
 def extracted(cell):

@@ -6,7 +6,8 @@ import sys
 
 import pytest
 
-from helpers import CASES, EXTRACTED, ROOT, extracted, marking_ngspice, one_line_error, run_module
+from helpers import (CASES, EXTRACTED, ROOT, extracted, marking_ngspice, one_line_error, run_module,
+                     stand_in_ngspice)
 from kumo import effort
 from kumo.char import logical, models
 from kumo.char.decks import MeasurementError
@@ -204,12 +205,7 @@ def test_a_table_needs_its_inverter():
 
 # COMMAND LINE with a stand-in for ngspice
 def fake_ngspice(tmp_path):
-    folder = tmp_path / "fake"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text(f'#!/bin/sh\nexec {sys.executable} {LOGICAL / "fake_ngspice.py"} "$@"\n')
-    program.chmod(0o755)
-    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+    return stand_in_ngspice(tmp_path / "fake", f'exec {sys.executable} {LOGICAL / "fake_ngspice.py"} "$@"\n')
 
 
 def command(tmp_path, *extra, **environment):
