@@ -1,6 +1,7 @@
 import argparse
 import csv
 import io
+import math
 import os
 import pathlib
 import re
@@ -105,7 +106,7 @@ def netlist(module, design_name, nor_words=()):
              f"  output [{WORDS - 1}:0] wl;", ""]
     driven = {word_net: f"wl[{word}]" for word, word_net in enumerate(words)}
     wires = sorted({net for instance in instances.values() for _, net in instance.pins
-                    if net not in driven and not net.startswith("a")})
+                    if net not in driven and not net.startswith(("a[", "a_n["))})
     lines += [f"  wire {net};" for net in wires] + [""]
     for instance in sorted(instances.values(), key=lambda item: item.name):
         connections = ", ".join(f".{pin}({driven.get(net, net)})" for pin, net in instance.pins)
@@ -185,7 +186,7 @@ def read_figures(log, corner):
             values = [float(value) for value in match.group(4, 5, 6, 8)]
         except ValueError:
             raise WrapError(f"cannot read the report line {line.strip()!r}") from None
-        if not all(value > 0 and value == value and value != float("inf") for value in values):
+        if not all(math.isfinite(value) and value > 0 for value in values):
             raise WrapError(f"a figure of {match.group(2)} at {corner} is not a positive number: {line.strip()!r}")
         if match.group(2) in found:
             raise WrapError(f"{match.group(2)} is reported twice at {corner}")

@@ -21,6 +21,7 @@ fi
 
 # the stage table that ORFS prints last
 awk '/^Log / { table = "" } { table = table $0 "\n" } END { printf "%s", table }' build/flow/flow.log
-cp build/flow/results/ihp-sg13g2/kumo_wrap/base/6_final.odb build/flow/results/ihp-sg13g2/kumo_wrap/base/6_final.gds \
-   build/flow/results/ihp-sg13g2/kumo_wrap/base/6_final.v build/flow/results/ihp-sg13g2/kumo_wrap/base/6_final.sdc \
-   build/flow/results/ihp-sg13g2/kumo_wrap/base/6_final.spef build/block/ || exit 1
+results=build/flow/results/ihp-sg13g2/kumo_wrap/base
+for ending in odb gds v sdc spef; do
+    cp "$results/6_final.$ending" build/block/ || exit 1
+done

@@ -360,8 +360,8 @@ def measure(chains, benches, pool):
     those sizes the timebase of the ring and of every other chain. The longest runs go first.
     """
     inverters = [Chain(bench.inverter, bench.inverter.inputs[0], bench.corner, bench.header) for bench in benches]
-    others = [chain for chain in chains if (chain.cell, chain.pin, chain.corner.name)
-              not in {(own.cell, own.pin, own.corner.name) for own in inverters}]
+    taken = {own.label for own in inverters}
+    others = [chain for chain in chains if chain.label not in taken]
     total = 3 * len(benches) + len(others)
 
     probes = pool.run([probe_run(bench) for bench in benches], total=total)
