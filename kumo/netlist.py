@@ -23,18 +23,21 @@ def spice(cell, widths=None, name=None):
 
 
 def verilog(cell, name=None, timing=None):
-    """The functional model; `timing` adds a specify block: (source, {input: (rise_ns, fall_ns)})."""
+    """The functional model; `timing` adds a specify block: (source, {input: (rise_ns, fall_ns)}). A cell
+    whose function reads no input, such as the wordline load, has no path and takes none."""
     name = name or cell.name
     ports = [pin for pin in cell.pins if pin[2] == "signal"]
     outputs = [pin for pin, direction, _ in ports if direction == "output"]
     inputs = [pin for pin, direction, _ in ports if direction == "input"]
     lines = [f"// {name}: written by kumo.netlist from kumo/topology.py"]
     specify = []
+    if not cell.logic_inputs:
+        timing = None
     if timing is not None:
         source, delays = timing
         lines.append(f"// Path delays from {source}.")
         specify = ["  specify", *(f"    ({pin} => {cell.output}) = ({delays[pin][0]:.4f}, {delays[pin][1]:.4f});"
-                                  for pin in inputs), "  endspecify"]
+                                  for pin in cell.logic_inputs), "  endspecify"]
     return "\n".join([
         *lines,
         "`timescale 1ns/100fs" if timing is not None else "`timescale 1ns/10ps",
@@ -42,7 +45,7 @@ def verilog(cell, name=None, timing=None):
         f"module {name} ({', '.join(outputs + inputs)});",
         *[f"  output {pin};" for pin in outputs],
         *[f"  input {pin};" for pin in inputs],
-        f"  assign {cell.output} = {cell.function};",
+        *([f"  assign {cell.output} = {cell.function};"] if cell.output_port else []),
         *specify,
         "endmodule",
         "`endcelldefine",
@@ -79,7 +82,8 @@ def liberty_timing(path, cells, point=SPECIFY_POINT):
     found = {}
     for cell in cells:
         delays = {}
-        for pin in cell.inputs:
+        liberty.group(library, "cell", cell.name, path)
+        for pin in cell.logic_inputs:
             pair = liberty.delay_at(library, cell.name, cell.output, pin, slew_index, load_index, path)
             delays[pin] = tuple(
                 specify_delay(value, ceiling_ns, f"{liberty.table_where(path, cell.name, cell.output, pin, kind)} "

@@ -1,4 +1,7 @@
 import math
+import pathlib
+import re
+import tomllib
 from dataclasses import dataclass
 
 UNIT_UM = 0.48         # one unit of width: the unit nMOS; the unit inverter's pMOS is 2 units
@@ -7,6 +10,10 @@ MIN_FINGER_NM = 300
 MAX_DEVICE_NM = 24000    # 50 units; the widest device that the plan foresees is the driver's pMOS, 5.75 um
 GRID_NM = 5
 ROW_NM = {"n": 960, "p": 1240}      # widest finger that each device row of the template holds
+MACRO_SIZES = pathlib.Path(__file__).resolve().parents[1] / "spec" / "kumo_dec4x16.sizes.toml"
+# Two fingers of the widest nMOS that the row holds, 4% under the plan's 2.0 um for standby entry at the
+# cold corner; a third finger would cost the driver a gate column beyond its pMOS-only ones.
+CLAMP_UM = 1.92
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 POLARITY = {"n": "nMOS", "p": "pMOS"}
@@ -26,12 +33,20 @@ class Cell:
     pull_up: tuple                    # parallel branches from Y to VDD
     output: str = "Y"
     input_tracks: int = 1             # adjacent Metal2 tracks on which each input offers a Via1 landing
+    output_port: bool = True          # False: the output is an inner node
+    default_um: tuple = ()            # (device, width in um) in place of the units
 
     @property
     def pins(self):
         """(name, direction, use) of every port, in port order."""
-        return (*((name, "input", "signal") for name in self.inputs), (self.output, "output", "signal"),
+        output = ((self.output, "output", "signal"),) if self.output_port else ()
+        return (*((name, "input", "signal") for name in self.inputs), *output,
                 ("VDD", "inout", "power"), ("VSS", "inout", "ground"))
+
+    @property
+    def logic_inputs(self):
+        """Inputs that the function reads; the clamp's SLEEP and the load's WL have no arc."""
+        return tuple(name for name in self.inputs if re.search(rf"\b{name}\b", self.function))
 
     @property
     def ports(self):
@@ -53,6 +68,34 @@ class Cell:
         return found
 
 
+def is_number(value):
+    """An int or float that is neither a bool, NaN nor infinite."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def driver_widths(path=MACRO_SIZES):
+    """Width in um of each device of the last stage of a sizes file, the wordline driver."""
+    try:
+        with open(path, "rb") as handle:
+            gates = tomllib.load(handle)["gate"]
+        last = max(gates, key=lambda gate: gate["stage"])
+        widths = {key: float(device["width_um"]) for key, device in last["devices"].items()}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise TopologyError(f"{path}: no driver widths in the sizes file ({error})") from None
+    if sorted(widths) != ["nA", "pA"] or not all(is_number(value) and value > 0 for value in widths.values()):
+        raise TopologyError(f"{path}: the last stage must be an inverter with widths nA and pA in um, "
+                            f"found {widths}")
+    return widths
+
+
+def wordline_driver(path=MACRO_SIZES):
+    widths = {**driver_widths(path), "nSLEEP": CLAMP_UM}
+    return Cell("kumo_wldrv", "inverter", ("A", "SLEEP"), "~A",
+                pull_down=((("A", widths["nA"] / UNIT_UM),), (("SLEEP", CLAMP_UM / UNIT_UM),)),
+                pull_up=((("A", widths["pA"] / UNIT_UM),),),
+                output="WL", default_um=tuple(sorted(widths.items())))
+
+
 CELLS = {
     cell.name: cell for cell in (
         Cell("kumo_inv_1", "inverter", ("A",), "~A",
@@ -70,6 +113,13 @@ CELLS = {
         Cell("kumo_nor2_1", "stack", ("A", "B"), "~(A | B)",
              pull_down=((("A", 1),), (("B", 1),)),
              pull_up=((("B", 4), ("A", 4)),)),
+        wordline_driver(),
+        # the unit inverter's devices with their drains joined and left open, so that the load shows
+        # the gate-drain overlap as kumo_inv_1's input does
+        Cell("kumo_wlload", "inverter", ("WL",), "",
+             pull_down=((("WL", 1),),),
+             pull_up=((("WL", 2),),),
+             output="X", output_port=False),
     )
 }
 
@@ -89,11 +139,6 @@ class Device:
     source: str
     bulk: str
     width_um: float
-
-
-def is_number(value):
-    """An int or float that is neither a bool, NaN nor infinite."""
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 # WIDTHS in um, one per device, as the PCells and the netlist generator take them
@@ -121,7 +166,7 @@ def parse_widths(items, name):
 def sizes(cell, widths=None):
     """Width in nm of every device: the table's units unless `widths` (um) says otherwise."""
     units = cell.units()
-    widths = dict(widths or {})
+    widths = {**dict(cell.default_um), **dict(widths or {})}
     unknown = sorted(set(widths) - set(units))
     if unknown:
         raise TopologyError(f"{cell.name}: {', '.join(unknown)} is no device of this cell "
@@ -151,36 +196,19 @@ def where(cell, nm):
 
 # FOLDING, the same for the PCell and the schematic
 def folding(cell, nm):
-    """Fingers of each device as (count, finger width in nm).
-
-    The inverter family folds both devices by one count, so their gates share columns. The stack
-    family folds each device by the fewest fingers that fit its row.
-    """
+    """Fingers of each device as (count, finger width in nm), the fewest that fit its row."""
     title = where(cell, nm)
-    setter = None
-    if cell.family == "inverter":
-        setter = max(nm, key=lambda key: (math.ceil(nm[key] / ROW_NM[key[0]]), key))
-        counts = dict.fromkeys(nm, math.ceil(nm[setter] / ROW_NM[setter[0]]))
-    elif cell.family == "stack":
-        counts = {key: math.ceil(width / ROW_NM[key[0]]) for key, width in nm.items()}
-    else:
+    if cell.family not in ("inverter", "stack"):
         raise TopologyError(f"topology: {cell.name} is of no family that folds devices ({cell.family!r})")
     folded = {}
     for key, width in nm.items():
-        count = counts[key]
-        if width > ROW_NM[key[0]] * count:
-            raise TopologyError(f"{title}: {key} does not fit the {ROW_NM[key[0]] / 1000:g} um {POLARITY[key[0]]} "
-                                f"row in {count} fingers, the count that the {cell.family} family gives it")
+        count = math.ceil(width / ROW_NM[key[0]])
         finger = width / count
-        # the inverter family folds every device by the count of its widest, which is then the cause
-        cause = (f"; {setter} needs {count} fingers of the {ROW_NM[setter[0]] / 1000:g} um {POLARITY[setter[0]]} "
-                 f"row, and the {cell.family} family folds every device by that count"
-                 if setter is not None and key != setter else "")
         if finger % GRID_NM:
-            raise TopologyError(f"{title}: {key} in {count} equal fingers is off the {GRID_NM} nm grid{cause}")
+            raise TopologyError(f"{title}: {key} in {count} equal fingers is off the {GRID_NM} nm grid")
         if finger < MIN_FINGER_NM:
             raise TopologyError(f"{title}: {key} in {count} fingers gives {finger / 1000:g} um fingers, "
-                                f"narrower than {MIN_FINGER_NM / 1000:g} um{cause}")
+                                f"narrower than {MIN_FINGER_NM / 1000:g} um")
         folded[key] = (count, int(finger))
     return folded
 

@@ -22,9 +22,10 @@ def test_rows_are_the_templates():
     assert MAX_FINGER == ROW_NM
 
 
-# INVERTER: both devices folded by one count; fingers at most 0.96 um (n) and 1.24 um (p), none under 0.3 um
+# INVERTER: each device folded by its own count; fingers at most 0.96 um (n) and 1.24 um (p), none under 0.3 um
 @pytest.mark.parametrize("widths", [None, {"nA": 0.3, "pA": 0.6}, {"nA": 0.62, "pA": 1.24}, {"nA": 0.96},
-                                    {"nA": 0.96, "pA": 2.48}, {"nA": 1.44, "pA": 2.88}])
+                                    {"nA": 0.96, "pA": 2.48}, {"nA": 1.44, "pA": 2.88}, {"nA": 0.48, "pA": 1.25},
+                                    {"nA": 2.865, "pA": 5.75}, {"nA": 24, "pA": 1.24}])
 def test_inverter_at_the_limits_is_drawn(widths):
     assert inverter.build("kumo_inv_1", widths).width % 480 == 0
 
@@ -35,10 +36,8 @@ def test_inverter_at_the_limits_is_drawn(widths):
     ({"nA": 0.295}, "nA = 0.295 um is narrower than 0.3 um"),
     ({"nA": 0.482}, "nA = 0.482 um is off the 5 nm grid"),
     ({"nA": 0.96, "pA": 2.5}, "pA in 3 equal fingers is off the 5 nm grid"),   # 1.24 um a finger is the most
-    ({"nA": 0.48, "pA": 1.245}, "nA in 2 fingers gives 0.24 um fingers"),   # p needs two fingers, n follows
-    ({"nA": 24}, "pA in 25 equal fingers is off the 5 nm grid; nA needs 25 fingers of the 0.96 um nMOS row, "
-                 "and the inverter family folds every device by that count"),
-    ({"nA": 0.48, "pA": 1.245}, "; pA needs 2 fingers of the 1.24 um pMOS row"),
+    ({"nA": 0.48, "pA": 1.245}, "pA in 2 equal fingers is off the 5 nm grid"),
+    ({"nA": 0.965}, "nA in 2 equal fingers is off the 5 nm grid"),
     ({"nA": -0.48}, "narrower"),
     ({"nA": 0}, "narrower"),
     ({"nA": "0.48"}, "nA = '0.48' is not a width"),
@@ -60,16 +59,30 @@ def test_the_widest_inverter_is_drawn():
 def test_folding_counts_fingers():
     cell = CELLS["kumo_inv_1"]
     assert folding(cell, sizes(cell)) == {"nA": (1, 480), "pA": (1, 960)}
-    assert folding(cell, sizes(cell, {"nA": 0.96, "pA": 1.25})) == {"nA": (2, 480), "pA": (2, 625)}
-    assert folding(cell, sizes(cell, {"nA": 2.4, "pA": 5.75})) == {"nA": (5, 480), "pA": (5, 1150)}
+    assert folding(cell, sizes(cell, {"nA": 0.96, "pA": 1.25})) == {"nA": (1, 960), "pA": (2, 625)}
+    assert folding(cell, sizes(cell, {"nA": 2.4, "pA": 5.75})) == {"nA": (3, 800), "pA": (5, 1150)}
 
 
-def test_devices_are_folded_alike():
-    # The plan's driver at z = 17.9 units (n 3 x 0.955 um, p 5 x 1.15 um) needs each device folded on
-    # its own; this family folds both by the pMOS count, which puts the nMOS off the grid.
+def test_each_device_is_folded_on_its_own():
+    # the plan's driver at z = 17.9 units, which no common count folds on the grid
     cell = CELLS["kumo_inv_1"]
-    with pytest.raises(TopologyError, match="nA in 5 equal fingers is off the 5 nm grid"):
-        folding(cell, sizes(cell, {"nA": 2.865, "pA": 5.75}))
+    assert folding(cell, sizes(cell, {"nA": 2.865, "pA": 5.75})) == {"nA": (3, 955), "pA": (5, 1150)}
+    piece = inverter.build("kumo_inv_1", {"nA": 2.865, "pA": 5.75})
+    gates = [box for kind, box, net in piece.boxes if kind == "GatPoly" and box.width() == RULES["Gat.a"]
+             and box.height() > 1000]
+    assert len(gates) == 5
+
+
+def test_the_driver_clamp_shares_the_pmos_only_columns():
+    piece = inverter.build("kumo_wldrv")
+    assert piece.width == 8 * 480
+    poly = {net: [box for kind, box, owner in piece.boxes if kind == "GatPoly" and owner == net]
+            for net in ("A", "SLEEP")}
+    clamp = sorted({box.left for box in poly["SLEEP"] if box.width() == RULES["Gat.a"]})
+    assert len(clamp) == 2
+    assert all(any(box.left == x and box.bottom > 2000 for box in poly["A"]) for x in clamp)
+    assert all(a.bottom - s.top >= RULES["Gat.b"] for a in poly["A"] for s in poly["SLEEP"]
+               if a.left < s.right and s.left < a.right and a.bottom >= s.top)
 
 
 # NAND2: each device folded on its own, the fingers of each row of one width
@@ -86,10 +99,9 @@ def test_nand2_at_the_limits_is_drawn(widths):
     (nand2(0.96, 1.3), "pA needs 2 fingers, more than the 1 gate column"),
     (nand2(0.295, 0.96), "nA = 0.295 um is narrower than 0.3 um"),
     (nand2(0.962, 0.96), "nA = 0.962 um is off the 5 nm grid"),
-    ({"nA": 0.96, "nB": 0.6}, "nMOS fingers must share one width"),
-    ({"nA": 0.97}, "nMOS fingers must share one width, found \\[485, 960\\]"),
-    ({"pB": 0.5}, "pMOS fingers must share one width"),
     ({"nC": 0.5}, "nC is no device"),
+    # n_1 joins two 0.485 um fingers of A, too narrow for a strap on either level beside B's 0.96 um
+    ({"nA": 0.97}, "the inner nodes cannot be strapped on two levels of each row"),
 ])
 def test_nand2_refuses_what_cannot_be_drawn(widths, words):
     with pytest.raises(TopologyError, match=words) as refusal:
@@ -97,11 +109,12 @@ def test_nand2_refuses_what_cannot_be_drawn(widths, words):
     assert refusal.match("^kumo_nand2_1")
 
 
-def test_nand2_with_rows_of_two_widths_names_the_row_first():
-    with pytest.raises(TopologyError) as refusal:
-        stack.build("kumo_nand2_1", {"nA": 0.96, "nB": 0.6})
-    assert str(refusal.value) == ("kumo_nand2_1 at nA = 0.96, nB = 0.6, pA = 0.96, pB = 0.96 um: "
-                                  "nMOS fingers must share one width, found [600, 960]")
+@pytest.mark.parametrize("widths", [{"nA": 0.96, "nB": 0.6}, {"pB": 0.5}])
+def test_nand2_with_rows_of_two_widths_is_drawn(widths):
+    piece = stack.build("kumo_nand2_1", widths)
+    activ = db.Region([box for kind, box, net in piece.boxes if kind == "Activ" and 400 < box.center().y < 3400])
+    assert piece.width % 480 == 0
+    assert activ.merged().count() == 2
 
 
 def test_nand2_with_two_fingers_a_device_shares_its_inner_node():
@@ -124,6 +137,7 @@ def nor2(n, p):
     ("kumo_nand4f_1", None), ("kumo_nand4f_1", nand4(0.96, 2.88, 1.24)), ("kumo_nand4f_1", nand4(0.96, 2.88, 0.3)),
     ("kumo_nor2_1", None), ("kumo_nor2_1", nor2(0.3, 1.92)), ("kumo_nor2_1", nor2(0.96, 1.92)),
     ("kumo_nor2_1", nor2(0.48, 2.48)), ("kumo_nor2_1", nor2(0.48, 1.24)),
+    ("kumo_nand4f_1", nand4(0.3, 0.9)),      # a row of two finger widths
 ])
 def test_nand4_and_nor2_at_the_limits_are_drawn(name, widths):
     assert stack.build(name, widths).width % 480 == 0
@@ -134,8 +148,6 @@ def test_nand4_and_nor2_at_the_limits_are_drawn(name, widths):
     ("kumo_nand4f_1", nand4(0.965, 2.88), "nA in 2 equal fingers is off the 5 nm grid"),
     ("kumo_nand4f_1", nand4(0.96, 2.88, 1.245), "pA in 2 equal fingers is off the 5 nm grid"),
     ("kumo_nand4f_1", nand4(0.96, 3.84), "no order of the folded nMOS chain shares every diffusion"),
-    ("kumo_nand4f_1", nand4(0.96, 2.9), "nMOS fingers must share one width, found \\[725, 960\\]"),
-    ("kumo_nand4f_1", nand4(0.3, 0.9), "nMOS fingers must share one width"),
     ("kumo_nand4f_1", nand4(0.96, 2.88, 0.295), "pA = 0.295 um is narrower than 0.3 um"),
     ("kumo_nand4f_1", {"nE": 0.96}, "nE is no device"),
     ("kumo_nor2_1", nor2(0.295, 1.92), "nA = 0.295 um is narrower than 0.3 um"),
@@ -213,8 +225,8 @@ print("shapes", sum(cell.shapes(index).size() for index in layout.layer_indexes(
     ("Inverter", "kumo_inv_1", "nA=0.96", "kumo_inv_1: widths must be a list"),
     ("Inverter", "kumo_inv_1", ["nA=abc"], "kumo_inv_1: widths: 'nA=abc' is not KEY=WIDTH"),
     ("Inverter", "kumo_inv_1", ["nA=480000", "pA=1240000"], "kumo_inv_1: nA = 480000 um is wider than the 24 um"),
-    ("Stack", "kumo_nand2_1", ["nA=0.96", "nB=0.6"], "kumo_nand2_1 at nA = 0.96, nB = 0.6, pA = 0.96, pB = 0.96 um: "
-                                                     "nMOS fingers must share one width"),
+    ("Stack", "kumo_nand2_1", ["nA=0.965"], "kumo_nand2_1 at nA = 0.965, nB = 0.96, pA = 0.96, pB = 0.96 um: "
+                                            "nA in 2 equal fingers is off the 5 nm grid"),
     ("Stack", "kumo_inv_1", [], "kumo_inv_1: a slice of the inverter family, not of the stack family"),
     ("Inverter", "kumo_inv_9", [], "'kumo_inv_9': not in the topology table"),
 ])

@@ -204,7 +204,7 @@ def read_netlist(path, cell, logic=None):
         if sorted(inputs) != sorted(ours.inputs):
             raise NetlistError(f"{path}: {cell} has inputs {' '.join(inputs)}, "
                                f"not those of {ours.name} ({' '.join(ours.inputs)})")
-    expected = {*inputs, output, *SUPPLIES}
+    expected = {*inputs, *SUPPLIES} | ({output} if logic is None or logic.output_port else set())
     if set(ports) != expected:
         raise NetlistError(f"{path}: .subckt {cell} has ports {' '.join(ports)}, not {' '.join(sorted(expected))}")
     return Netlist(cell, pathlib.Path(path), ports, tuple(inputs), output, function, body, elements)

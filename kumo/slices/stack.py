@@ -2,7 +2,7 @@ import itertools
 import math
 
 from kumo.topology import TopologyError, cell_named, folding, where
-from kumo.slices.template import SIDES, Diffusion, FamilyPCell, Gate, draw_family, one_width, plan_strip
+from kumo.slices.template import SIDES, Diffusion, FamilyPCell, Gate, draw_family, finger_widths, plan_strip
 
 SUPPLY = {"n": "VSS", "p": "VDD"}
 MAX_PLACEMENTS = 4096      # placements of the parallel devices that are ranked
@@ -61,7 +61,7 @@ def columns_for(cell, nm):
     folded = folding(cell, nm)
     for side in SIDES:
         # refused here, before any placement is tried, so that the message names the rows
-        one_width(title, side, {finger for key, (_, finger) in folded.items() if key[0] == side})
+        finger_widths(title, side, {finger for key, (_, finger) in folded.items() if key[0] == side})
     series = series_side(cell)
     parallel = "p" if series == "n" else "n"
     networks = {"n": cell.pull_down, "p": cell.pull_up}

@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -60,6 +61,9 @@ STRETCH_STEP = 10
 STRETCH_LIMIT = 480
 PAD_STEP = 10
 PAD_REACH = 600
+# Beside a link under the pMOS row the poly contact may sit off its track inside the pad; the least
+# shift that places the pad is taken
+PAD_SHIFTS = (0, -10, 10, -20, 20, -30, 30, -40, 40)
 
 
 class NoRoom(Exception):
@@ -139,6 +143,11 @@ class Gate:
     n: tuple = None        # (input, finger width in nm), or None where the row has no device
     p: tuple = None
 
+    @property
+    def split(self):
+        """Whether the column holds two inputs, its poly cut between the rows."""
+        return bool(self.n and self.p and self.n[0] != self.p[0])
+
 
 SIDES = ("n", "p")
 SUPPLIES = {"n": "VSS", "p": "VDD"}
@@ -173,20 +182,13 @@ def column_positions(columns, stretch=None):
     return places, x
 
 
-def one_width(label, side, widths):
-    """The one finger width of a row, which is a single strip of Activ."""
-    if len(widths) != 1:
-        raise TopologyError(f"{label}: {side}MOS fingers must share one width, found {sorted(widths)}")
-    return next(iter(widths))
-
-
-def finger_of(columns, side, label):
-    width = one_width(label, side, {getattr(column, side)[1] for column in columns
-                                    if isinstance(column, Gate) and getattr(column, side)})
-    if width > MAX_FINGER[side]:
-        raise TopologyError(f"{label}: {side}MOS finger of {width / 1000:g} um is wider than the "
-                            f"{MAX_FINGER[side] / 1000:g} um that the row holds")
-    return width
+def finger_widths(label, side, widths):
+    """The finger widths of a row, each within what the row holds."""
+    for width in widths:
+        if width > MAX_FINGER[side]:
+            raise TopologyError(f"{label}: {side}MOS finger of {width / 1000:g} um is wider than the "
+                                f"{MAX_FINGER[side] / 1000:g} um that the row holds")
+    return sorted(widths)
 
 
 def contact_stack(low, high, from_top):
@@ -222,12 +224,21 @@ def free(intervals, left, right):
     return all(right <= low or left >= high for low, high in intervals)
 
 
+# Slices already drawn in this process: a build refuses bad widths by drawing first, then KLayout draws the
+# same variant again
+DRAWN = {}
+
+
 def draw_family(cell, widths, family, columns_for):
     """A cell of `family` at the given widths (um), its columns laid out by the family's `columns_for`."""
     if cell.family != family:
         raise TopologyError(f"{cell.name}: a slice of the {cell.family} family, not of the {family} family")
     nm = sizes(cell, widths)
-    return draw_strip(where(cell, nm), columns_for(cell, nm), cell.output, cell.input_tracks)
+    key = (cell, tuple(sorted(nm.items())))
+    if key not in DRAWN:
+        DRAWN[key] = draw_strip(where(cell, nm), columns_for(cell, nm), cell.output, cell.input_tracks,
+                                cell.output_port)
+    return DRAWN[key]
 
 
 class FamilyPCell(db.PCellDeclarationHelper):
@@ -255,35 +266,45 @@ class Plan:
     columns: list
     output: str
     input_tracks: int
-    rows: dict            # side: (bottom, top) of its Activ
+    rows: dict            # side: (bottom, top) of its Activ where it is widest
     extent: dict          # side: (first, last) column index of its Activ
+    spans: dict           # side: {column index: (bottom, top) of its Activ}
     levels: dict          # side: {"inner": (bottom, top), "outer": (bottom, top)} of one contact
     contacts: dict        # (side, column index): "stack" or a tuple of levels
     straps: list          # (side, net, first index, last index, level)
-    inputs: dict          # input: (first, last) index of its gate columns, left to right
+    inputs: dict          # input: (first, last) index of the gate columns that reach its pad
+    links: list           # (input, first, last): poly under the pMOS row to the upper half of a split column
     bus: tuple = None     # (first, last) column index of the output bus, or None
+    labelled: bool = True   # False where the output is an inner node
 
 
-def draw_strip(title, columns, output, input_tracks=1):
+def draw_strip(title, columns, output, input_tracks=1, labelled=True):
     """Draw a one-strip static gate: devices, supplies, output, inner nodes and input pads.
 
     `columns` alternate Diffusion and Gate, left to right. The Activ offset and the stretch of
     interior diffusions are searched; the drawing with the least input wiring is kept.
     """
-    plan = plan_strip(title, columns, output, input_tracks)
+    plan = plan_strip(title, columns, output, input_tracks, labelled)
     narrowest = (len(plan.inputs) * input_tracks + 2) * SITE       # a Metal2 track for each landing and the output
     interior = [index for index, column in enumerate(columns)
                 if isinstance(column, Diffusion) and 0 < index < len(columns) - 1]
+    # the diffusions where one input's gates end and the next one's begin give its pad room
+    boundaries = [index for index in interior if gate_input(columns[index - 1]) != gate_input(columns[index + 1])]
     patterns = []
-    for chosen in ([interior[:1], interior[-1:], sorted({*interior[:1], *interior[-1:]}), interior]
+    for chosen in ([boundaries, interior[:1], interior[-1:], sorted({*interior[:1], *interior[-1:]}), interior]
                    if interior else []):
         if chosen not in patterns:
             patterns.append(chosen)
+    # every stretch that keeps the fewest sites is tried before any that costs a site
+    trials = [(0, [])] + [(stretch, chosen) for stretch in range(STRETCH_STEP, STRETCH_LIMIT + 1, STRETCH_STEP)
+                          for chosen in patterns]
+    placed = []
+    for stretch, chosen in trials:
+        places, length = column_positions(columns, dict.fromkeys(chosen, stretch))
+        placed.append((max(width_for(length), narrowest), places, length))
     reason = "nothing was tried"
-    for stretch in range(0, STRETCH_LIMIT + 1, STRETCH_STEP):
-        for chosen in patterns if stretch else [[]]:
-            places, length = column_positions(columns, dict.fromkeys(chosen, stretch))
-            width = max(width_for(length), narrowest)
+    for width in sorted({width for width, _, _ in placed}):
+        for places, length in [(places, length) for wide, places, length in placed if wide == width]:
             low, high = EDGE_ACTIV, width - length - EDGE_ACTIV
             centre = (low + high) // 2
             best = None
@@ -298,19 +319,18 @@ def draw_strip(title, columns, output, input_tracks=1):
                     best = (rank, piece)
             if best:
                 return best[1]
-        if not interior:
-            break
     raise TopologyError(f"{title}: {reason}")
 
 
-def plan_strip(title, columns, output, input_tracks):
+def gate_input(column):
+    """The input whose poly reaches the pads from a gate column."""
+    return (column.n or column.p)[0]
+
+
+def plan_strip(title, columns, output, input_tracks, labelled=True):
     for column in columns:
-        if isinstance(column, Gate):
-            present = [side[0] for side in (column.n, column.p) if side]
-            if not present:
-                raise TopologyError(f"{title}: a gate column has no device")
-            if len(set(present)) > 1:
-                raise TopologyError(f"{title}: gate column joins {present[0]} and {present[1]}")
+        if isinstance(column, Gate) and not (column.n or column.p):
+            raise TopologyError(f"{title}: a gate column has no device")
     inputs = {}
     for index, column in enumerate(columns):
         if isinstance(column, Gate):
@@ -319,9 +339,11 @@ def plan_strip(title, columns, output, input_tracks):
     for net, (first, last) in inputs.items():
         if any(other != net and first < other_first < last for other, (other_first, _) in inputs.items()):
             raise TopologyError(f"{title}: input {net} has gates on both sides of another input")
+    links = plan_links(title, columns)
     extent = {side: side_extent(title, columns, side) for side in SIDES}
     rows = device_rows(title, columns)
-    levels, room = contact_levels(rows)
+    spans = {side: row_spans(columns, side, extent[side], rows[side]) for side in SIDES}
+    levels, room = contact_levels(rows, spans)
 
     outputs = [index for index, column in enumerate(columns) if isinstance(column, Diffusion)
                and any(part and part[0] == output and part[1] for part in (column.n, column.p))]
@@ -333,7 +355,34 @@ def plan_strip(title, columns, output, input_tracks):
         if not all(part and part[0] == output and part[1] for part in (column.n, column.p)):
             raise TopologyError(f"{title}: a single output column must carry {output} on both rows")
     contacts, straps = plan_straps(title, columns, output, bus, room)
-    return Plan(title, columns, output, input_tracks, rows, extent, levels, contacts, straps, inputs, bus)
+    return Plan(title, columns, output, input_tracks, rows, extent, spans, levels, contacts, straps, inputs, links,
+                bus, labelled)
+
+
+def plan_links(title, columns):
+    """Poly that joins the upper half of each split column to the nearest whole column of its input.
+
+    The link runs just under the pMOS row, so every gate column that it passes must carry the same
+    input on the pMOS row.
+    """
+    links = []
+    for index, column in enumerate(columns):
+        if not (isinstance(column, Gate) and column.split):
+            continue
+        net = column.p[0]
+        whole = [other for other, gate in enumerate(columns)
+                 if isinstance(gate, Gate) and not gate.split and (gate.n or gate.p)[0] == net]
+        if not whole:
+            raise TopologyError(f"{title}: the pMOS gate on {net} at column {index} has no whole column of "
+                                f"{net} to join")
+        nearest = min(whole, key=lambda other: (abs(other - index), other))
+        first, last = sorted((nearest, index))
+        passed = [gate for gate in columns[first:last + 1] if isinstance(gate, Gate)]
+        if any(not gate.p or gate.p[0] != net for gate in passed):
+            raise TopologyError(f"{title}: the pMOS gate on {net} at column {index} cannot be joined to column "
+                                f"{nearest} under the pMOS row, which holds another input between them")
+        links.append((net, first, last))
+    return links
 
 
 def side_extent(title, columns, side):
@@ -359,14 +408,43 @@ def side_extent(title, columns, side):
 
 
 def device_rows(title, columns):
-    """Bottom and top of the nMOS and pMOS Activ."""
-    n_width = finger_of(columns, "n", title)
-    p_width = finger_of(columns, "p", title)
+    """Bottom and top of the nMOS and pMOS Activ where each row is widest.
+
+    Fingers of different widths share the row's edge next to the rail, so the contact levels of the
+    straps hold along the whole row.
+    """
+    widths = {side: finger_widths(title, side, {getattr(column, side)[1] for column in columns
+                                                if isinstance(column, Gate) and getattr(column, side)})
+              for side in SIDES}
+    n_width, p_width = widths["n"][-1], widths["p"][-1]
     n_bottom = max(N_BOTTOM, min(N_TOP_LIMIT - n_width, N_CONTACT_TOP - CONT - RULES["Cnt.c"]))
     return {"n": (n_bottom, n_bottom + n_width), "p": (P_TOP - p_width, P_TOP)}
 
 
-def contact_levels(rows):
+def row_spans(columns, side, extent, row):
+    """Bottom and top of the Activ at each column of a row.
+
+    A gate column is as tall as its finger, and an empty one as its narrower neighbour device. A
+    diffusion takes its narrower gate, so that its contacts stay clear of the step to a wider finger.
+    """
+    first, last = extent
+    heights = {index: getattr(columns[index], side)[1] for index in range(first, last + 1)
+               if isinstance(columns[index], Gate) and getattr(columns[index], side)}
+    for index in range(first, last + 1):
+        if isinstance(columns[index], Gate) and index not in heights:
+            near = [heights[other] for other in (max((k for k in heights if k < index), default=None),
+                                                 min((k for k in heights if k > index), default=None))
+                    if other is not None]
+            heights[index] = min(near)
+    for index in range(first, last + 1):
+        if isinstance(columns[index], Diffusion):
+            heights[index] = min(heights[other] for other in (index - 1, index + 1) if other in heights)
+    if side == "n":
+        return {index: (row[0], row[0] + height) for index, height in heights.items()}
+    return {index: (row[1] - height, row[1]) for index, height in heights.items()}
+
+
+def contact_levels(rows, spans):
     """One contact's span at each strap level, and whether a row holds both levels.
 
     The outer level lies next to the rail. The inner level lies as close to it as a supply's
@@ -377,8 +455,10 @@ def contact_levels(rows):
     n_inner = (n_outer[1] + END_CAP + RULES["M1.b"], n_outer[1] + step)
     p_outer = (rows["p"][1] - RULES["Cnt.c"] - CONT, rows["p"][1] - RULES["Cnt.c"])
     p_inner = (p_outer[0] - step, p_outer[0] - END_CAP - RULES["M1.b"])
-    room = {"n": n_inner[1] <= min(rows["n"][1] - RULES["Cnt.c"], N_CONTACT_TOP),
-            "p": p_inner[0] >= max(rows["p"][0] + RULES["Cnt.c"], P_CONTACT_BOTTOM)}
+    n_top = min(top for _, top in spans["n"].values())
+    p_bottom = max(bottom for bottom, _ in spans["p"].values())
+    room = {"n": n_inner[1] <= min(n_top - RULES["Cnt.c"], N_CONTACT_TOP),
+            "p": p_inner[0] >= max(p_bottom + RULES["Cnt.c"], P_CONTACT_BOTTOM)}
     return {"n": {"inner": n_inner, "outer": n_outer}, "p": {"inner": p_inner, "outer": p_outer}}, room
 
 
@@ -474,25 +554,38 @@ def draw_at(plan, places, length, width, offset):
     xs = [offset + place for place in places]
     reach = CONT_HALF + RULES["Cnt.c"]
 
-    # ACTIVE, one strip a row
-    activ = {}
-    for side in SIDES:
-        first, last = plan.extent[side]
-        activ[side] = piece.box("Activ", xs[first] - reach, rows[side][0], xs[last] + reach, rows[side][1])
+    # ACTIVE, one strip a row, stepping where the finger width changes
+    activ = {side: draw_activ(piece, plan, side, xs, reach) for side in SIDES}
+
+    # LINKS under the pMOS row to the upper half of each split column
+    linked = {}
+    for net, first, last in plan.links:
+        left, right = xs[first], xs[last] + RULES["Gat.a"]
+        top = min(box.bottom for box in near(activ["p"], left, right)) - RULES["Gat.d"]
+        link = piece.box("GatPoly", left, top - RULES["Gat.a"], right, top, net)
+        linked.update({index: link.bottom for index in (first, last) if columns[index].split})
 
     # GATES, each as tall as it may grow until the pads are placed
     gates = []
     for index, column in enumerate(columns):
         if not isinstance(column, Gate):
             continue
-        left = xs[index]
-        bottom = rows["n"][0] - RULES["Gat.c"] if column.n else \
-            (rows["n"][1] + RULES["Gat.d"] if under(activ["n"], left) else rows["n"][0] - RULES["Gat.c"])
-        top = rows["p"][1] + RULES["Gat.c"] if column.p else \
-            (rows["p"][0] - RULES["Gat.d"] if under(activ["p"], left) else rows["p"][1] + RULES["Gat.c"])
+        left, right = xs[index], xs[index] + RULES["Gat.a"]
+        n_bottom = rows["n"][0] - RULES["Gat.c"]
+        p_top = rows["p"][1] + RULES["Gat.c"]
+        if column.split:
+            piece.box("GatPoly", left, linked[index], right, p_top, column.p[0])
+            shape = piece.box("GatPoly", left, n_bottom, right, plan.spans["n"][index][1] + RULES["Gat.c"],
+                              column.n[0])
+            gates.append(("n", index, column.n[0], shape))
+            continue
+        bottom = n_bottom if column.n else \
+            max([box.top + RULES["Gat.d"] for box in near(activ["n"], left, right)], default=n_bottom)
+        top = p_top if column.p else \
+            min([box.bottom - RULES["Gat.d"] for box in near(activ["p"], left, right)], default=p_top)
         net = (column.n or column.p)[0]
-        shape = piece.box("GatPoly", left, bottom, left + RULES["Gat.a"], top, net)
-        gates.append((column, left, shape))
+        shape = piece.box("GatPoly", left, bottom, right, top, net)
+        gates.append(("whole" if column.n and column.p else "n" if column.n else "p", index, net, shape))
 
     # OUTPUT BUS over the pMOS Activ, below the VDD contacts
     bus = None
@@ -513,7 +606,7 @@ def draw_at(plan, places, length, width, offset):
             net = part[0]
             held = plan.contacts[(side, index)]
             if held == "stack":
-                centres = stacked(plan, side, net, x, bus)
+                centres = stacked(plan, side, net, index, x, bus)
             else:
                 centres = [sum(plan.levels[side][level]) // 2 for level in held]
             if not centres:
@@ -545,46 +638,70 @@ def draw_at(plan, places, length, width, offset):
     bands = {}
     for net, (first, last) in plan.inputs.items():
         taken, length, band = place_pad(piece, net, xs[first], xs[last] + RULES["Gat.a"], tracks,
-                                        plan.input_tracks)
+                                        plan.input_tracks, PAD_SHIFTS if plan.links else (0,))
         tracks += taken
         cost += length
         bands[net] = band
 
     # GATES of one row cut back to their row and their input's pad
-    for column, left, shape in gates:
-        if column.n and column.p:
+    for kind, index, net, shape in gates:
+        if kind == "whole":
             continue
-        band = bands[(column.n or column.p)[0]]
-        if column.n:
-            bottom, top = shape.bottom, max(rows["n"][1] + RULES["Gat.c"], band[1])
+        band = bands[net]
+        if kind == "n":
+            bottom, top = shape.bottom, max(plan.spans["n"][index][1] + RULES["Gat.c"], band[1])
         else:
-            bottom, top = min(rows["p"][0] - RULES["Gat.c"], band[0]), shape.top
+            bottom, top = min(plan.spans["p"][index][0] - RULES["Gat.c"], band[0]), shape.top
         piece.reshape(shape, db.Box(shape.left, bottom, shape.right, top))
 
     # OUTPUT LABEL on a Metal2 track that no input uses
-    label_output(piece, output, tracks)
+    if plan.labelled:
+        label_output(piece, output, tracks)
     return piece, cost
 
 
-def under(activ, left):
-    """Whether a gate column at `left` comes within Gat.d of `activ` along x."""
-    return activ.left - RULES["Gat.d"] < left + RULES["Gat.a"] and left < activ.right + RULES["Gat.d"]
+def near(boxes, left, right):
+    """The boxes that come within Gat.d of a poly column from left to right along x."""
+    return [box for box in boxes if box.left - RULES["Gat.d"] < right and left < box.right + RULES["Gat.d"]]
 
 
-def stacked(plan, side, net, x, bus):
+def draw_activ(piece, plan, side, xs, reach):
+    """Activ of one row, column by column; the boxes of the row."""
+    first, last = plan.extent[side]
+    columns, spans = plan.columns, plan.spans[side]
+    boxes = []
+    for index in range(first, last + 1):
+        bottom, top = spans[index]
+        if isinstance(columns[index], Gate):
+            boxes.append(piece.box("Activ", xs[index], bottom, xs[index] + RULES["Gat.a"], top))
+            continue
+        left = xs[index - 1] + RULES["Gat.a"] if index > first else xs[index] - reach
+        right = xs[index + 1] if index < last else xs[index] + reach
+        boxes.append(piece.box("Activ", left, bottom, right, top))
+        # the step to a wider finger keeps Gat.d from the narrower finger's poly
+        for other, toward in ((index - 1, -1), (index + 1, 1)):
+            if other not in spans or spans[other] == spans[index]:
+                continue
+            step_left, step_right = (left, xs[index + 1] - RULES["Gat.d"]) if toward < 0 else \
+                (xs[index - 1] + RULES["Gat.a"] + RULES["Gat.d"], right)
+            boxes.append(piece.box("Activ", step_left, spans[other][0], step_right, spans[other][1]))
+    return boxes
+
+
+def stacked(plan, side, net, index, x, bus):
     """Centres of a full contact stack on one diffusion of a row."""
-    rows = plan.rows
+    bottom, top = plan.spans[side][index]
     if side == "n":
-        low, high = rows["n"][0] + RULES["Cnt.c"], min(rows["n"][1] - RULES["Cnt.c"], N_CONTACT_TOP)
+        low, high = bottom + RULES["Cnt.c"], min(top - RULES["Cnt.c"], N_CONTACT_TOP)
     else:
-        low, high = max(rows["p"][0] + RULES["Cnt.c"], P_CONTACT_BOTTOM), rows["p"][1] - RULES["Cnt.c"]
+        low, high = max(bottom + RULES["Cnt.c"], P_CONTACT_BOTTOM), top - RULES["Cnt.c"]
         near_bus = bus and bus[0] - RULES["M1.b"] < x + CONT_HALF and x - CONT_HALF < bus[1] + RULES["M1.b"]
         if net != plan.output and near_bus:
             low = max(low, UNDER_BUS_CONTACT_BOTTOM)
     return contact_stack(low, high, from_top=(side == "p"))
 
 
-def place_pad(piece, net, gate_left, gate_right, taken, count=1):
+def place_pad(piece, net, gate_left, gate_right, taken, count=1, shifts=(0,)):
     """Poly band, contact and Metal1 pad with Via1 landings on `count` adjacent free tracks.
 
     The pad is placed where the poly and Metal1 that it adds, and the length over which they run
@@ -598,11 +715,14 @@ def place_pad(piece, net, gate_left, gate_right, taken, count=1):
     activ = piece.on("Activ")
     other_poly, other_metal = piece.others("GatPoly", net), piece.others("Metal1", net)
     best = None
-    for y in PAD_TRACKS:
+    for shift, y in itertools.product(shifts, PAD_TRACKS):
+        if best is not None and best[0][0] != abs(shift):
+            break
         metal = blocked(piece.others("Metal1", net), y - PIN_HALF, y + PIN_HALF, RULES["M1.b"])
-        poly = (blocked(piece.others("GatPoly", net), y - POLY_HALF, y + POLY_HALF, RULES["Gat.b"])
-                + blocked(activ, y - POLY_HALF, y + POLY_HALF, RULES["Gat.d"]))
-        contact = blocked(activ, y - CONT_HALF, y + CONT_HALF, RULES["Cnt.e"])
+        middle = y + shift
+        poly = (blocked(piece.others("GatPoly", net), middle - POLY_HALF, middle + POLY_HALF, RULES["Gat.b"])
+                + blocked(activ, middle - POLY_HALF, middle + POLY_HALF, RULES["Gat.d"]))
+        contact = blocked(activ, middle - CONT_HALF, middle + CONT_HALF, RULES["Cnt.e"])
         for x in range(gate_left - PAD_REACH, gate_right + PAD_REACH + 1, PAD_STEP):
             band = (min(x - POLY_HALF, gate_left), max(x + POLY_HALF, gate_right))
             if band[0] < EDGE_OTHER or band[1] > width - EDGE_OTHER:
@@ -619,19 +739,19 @@ def place_pad(piece, net, gate_left, gate_right, taken, count=1):
                         continue
                     added = (right - left) + (band[1] - band[0]) - (gate_right - gate_left)
                     crossed = overlap(other_poly, left, right, y - PIN_HALF, y + PIN_HALF) \
-                        + overlap(other_metal, band[0], band[1], y - POLY_HALF, y + POLY_HALF)
-                    rank = (added + crossed, y, abs(x - gate_left))
+                        + overlap(other_metal, band[0], band[1], middle - POLY_HALF, middle + POLY_HALF)
+                    rank = (abs(shift), added + crossed, y, abs(x - gate_left))
                     if best is None or rank < best[0]:
-                        best = (rank, y, x, band, (left, right), track)
+                        best = (rank, y, middle, x, band, (left, right), track)
     if best is None:
         raise NoRoom(f"input {net} has no room for its pad on the tracks at y = "
                      + " and ".join(f"{y / 1000:g}" for y in PAD_TRACKS) + " um")
-    (length, _, _), y, x, band, (left, right), track = best
-    piece.box("GatPoly", band[0], y - POLY_HALF, band[1], y + POLY_HALF, net)
-    piece.box("Cont", x - CONT_HALF, y - CONT_HALF, x + CONT_HALF, y + CONT_HALF, net)
+    (_, length, *_), y, middle, x, band, (left, right), track = best
+    piece.box("GatPoly", band[0], middle - POLY_HALF, band[1], middle + POLY_HALF, net)
+    piece.box("Cont", x - CONT_HALF, middle - CONT_HALF, x + CONT_HALF, middle + CONT_HALF, net)
     piece.box("Metal1", left, y - PIN_HALF, right, y + PIN_HALF, net)
     piece.label(net, track, y)
-    return [track + k * TRACK_X for k in range(count)], length, (y - POLY_HALF, y + POLY_HALF)
+    return [track + k * TRACK_X for k in range(count)], length, (middle - POLY_HALF, middle + POLY_HALF)
 
 
 def overlap(boxes, left, right, bottom, top):

@@ -1,0 +1,10 @@
+# The macro's specification with 12 C_u of wordline wire
+name = "kumo_dec4x16"
+words = 16
+bits = 32
+units_per_bit = 3
+wire = 12
+input_limit = 10
+lag_fo4 = [0, 0, 0, 1]
+table = "topology"
+design = "INV;NAND4;INV"
