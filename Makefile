@@ -14,10 +14,10 @@ ifeq ($(MAKELEVEL),0)
 export KUMO_RUN := $(shell date +%s.%N)
 endif
 
-.PHONY: all kit install sizes layout schematics lef extract quality char verilog study wrap route views pictures limits test signoff check clean
+.PHONY: all kit install sizes layout schematics lef extract variants entry quality char verilog study wrap route views pictures limits test signoff check clean
 
 # The sizes of the note's decoder, and everything that signoff run signoff/kumo.toml reads
-all: kit install sizes layout schematics lef extract quality char verilog study wrap route
+all: kit install sizes layout schematics lef extract variants quality char verilog study entry wrap route
 
 # KIT files and TOOLS that the build reads and calls, checked before anything else
 KIT_PROBLEM = $(shell $(HOST_PYTHON) -m kumo.kit 2>&1)
@@ -61,9 +61,19 @@ extract: layout schematics
 	$(TIMED) extract signoff extract signoff/kumo.toml
 	$(TIMED) extract_kit signoff extract signoff/kit_cells.toml
 
-# CELL QUALITY against the kit's cells at the typical corners
+# VARIANTS: the macro's buffer and NAND4 at the sizer's widths, drawn and extracted
+variants: install
+	$(TIMED) variants $(PYTHON) -m kumo.variants --out build/variants
+	$(TIMED) extract_variants signoff extract build/variants/kumo_variants.toml
+
+# CELL QUALITY against the kit's cells at the typical corners, and the wordline load against kumo_inv_1
 quality: extract
 	$(TIMED) quality $(PYTHON) -m kumo.char.quality --out build/results --workers $(WORKERS)
+	$(TIMED) wlcap $(PYTHON) -m kumo.char.wlcap --out build/results --workers $(WORKERS)
+
+# STANDBY ENTRY of the selected row at every corner
+entry: extract
+	$(TIMED) entry $(PYTHON) -m kumo.char.entry --out build/results --workers $(WORKERS)
 
 # LIBERTY of every corner from our own ngspice runs on the extracted netlists
 char: extract
@@ -91,7 +101,7 @@ route: layout wrap
 	$(TIMED) route_report $(PYTHON) -m kumo.wrap --block build/block --report build/results/wrap.csv
 
 # Copy the built views and quality tables over the committed ones after a deliberate change
-views: sizes schematics lef quality char verilog study wrap route
+views: sizes schematics lef quality char verilog study entry wrap route
 	$(PYTHON) -m kumo.views.commit --built build --to .
 
 pictures: layout route

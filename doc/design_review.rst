@@ -237,12 +237,11 @@ power-gating sweep of the same review.
      - The PCells take the width of each device in um, and the netlist generator takes the same
        widths. A width off the grid, under 0.3 um or wider than the family can fold is refused,
        naming the device. The sizer rounds each device to whole fingers and clamps at 0.3 um.
-     - ``tests/test_parameters.py`` and ``tests/test_netlist.py``. The inverter family still folds
-       both devices by one count, so the driver at z = 17.9 is refused
-       (``test_devices_are_folded_alike``). The stack family folds each device on its own
-       (``test_stack_family_folds_each_device_on_its_own``), and the inverter family follows with
-       ``slice:kumo_wldrv``. The sizer rounds each device on its own and clamps at 0.3 um
-       (``tests/test_sizer.py::test_sizes_file_is_written``)
+     - ``tests/test_parameters.py`` and ``tests/test_netlist.py``. Both families fold each device on
+       its own (``test_each_device_is_folded_on_its_own`` draws the driver at z = 17.9,
+       ``test_stack_family_folds_each_device_on_its_own``), and ``tests/test_sizes_gates.py`` draws
+       every gate of ``spec/kumo_dec4x16.sizes.toml``. The sizer rounds each device on its own and
+       clamps at 0.3 um (``tests/test_sizer.py::test_sizes_file_is_written``)
    * - U6
      - One shared header cannot meet both power-gating targets. The delay penalty reaches 1.10 only
        near 50 um of header, while the standby ratio passes 0.25 only below about 30 um at the hot
@@ -252,3 +251,58 @@ power-gating sweep of the same review.
        corners on one bench and keeps the closest. Both targets stand; a row that no design meets is
        kept as ``out_of_reach`` with the records of the three attempts.
      - not built yet: ``kumo_dec4x16:spec:standby_ratio``, ``kumo_dec4x16:spec:gating_penalty``
+
+Review of the row slices
+------------------------
+
+Before the wordline driver and load were drawn, the plan gained per-device folding with stack rows of
+mixed finger widths, ``kumo_wldrv`` at the macro's driver size as a library row cell, the address
+buffer and the sized NAND4 as variants that the macro carries, and a stated capacitance bench for
+``kumo_wlload``. One reviewer, given the requirements and the changed plan, worked it through with
+arithmetic on the sizes file, the kit's rule values and cell insets, and four short schematic ngspice
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - V1
+     - Standby entry at the cold corner is not a few nanoseconds. With a 0.5 um clamp the selected
+       row takes 368 ns from SLEEP rising to WL below 10% of VDD at ss, 0.54 V, -40 C, so a macro run
+       with the library's 200 ns step would fail ``logic`` on a clean design.
+     - medium
+     - The clamp is sized for entry at the cold corner and the entry time is stated at every corner.
+       We drew 1.92 um (two fingers of the widest nMOS the row holds, under the pMOS-only columns);
+       the macro's ``step_ns`` is to come from the cold corner's entry time.
+     - ``make entry`` (``kumo/char/entry.py``, ``tests/test_entry.py``) on the extracted driver and
+       loads: 0.71, 1.08, 5.79 and 56.6 ns (``doc/results/entry.csv``, ``doc/slices.rst``). The
+       macro's ``logic`` at four corners comes with the macro issue
+   * - V2
+     - The 10-unit address buffer does not fit a four-site column beside the tap: its three
+       contacted pMOS fingers and the header's NWell leave 0.14 to 0.17 um between Activs against
+       0.21 um of Act.b.
+     - low
+     - The buffer column and ``kumo_fill`` are five sites.
+     - the buffer is drawn at five sites (``tests/test_sizes_gates.py``); the macro's LEF area beside
+       the sizes file comes with the macro issue (``macro:kumo_dec4x16``)
+   * - V3
+     - A common finger width would cost the lagged NAND4 three gate columns (20 against 17), not two,
+       or make A 20% wider than sized.
+     - low
+     - Each device is folded by its own count and a stack row may hold fingers of different widths.
+     - ``tests/test_sizes_gates.py`` draws every gate of ``spec/kumo_dec4x16.sizes.toml`` at the fewest
+       sites (the NAND4 in 20) and compares the finger widths and counts of its schematic and of its
+       extracted netlist with the sizes file; ``make limits`` draws the gates of 18 sizings
+       (``doc/runs.rst``)
+   * - V4
+     - ``doc/slices.rst`` and ``signoff/pending`` still describe an 18-row macro and a decap slice, and
+       ``signoff``'s ``lef`` check accepts a block SIZE larger than its layout.
+     - low
+     - Both are corrected with the macro, and a test holds the macro LEF's SIZE to its prBoundary and
+       to 16 x 3.78 um.
+     - the macro issue's LEF test (``view:kumo_dec4x16.lef``)

@@ -118,10 +118,15 @@ Families
 --------
 
 ``inverter``
-   ``kumo_inv_N``: a row of fingers whose diffusions alternate between the supplies and the output.
-   Both devices are folded by the same count, the pMOS's or the nMOS's, whichever needs more. The
-   gates are joined by a poly band on the input pad's track, and with two output diffusions or more
-   the bus joins them over the pMOS Activ.
+   ``kumo_inv_N``, ``kumo_wldrv`` and ``kumo_wlload``: a row of fingers whose diffusions alternate
+   between the supplies and the output. Each device is folded into the fewest fingers that fit its
+   row, and the row with fewer fingers ends early, so the address buffer of the macro (nMOS 2 x
+   0.80 um, pMOS 3 x 1.065 um) has one pMOS-only gate column at its right end. An nMOS clamp from the
+   output to VSS continues the nMOS row after the inverter's own fingers, under the pMOS-only columns
+   where there are any. Such a column holds two inputs: its poly is cut between the rows, the clamp's
+   half reaches the clamp's pad and the upper half is joined to the nearest whole column of its input
+   by a poly link 0.07 um under the pMOS Activ (Gat.d). The gates are joined by a poly band on the
+   input pad's track, and with two output diffusions or more the bus joins them over the pMOS Activ.
 
 ``stack``
    NAND forms (series nMOS) and NOR forms (series pMOS). Each device is folded on its own, into the
@@ -134,7 +139,14 @@ Families
    only; the other row's diffusion then runs on under that gate, whose poly stops short of the
    Activ (Gat.d). Of the placements that can be joined, the routine keeps the one with the least
    output diffusion on the parallel row. The NAND2's pMOS therefore read VDD, Y, VDD, and the bus
-   joins the shared drain to the nMOS output at the left end.
+   joins the shared drain to the nMOS output at the left end. A row may hold fingers of different
+   widths, as the macro's NAND4 does (A 2 x 0.70 um, B to D 5 x 0.84 um each).
+
+Where the fingers of a row differ in width they share the row's edge next to the rail, at the place
+that the widest finger takes on its own. A diffusion between two widths is drawn at the narrower one,
+and steps up to the wider one 0.07 um (Gat.d) from the narrower finger's poly, so that each gate sees
+its own width on both sides. Its contacts stay within the narrower width. The strap levels are those of
+the widest finger, and a row holds a strap only where its narrowest finger leaves room for it.
 
 Both families hand their columns to one drawing routine (``draw_strip`` in ``template.py``). It first
 checks that each row is one unbroken strip and chooses the level of every strap. A strap may not pass
@@ -146,10 +158,14 @@ outer one. In ``kumo_nor2_1`` the strap of ``p_1`` turns at its middle diffusion
 over the output contact to the inner level under the VDD contact.
 
 The routine then tries every Activ offset on a 10 nm step and, where no offset leaves room for the
-pads, widens the first interior diffusion, the last, both, or all of them, in 10 nm steps. For each
+pads, widens in 10 nm steps the diffusions where one input's gates give way to another's, the first
+interior diffusion, the last, both, or all of them. Every widening that keeps the fewest sites is
+tried before any that costs a site. For each
 offset it places the input pads one at a time on the two tracks. Each pad goes where the poly and
 Metal1 that it adds, and the length over which they run along another input's poly or Metal1, are
-least, while it keeps the kit's spacings (Gat.b, Gat.d, Cnt.e, M1.b, all Euclidean). A gate with a
+least, while it keeps the kit's spacings (Gat.b, Gat.d, Cnt.e, M1.b, all Euclidean). Beside a poly link,
+a pad's poly contact may sit up to 0.04 um off its track inside the pad, which the driver's SLEEP pad
+needs (0.01 um) to keep Gat.b from the link above it. A gate with a
 device on one row is drawn as tall as it may grow while the pads are placed, so that no pad's poly
 crosses it, and then cut back to its row and its own pad. The output is labelled on a Metal2 track
 that no input uses. Of the offsets that draw, the routine keeps the one with the least pad wiring. The
@@ -162,13 +178,12 @@ takes the same widths and folds them the same way, so the schematic always has t
 and the fingers of a device share its two nets. These are refused:
 
 - a width off the 5 nm grid, under 0.3 um, or over 24 um (50 units), and a finger count off the grid;
-- a row of the stack family whose fingers differ in width;
 - a parallel device with more fingers than its input has gate columns;
 - a chain that cannot share each diffusion, and inner nodes that cannot be strapped;
 - ``widths`` that is not a list of ``KEY=WIDTH`` texts, and a key that names no device.
 
-The widest device that the plan foresees is the wordline driver's pMOS, 5.75 um at z = 17.9, so the
-24 um limit leaves a factor of four. It is there to keep a mistyped width from running KLayout out of
+The widest device that the plan foresees is the wordline driver's pMOS, 6.57 um at z = 20.5, so the
+24 um limit leaves a factor of more than three. It is there to keep a mistyped width from running KLayout out of
 memory (an inverter with a million fingers), and it is checked before any folding. The stack
 family's search is bounded by count as well. It ranks at most 4096 placements of the parallel
 devices by their output diffusion and plans at most the 64 best ranked, so that a wide stack is
@@ -220,6 +235,16 @@ Cells
      - 2.88 x 3.78
      - 10.89
      - ``sg13g2_nor2_1`` (n 0.74, p 1.12 in series), 7.26
+   * - ``kumo_wldrv``
+     - inverter n 4 x 0.82, p 6 x 1.095; clamp n 2 x 0.96 from WL to VSS, gate SLEEP
+     - 3.84 x 3.78
+     - 14.52
+     - ``sg13g2_inv_8`` (n 5.92, p 8.96), 18.14
+   * - ``kumo_wlload``
+     - n 0.48, p 0.96, gates on WL, drains joined on the inner node X
+     - 1.44 x 3.78
+     - 5.44
+     - none
 
 Our cells are sized to the unit inverter (nMOS 0.48 um, pMOS 0.96 um). A NAND2 of logical effort 4/3
 pulls down as strongly as that inverter, so its series nMOS are twice the unit. The kit's NAND2 keeps
@@ -232,6 +257,56 @@ both rows, since its series pMOS are 2.24 um against our 1.92 um and its nMOS 1.
 unit's 0.48 um. The NAND4 needs 12 sites because every one of its eleven
 nMOS diffusions is contacted; the kit has no NAND4 at our drive. Areas are the ``lvs`` figures of
 ``signoff run signoff/kumo.toml``.
+
+Wordline driver and load
+------------------------
+
+``kumo_wldrv`` is the inverter at the driver size of ``spec/kumo_dec4x16.sizes.toml``, read from that
+file by ``kumo/topology.py``, so that the macro's driver is the library cell. Its nMOS clamp holds WL
+low in standby once the header has collapsed VDDV. On a solid rail the clamp only fights the pMOS, so
+the cell is signed off with ``legal = "!SLEEP"`` and SLEEP has a capacitance in Liberty but no arc.
+
+The clamp is two fingers of 0.96 um (1.92 um), the widest the nMOS row holds, under the two
+pMOS-only gate columns, so it costs the cell no site. The width is set by standby entry at the cold
+corner. A clamp of 0.5 um takes hundreds of nanoseconds there, and a third finger would cost a gate
+column beyond the pMOS-only ones. The entry bench (``kumo/char/entry.py``, ``make entry``) drives the
+selected row: the extracted driver with its VDD on VDDV, A held low, 32 extracted ``kumo_wlload`` on
+WL with the specification's wire (none today), a header of 66.56 um (16 rows of four 1.04 um fingers)
+and 0.6 pF on VDDV. It starts from the operating point with SLEEP low and measures SLEEP rising through
+half of VDD to WL below 10% of VDD.
+
+.. csv-table:: Standby entry, from ``python -m kumo.char.entry --out build/results`` on this change
+   (2026-12-21), ``doc/results/entry.csv``
+   :header: corner, entry (ns)
+
+   typ_1p20V_25C, 0.706
+   slow_1p08V_125C, 1.081
+   typ_0p60V_25C, 5.786
+   slow_0p54V_m40C, 56.58
+
+The cold corner takes 56.6 ns. The plan's schematic figure for a 2.0 um clamp was 41 ns there, but the
+same bench on the plan's own schematic driver gives 55 ns at that corner and agrees with the plan
+within 10% at the other three, so the macro's ``step_ns`` is to be taken from this table.
+
+``kumo_wlload`` is the unit inverter's devices on the same rows as in ``kumo_inv_1``, with the drains
+joined on an inner node that is not a port. The drain strap couples to WL as the inverter's output
+couples to its input, so the load shows the same overlap capacitance. It has no logic, and ``signoff``
+judges it by the ``wlcap`` bench (``kumo/char/wlcap.py``), which measures its WL capacitance and the
+input capacitance of ``kumo_inv_1`` as the quality bench does (charge over swing, the same FO4 edge).
+The ``[[spec]]`` rows hold each edge's ratio within 0.97 to 1.03 at every corner.
+
+.. csv-table:: WL capacitance over the input of ``kumo_inv_1``, from ``python -m kumo.char.wlcap --out
+   build/results`` on this change (2026-12-21), ``doc/results/wlcap.csv``
+   :header: corner, load rise (fF), load fall (fF), ratio rise, ratio fall
+
+   typ_1p20V_25C, 2.4124, 2.4126, 1.0000, 1.0001
+   slow_1p08V_125C, 2.3229, 2.3227, 1.0001, 1.0000
+   typ_0p60V_25C, 2.2642, 2.2646, 0.9999, 1.0001
+   slow_0p54V_m40C, 2.1629, 2.1642, 1.0001, 1.0002
+
+A gate-area estimate (1.44 um by 0.13 um at the oxide capacitance of the kit's model cards, overlaps
+included) gives 3.15 fF against 2.87 fF from the bench on the schematic load, and
+``tests/test_wlcap.py`` holds that ratio within 0.7 to 1.3.
 
 Pictures of the slices, made by ``make pictures``, are in ``doc/pictures/``.
 

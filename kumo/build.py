@@ -8,6 +8,7 @@ from kumo.files import OutputError, Outputs
 from kumo.tech import DBU_UM
 from kumo.topology import CELLS, TopologyError
 from kumo.slices import LIBRARY, Slices, family_of
+from kumo.slices.template import remembered
 
 
 def layout_of(topology, widths=None, name=None):
@@ -18,13 +19,14 @@ def layout_of(topology, widths=None, name=None):
         raise TopologyError(f"{topology}: widths must map device names to um, as {{'nA': 0.96}}, "
                             f"not {widths!r}")
     module, pcell = family_of(CELLS[topology])
-    module.build(topology, widths)    # raises with the parameter's name before KLayout swallows it
-    if db.Library.library_by_name(LIBRARY) is None:
-        Slices()
-    layout = db.Layout()
-    layout.dbu = DBU_UM
-    text = [f"{key}={value:g}" for key, value in (widths or {}).items()]
-    variant = layout.create_cell(pcell, LIBRARY, {"topology": topology, "widths": text})
+    with remembered():
+        module.build(topology, widths)    # raises with the parameter's name before KLayout swallows it
+        if db.Library.library_by_name(LIBRARY) is None:
+            Slices()
+        layout = db.Layout()
+        layout.dbu = DBU_UM
+        text = [f"{key}={value:g}" for key, value in (widths or {}).items()]
+        variant = layout.create_cell(pcell, LIBRARY, {"topology": topology, "widths": text})
     top = layout.create_cell(name or topology)
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(True)

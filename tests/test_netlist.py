@@ -126,7 +126,7 @@ def test_verilog_function():
 
 def test_devices_at_given_widths():
     found = devices(CELLS["kumo_inv_1"], {"nA": 1.44, "pA": 2.88})
-    assert shape(found) == shape([Device("", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 0.48)] * 3
+    assert shape(found) == shape([Device("", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 0.72)] * 2
                                  + [Device("", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", 0.96)] * 3)
     found = devices(CELLS["kumo_nand2_1"], {"nA": 0.6, "nB": 0.6, "pA": 1.2, "pB": 1.2})
     assert sorted((device.model[-4], device.gate, device.width_um) for device in found) == [

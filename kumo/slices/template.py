@@ -1,3 +1,4 @@
+import contextlib
 import itertools
 import math
 from dataclasses import dataclass
@@ -224,9 +225,20 @@ def free(intervals, left, right):
     return all(right <= low or left >= high for low, high in intervals)
 
 
-# Slices already drawn in this process: a build refuses bad widths by drawing first, then KLayout draws the
-# same variant again
-DRAWN = {}
+# Slices drawn while a cache is held: a build refuses bad widths by drawing first, and KLayout then
+# draws the same variant again
+DRAWN = None
+
+
+@contextlib.contextmanager
+def remembered():
+    """Draw each variant once within the block."""
+    global DRAWN
+    DRAWN = {}
+    try:
+        yield
+    finally:
+        DRAWN = None
 
 
 def draw_family(cell, widths, family, columns_for):
@@ -235,10 +247,12 @@ def draw_family(cell, widths, family, columns_for):
         raise TopologyError(f"{cell.name}: a slice of the {cell.family} family, not of the {family} family")
     nm = sizes(cell, widths)
     key = (cell, tuple(sorted(nm.items())))
-    if key not in DRAWN:
-        DRAWN[key] = draw_strip(where(cell, nm), columns_for(cell, nm), cell.output, cell.input_tracks,
-                                cell.output_port)
-    return DRAWN[key]
+    if DRAWN is not None and key in DRAWN:
+        return DRAWN[key]
+    piece = draw_strip(where(cell, nm), columns_for(cell, nm), cell.output, cell.input_tracks, cell.output_port)
+    if DRAWN is not None:
+        DRAWN[key] = piece
+    return piece
 
 
 class FamilyPCell(db.PCellDeclarationHelper):
