@@ -1,0 +1,7 @@
+* A driver with a device that is no MOS of the kit
+.subckt kumo_wldrv A SLEEP WL VDD VSS
+XN0 WL A VSS VSS sg13_lv_nmos ad=0.18p as=0.18p w=1.64u l=0.13u
+XC0 WL SLEEP VSS VSS sg13_lv_nmos ad=0.2p as=0.2p w=0.96u l=0.13u
+XP0 WL A VDD VDD sg13_lv_pmos ad=0.12p as=0.12p w=1u l=0.13u
+XR0 WL VDD rppd w=0.5u l=2u
+.ends
