@@ -376,6 +376,42 @@ the bench now gives 73% to 95% of the Liberty figure of every state, where the V
 21% to 86% (the NOR2 with both inputs high drew 13.9 pW from VDD, against the Liberty's 65.7 pW).
 These figures come from the tables of 2026-12-20 below and from the previous commit's tables.
 
+The second table of each corner measures ``kumo_wldrv`` beside ``sg13g2_inv_8`` on its wordline, 32
+extracted ``kumo_wlload`` and the specification's wire (none), with SLEEP low. The input edge is
+80 ps at 1.2 V and 750 ps at 0.6 V, about what the macro's sized NAND4 gives the driver in a schematic
+run. These figures are reported, not bounded.
+
+.. list-table:: ``kumo_wldrv`` over ``sg13g2_inv_8`` on the wordline (``make quality``, 2026-12-21)
+   :header-rows: 1
+
+   * - supply
+     - WL rise, fall delay (ps)
+     - kit's (ps)
+     - WL rise, fall slew (ps)
+     - kit's (ps)
+     - delay times area, ours over the kit's
+     - leakage (pA), kit's
+   * - 1.2 V
+     - 68.9, 71.8
+     - 61.1, 56.9
+     - 79.7, 73.5
+     - 64.0, 47.3
+     - 0.953
+     - 283.0, 386.7
+   * - 0.6 V
+     - 714.6, 828.9
+     - 664.6, 694.4
+     - 321.0, 658.1
+     - 252.7, 301.3
+     - 0.909
+     - 115.5, 147.6
+
+Our driver is 20% smaller than the kit's inverter (14.52 against 18.14 um2) and has 36% less input
+capacitance (15.2 against 23.8 fF at 1.2 V), so it is 13 to 26% slower on each edge and slightly
+better in delay times area. The clamp takes 16.9% of the driver's device area but no site, and
+1.24 fF of the driver's 8.09 fF on WL, which is 1.45% of the whole wordline at 1.2 V. By device
+width ``sg13g2_inv_4`` (n 2.96 um, p 4.48 um) is nearer to our driver than ``sg13g2_inv_8``.
+
 The NAND2 of the previous drawing, with the pMOS reading Y, VDD, Y, gave 82.0 ps on B and 0.974 times
 the kit's product on the same bench.
 

@@ -250,3 +250,49 @@
      -
      -
      -
+
+.. list-table:: typ_0p60V_25C: wordline drivers on 32 ``kumo_wlload`` and 0 fF of wire, SLEEP low, 750 ps input edges
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - pin (fF)
+     - WL rise (ps)
+     - WL fall (ps)
+     - WL rise slew (ps)
+     - WL fall slew (ps)
+     - delay x area (ps um2)
+     - over the kit's
+     - leakage (pA)
+     - clamp share of device area
+     - clamp on WL (fF)
+     - clamp share of the driver's WL
+     - clamp share of the wordline
+   * - ``kumo_wldrv``
+     - 14.52
+     - 14.20
+     - 714.6
+     - 828.9
+     - 321.0
+     - 658.1
+     - 11202
+     - 0.909
+     - 115.5
+     - 0.169
+     - 1.29
+     - 0.154
+     - 0.0160
+   * - ``sg13g2_inv_8``
+     - 18.14
+     - 22.19
+     - 664.6
+     - 694.4
+     - 252.7
+     - 301.3
+     - 12329
+     -
+     - 147.6
+     -
+     -
+     -
+     -

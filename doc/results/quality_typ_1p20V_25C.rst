@@ -250,3 +250,49 @@
      -
      -
      -
+
+.. list-table:: typ_1p20V_25C: wordline drivers on 32 ``kumo_wlload`` and 0 fF of wire, SLEEP low, 80 ps input edges
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - pin (fF)
+     - WL rise (ps)
+     - WL fall (ps)
+     - WL rise slew (ps)
+     - WL fall slew (ps)
+     - delay x area (ps um2)
+     - over the kit's
+     - leakage (pA)
+     - clamp share of device area
+     - clamp on WL (fF)
+     - clamp share of the driver's WL
+     - clamp share of the wordline
+   * - ``kumo_wldrv``
+     - 14.52
+     - 15.22
+     - 68.9
+     - 71.8
+     - 79.7
+     - 73.5
+     - 1021
+     - 0.953
+     - 283.0
+     - 0.169
+     - 1.24
+     - 0.153
+     - 0.0145
+   * - ``sg13g2_inv_8``
+     - 18.14
+     - 23.81
+     - 61.1
+     - 56.9
+     - 64.0
+     - 47.3
+     - 1071
+     -
+     - 386.7
+     -
+     -
+     -
+     -
