@@ -206,3 +206,177 @@ and 35.8 core-minutes, with ``SIGNOFF PASS`` and ``rebuilt`` holding the effort 
 (39 items). ``make study`` took 69.7 s of wall time and 8.8 core-minutes for the fits and the rings at
 four corners, against the plan's 8 minutes for fits, ring and the eight designs together. The unit
 tests took 188 s and 4.0 core-minutes for 813 tests and one listed miss (``study:fo4_predictor``).
+
+Sizer gates as limit variants
+-----------------------------
+
+``make limits`` also draws the gates of the sizes files that the sizer writes for
+``spec/kumo_dec4x16.toml`` at input limits of 5, 10 and 20 units, with address bit 3 lagging by 0, 1
+and 2 FO4 (bits 0 to 2 at 0), under the ``note`` and the ``topology`` tables. That is 18 sizings. A gate
+is drawn once for each topology and set of widths and named by ``variant_name``, as the other limit
+variants are, so the driver stage appears as the plain ``kumo_inv_1`` at its sized widths. The 18 sizes
+files are kept in ``sizes/`` of the output folder. The gates that the stack family refuses are listed in
+``REFUSED`` in ``kumo/limits.py`` with the reason the generator gives. Those are left out of the signoff
+configuration and written to ``refused.txt`` with their message and sizings. Any other refusal, or a
+listed gate that draws, stops the run.
+
+On 2026-12-21, on the working tree at 8232732, we ran from the project root:
+
+.. code-block:: sh
+
+   .venv/bin/python -m kumo.limits --out /tmp/limits_run
+   signoff run /tmp/limits_run/kumo_limits.toml --only drc,lvs,abutment,logic,lef -j 4
+
+The run held 34 variants, the 15 limit variants and 19 sizer gates. 5 sizer gates were refused, so 29
+variants went through signoff, and all five checks passed on all of them. Drawing took 60.5 s of wall
+time and 61 s of CPU time. Of that, 34 s went to the limit variant of the NAND4 with one finger a
+device, as before, and 16 s to the sizer's gates (6.7 s of it the NAND4 at nA 1.4 um), while the 18
+sizings took 0.6 s. Signoff took 71.1 s of wall time and 3.8 core-minutes on 4 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - passed
+     - failed
+     - wall time (s)
+   * - ``lef``
+     - 87
+     - 0
+     - 0.4
+   * - ``lvs``
+     - 58
+     - 0
+     - 4.1
+   * - ``drc``
+     - 29
+     - 0
+     - 7.5
+   * - ``abutment``
+     - 1
+     - 0
+     - 35.8
+   * - ``logic``
+     - 117
+     - 0
+     - 69.8
+
+Abutment laid 500 of the 2059 side-by-side junctions, against 500 of 645 with the limit variants
+alone. The wall times are those of ``build/signoff/kumo_limits/report.json``. The checks run in
+parallel, so ``logic`` sets the length of the run.
+
+Under the ``note`` table the lag of bit 3 changes no gate. Every input of the NAND4 has the same g and
+p there, and the first stage is held at the input limit. The sizer's gates, with the finger counts of
+the sizes files, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - widths (um)
+     - fingers
+     - sizings (table, limit, lag)
+     - result
+   * - stage 1 ``kumo_inv_1``
+     - nA 0.8, pA 1.6
+     - n 1, p 2
+     - both, 5, all
+     - passed
+   * - stage 1 ``kumo_inv_1``
+     - nA 1.6, pA 3.195
+     - n 2, p 3
+     - both, 10, all
+     - passed
+   * - stage 1 ``kumo_inv_1``
+     - nA 3.2, pA 6.39
+     - n 4, p 6
+     - both, 20, all
+     - passed
+   * - stage 2 ``kumo_nand4f_1``
+     - nA 0.675, nB to nD 2.025, p 0.675
+     - nA 1, nB to nD 3, p 1
+     - note, 5, all
+     - refused: the inner nodes cannot be strapped on two levels of each row
+   * - stage 2 ``kumo_nand4f_1``
+     - nA 1.07, nB to nD 3.22, p 1.07
+     - nA 2, nB to nD 4, p 1
+     - note, 10, all
+     - refused: no order of the folded nMOS chain shares every diffusion
+   * - stage 2 ``kumo_nand4f_1``
+     - nA 1.7, nB to nD 5.1, p 1.7
+     - nA 2, nB to nD 6, p 2
+     - note, 20, all
+     - refused: no order of the folded nMOS chain shares every diffusion
+   * - stage 2 ``kumo_nand4f_1``
+     - nA 0.555, nB to nD 1.67, p 0.555
+     - nA 1, nB to nD 2, p 1
+     - topology, 5, 0
+     - refused: no order of the folded nMOS chain shares every diffusion
+   * - stage 2 ``kumo_nand4f_1``
+     - nA 0.75, nB to nD 2.25, p 0.75
+     - nA 1, nB to nD 3, p 1
+     - topology, 5, 1
+     - passed
+   * - stage 2 ``kumo_nand4f_1``
+     - nA 0.885, nB to nD 2.655, p 0.885
+     - nA 1, nB to nD 3, p 1
+     - topology, 5, 2 and 10, 0
+     - passed
+   * - stage 2 ``kumo_nand4f_1``
+     - nA 1.4, nB to nD 4.2, p 1.4
+     - nA 2, nB to nD 5, p 2
+     - topology, 10, 1 and 2, and 20, 0
+     - passed
+   * - stage 2 ``kumo_nand4f_1``
+     - nA 2.235, nB to nD 6.685, p 2.23
+     - nA 3, nB to nD 7, p 2
+     - topology, 20, 1 and 2
+     - refused: 16 straps are more than the planner tries
+   * - stage 3 ``kumo_inv_1``
+     - nA 2.28, pA 4.56
+     - n 3, p 4
+     - note, 5, all
+     - passed
+   * - stage 3 ``kumo_inv_1``
+     - nA 2.865, pA 5.725
+     - n 3, p 5
+     - note, 10, all
+     - passed
+   * - stage 3 ``kumo_inv_1``
+     - nA 3.62, pA 7.23
+     - n 4, p 6
+     - note, 20, all
+     - passed
+   * - stage 3 ``kumo_inv_1``
+     - nA 2.07, pA 4.14
+     - n 3, p 4
+     - topology, 5, 0
+     - passed
+   * - stage 3 ``kumo_inv_1``
+     - nA 2.4, pA 4.8
+     - n 3, p 4
+     - topology, 5, 1
+     - passed
+   * - stage 3 ``kumo_inv_1``
+     - nA 2.61, pA 5.2
+     - n 3, p 5
+     - topology, 5, 2 and 10, 0
+     - passed
+   * - stage 3 ``kumo_inv_1``
+     - nA 3.28, pA 6.57
+     - n 4, p 6
+     - topology, 10, 1 and 2, and 20, 0
+     - passed
+   * - stage 3 ``kumo_inv_1``
+     - nA 4.125, pA 8.26
+     - n 5, p 7
+     - topology, 20, 1 and 2
+     - passed
+
+Every refused gate is a NAND4, and 12 of the 18 sizings hold one, all nine under the ``note`` table
+among them. The sizer folds each device into the fewest fingers that fit its row, with no regard
+for what the stack family can draw. An even finger count starts and ends a device on the same node, so
+two even devices next to each other in the nMOS chain leave no order that shares every diffusion.
+The other two refusals come from the strap planner, which joins the inner nodes with at most 12
+straps on two contact levels of each row. The macro's own sizing, 10 units with a lag of 1 FO4 under
+``topology``, draws.

@@ -4,13 +4,19 @@ import pathlib
 import sys
 import tempfile
 import time
+import tomllib
+from dataclasses import dataclass
 
-from kumo import kit
+from kumo import kit, sizer
 from kumo.build import gds_writer, layout_of
+from kumo.designs import ADDRESS_BITS
 from kumo.files import OutputError, Outputs
 from kumo.netlist import spice, verilog
-from kumo.topology import CELLS, TopologyError
+from kumo.sizer import SpecError
+from kumo.topology import CELLS, TopologyError, folding, is_number, sizes
 from kumo.views.lef import LefError, lef_text, read_layout
+
+SPEC = pathlib.Path(__file__).resolve().parents[1] / "spec" / "kumo_dec4x16.toml"
 
 # LIMIT VARIANTS: topology and device widths in um
 NAND2 = ("nA", "nB", "pA", "pB")
@@ -33,6 +39,52 @@ VARIANTS = (
 )
 
 
+# SIZINGS of the macro's specification whose gates are drawn as variants too
+INPUT_LIMITS = (5, 10, 20)        # units
+LAGS_FO4 = (0, 1, 2)              # of address bit 3, the others at 0
+TABLES = ("note", "topology")
+
+
+def nand4f(n_a, n_inner, p):
+    return {"nA": n_a, "nB": n_inner, "nC": n_inner, "nD": n_inner, **dict.fromkeys(("pA", "pB", "pC", "pD"), p)}
+
+
+# Sizer gates that the stack family refuses, with the reason it gives. The sizer folds each device into
+# the fewest fingers that fit its row, so an inner nMOS of the chain can get an even count. Two even
+# devices next to each other leave no order of the chain that shares every diffusion, and the strap
+# planner holds at most 12 straps on two contact levels.
+CHAIN_ORDER = "no order of the folded nMOS chain shares every diffusion between its devices"
+REFUSED = (
+    ("kumo_nand4f_1", nand4f(0.675, 2.025, 0.675), "the inner nodes cannot be strapped on two levels of each row"),
+    ("kumo_nand4f_1", nand4f(1.07, 3.22, 1.07), CHAIN_ORDER),
+    ("kumo_nand4f_1", nand4f(1.7, 5.1, 1.7), CHAIN_ORDER),
+    ("kumo_nand4f_1", nand4f(0.555, 1.67, 0.555), CHAIN_ORDER),
+    ("kumo_nand4f_1", nand4f(2.235, 6.685, 2.23), "16 straps are more than the planner tries"),
+)
+
+
+class LimitsError(ValueError):
+    """A sizing, sizes file or variant that the run cannot take, named with its source."""
+
+
+@dataclass(frozen=True)
+class Sizing:
+    input_limit: int
+    lag_fo4: int
+    table: str
+
+    @property
+    def label(self):
+        return f"input_limit = {self.input_limit}, lag_fo4[3] = {self.lag_fo4}, table = {self.table}"
+
+    @property
+    def suffix(self):
+        return f"limit{self.input_limit}_lag{self.lag_fo4}_{self.table}"
+
+
+SIZINGS = tuple(Sizing(limit, lag, table) for table in TABLES for limit in INPUT_LIMITS for lag in LAGS_FO4)
+
+
 # VIEWS of each variant: folder and file ending
 VIEWS = (("gds", ".gds"), ("cells", ".spice"), ("verilog", ".v"), ("lef", ".lef"), ("lef", ".magic.log"))
 
@@ -41,11 +93,149 @@ def variant_name(topology, widths):
     return topology + "".join(f"_{key}{value:g}" for key, value in widths.items()).replace(".", "p")
 
 
+def sizes_files(path=SPEC, sizings=SIZINGS):
+    """Name and text of the sizes file that the sizer writes for each sizing of the specification."""
+    shown = os.path.relpath(path)
+    try:
+        base = sizer.read_spec(path)
+        with open(path, "rb") as handle:
+            fields = tomllib.load(handle)
+    except SpecError as error:
+        raise LimitsError(str(error)) from None
+    except OSError as error:
+        raise LimitsError(f"{shown}: cannot read it ({error.strerror or error})") from None
+    found = []
+    for sizing in sizings:
+        source = f"{shown} at {sizing.label}"
+        name = f"{base.name}_{sizing.suffix}"
+        lags = [0] * (ADDRESS_BITS - 1) + [sizing.lag_fo4]
+        try:
+            spec = sizer.spec_of({**fields, "name": name, "input_limit": sizing.input_limit, "lag_fo4": lags,
+                                  "table": sizing.table}, source)
+        except SpecError as error:
+            raise LimitsError(f"{source}: {error}") from None
+        try:
+            results = sizer.size_all(spec)
+        except SpecError as error:
+            raise LimitsError(str(error)) from None
+        chosen = next(result for result in results if result.design == spec.design)
+        found.append((name, sizer.sizes_text(spec, chosen, f"python -m kumo.limits, the sizer on {source}")))
+    return found
+
+
+def gates_of(name, text):
+    """Topology, device widths in um and stage of every gate of a sizes file.
+
+    The fingers that the file gives must be those that the PCell draws, so that the variant is the
+    gate that was sized. Widths that the PCell refuses are left to the drawing, which names them.
+    """
+    try:
+        entries = tomllib.loads(text).get("gate")
+    except tomllib.TOMLDecodeError as error:
+        raise LimitsError(f"{name}: not TOML ({error})") from None
+    if not isinstance(entries, list) or not entries:
+        raise LimitsError(f"{name}: no [[gate]] entries")
+    found = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{name}: gate {number}"
+        if not isinstance(entry, dict):
+            raise LimitsError(f"{where}: not a table")
+        topology, devices, stage = entry.get("cell"), entry.get("devices"), entry.get("stage")
+        if not isinstance(topology, str) or topology not in CELLS:
+            raise LimitsError(f"{where}: cell {topology!r} is not in the topology table ({', '.join(CELLS)})")
+        if isinstance(stage, bool) or not isinstance(stage, int) or stage < 1:
+            raise LimitsError(f"{where}: stage: {stage!r} is not a stage number")
+        cell = CELLS[topology]
+        if not isinstance(devices, dict) or sorted(devices) != sorted(cell.units()):
+            raise LimitsError(f"{where}: devices must give {', '.join(cell.units())} of {topology}, "
+                              f"not {devices!r}")
+        # in the cell's own device order, so that a gate has one name whatever order its file gives
+        widths, fingers = {}, {}
+        for key in cell.units():
+            device = devices[key] if isinstance(devices[key], dict) else {}
+            width, count, finger = (device.get(field) for field in ("width_um", "fingers", "finger_um"))
+            if not is_number(width) or width <= 0:
+                raise LimitsError(f"{where}: devices.{key}.width_um: {width!r} is not a width in um")
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise LimitsError(f"{where}: devices.{key}.fingers: {count!r} is not a count of fingers")
+            if not is_number(finger) or finger <= 0:
+                raise LimitsError(f"{where}: devices.{key}.finger_um: {finger!r} is not a width in um")
+            widths[key], fingers[key] = float(width), (count, round(finger * 1000))
+        try:
+            folded = folding(cell, sizes(cell, widths))
+        except TopologyError:
+            folded = fingers
+        for key, (count, finger) in folded.items():
+            if (count, finger) != fingers[key]:
+                given = fingers[key]
+                raise LimitsError(f"{where}: {key} is {given[0]} fingers of {given[1] / 1000:g} um in the sizes "
+                                  f"file, but the PCell folds {widths[key]:g} um into {count} of {finger / 1000:g} um")
+        found.append((topology, widths, f"{name} stage {stage}"))
+    return found
+
+
+def distinct(files):
+    """The gates of the sizes files, one for each topology and set of widths, with where each is used."""
+    found = {}
+    for name, text in files:
+        for topology, widths, source in gates_of(name, text):
+            _, _, sources = found.setdefault((topology, tuple(sorted(widths.items()))), (topology, widths, []))
+            if source not in sources:
+                sources.append(source)
+    return [(topology, widths, tuple(sources)) for topology, widths, sources in found.values()]
+
+
+def variants(gates):
+    """(topology, widths, name, sources) of the limit variants and then of the sizer's gates."""
+    found = {variant_name(topology, widths): (topology, widths, ()) for topology, widths in VARIANTS}
+    for topology, widths, sources in gates:
+        name = variant_name(topology, widths)
+        if name in found:
+            if found[name][:2] == (topology, widths):
+                continue
+            raise LimitsError(f"{name}: two variants would take this name, {found[name][1]} and {widths} "
+                              f"(from {', '.join(sources)})")
+        found[name] = (topology, widths, sources)
+    return [(topology, widths, name, sources) for name, (topology, widths, sources) in found.items()]
+
+
+def expected_refusals(listed, names):
+    """The reason of every listed refusal by variant name; each must be a gate of the run."""
+    reasons = {variant_name(topology, widths): reason for topology, widths, reason in listed}
+    stale = [name for name in reasons if name not in names]
+    if stale:
+        raise LimitsError(f"REFUSED lists {', '.join(stale)}, which no sizing gives")
+    return reasons
+
+
+def drawn(topology, widths, name, sources, reasons):
+    """The layout of a variant, or None and the refusal where `reasons` expects the generator to refuse it."""
+    expected = reasons.get(name)
+    origin = f" (from {', '.join(sources)})" if sources else ""
+    try:
+        layout = layout_of(topology, widths, name)
+    except TopologyError as error:
+        if expected and expected in str(error):
+            return None, str(error)
+        listed = f"; REFUSED expects: {expected}" if expected else ""
+        raise LimitsError(f"{name}{origin}: {error}{listed}") from None
+    if expected:
+        raise LimitsError(f"{name}{origin}: drawn, though REFUSED expects: {expected}")
+    return layout, None
+
+
+def refusals_text(refused):
+    lines = ["# Written by python -m kumo.limits: the sizer's gates that the PCells refuse, with the reason"]
+    for name, sources, message in refused:
+        lines += [f"{name}: {message}", f"  from {', '.join(sources)}"]
+    return "\n".join(lines) + "\n"
+
+
 def configuration(names, out):
     base = os.path.relpath(out)
     cells = ", ".join(f'"{name}"' for name in names)
     return "\n".join([
-        "# written by kumo.limits: the generator's limit variants, for signoff run --only",
+        "# written by kumo.limits: the generator's limit variants and the sizer's gates, for signoff run --only",
         'include = "signoff/kumo.limits.toml"',
         'name = "kumo_limits"',
         "",
@@ -61,22 +251,35 @@ def configuration(names, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the generator's limit variants with all their views and a signoff configuration.")
+    parser = argparse.ArgumentParser(description="Draw the generator's limit variants and the sizer's gates with all "
+                                                 "their views and a signoff configuration.")
     parser.add_argument("--out", required=True, help="folder of the variants")
+    parser.add_argument("--spec", default=SPEC, help="specification whose sizings give gates (default: the macro's)")
     args = parser.parse_args(argv)
     start = time.monotonic()
-    names = [variant_name(topology, widths) for topology, widths in VARIANTS]
     try:
         kit.path("magicrc")
+        files = sizes_files(args.spec)
+        every = variants(distinct(files))
+        reasons = expected_refusals(REFUSED, {name for _, _, name, _ in every})
         with Outputs() as outputs:
             out = outputs.folder(args.out, "--out")
             places = {view: outputs.folder(out / view, "--out") for view, _ in VIEWS}
+            sizes_place = outputs.folder(out / "sizes", "--out")
             configuration_path = outputs.target(out / "kumo_limits.toml")
+            refused_path = outputs.target(out / "refused.txt")
             targets = {name: {ending: outputs.target(places[view] / f"{name}{ending}") for view, ending in VIEWS}
-                       for name in names}
-            for count, ((topology, widths), name) in enumerate(zip(VARIANTS, names), 1):
+                       for _, _, name, _ in every}
+            sizes_targets = [outputs.target(sizes_place / f"{name}.sizes.toml") for name, _ in files]
+
+            names, refused = [], []
+            for count, (topology, widths, name, sources) in enumerate(every, 1):
+                layout, refusal = drawn(topology, widths, name, sources, reasons)
+                if layout is None:
+                    refused.append((name, sources, refusal))
+                    print(f"[limits {count}/{len(every)} {time.monotonic() - start:.1f} s] {name} refused: {refusal}")
+                    continue
                 cell, target = CELLS[topology], targets[name]
-                layout = layout_of(topology, widths, name)
                 outputs.add(target[".gds"], writer=gds_writer(layout))
                 outputs.add(target[".spice"], spice(cell, widths, name))
                 outputs.add(target[".v"], verilog(cell, name))
@@ -87,11 +290,17 @@ def main(argv=None):
                     text, log = lef_text(cell, copy, read_layout(copy, cell, name), name)
                 outputs.add(target[".lef"], text)
                 outputs.add(target[".magic.log"], log)
-                print(f"[limits {count}/{len(VARIANTS)} {time.monotonic() - start:.1f} s] {name}")
+                names.append(name)
+                print(f"[limits {count}/{len(every)} {time.monotonic() - start:.1f} s] {name}")
+
+            for target, (_, text) in zip(sizes_targets, files):
+                outputs.add(target, text)
+            outputs.add(refused_path, refusals_text(refused))
             outputs.add(configuration_path, configuration(names, out))
             outputs.commit()
-    except (kit.KitError, TopologyError, LefError, OutputError) as error:
+    except (kit.KitError, TopologyError, LefError, OutputError, LimitsError) as error:
         sys.exit(f"limits: {error}")
+    print(f"limits: {len(names)} variants drawn, {len(refused)} refused ({refused_path})")
     print(f"limits: {configuration_path}")
 
 

@@ -1,0 +1,6 @@
+name = "fingers_past"
+
+[[gate]]
+stage = 1
+cell = "kumo_inv_1"
+devices = { nA = { fingers = 2, finger_um = 0.48, width_um = 0.96, clamped = false }, pA = { fingers = 2, finger_um = 0.8, width_um = 1.6, clamped = false } }

@@ -1,0 +1,11 @@
+name = "first"
+
+[[gate]]
+stage = 1
+cell = "kumo_inv_1"
+devices = { nA = { fingers = 1, finger_um = 0.8, width_um = 0.8, clamped = false }, pA = { fingers = 2, finger_um = 0.8, width_um = 1.6, clamped = false } }
+
+[[gate]]
+stage = 2
+cell = "kumo_inv_1"
+devices = { nA = { fingers = 2, finger_um = 0.8, width_um = 1.6, clamped = false }, pA = { fingers = 3, finger_um = 1.065, width_um = 3.195, clamped = false } }

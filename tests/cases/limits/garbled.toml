@@ -1,0 +1,3 @@
+name = "garbled"
+words = 16
+bits = [32

@@ -1,0 +1,2 @@
+name = "no_gates"
+design = "INV;NAND4;INV"

@@ -1,0 +1,3 @@
+name = "not_toml"
+[[gate]
+stage = 1

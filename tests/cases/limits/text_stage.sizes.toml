@@ -1,0 +1,6 @@
+name = "text_stage"
+
+[[gate]]
+stage = "first"
+cell = "kumo_inv_1"
+devices = { pA = { fingers = 2, finger_um = 0.8, width_um = 1.6, clamped = false }, nA = { fingers = 1, finger_um = 0.8, width_um = 0.8, clamped = false } }
