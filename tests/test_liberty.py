@@ -2,8 +2,10 @@ import pytest
 
 from helpers import CASES, ROOT
 from kumo.char import liberty
+from kumo.topology import CELLS
 
 LIBERTY = CASES / "liberty"
+CENTRAL = ("kumo_inv_1", "kumo_nand2_1", "kumo_nand4f_1", "kumo_nor2_1")
 
 
 def table_group(library, cell, related, name):
@@ -61,6 +63,7 @@ def test_every_table_of_the_committed_libraries_reads_in_shape():
     for path in sorted((ROOT / "lib").glob("*.lib")):
         library = liberty.read(path)
         count = 0
+        names = [str(cell.args[0]) for cell in library.get_groups("cell")]
         for cell in library.get_groups("cell"):
             for pin in cell.get_groups("pin"):
                 for parent in pin.get_groups("timing") + pin.get_groups("internal_power"):
@@ -68,7 +71,9 @@ def test_every_table_of_the_committed_libraries_reads_in_shape():
                         rows = liberty.values(library, table, f"{path} {cell.args[0]}")
                         assert [len(row) for row in rows] == [7] * 7
                         count += 1
-        assert count == 9 * 6, path         # nine arcs, four delay and two energy tables each
+        # the nine arcs of the four central cells and one from A of the driver, once it is characterised
+        assert set(CENTRAL) <= set(names), (path, names)
+        assert count == sum(len(CELLS[name].logic_inputs) for name in names) * 6, path
 
 
 # ONE NUMBER

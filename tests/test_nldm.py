@@ -6,13 +6,15 @@ import pytest
 
 from helpers import CASES, ROOT, marking_ngspice, one_line_error, run_module
 from kumo.char import liberty, models
-from kumo.char.nldm import (EDGES, POINT_FIGURES, Arc, CellModel, CharError, CornerModel, Grid, Tables, Window,
-                            arcs_of, leakage_watts, point_tables, slowest, table_deck)
-from kumo.char.decks import Subject
+from kumo.char.nldm import (EDGES, LEGAL, POINT_FIGURES, Arc, CellModel, CharError, CornerModel, Grid, Tables,
+                            Window, arcs_of, capacitance_deck, held_capacitance, held_sides, leakage_watts,
+                            point_tables, slowest, table_deck)
+from kumo.char.decks import MeasurementError, Subject
 from kumo.char.extracted import read_netlist
-from kumo.char.leakage import leakage_run
+from kumo.char.leakage import leakage_deck, leakage_run
 from kumo.char.runner import MAX_POINTS, Pool, Run, RunError
-from kumo.netlist import liberty_timing, verilog
+from kumo.char.standby import standby_deck, standby_figures
+from kumo.netlist import liberty_timing, spice, verilog
 from kumo.topology import CELLS, Cell
 
 CHAR = CASES / "char"
@@ -29,6 +31,7 @@ def netlist_of(cell):
         pass
     stub = Stub()
     stub.cell, stub.inputs, stub.output, stub.function = cell.name, cell.inputs, cell.output, cell.function
+    stub.ports = cell.ports
     return stub
 
 
@@ -61,6 +64,32 @@ def test_an_arc_that_cannot_be_tabled_is_refused(function, words):
         arcs_of(netlist_of(logic(function)))
 
 
+def test_the_driver_is_tabled_from_a_with_sleep_low_only():
+    found = arcs_of(netlist_of(CELLS["kumo_wldrv"]), LEGAL["kumo_wldrv"])
+    assert [(arc.pin, arc.sense, arc.sides) for arc in found] == [("A", "negative_unate", ({"SLEEP": 0},))]
+
+
+def test_sleep_is_switched_alone_with_the_driver_holding_wl_low():
+    netlist = netlist_of(CELLS["kumo_wldrv"])
+    assert held_sides(netlist, arcs_of(netlist, LEGAL["kumo_wldrv"])) == {"SLEEP": {"A": 1}}
+
+
+def test_the_load_has_no_arc_and_its_input_is_switched_alone():
+    netlist = netlist_of(CELLS["kumo_wlload"])
+    assert arcs_of(netlist) == [] and held_sides(netlist, []) == {"WL": {}}
+
+
+@pytest.mark.parametrize("inputs, legal, words", [
+    (("A", "B"), "~B", "B has no arc, and no levels of A are given"),
+    (("A",), "~A", "no input switches Y in the states that '~A' allows"),
+    (("A", "B"), "A & ~A", "no input state is legal under 'A & ~A'"),
+])
+def test_a_legal_rule_that_leaves_no_table_is_refused(inputs, legal, words):
+    netlist = netlist_of(logic("~A", inputs))
+    with pytest.raises((CharError, MeasurementError), match=words):
+        held_sides(netlist, arcs_of(netlist, legal))
+
+
 # GRID AND WINDOWS
 def test_the_slew_index_scales_with_the_corner():
     fast, slow = Grid.from_unit(60e-12, 9.6e-15), Grid.from_unit(12e-9, 9.6e-15)
@@ -74,6 +103,16 @@ def test_the_slew_index_scales_with_the_corner():
 def test_a_grid_needs_a_delay_and_a_load(unit, load):
     with pytest.raises(CharError, match="give no grid"):
         Grid.from_unit(unit, load)
+
+
+@pytest.mark.parametrize("unit_load, reaches", [(18.74e-15, True), (18.76e-15, False)])
+def test_the_load_index_reaches_a_wordline_of_unit_inputs(unit_load, reaches):
+    # 32 inputs of a quarter of the FO4 load each against the largest load of 150 fF
+    if reaches:
+        assert Grid.from_unit(60e-12, unit_load).loads[-1] == pytest.approx(150e-15)
+    else:
+        with pytest.raises(CharError, match="falls short of a wordline of 32 unit inputs, 150.1 fF"):
+            Grid.from_unit(60e-12, unit_load)
 
 
 def test_a_window_holds_the_ramp_and_the_settling_output():
@@ -101,6 +140,106 @@ def test_the_deck_prints_every_figure_of_every_point():
     assert "alter @vinput[pulse] = [ 0 1.2 " in deck and "alter @vinput[pulse] = [ 1.2 0 " in deck
     assert "meas tran delay trig v(pin) val=0.6 rise=1 targ v(out) val=0.6 fall=1" in deck
     assert "meas tran slew trig v(out) val=0.24 rise=1 targ v(out) val=0.96 rise=1" in deck
+
+
+def schematic(tmp_path, name):
+    path = tmp_path / f"{name}.spice"
+    path.write_text(spice(CELLS[name]))
+    return read_netlist(path, name)
+
+
+def test_an_input_without_an_arc_is_switched_at_every_slew(tmp_path):
+    grid = Grid(60e-12, 9.6e-15, (20e-12, 40e-12), (1e-15, 5e-15))
+    deck, expected = capacitance_deck(schematic(tmp_path, "kumo_wldrv"), "SLEEP", {"A": 1}, VDD, "header.spice",
+                                      grid)
+    assert "xcell vdd pin out vdd 0 kumo_wldrv" in deck and "cload" not in deck
+    assert deck.count("\ntran ") == 4 and len(expected) == 2 * len(EDGES) * 3
+    assert "meas tran start find v(out)" in deck and "meas tran end find v(out)" in deck
+    for name in expected:
+        assert f'echo "{name} = $&{name.split("_")[0]}"' in deck
+    deck, expected = capacitance_deck(schematic(tmp_path, "kumo_wlload"), "WL", {}, VDD, "header.spice", grid)
+    assert "xcell pin vdd 0 kumo_wlload" in deck and "v(out)" not in deck
+    assert expected == ("charge_rise_0", "charge_fall_0", "charge_rise_1", "charge_fall_1")
+
+
+HELD_GRID = Grid(60e-12, 9.6e-15, (20e-12, 40e-12), (1e-15,))
+
+
+def held_figures(**changes):
+    """Charges of 3 and 3.6 fC into SLEEP at two slews, with WL low throughout."""
+    found = {}
+    for k, charge in enumerate((3e-15, 3.6e-15)):
+        for edge in EDGES:
+            found.update({f"charge_{edge}_{k}": charge if edge == "rise" else -charge * 1.1,
+                          f"start_{edge}_{k}": 0.0, f"end_{edge}_{k}": 0.0})
+    found.update(changes)
+    return found
+
+
+def test_a_held_input_takes_the_mean_charge_over_swing(tmp_path):
+    netlist = schematic(tmp_path, "kumo_wldrv")
+    rise, fall = held_capacitance(netlist, "SLEEP", {"A": 1}, HELD_GRID, VDD, held_figures(), "wldrv")
+    assert rise == pytest.approx(3.3e-15 / VDD) and fall == pytest.approx(3.63e-15 / VDD)
+
+
+@pytest.mark.parametrize("level, taken", [(0.0099 * VDD, True), (0.0101 * VDD, False)])
+@pytest.mark.parametrize("moment", ["start", "end"])
+def test_wl_just_off_its_rail_while_sleep_switches_is_refused(tmp_path, level, taken, moment):
+    netlist = schematic(tmp_path, "kumo_wldrv")
+    found = held_figures(**{f"{moment}_rise_1": level})
+    if taken:
+        held_capacitance(netlist, "SLEEP", {"A": 1}, HELD_GRID, VDD, found, "wldrv")
+    else:
+        with pytest.raises(CharError, match=f"WL is 0.01212 V at the {moment} of the event, not within 1%"):
+            held_capacitance(netlist, "SLEEP", {"A": 1}, HELD_GRID, VDD, found, "wldrv")
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"charge_rise_0": 0.0}, "of 0 C on the rise edge does not charge the pin"),
+    ({"charge_fall_1": 1e-16}, "on the fall edge does not discharge the pin"),
+])
+def test_a_held_input_that_takes_no_charge_is_refused(tmp_path, change, words):
+    with pytest.raises(CharError, match=words):
+        held_capacitance(schematic(tmp_path, "kumo_wlload"), "WL", {}, HELD_GRID, VDD, held_figures(**change), "load")
+
+
+# LEAKAGE in the legal states
+@pytest.mark.parametrize("name", ["kumo_inv_1", "kumo_nand2_1", "kumo_nand4f_1", "kumo_nor2_1"])
+def test_the_four_central_cells_keep_their_leakage_deck(tmp_path, name):
+    netlist = schematic(tmp_path, name)
+    assert standby_deck(netlist, VDD, "header.spice") == leakage_deck(netlist, VDD, "header.spice")
+
+
+def standby_of(tmp_path, name, legal=""):
+    netlist = schematic(tmp_path, name)
+    deck, expected = standby_deck(netlist, VDD, "header.spice", legal)
+    return Subject(netlist, 1.0, "header.spice", models.Corner(CORNER, "tt", VDD, 25.0)), deck, expected
+
+
+def test_the_driver_leaks_with_sleep_low_only(tmp_path):
+    subject, deck, expected = standby_of(tmp_path, "kumo_wldrv", LEGAL["kumo_wldrv"])
+    assert expected == ("supply_00", "out_00", "supply_10", "out_10", "inputs_10")
+    assert "xstate_10 inputs_10 0 y_10 vdd_10 0 kumo_wldrv" in deck and "state_01" not in deck
+    found = {"supply_00": 2e-10, "out_00": VDD, "supply_10": 3e-10, "out_10": 0.0, "inputs_10": 1e-11}
+    power = leakage_watts(subject, found, LEGAL["kumo_wldrv"])
+    assert power == pytest.approx({"!A&!SLEEP": 2.4e-10, "A&!SLEEP": 3.72e-10})
+    assert all("!SLEEP" in state for state in power)
+
+
+def test_the_load_leaks_in_both_states_with_no_output_to_read(tmp_path):
+    subject, deck, expected = standby_of(tmp_path, "kumo_wlload")
+    assert expected == ("supply_0", "supply_1", "inputs_1") and "v(y_" not in deck
+    found = standby_figures(subject, {"supply_0": 2e-11, "supply_1": 4e-11, "inputs_1": 1e-12})
+    assert {state: part.pA for state, part in found.items()} == pytest.approx({"!WL": 20.0, "WL": 41.0})
+    with pytest.raises(MeasurementError, match="a standby current of -2e-11 A at !WL is not drawn from VDD"):
+        standby_figures(subject, {"supply_0": -2e-11, "supply_1": 4e-11, "inputs_1": 1e-12})
+
+
+def test_the_driver_with_wl_off_its_rail_is_refused(tmp_path):
+    subject, _, _ = standby_of(tmp_path, "kumo_wldrv", LEGAL["kumo_wldrv"])
+    found = {"supply_00": 2e-10, "out_00": 0.89, "supply_10": 3e-10, "out_10": 0.0, "inputs_10": 1e-11}
+    with pytest.raises(MeasurementError, match="WL at !A&!SLEEP is 0.89 V, not within 10% of VDD"):
+        standby_figures(subject, found, LEGAL["kumo_wldrv"])
 
 
 # TABLES FROM A RUN'S FIGURES
@@ -228,6 +367,24 @@ def test_a_spoilt_table_log_fails(tmp_path, mode, words):
         pool.run([Run("table", deck, expected)])
 
 
+@pytest.mark.parametrize("mode, words", [("missing", "charge_fall_1 is missing"),
+                                         ("garbled", "charge_fall_2 = 1e-1.2 is not a number"),
+                                         ("error", "ngspice reports 'Error: measure")])
+def test_a_spoilt_capacitance_log_fails(tmp_path, mode, words):
+    grid = Grid.from_unit(60e-12, 9.6e-15)
+    deck, expected = capacitance_deck(schematic(tmp_path, "kumo_wlload"), "WL", {}, VDD, "header.spice", grid)
+    pool = Pool(tmp_path / "runs", workers=1, program=str(fake_ngspice(tmp_path, mode)), out=io.StringIO())
+    with pytest.raises(RunError, match=words):
+        pool.run([Run("load", deck, expected)])
+
+
+def test_a_leakage_log_without_its_figures_fails(tmp_path):
+    _, deck, expected = standby_of(tmp_path, "kumo_wldrv", LEGAL["kumo_wldrv"])
+    pool = Pool(tmp_path / "runs", workers=1, program=str(fake_ngspice(tmp_path, "missing")), out=io.StringIO())
+    with pytest.raises(RunError, match="supply_00 is missing"):
+        pool.run([Run("leakage", deck, expected)])
+
+
 def wrapped_ngspice(tmp_path, mode):
     """The real ngspice for the probe, FO4 and leakage runs, and a spoilt log for each table."""
     fake = fake_ngspice(tmp_path, mode)
@@ -259,6 +416,10 @@ def test_a_spoilt_table_writes_no_library(tmp_path, mode):
     (("--corners", "nocorner"), "has no corner nocorner"),
     (("--workers", "0"), "--workers must be at least 1"),
     (("--extracted", "nowhere"), "no netlist nowhere/kumo_inv_1.spice"),
+    (("--cells", "kumo_wldrv", "--extracted", str(CHAR / "extracted")),
+     f"no netlist {CHAR / 'extracted' / 'kumo_wldrv.spice'}"),
+    (("--cells", "kumo_wlload", "--extracted", str(CHAR / "wordline")),
+     f"{CHAR / 'wordline' / 'kumo_wlload.spice'}: .subckt kumo_wlload has ports WL X VDD VSS, not VDD VSS WL"),
 ])
 def test_a_bad_request_stops_with_one_line(tmp_path, arguments, words):
     result = run_module("kumo.char.nldm", "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs"),

@@ -53,12 +53,28 @@ def cell_lines(model, grid):
     lines = [f"  cell ({model.cell}) {{", f"    area : {number(model.area_um2)};"]
     leakage = model.leakage           # by state in `when` form, as the quality bench names them
     lines.append(f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage) / PW)};")
+    if not model.output:
+        # A cell without an output is kept as placed and never chosen by synthesis, as the kit writes its
+        # antenna cells; otherwise a flow may take it for dead logic.
+        lines += ["    dont_touch : true;", "    dont_use : true;"]
     for state, power in leakage.items():
         lines += ["    leakage_power () {", f"      value : {number(power / PW)};", f'      when : "{state}";',
                   "    }"]
-    lines += [f"    pin ({model.output}) {{", '      direction : "output";',
-              f'      function : "{liberty_function(model.function)}";',
-              f"      max_capacitance : {number(grid.loads[-1] / PF)};"]
+    if model.output:
+        lines += output_lines(model, grid)
+    for pin, (rise, fall) in input_capacitances(model).items():
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  f"      capacitance : {number((rise + fall) / 2 / PF)};",
+                  f"      rise_capacitance : {number(rise / PF)};", f"      fall_capacitance : {number(fall / PF)};",
+                  f"      max_transition : {number(grid.slews[-1] / NS)};", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def output_lines(model, grid):
+    lines = [f"    pin ({model.output}) {{", '      direction : "output";',
+             f'      function : "{liberty_function(model.function)}";',
+             f"      max_capacitance : {number(grid.loads[-1] / PF)};"]
     for arc, tables in model.arcs:
         lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
                   "        timing_type : combinational;"]
@@ -71,14 +87,18 @@ def cell_lines(model, grid):
             lines += table_lines(name, ENERGY_TEMPLATE, getattr(tables, field), PJ, 8)
         lines.append("      }")
     lines.append("    }")
-    for arc, tables in model.arcs:
-        rise, fall = tables.rise_capacitance, tables.fall_capacitance
-        lines += [f"    pin ({arc.pin}) {{", '      direction : "input";',
-                  f"      capacitance : {number((rise + fall) / 2 / PF)};",
-                  f"      rise_capacitance : {number(rise / PF)};", f"      fall_capacitance : {number(fall / PF)};",
-                  f"      max_transition : {number(grid.slews[-1] / NS)};", "    }"]
-    lines.append("  }")
     return lines
+
+
+def input_capacitances(model):
+    """Rise and fall capacitance of every input in F, in the order of the cell's inputs: from the tables of
+    its arc, or as measured alone for an input without one."""
+    found = {arc.pin: (tables.rise_capacitance, tables.fall_capacitance) for arc, tables in model.arcs}
+    found.update({pin: (rise, fall) for pin, rise, fall in model.held})
+    missing = [pin for pin in model.inputs if pin not in found]
+    if missing:
+        raise LibertyError(f"{model.cell}: no capacitance for {' '.join(missing)}")
+    return {pin: found[pin] for pin in model.inputs}
 
 
 def library_text(corner_model, command):
@@ -262,7 +282,8 @@ def agree(read_rows, written_rows, scale, where):
 
 
 def check_text(text, corner_model):
-    """Reads the written library back with liberty-parser and compares every table, area and leakage."""
+    """Reads the written library back with liberty-parser and compares every table, area, pin capacitance and
+    leakage, and the pins and arcs that the cell has."""
     name = library_name(corner_model.corner.name)
     library = parse(text, name)
     for model in corner_model.cells:
@@ -271,15 +292,30 @@ def check_text(text, corner_model):
         area = attribute(cell, "area", where)
         if not math.isclose(read_number(area, f"{where} area"), model.area_um2, rel_tol=AGREE):
             raise LibertyError(f"{where}: the area reads back as {area}")
-        output = group(cell, "pin", model.output, where)
-        for arc, tables in model.arcs:
-            for kind, template, tables_of, scale in (("timing", DELAY_TEMPLATE, DELAY_TABLES, NS),
-                                                     ("internal_power", ENERGY_TEMPLATE, ENERGY_TABLES, PJ)):
-                parent = related_group(output, kind, arc.pin, where)
-                for table, field in tables_of:
-                    place = table_where(name, model.cell, model.output, arc.pin, table)
-                    agree(values(library, group(parent, table, template, place), place), getattr(tables, field),
-                          scale, place)
+        if model.output:
+            output = group(cell, "pin", model.output, where)
+            for arc, tables in model.arcs:
+                for kind, template, tables_of, scale in (("timing", DELAY_TEMPLATE, DELAY_TABLES, NS),
+                                                         ("internal_power", ENERGY_TEMPLATE, ENERGY_TABLES, PJ)):
+                    parent = related_group(output, kind, arc.pin, where)
+                    for table, field in tables_of:
+                        place = table_where(name, model.cell, model.output, arc.pin, table)
+                        agree(values(library, group(parent, table, template, place), place),
+                              getattr(tables, field), scale, place)
+            related = sorted(attribute(found, "related_pin", where) for found in output.get_groups("timing"))
+            if related != sorted(arc.pin for arc, _ in model.arcs):
+                raise LibertyError(f"{where}: timing reads back from {' '.join(related)}, not from the arcs' "
+                                   f"{' '.join(arc.pin for arc, _ in model.arcs)}")
+        pins = {str(found.args[0]) for found in cell.get_groups("pin")}
+        for pin, (rise, fall) in input_capacitances(model).items():
+            found = group(cell, "pin", pin, where)
+            for key, meant in (("rise_capacitance", rise), ("fall_capacitance", fall)):
+                written = attribute(found, key, f"{where} pin {pin}")
+                if not math.isclose(read_number(written, f"{where} pin {pin} {key}"), meant / PF, rel_tol=AGREE):
+                    raise LibertyError(f"{where} pin {pin}: {key} reads back as {written}")
+        extra = sorted(pins - set(model.inputs) - ({model.output} if model.output else set()))
+        if extra:
+            raise LibertyError(f"{where}: pin {' '.join(extra)} reads back, but the cell has no such pin")
         leakage = {attribute(found, "when", where): read_number(attribute(found, "value", where),
                                                                 f"{where} leakage_power")
                    for found in cell.get_groups("leakage_power")}

@@ -2,17 +2,18 @@ import itertools
 import math
 import pathlib
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from kumo import kit
 from kumo.char import liberty, models
 from kumo.char.decks import MeasurementError, Subject
 from kumo.char.extracted import NetlistError, evaluate, lef_area, read_netlist, state_name
 from kumo.char.fo4 import Timing, check_fo4, fo4_run, mean, pin_capacitance
-from kumo.char.leakage import leakage_figures, leakage_run
 from kumo.char.runner import Pool, Run, RunError, bench_parser, lasting_words, parsed
+from kumo.char.standby import drives_output, legal_states, standby_figures, standby_run
+from kumo.char.wordline import BITS
 from kumo.files import OutputError, Outputs, folder, write_whole
-from kumo.topology import CELLS
+from kumo.topology import CELLS, UNIT_UM, sizes
 
 UNIT_CELL = "kumo_inv_1"          # whose FO4 delay sets each corner's slew index and timebase
 SLEW_FACTORS = (0.3, 0.7, 1.5, 3.2, 6.8, 14.5, 31.0)      # 20% to 80% input slews, in FO4 delays
@@ -30,6 +31,13 @@ EDGES = ("rise", "fall")          # of the input, one transient each
 # FIGURES that each transient prints, as NAME_EDGE_K
 POINT_FIGURES = ("delay", "slew", "energy", "charge", "start", "end")
 
+# LEGAL INPUT STATES of a cell, as signoff's `legal`; leakage and arcs are taken in these only
+LEGAL = {"kumo_wldrv": "~SLEEP"}
+# Levels of the other inputs while an input without an arc is switched for its capacitance. SLEEP is switched
+# with A high, which holds WL low so that the clamp pulls the way the driver's nMOS does. With A low the clamp
+# would fight the driver's pMOS on a solid rail.
+HELD_SIDES = {("kumo_wldrv", "SLEEP"): {"A": 1}}
+
 
 class CharError(ValueError):
     """A cell, corner or run that gives no trustworthy table, named in one line."""
@@ -45,28 +53,55 @@ class Arc:
     sides: tuple                  # each a dict of the other inputs' levels at which the pin switches the output
 
 
-def arcs_of(netlist):
-    """Every input's arc to the output, with each side state that lets it through.
+def arcs_of(netlist, legal=""):
+    """Every input's arc to the output, with each legal side state that lets it through.
 
     A pin that moves the output one way in one side state and the other way in another is refused,
-    since its tables would need a `when` for each.
+    since its tables would need a `when` for each. A pin that no pair of legal states switches has no
+    arc, and neither has any pin of a cell whose output is no port.
     """
+    if not drives_output(netlist):
+        return []
+    allowed = [tuple(sorted(values.items())) for values in legal_states(netlist, legal)]
     found = []
     for pin in netlist.inputs:
         others = [name for name in netlist.inputs if name != pin]
-        senses, sides = set(), []
+        senses, sides, switched = set(), [], False
         for levels in itertools.product((0, 1), repeat=len(others)):
             values = dict(zip(others, levels))
+            if any(tuple(sorted({**values, pin: level}.items())) not in allowed for level in (0, 1)):
+                continue
+            switched = True
             low = evaluate(netlist.function, {**values, pin: 0})
             high = evaluate(netlist.function, {**values, pin: 1})
             if low != high:
                 senses.add("positive_unate" if high else "negative_unate")
                 sides.append(values)
+        if not switched:
+            continue
         if not sides:
             raise CharError(f"{netlist.cell}: {pin} never reaches {netlist.output}")
         if len(senses) > 1:
             raise CharError(f"{netlist.cell}: {pin} is not unate, and the characteriser writes unate arcs only")
         found.append(Arc(netlist.cell, pin, senses.pop(), tuple(sides)))
+    if not found:
+        raise CharError(f"{netlist.cell}: no input switches {netlist.output} in the states that {legal!r} allows")
+    return found
+
+
+def held_sides(netlist, arcs):
+    """The side state of each input without an arc, in which its capacitance is measured."""
+    tabled = {arc.pin for arc in arcs}
+    found = {}
+    for pin in netlist.inputs:
+        if pin in tabled:
+            continue
+        others = [name for name in netlist.inputs if name != pin]
+        side = HELD_SIDES.get((netlist.cell, pin), {} if not others else None)
+        if side is None or sorted(side) != sorted(others):
+            raise CharError(f"{netlist.cell}: {pin} has no arc, and no levels of {' '.join(others)} are given "
+                            f"to measure its capacitance at")
+        found[pin] = side
     return found
 
 
@@ -78,20 +113,39 @@ class Grid:
     unit_load: float              # four of its input capacitances, F
     slews: tuple                  # 20% to 80%, s
     loads: tuple                  # F
+    drive: float = 1.0            # of the cell tabled on the grid, against the unit inverter
 
     @classmethod
     def from_unit(cls, unit, unit_load):
         if not (unit > 0 and unit_load > 0):
             raise CharError(f"an FO4 delay of {unit:.4g} s and a load of {unit_load:.4g} F give no grid")
         slews = tuple(rounded(unit * factor) for factor in SLEW_FACTORS)
-        return cls(unit, unit_load, slews, tuple(load * 1e-12 for load in LOADS_PF))
+        loads = tuple(load * 1e-12 for load in LOADS_PF)
+        # The wordline driver's tables must reach its own load, a gate of the unit's input on each bit.
+        wordline = BITS * unit_load / 4
+        if loads[-1] < wordline:
+            raise CharError(f"the largest load of {loads[-1] * 1e15:.4g} fF falls short of a wordline of {BITS} "
+                            f"unit inputs, {wordline * 1e15:.4g} fF")
+        return cls(unit, unit_load, slews, loads)
 
     def points(self):
         return [(i, j) for i in range(len(self.slews)) for j in range(len(self.loads))]
 
     def output_estimate(self, load):
-        """About one output transition of a unit cell into `load`, its own parasitic taken as a quarter of the FO4 load."""
-        return self.unit * (load + self.unit_load / 4) / self.unit_load
+        """About one output transition of a cell of the grid's drive into `load`, its own parasitic taken as a
+        quarter of the FO4 load. With the unit's estimate, the wordline driver's output edge at ss, 0.54 V and
+        150 fF spanned only a few steps, and its slew came out 1.9% slow."""
+        return self.unit * (load / self.drive + self.unit_load / 4) / self.unit_load
+
+
+def drive_of(cell):
+    """Strength of an inverter of the topology table against the unit inverter, by the weaker of its devices
+    on its first input. Every other cell, or None, is tabled with the unit's estimate."""
+    if cell is None or cell.family != "inverter" or not cell.output_port:
+        return 1.0
+    nm = sizes(cell)
+    pin = cell.inputs[0]
+    return min(nm[f"n{pin}"] / (UNIT_UM * 1000), nm[f"p{pin}"] / (2 * UNIT_UM * 1000))
 
 
 def rounded(value):
@@ -123,7 +177,7 @@ class Window:
 
 # DECKS
 
-def side_name(arc, side):
+def side_name(side):
     return "&".join(name if level else f"!{name}" for name, level in side.items()) or "none"
 
 
@@ -139,7 +193,7 @@ def table_deck(netlist, arc, side, vdd, header, grid):
     half, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
     nodes = {name: ("vdd" if level else "0") for name, level in side.items()}
     nodes.update({arc.pin: "pin", netlist.output: "out", "VDD": "vdd", "VSS": "0"})
-    lines = [f"* {netlist.cell} {arc.pin} to {netlist.output} with {side_name(arc, side)}",
+    lines = [f"* {netlist.cell} {arc.pin} to {netlist.output} with {side_name(side)}",
              f'.include "{pathlib.Path(header).resolve()}"', f'.include "{pathlib.Path(netlist.path).resolve()}"',
              f"vsupply vdd 0 {vdd:g}", "vinput drive 0 0", "vsense drive pin 0",
              f"xcell {' '.join(nodes[port] for port in netlist.ports)} {netlist.cell}", "cload out 0 1f",
@@ -164,6 +218,37 @@ def table_deck(netlist, arc, side, vdd, header, grid):
                       f"meas tran end find v(out) at={window.stop - window.step:.6g}"]
             lines += [f'echo "{name}_{edge}_{k} = $&{name}"' for name in POINT_FIGURES]
             expected += [f"{name}_{edge}_{k}" for name in POINT_FIGURES]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), tuple(expected)
+
+
+def capacitance_deck(netlist, pin, side, vdd, header, grid):
+    """Two transients for each slew of the grid, the pin rising in one and falling in the other, for an input
+    without an arc. The output, where it is a port, carries no load and is read before and after each edge,
+    since it must stay at its rail. Each prints CHARGE_EDGE_K, and START_ and END_ with an output."""
+    output = drives_output(netlist)
+    nodes = {name: ("vdd" if level else "0") for name, level in side.items()}
+    nodes.update({pin: "pin", netlist.output: "out", "VDD": "vdd", "VSS": "0"})
+    lines = [f"* {netlist.cell} {pin} capacitance with {side_name(side)}",
+             f'.include "{pathlib.Path(header).resolve()}"', f'.include "{pathlib.Path(netlist.path).resolve()}"',
+             f"vsupply vdd 0 {vdd:g}", "vinput drive 0 0", "vsense drive pin 0",
+             f"xcell {' '.join(nodes[port] for port in netlist.ports)} {netlist.cell}", ".control"]
+    names = ("charge", "start", "end") if output else ("charge",)
+    expected = []
+    for k, slew in enumerate(grid.slews):
+        window = Window.at(grid, slew, grid.loads[0])
+        lines.append(f"* slew {k}: {slew:.6g} s")
+        for edge in EDGES:
+            before, after = (0, vdd) if edge == "rise" else (vdd, 0)
+            lines += [f"alter @vinput[pulse] = [ {before:g} {after:g} {window.first:.6g} {window.ramp:.6g} "
+                      f"{window.ramp:.6g} {2 * window.stop:.6g} {4 * window.stop:.6g} ]",
+                      f"tran {window.step:.6g} {window.stop:.6g}",
+                      f"meas tran charge integ i(vsense) from=0 to={window.stop:.6g}"]
+            if output:
+                lines += [f"meas tran start find v(out) at={window.first:.6g}",
+                          f"meas tran end find v(out) at={window.stop - window.step:.6g}"]
+            lines += [f'echo "{name}_{edge}_{k} = $&{name}"' for name in names]
+            expected += [f"{name}_{edge}_{k}" for name in names]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), tuple(expected)
 
@@ -195,7 +280,7 @@ def point_tables(arc, side, grid, vdd, found, leakage):
     The energy of an output edge is taken from the supply over its whole transient, less that standby
     power and, where the output rises, less the C V^2 that charges the load.
     """
-    where = f"{arc.cell} {arc.pin} with {side_name(arc, side)}"
+    where = f"{arc.cell} {arc.pin} with {side_name(side)}"
     columns = {f"{name}_{edge}": [] for name in ("delay", "slew", "energy", "charge") for edge in EDGES}
     for k, (i, j) in enumerate(grid.points()):
         window = Window.at(grid, grid.slews[i], grid.loads[j])
@@ -236,6 +321,32 @@ def point_tables(arc, side, grid, vdd, found, leakage):
                   sum(columns["charge_fall"]) / len(columns["charge_fall"]) / vdd)
 
 
+def held_capacitance(netlist, pin, side, grid, vdd, found, label):
+    """Charge over swing into an input without an arc, the mean over the slews of each edge, in F. The output
+    must stay within SETTLED of the rail that the side state gives it through both edges."""
+    where = f"{label} {pin} with {side_name(side)}"
+    rail = None
+    if drives_output(netlist):
+        rail = vdd if evaluate(netlist.function, {**side, pin: 0}) else 0.0
+    charges = {edge: [] for edge in EDGES}
+    for k, slew in enumerate(grid.slews):
+        for edge in EDGES:
+            if rail is not None:
+                for moment in ("start", "end"):
+                    level = found[f"{moment}_{edge}_{k}"]
+                    if abs(level - rail) > SETTLED * vdd:
+                        raise CharError(f"{where}, {pin} {edge} at {slew * 1e9:.4g} ns: {netlist.output} is "
+                                        f"{level:.4g} V at the {moment} of the event, not within {SETTLED:.0%} of "
+                                        f"VDD of {rail:g} V")
+            charge = found[f"charge_{edge}_{k}"]
+            charges[edge].append(charge if edge == "rise" else -charge)
+    for edge in EDGES:
+        if min(charges[edge]) <= 0:
+            raise CharError(f"{where}: an input charge of {min(charges[edge]):.4g} C on the {edge} edge does not "
+                            f"{'charge' if edge == 'rise' else 'discharge'} the pin")
+    return tuple(sum(charges[edge]) / len(charges[edge]) / vdd for edge in EDGES)
+
+
 def slowest(tables):
     """Of the tables of one arc in several side states, the largest delay and slew at each point, the
     largest energy, and the mean pin capacitance."""
@@ -259,11 +370,12 @@ def slowest(tables):
 class CellModel:
     cell: str
     area_um2: float
-    function: str                 # Verilog expression
+    function: str                 # Verilog expression; empty for a cell without an output
     inputs: tuple
-    output: str
+    output: str                   # empty for a cell without an output
     arcs: tuple                   # (Arc, Tables)
     leakage: dict                 # state name to W
+    held: tuple = ()              # (pin, rise F, fall F) of each input without an arc
 
 
 @dataclass(frozen=True)
@@ -279,49 +391,70 @@ def unit_grid(subject, pool_result):
     return Grid.from_unit(mean(pool_result["fo4_rise"], pool_result["fo4_fall"]), 4 * mean(rise, fall) * 1e-15)
 
 
-def leakage_watts(subject, found):
-    return {state: part.pA * 1e-12 * subject.corner.vdd for state, part in leakage_figures(subject, found).items()}
+def leakage_watts(subject, found, legal=""):
+    return {state: part.pA * 1e-12 * subject.corner.vdd
+            for state, part in standby_figures(subject, found, legal).items()}
 
 
 def characterise(subjects, units, pool):
     """Every corner's tables. The unit inverter's FO4 at each corner sets its grid, and then each arc
-    of each cell is tabled in each of its side states."""
+    of each cell is tabled in each of its side states, and each input without an arc is switched alone
+    for its capacitance."""
     corners = list(units)
-    arcs = [arcs_of(subject.netlist) for subject in subjects]
-    total = 2 * len(corners) + len(subjects) + sum(len(arc.sides) for found in arcs for arc in found)
+    legal = [LEGAL.get(subject.netlist.cell, "") for subject in subjects]
+    arcs = [arcs_of(subject.netlist, rule) for subject, rule in zip(subjects, legal)]
+    held = [held_sides(subject.netlist, found) for subject, found in zip(subjects, arcs)]
+    total = (2 * len(corners) + len(subjects) + sum(len(arc.sides) for found in arcs for arc in found)
+             + sum(len(pins) for pins in held))
 
     first = pool.run([*(fo4_run(units[name], units[name].netlist.inputs[0], Timing.probe(), probe=True)
-                        for name in corners), *(leakage_run(subject) for subject in subjects)], total=total)
+                        for name in corners), *(standby_run(subject, rule) for subject, rule in zip(subjects, legal))],
+                     total=total)
     probes, leakages = first[:len(corners)], first[len(corners):]
     fo4s = pool.run([fo4_run(units[name], units[name].netlist.inputs[0],
                              Timing.from_fo4(mean(found["fo4_rise"], found["fo4_fall"])))
                      for name, found in zip(corners, probes)], total=total)
     grids = {name: unit_grid(units[name], found) for name, found in zip(corners, fo4s)}
-    standby = [leakage_watts(subject, found) for subject, found in zip(subjects, leakages)]
+    standby = [leakage_watts(subject, found, rule) for subject, found, rule in zip(subjects, leakages, legal)]
+    own = [replace(grids[subject.corner.name], drive=drive_of(CELLS.get(subject.netlist.cell)))
+           for subject in subjects]
 
-    jobs = []
+    # TABLES AND HELD INPUTS
+    jobs, pins = [], []
     for index, subject in enumerate(subjects):
-        grid = grids[subject.corner.name]
+        grid = own[index]
         for arc in arcs[index]:
             for side in arc.sides:
                 deck, expected = table_deck(subject.netlist, arc, side, subject.corner.vdd, subject.header, grid)
-                jobs.append((index, arc, side, Run(f"{subject.label} {arc.pin} {side_name(arc, side)}", deck,
+                jobs.append((index, arc, side, Run(f"{subject.label} {arc.pin} {side_name(side)}", deck,
                                                    expected)))
-    found = pool.run([job[3] for job in jobs], total=total)
+        for pin, side in held[index].items():
+            deck, expected = capacitance_deck(subject.netlist, pin, side, subject.corner.vdd, subject.header, grid)
+            pins.append((index, pin, side, Run(f"{subject.label} {pin} capacitance {side_name(side)}", deck,
+                                               expected)))
+    found = pool.run([job[3] for job in jobs + pins], total=total)
 
-    results = {}
+    results, capacitances = {}, {}
     for (index, arc, side, _), values in zip(jobs, found):
         subject = subjects[index]
         power = [standby[index][state_name(subject.netlist, {**side, arc.pin: level})] for level in (0, 1)]
-        grid = grids[subject.corner.name]
         results.setdefault(index, {}).setdefault(arc.pin, (arc, []))[1].append(
-            point_tables(arc, side, grid, subject.corner.vdd, values, power))
+            point_tables(arc, side, own[index], subject.corner.vdd, values, power))
+    for (index, pin, side, _), values in zip(pins, found[len(jobs):]):
+        subject = subjects[index]
+        capacitances.setdefault(index, []).append(
+            (pin, *held_capacitance(subject.netlist, pin, side, own[index], subject.corner.vdd, values,
+                                    subject.label)))
+
     by_corner = {name: [] for name in corners}
     for index, subject in enumerate(subjects):
         netlist = subject.netlist
-        tabled = tuple((arc, slowest(tables)) for arc, tables in results[index].values())
-        by_corner[subject.corner.name].append(CellModel(netlist.cell, subject.area_um2, netlist.function,
-                                                        netlist.inputs, netlist.output, tabled, standby[index]))
+        tabled = tuple((arc, slowest(tables)) for arc, tables in results.get(index, {}).values())
+        output = netlist.output if drives_output(netlist) else ""
+        by_corner[subject.corner.name].append(CellModel(netlist.cell, subject.area_um2,
+                                                        netlist.function if output else "", netlist.inputs,
+                                                        output, tabled, standby[index],
+                                                        tuple(capacitances.get(index, ()))))
     return [CornerModel(units[name].corner, grids[name], tuple(by_corner[name])) for name in corners]
 
 

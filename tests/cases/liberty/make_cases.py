@@ -6,10 +6,11 @@ SOURCE = "lib/kumo_typ_1p20V_25C.lib"
 OPEN = re.compile(r"\s*(\w+) \(([^)]*)\) \{$")
 DIGITS_300 = "6" * 300
 FRACTION_300 = "0.0" + "691683" + "0" * 291 + "1"
+OUTPUTS = ("Y", "WL")             # pins kept; the Verilog reads the wordline driver's WL
 
 
 def trimmed(lines):
-    """The library with only cell_rise, cell_fall and the internal power of kumo_inv_1 under its cells."""
+    """The library with only cell_rise, cell_fall and the internal power of kumo_inv_1 under its cells' outputs."""
     kept, cell, depth = [], None, 0
     for line in lines:
         if depth:
@@ -20,7 +21,7 @@ def trimmed(lines):
             kind, name = found.groups()
             cell = name if kind == "cell" else cell
             if (kind in ("leakage_power", "rise_transition", "fall_transition")
-                    or (kind == "internal_power" and cell != "kumo_inv_1") or (kind == "pin" and name != "Y")):
+                    or (kind == "internal_power" and cell != "kumo_inv_1") or (kind == "pin" and name not in OUTPUTS)):
                 depth = 1
                 continue
         kept.append(line)
