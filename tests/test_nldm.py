@@ -11,9 +11,8 @@ from kumo.char.nldm import (EDGES, LEGAL, POINT_FIGURES, Arc, CellModel, CharErr
                             point_tables, slowest, table_deck)
 from kumo.char.decks import MeasurementError, Subject
 from kumo.char.extracted import read_netlist
-from kumo.char.leakage import leakage_deck, leakage_run
+from kumo.char.leakage import leakage_deck, leakage_figures, leakage_run
 from kumo.char.runner import MAX_POINTS, Pool, Run, RunError
-from kumo.char.standby import standby_deck, standby_figures
 from kumo.netlist import liberty_timing, spice, verilog
 from kumo.topology import CELLS, Cell
 
@@ -205,19 +204,21 @@ def test_a_held_input_that_takes_no_charge_is_refused(tmp_path, change, words):
 
 # LEAKAGE in the legal states
 @pytest.mark.parametrize("name", ["kumo_inv_1", "kumo_nand2_1", "kumo_nand4f_1", "kumo_nor2_1"])
-def test_the_four_central_cells_keep_their_leakage_deck(tmp_path, name):
+def test_every_state_of_the_central_cells_leaks_with_its_output(tmp_path, name):
     netlist = schematic(tmp_path, name)
-    assert standby_deck(netlist, VDD, "header.spice") == leakage_deck(netlist, VDD, "header.spice")
+    deck, expected = leakage_deck(netlist, VDD, "header.spice")
+    assert sum(figure.startswith("out_") for figure in expected) == 2 ** len(netlist.inputs)
+    assert deck == leakage_deck(netlist, VDD, "header.spice", "")[0]
 
 
-def standby_of(tmp_path, name, legal=""):
+def leakage_of(tmp_path, name, legal=""):
     netlist = schematic(tmp_path, name)
-    deck, expected = standby_deck(netlist, VDD, "header.spice", legal)
+    deck, expected = leakage_deck(netlist, VDD, "header.spice", legal)
     return Subject(netlist, 1.0, "header.spice", models.Corner(CORNER, "tt", VDD, 25.0)), deck, expected
 
 
 def test_the_driver_leaks_with_sleep_low_only(tmp_path):
-    subject, deck, expected = standby_of(tmp_path, "kumo_wldrv", LEGAL["kumo_wldrv"])
+    subject, deck, expected = leakage_of(tmp_path, "kumo_wldrv", LEGAL["kumo_wldrv"])
     assert expected == ("supply_00", "out_00", "supply_10", "out_10", "inputs_10")
     assert "xstate_10 inputs_10 0 y_10 vdd_10 0 kumo_wldrv" in deck and "state_01" not in deck
     found = {"supply_00": 2e-10, "out_00": VDD, "supply_10": 3e-10, "out_10": 0.0, "inputs_10": 1e-11}
@@ -227,19 +228,19 @@ def test_the_driver_leaks_with_sleep_low_only(tmp_path):
 
 
 def test_the_load_leaks_in_both_states_with_no_output_to_read(tmp_path):
-    subject, deck, expected = standby_of(tmp_path, "kumo_wlload")
+    subject, deck, expected = leakage_of(tmp_path, "kumo_wlload")
     assert expected == ("supply_0", "supply_1", "inputs_1") and "v(y_" not in deck
-    found = standby_figures(subject, {"supply_0": 2e-11, "supply_1": 4e-11, "inputs_1": 1e-12})
+    found = leakage_figures(subject, {"supply_0": 2e-11, "supply_1": 4e-11, "inputs_1": 1e-12})
     assert {state: part.pA for state, part in found.items()} == pytest.approx({"!WL": 20.0, "WL": 41.0})
     with pytest.raises(MeasurementError, match="a standby current of -2e-11 A at !WL is not drawn from VDD"):
-        standby_figures(subject, {"supply_0": -2e-11, "supply_1": 4e-11, "inputs_1": 1e-12})
+        leakage_figures(subject, {"supply_0": -2e-11, "supply_1": 4e-11, "inputs_1": 1e-12})
 
 
 def test_the_driver_with_wl_off_its_rail_is_refused(tmp_path):
-    subject, _, _ = standby_of(tmp_path, "kumo_wldrv", LEGAL["kumo_wldrv"])
+    subject, _, _ = leakage_of(tmp_path, "kumo_wldrv", LEGAL["kumo_wldrv"])
     found = {"supply_00": 2e-10, "out_00": 0.89, "supply_10": 3e-10, "out_10": 0.0, "inputs_10": 1e-11}
     with pytest.raises(MeasurementError, match="WL at !A&!SLEEP is 0.89 V, not within 10% of VDD"):
-        standby_figures(subject, found, LEGAL["kumo_wldrv"])
+        leakage_figures(subject, found, LEGAL["kumo_wldrv"])
 
 
 # TABLES FROM A RUN'S FIGURES
@@ -379,7 +380,7 @@ def test_a_spoilt_capacitance_log_fails(tmp_path, mode, words):
 
 
 def test_a_leakage_log_without_its_figures_fails(tmp_path):
-    _, deck, expected = standby_of(tmp_path, "kumo_wldrv", LEGAL["kumo_wldrv"])
+    _, deck, expected = leakage_of(tmp_path, "kumo_wldrv", LEGAL["kumo_wldrv"])
     pool = Pool(tmp_path / "runs", workers=1, program=str(fake_ngspice(tmp_path, "missing")), out=io.StringIO())
     with pytest.raises(RunError, match="supply_00 is missing"):
         pool.run([Run("leakage", deck, expected)])

@@ -10,7 +10,7 @@ from kumo.char.decks import MeasurementError, Subject
 from kumo.char.extracted import NetlistError, evaluate, lef_area, read_netlist, state_name
 from kumo.char.fo4 import Timing, check_fo4, fo4_run, mean, pin_capacitance
 from kumo.char.runner import Pool, Run, RunError, bench_parser, lasting_words, parsed
-from kumo.char.standby import drives_output, legal_states, standby_figures, standby_run
+from kumo.char.leakage import drives_output, leakage_figures, leakage_run, states as legal_states
 from kumo.char.wordline import BITS
 from kumo.files import OutputError, Outputs, folder, write_whole
 from kumo.topology import CELLS, UNIT_UM, sizes
@@ -393,7 +393,7 @@ def unit_grid(subject, pool_result):
 
 def leakage_watts(subject, found, legal=""):
     return {state: part.pA * 1e-12 * subject.corner.vdd
-            for state, part in standby_figures(subject, found, legal).items()}
+            for state, part in leakage_figures(subject, found, legal).items()}
 
 
 def characterise(subjects, units, pool):
@@ -408,7 +408,7 @@ def characterise(subjects, units, pool):
              + sum(len(pins) for pins in held))
 
     first = pool.run([*(fo4_run(units[name], units[name].netlist.inputs[0], Timing.probe(), probe=True)
-                        for name in corners), *(standby_run(subject, rule) for subject, rule in zip(subjects, legal))],
+                        for name in corners), *(leakage_run(subject, rule) for subject, rule in zip(subjects, legal))],
                      total=total)
     probes, leakages = first[:len(corners)], first[len(corners):]
     fo4s = pool.run([fo4_run(units[name], units[name].netlist.inputs[0],
