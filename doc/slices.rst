@@ -316,6 +316,9 @@ Pictures of the slices, made by ``make pictures``, are in ``doc/pictures/``.
 .. image:: pictures/kumo_nor2_1.png
    :width: 30%
 
+.. image:: pictures/kumo_wldrv.png
+   :width: 40%
+
 Cell quality
 ------------
 

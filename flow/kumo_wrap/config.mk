@@ -22,4 +22,4 @@ export PLACE_DENSITY = 0.6
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 # Synthesis maps the kit-cell decoder to kit cells alone
-export DONT_USE_CELLS += kumo_inv_1 kumo_nand2_1 kumo_nand4f_1 kumo_nor2_1
+export DONT_USE_CELLS += kumo_inv_1 kumo_nand2_1 kumo_nand4f_1 kumo_nor2_1 kumo_wldrv kumo_wlload
