@@ -133,7 +133,9 @@ Families
    fewest fingers that fit its row, and the fingers of a device sit side by side and alternate
    between its two nodes. A chain therefore starts on the output and each device starts on the node
    that the one before it ends on. A device with an even count starts and ends on the same node, so
-   the NOR2's pMOS read ``p_1``, B, Y, B, ``p_1``, A, VDD, A, ``p_1``. An inner node that recurs is
+   the NOR2's pMOS read ``p_1``, B, Y, B, ``p_1``, A, VDD, A, ``p_1``. Such a device can stand only
+   at an end of the chain, so a device inside it takes one finger more where its count would be
+   even (the sizer folds by the same rule, ``finger_count`` in ``kumo/topology.py``). An inner node that recurs is
    contacted in every diffusion and joined by straps from each contact to the next. The parallel
    devices sit on gate columns of their own inputs, and a gate column may carry a device on one row
    only; the other row's diffusion then runs on under that gate, whose poly stops short of the
@@ -152,7 +154,8 @@ Both families hand their columns to one drawing routine (``draw_strip`` in ``tem
 checks that each row is one unbroken strip and chooses the level of every strap. A strap may not pass
 over another net's contact on its own level, the supplies must reach their rail from the outer level
 and the output the other row from the inner one, and straps of two nets on one level must not overlap.
-The routine tries every choice of levels and keeps one with the fewest turns between them. In
+The routine tries every choice of levels for at most 16 straps and keeps one with the fewest turns
+between them. In
 ``kumo_nand4f_1`` the straps of ``n_1`` and ``n_3`` run on the inner level and that of ``n_2`` on the
 outer one. In ``kumo_nor2_1`` the strap of ``p_1`` turns at its middle diffusion, from the outer level
 over the output contact to the inner level under the VDD contact.

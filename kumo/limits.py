@@ -49,17 +49,13 @@ def nand4f(n_a, n_inner, p):
     return {"nA": n_a, "nB": n_inner, "nC": n_inner, "nD": n_inner, **dict.fromkeys(("pA", "pB", "pC", "pD"), p)}
 
 
-# Sizer gates that the stack family refuses, with the reason it gives. The sizer folds each device into
-# the fewest fingers that fit its row, so an inner nMOS of the chain can get an even count. Two even
-# devices next to each other leave no order of the chain that shares every diffusion, and the strap
-# planner holds at most 12 straps on two contact levels.
-CHAIN_ORDER = "no order of the folded nMOS chain shares every diffusion between its devices"
+# Sizer gates that the stack family refuses, with the reason it gives. An nMOS row narrower than about
+# 0.69 um holds one contact level, so the straps of two inner nodes cannot pass each other.
+STRAPS = "the inner nodes cannot be strapped on two levels of each row"
 REFUSED = (
-    ("kumo_nand4f_1", nand4f(0.675, 2.025, 0.675), "the inner nodes cannot be strapped on two levels of each row"),
-    ("kumo_nand4f_1", nand4f(1.07, 3.22, 1.07), CHAIN_ORDER),
-    ("kumo_nand4f_1", nand4f(1.7, 5.1, 1.7), CHAIN_ORDER),
-    ("kumo_nand4f_1", nand4f(0.555, 1.67, 0.555), CHAIN_ORDER),
-    ("kumo_nand4f_1", nand4f(2.235, 6.685, 2.23), "16 straps are more than the planner tries"),
+    ("kumo_nand4f_1", nand4f(0.675, 2.025, 0.675), STRAPS),
+    ("kumo_nand4f_1", {**nand4f(1.07, 3.225, 1.07), "nD": 3.22}, STRAPS),
+    ("kumo_nand4f_1", {**nand4f(0.555, 1.665, 0.555), "nD": 1.67}, STRAPS),
 )
 
 

@@ -233,7 +233,7 @@ def folded(gate):
     found = {}
     for key, units in cell.units().items():
         width = units * scale * topology.UNIT_UM * 1000
-        fingers = max(1, math.ceil(width / topology.ROW_NM[key[0]] - 1e-9))
+        fingers = topology.finger_count(cell, key, width)
         finger = round(width / fingers / topology.GRID_NM) * topology.GRID_NM
         clamped = finger < topology.MIN_FINGER_NM
         finger = max(finger, topology.MIN_FINGER_NM)

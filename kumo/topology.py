@@ -195,14 +195,35 @@ def where(cell, nm):
 
 
 # FOLDING, the same for the PCell and the schematic
+def inner_devices(cell):
+    """Devices inside a series chain, neither next to the output nor to the supply."""
+    found = set()
+    for side, branches, _ in cell.networks():
+        for chain in branches:
+            found.update(f"{side}{gate}" for gate, _ in chain[1:-1])
+    return found
+
+
+def finger_count(cell, key, width_nm):
+    """The fewest fingers of a device that fit its row, odd inside a series chain.
+
+    A device of an even count starts and ends on the same node, so inside a chain it could share a
+    diffusion with only one of its neighbours.
+    """
+    count = max(1, math.ceil(width_nm / ROW_NM[key[0]] - 1e-9))
+    if cell.family == "stack" and key in inner_devices(cell) and count % 2 == 0:
+        count += 1
+    return count
+
+
 def folding(cell, nm):
-    """Fingers of each device as (count, finger width in nm), the fewest that fit its row."""
+    """Fingers of each device as (count, finger width in nm), as finger_count gives them."""
     title = where(cell, nm)
     if cell.family not in ("inverter", "stack"):
         raise TopologyError(f"topology: {cell.name} is of no family that folds devices ({cell.family!r})")
     folded = {}
     for key, width in nm.items():
-        count = math.ceil(width / ROW_NM[key[0]])
+        count = finger_count(cell, key, width)
         finger = width / count
         if finger % GRID_NM:
             raise TopologyError(f"{title}: {key} in {count} equal fingers is off the {GRID_NM} nm grid")

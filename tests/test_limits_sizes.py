@@ -160,23 +160,23 @@ def test_every_listed_refusal_is_a_gate_of_the_macros_sizings(macro_files):
 
 def test_a_listed_refusal_that_no_sizing_gives_is_stale():
     with pytest.raises(LimitsError, match=r"REFUSED lists kumo_nand4f_1_nA0p555_.*, which no sizing gives"):
-        limits.expected_refusals(limits.REFUSED[3:4], {"kumo_inv_1_nA0p8_pA1p6"})
+        limits.expected_refusals(limits.REFUSED[2:3], {"kumo_inv_1_nA0p8_pA1p6"})
 
 
-CHAIN = ("kumo_nand4f_1", nand4f(0.555, 1.67, 0.555))
+CHAIN = ("kumo_nand4f_1", {**nand4f(0.555, 1.665, 0.555), "nD": 1.67})
 CHAIN_NAME = limits.variant_name(*CHAIN)
 
 
 def test_a_listed_refusal_is_kept_with_its_message():
-    layout, message = limits.drawn(*CHAIN, CHAIN_NAME, ("s stage 2",), {CHAIN_NAME: limits.CHAIN_ORDER})
+    layout, message = limits.drawn(*CHAIN, CHAIN_NAME, ("s stage 2",), {CHAIN_NAME: limits.STRAPS})
     assert layout is None
-    assert message.startswith("kumo_nand4f_1 at nA = 0.555") and limits.CHAIN_ORDER in message
+    assert message.startswith("kumo_nand4f_1 at nA = 0.555") and limits.STRAPS in message
 
 
 @pytest.mark.parametrize("reasons, words", [
-    ({}, [f"{CHAIN_NAME} (from s stage 2): kumo_nand4f_1 at nA = 0.555", limits.CHAIN_ORDER]),
+    ({}, [f"{CHAIN_NAME} (from s stage 2): kumo_nand4f_1 at nA = 0.555", limits.STRAPS]),
     ({CHAIN_NAME: "16 straps are more than the planner tries"},
-     [limits.CHAIN_ORDER, "REFUSED expects: 16 straps are more than the planner tries"]),
+     [limits.STRAPS, "REFUSED expects: 16 straps are more than the planner tries"]),
 ])
 def test_a_refusal_that_is_not_listed_stops_the_run(reasons, words):
     with pytest.raises(LimitsError) as error:
@@ -189,17 +189,17 @@ def test_a_listed_gate_that_draws_stops_the_run():
     widths = {"nA": 0.8, "pA": 1.6}
     with pytest.raises(LimitsError, match="kumo_inv_1_nA0p8_pA1p6 .from s stage 1.: drawn, though REFUSED expects"):
         limits.drawn("kumo_inv_1", widths, "kumo_inv_1_nA0p8_pA1p6", ("s stage 1",),
-                     {"kumo_inv_1_nA0p8_pA1p6": limits.CHAIN_ORDER})
+                     {"kumo_inv_1_nA0p8_pA1p6": limits.STRAPS})
 
 
 def test_the_run_records_a_refused_gate_and_leaves_it_out_of_signoff(tmp_path, monkeypatch, capsys):
     chain = "\n".join(f"{key} = {{ fingers = {count}, finger_um = {finger}, width_um = {width}, clamped = false }}"
-                      for key, count, finger, width in [("nA", 1, 0.555, 0.555), ("nB", 2, 0.835, 1.67),
-                                                        ("nC", 2, 0.835, 1.67), ("nD", 2, 0.835, 1.67)]
+                      for key, count, finger, width in [("nA", 1, 0.555, 0.555), ("nB", 3, 0.555, 1.665),
+                                                        ("nC", 3, 0.555, 1.665), ("nD", 2, 0.835, 1.67)]
                       + [(f"p{pin}", 1, 0.555, 0.555) for pin in "ABCD"])
     text = case("second")[1] + f"\n[[gate]]\nstage = 2\ncell = \"kumo_nand4f_1\"\n[gate.devices]\n{chain}\n"
     monkeypatch.setattr(limits, "VARIANTS", ())
-    monkeypatch.setattr(limits, "REFUSED", (limits.REFUSED[3],))
+    monkeypatch.setattr(limits, "REFUSED", (limits.REFUSED[2],))
     monkeypatch.setattr(limits, "sizes_files", lambda path: [("second", text)])
     monkeypatch.chdir(tmp_path)
     limits.main(["--out", "run"])
@@ -210,7 +210,7 @@ def test_the_run_records_a_refused_gate_and_leaves_it_out_of_signoff(tmp_path, m
     assert configuration["library"]["cells"] == ["kumo_inv_1_nA0p8_pA1p6"]
     refused = (tmp_path / "run" / "refused.txt").read_text().splitlines()
     assert refused[0].startswith("# Written by python -m kumo.limits")
-    assert refused[1].startswith(f"{CHAIN_NAME}: kumo_nand4f_1 at nA = 0.555") and limits.CHAIN_ORDER in refused[1]
+    assert refused[1].startswith(f"{CHAIN_NAME}: kumo_nand4f_1 at nA = 0.555") and limits.STRAPS in refused[1]
     assert refused[2] == "  from second stage 2"
     assert not (tmp_path / "run" / "gds" / f"{CHAIN_NAME}.gds").exists()
     assert (tmp_path / "run" / "sizes" / "second.sizes.toml").read_text() == text

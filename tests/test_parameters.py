@@ -144,10 +144,10 @@ def test_nand4_and_nor2_at_the_limits_are_drawn(name, widths):
 
 
 @pytest.mark.parametrize("name, widths, words", [
-    ("kumo_nand4f_1", nand4(0.96, 2.885), "nB in 4 equal fingers is off the 5 nm grid"),
+    ("kumo_nand4f_1", nand4(0.96, 2.885), "nB in 5 equal fingers is off the 5 nm grid"),   # 4, then odd
     ("kumo_nand4f_1", nand4(0.965, 2.88), "nA in 2 equal fingers is off the 5 nm grid"),
     ("kumo_nand4f_1", nand4(0.96, 2.88, 1.245), "pA in 2 equal fingers is off the 5 nm grid"),
-    ("kumo_nand4f_1", nand4(0.96, 3.84), "no order of the folded nMOS chain shares every diffusion"),
+    ("kumo_nand4f_1", nand4(0.96, 3.84), "nB in 5 equal fingers is off the 5 nm grid"),
     ("kumo_nand4f_1", nand4(0.96, 2.88, 0.295), "pA = 0.295 um is narrower than 0.3 um"),
     ("kumo_nand4f_1", {"nE": 0.96}, "nE is no device"),
     ("kumo_nor2_1", nor2(0.295, 1.92), "nA = 0.295 um is narrower than 0.3 um"),
@@ -175,6 +175,14 @@ def test_wide_stacks_are_refused_by_count(name, widths, words):
     with pytest.raises(TopologyError) as refusal:
         stack.build(name, widths)
     assert refusal.match(f"^{name} at ") and words in str(refusal.value)
+
+
+def test_an_inner_device_of_a_chain_takes_an_odd_count():
+    # four fingers of B would start and end on n_1, and C could not share a diffusion with it
+    cell = CELLS["kumo_nand4f_1"]
+    folded = folding(cell, sizes(cell, nand4(0.96, 3.6)))
+    assert folded["nB"] == folded["nC"] == (5, 720) and folded["nD"] == (4, 900)
+    assert stack.build("kumo_nand4f_1", nand4(0.96, 3.6)).width % 480 == 0
 
 
 def test_stack_family_folds_each_device_on_its_own():

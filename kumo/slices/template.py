@@ -497,7 +497,7 @@ def plan_straps(title, columns, output, bus, room):
                     contacts[(side, index)] = "stack"
                 continue
             segments += [(side, net, first, last) for first, last in zip(places, places[1:])]
-    if len(segments) > 12:
+    if len(segments) > 16:
         raise TopologyError(f"{title}: {len(segments)} straps are more than the planner tries")
 
     best = None
