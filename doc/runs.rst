@@ -220,18 +220,18 @@ files are kept in ``sizes/`` of the output folder. The gates that the stack fami
 configuration and written to ``refused.txt`` with their message and sizings. Any other refusal, or a
 listed gate that draws, stops the run.
 
-On 2026-12-21, on the working tree at 8232732, we ran from the project root:
+On 2026-12-21, on the working tree of this change after the odd finger count and the 16-strap planner
+(below), we ran from the project root:
 
 .. code-block:: sh
 
-   .venv/bin/python -m kumo.limits --out /tmp/limits_run
-   signoff run /tmp/limits_run/kumo_limits.toml --only drc,lvs,abutment,logic,lef -j 4
+   .venv/bin/python -m kumo.limits --out /tmp/limits3
+   signoff run /tmp/limits3/kumo_limits.toml --only drc,lvs,abutment,logic,lef -j 4
 
-The run held 34 variants, the 15 limit variants and 19 sizer gates. 5 sizer gates were refused, so 29
-variants went through signoff, and all five checks passed on all of them. Drawing took 60.5 s of wall
-time and 61 s of CPU time. Of that, 34 s went to the limit variant of the NAND4 with one finger a
-device, as before, and 16 s to the sizer's gates (6.7 s of it the NAND4 at nA 1.4 um), while the 18
-sizings took 0.6 s. Signoff took 71.1 s of wall time and 3.8 core-minutes on 4 cores.
+The run held 34 variants, the 15 limit variants and 19 sizer gates. 3 sizer gates were refused, so 31
+variants went through signoff, and all five checks passed on all of them. Drawing took 57.5 s of wall
+time. Signoff took 92.0 s of wall time and 6.1 core-minutes on 4 cores, with other runs sharing the
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -241,27 +241,27 @@ sizings took 0.6 s. Signoff took 71.1 s of wall time and 3.8 core-minutes on 4 c
      - failed
      - wall time (s)
    * - ``lef``
-     - 87
+     - 93
      - 0
-     - 0.4
+     - 0
    * - ``lvs``
-     - 58
+     - 62
      - 0
-     - 4.1
+     - 5
    * - ``drc``
-     - 29
+     - 31
      - 0
-     - 7.5
+     - 8
    * - ``abutment``
      - 1
      - 0
-     - 35.8
+     - 25
    * - ``logic``
-     - 117
+     - 125
      - 0
-     - 69.8
+     - 91
 
-Abutment laid 500 of the 2059 side-by-side junctions, against 500 of 645 with the limit variants
+Abutment laid 500 of the 2325 side-by-side junctions, against 500 of 645 with the limit variants
 alone. The wall times are those of ``build/signoff/kumo_limits/report.json``. The checks run in
 parallel, so ``logic`` sets the length of the run.
 
@@ -298,20 +298,20 @@ the sizes files, were:
      - note, 5, all
      - refused: the inner nodes cannot be strapped on two levels of each row
    * - stage 2 ``kumo_nand4f_1``
-     - nA 1.07, nB to nD 3.22, p 1.07
-     - nA 2, nB to nD 4, p 1
+     - nA 1.07, nB and nC 3.225, nD 3.22, p 1.07
+     - nA 2, nB and nC 5, nD 4, p 1
      - note, 10, all
-     - refused: no order of the folded nMOS chain shares every diffusion
+     - refused: the inner nodes cannot be strapped on two levels of each row
    * - stage 2 ``kumo_nand4f_1``
-     - nA 1.7, nB to nD 5.1, p 1.7
-     - nA 2, nB to nD 6, p 2
+     - nA 1.7, nB and nC 5.11, nD 5.1, p 1.7
+     - nA 2, nB and nC 7, nD 6, p 2
      - note, 20, all
-     - refused: no order of the folded nMOS chain shares every diffusion
+     - passed
    * - stage 2 ``kumo_nand4f_1``
-     - nA 0.555, nB to nD 1.67, p 0.555
-     - nA 1, nB to nD 2, p 1
+     - nA 0.555, nB and nC 1.665, nD 1.67, p 0.555
+     - nA 1, nB and nC 3, nD 2, p 1
      - topology, 5, 0
-     - refused: no order of the folded nMOS chain shares every diffusion
+     - refused: the inner nodes cannot be strapped on two levels of each row
    * - stage 2 ``kumo_nand4f_1``
      - nA 0.75, nB to nD 2.25, p 0.75
      - nA 1, nB to nD 3, p 1
@@ -331,7 +331,7 @@ the sizes files, were:
      - nA 2.235, nB to nD 6.685, p 2.23
      - nA 3, nB to nD 7, p 2
      - topology, 20, 1 and 2
-     - refused: 16 straps are more than the planner tries
+     - passed
    * - stage 3 ``kumo_inv_1``
      - nA 2.28, pA 4.56
      - n 3, p 4
@@ -373,10 +373,15 @@ the sizes files, were:
      - topology, 20, 1 and 2
      - passed
 
-Every refused gate is a NAND4, and 12 of the 18 sizings hold one, all nine under the ``note`` table
-among them. The sizer folds each device into the fewest fingers that fit its row, with no regard
-for what the stack family can draw. An even finger count starts and ends a device on the same node, so
-two even devices next to each other in the nMOS chain leave no order that shares every diffusion.
-The other two refusals come from the strap planner, which joins the inner nodes with at most 12
-straps on two contact levels of each row. The macro's own sizing, 10 units with a lag of 1 FO4 under
-``topology``, draws.
+The first run of this kind (the same commands on the working tree at 8232732) refused 5 NAND4s. An
+even finger count starts and ends a device on the same node, so an even device inside the nMOS chain
+left no order that shares every diffusion (three gates), and the strap planner stopped at 12 straps
+(two gates). Since then a device inside a chain takes one finger more where its count would be even,
+in the PCells and the sizer alike, and the planner tries up to 16 straps. The sizes of
+``spec/kumo_dec4x16.sizes.toml`` did not change.
+
+Every gate still refused is a NAND4 whose nMOS fingers are narrower than about 0.69 um somewhere in
+the chain. Such a row holds one contact level, so the straps of two inner nodes cannot pass each other.
+They are 7 of the 18 sizings, the ``note`` table at 5 and 10 units and the ``topology`` table at 5 units
+and no lag. The macro's own sizing, 10 units with a lag of 1 FO4 under ``topology``, draws. The
+refusals are listed on ``signoff/pending`` as ``limits:sizer_nand4``.
