@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The Liberty of the four central slices comes from our own ngspice runs on the netlists that
+The Liberty of our six row cells comes from our own ngspice runs on the netlists that
 ``signoff extract`` writes into ``build/extracted/``, with wire resistance, and the kit's models of
 each corner. ``make char`` runs ``kumo/char/nldm.py`` and writes one library per corner into
 ``build/lib/kumo_CORNER.lib``. The text is written by ``kumo/char/liberty.py`` and read back with
@@ -55,8 +55,17 @@ after the edge, when its 50% crossing falls outside the transient, or when ngspi
 leaves out a figure or prints one that is not a number.
 
 Every state of the other inputs that lets a pin through to the output is run, and the largest delay,
-slew and energy of those states is kept at each point. Each input of our four cells has exactly one
-such state (the others high for the NANDs, low for the NOR2).
+slew and energy of those states is kept at each point. Each input of the four central cells has exactly
+one such state (the others high for the NANDs, low for the NOR2).
+
+Two cells take exceptions. ``kumo_wldrv`` is tabled from A alone, with SLEEP low, since SLEEP is legal
+only low (``legal = "!SLEEP"``) and its leakage states are the two with SLEEP low. SLEEP has a
+capacitance and no arc. It is measured as charge over swing with A high, where WL stays low and the
+clamp pulls the way the driver's nMOS does. ``signoff`` does not simulate that figure, because no legal
+sequence moves SLEEP, so ``tests/test_sleep_capacitance.py`` holds it at every corner against the load's
+WL capacitance scaled by gate width (0.82 to 0.88 of it). ``kumo_wlload`` is written as the kit writes
+its cells without an output: area, leakage in both states and one input pin with its capacitance. The
+load index reaches 150 fF, about twice the wordline of 32 loads (77 fF at the typical corner).
 
 Time step
 ---------
@@ -225,7 +234,8 @@ Checks
 
 ``signoff run signoff/kumo.toml`` in ``make check`` on 2026-12-20, on the tables of the present time
 step, passed ``liberty`` (100 items), ``arcs`` (251 items) and ``logic`` (33 items) for the four cells
-at all four corners. The largest gap between a table and ``signoff``'s own run, read from its
+at all four corners. With the two row cells added (``.ci/run`` of 2026-12-21, ``doc/runs.rst``) it
+passed ``liberty`` (133 items), ``arcs`` (287) and ``logic`` (42). The largest gap between a table and ``signoff``'s own run, read from its
 report's four-figure values, was 0.31% for a delay (the NOR2's falling output from B at
 typ_0p60V_25C, 10.1 ns, 7 fF) and 1.13% for a slew (the NAND4's falling output from A at
 typ_0p60V_25C, 4.75 ns, 7 fF, a point between the table's index points). With the old step the
