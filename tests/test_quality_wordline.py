@@ -1,9 +1,15 @@
+import ast
+import operator
 import pathlib
+import re
 import shutil
+from dataclasses import dataclass
 
 import pytest
 
+import helpers
 from helpers import CASES, ROOT, marking_ngspice, one_line_error, run_module
+from kumo import kit
 from kumo.char import models
 from kumo.char.decks import MeasurementError, Subject
 from kumo.char.extracted import read_netlist
@@ -12,7 +18,7 @@ from kumo.char.leakage import Leakage, leakage_deck
 from kumo.char.quality import (CellFigures, ClampFigures, Drive, DriveFigures, InputFigures, QualityError, Wordline,
                                awake, cells_of, check_drive, clamp_copies, clamp_figures, clamp_run,
                                delay_area_ratio, drive_deck, drive_lines, drive_rst, drive_run, drive_table,
-                               drive_timing, driven_pin, kit_logic, lef_of, swing_fF, table, wire_fF)
+                               drive_timing, driven_pin, kit_logic, lef_of, on_net, swing_fF, table, wire_fF)
 from kumo.char.runner import Run
 from kumo.sizer import read_spec
 from kumo.topology import Cell
@@ -334,6 +340,224 @@ def test_the_wordline_delay_agrees_with_the_drive_resistance_and_the_load(typica
     # VDD/2, so a step comes out 17 to 22% faster than R_eq C; a factor of 2 or a swapped edge falls outside.
     for edge in ("rise", "fall"):
         assert 0.7 < found[f"wl_{edge}"] / estimate[edge] < 1.1, (edge, found[f"wl_{edge}"], estimate[edge])
+
+
+# THE CLAMP against its junctions and overlap
+ESTIMATE = QUALITY / "estimate"
+NMOS_CARD = "sg13g2_lv_nmos_psp"
+EPSILON_0 = 8.8541878e-12
+CLAMP_BAND = (0.75, 1.05)         # the bench's clamp_wl_fF over the zero-bias estimate
+ROUND_FACTORS = {"sg13g2_lv_nmos_toxovo": 1.0, "sg13g2_lv_nmos_cjorbot": 1.0}
+OPERATIONS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def require(condition, message):
+    """Fail with `message` and nothing else. A bare assert in a test module gets pytest's reading of the
+    expression added to its message."""
+    if not condition:
+        raise AssertionError(message)
+
+
+def worked_out(text, names, where):
+    """A number or the arithmetic of numbers and `names` that a model card or a .param line gives."""
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id in names:
+            return float(names[node.id])
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATIONS:
+            return OPERATIONS[type(node.op)](value(node.left), value(node.right))
+        raise ValueError(node)
+
+    try:
+        return value(ast.parse(text.strip(), mode="eval").body)
+    except (SyntaxError, ValueError, ZeroDivisionError):
+        raise AssertionError(f"{where} = {text!r} is no arithmetic of numbers and known parameters") from None
+
+
+@dataclass(frozen=True)
+class Card:
+    path: pathlib.Path
+    model: str
+    values: dict                  # name to value as written
+
+    def value(self, name, names):
+        require(name in self.values, f"{self.path}: no {name} in .model {self.model}")
+        return worked_out(self.values[name].strip("'"), names, f"{self.path}: {name} of {self.model}")
+
+
+def model_card(path, model):
+    """The .model line of `model` and its continuation lines."""
+    lines = path.read_text().splitlines()
+    start = next((number for number, line in enumerate(lines) if line.split()[:2] == [".model", model]), None)
+    require(start is not None, f"{path}: no .model {model}")
+    card = [lines[start]]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        card.append(line[1:])
+    pairs = re.findall(r"(\w+)\s*=\s*('[^']*'|[^\s']+)", " ".join(card))
+    return Card(path, model, {name.lower(): value for name, value in pairs})
+
+
+def corner_factors(path, section):
+    """The .param lines of one .LIB section of a kit corner file."""
+    match = re.search(rf"^\.LIB {section}\s*$(.*?)^\.ENDL", path.read_text(), re.M | re.S)
+    require(match, f"{path}: no .LIB {section}")
+    return {name: worked_out(value, {}, f"{path}: {name}")
+            for name, value in re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", match.group(1), re.M)}
+
+
+def clamp_wl_parts(netlist, card, factors):
+    """Zero-bias capacitance on WL of the devices gated by SLEEP, in fF by part: the junction of each
+    WL-side terminal (its area, its edge along the STI and its edge along the gate), and the gate-drain
+    overlap and outer fringe along that gate edge."""
+    junctions = card.value("swjuncap", {})
+    require(junctions == 3, f"{card.path}: swjuncap of {card.model} is {junctions:g}, and the estimate splits pd "
+                            f"into gate and STI edges as swjuncap = 3 does")
+    clamp = [element for element in netlist.elements
+             if element.value is None and on_net(element.nodes[1], "SLEEP")]
+    require(clamp, f"{netlist.path}: no device of {netlist.cell} is gated by SLEEP")
+    parts = dict.fromkeys(("bottom", "sidewall", "gate edge", "overlap", "fringe"), 0.0)
+    terminals = 0
+    for element in clamp:
+        size = dict(element.parameters)
+        where = f"{netlist.path}: {element.name} on line {element.number}"
+        fingers = size.get("ng", 1.0)
+        require(fingers == 1, f"{where} has ng = {fingers:g}, not one finger a line as Magic writes it")
+        names = {**factors, "ng": 1.0, "pre_layout": size.get("pre_layout", 1.0)}
+        unit = {name: card.value(name, names)
+                for name in ("cjorbot", "cjorsti", "cjorgat", "epsroxo", "toxovo", "lov", "cfrw")}
+        overlap = unit["epsroxo"] * EPSILON_0 * unit["lov"] / unit["toxovo"]          # F/m of gate edge
+        fringe = unit["cfrw"] / 1e-6                                                  # cfrw is for 1 um
+        count = size.get("m", 1.0)
+        for node, area, perimeter in ((element.nodes[0], "ad", "pd"), (element.nodes[2], "as", "ps")):
+            if not on_net(node, netlist.output):
+                continue
+            missing = [name for name in ("w", area, perimeter) if name not in size]
+            require(not missing, f"{where} has no {' or '.join(missing)} on {netlist.output}")
+            width = size["w"]
+            require(size[perimeter] >= width, f"{where} has {perimeter} = {size[perimeter] * 1e6:g} um on "
+                                              f"{netlist.output}, less than its w of {width * 1e6:g} um")
+            terminals += 1
+            parts["bottom"] += count * size[area] * unit["cjorbot"]
+            parts["sidewall"] += count * (size[perimeter] - width) * unit["cjorsti"]
+            parts["gate edge"] += count * width * unit["cjorgat"]
+            parts["overlap"] += count * width * overlap
+            parts["fringe"] += count * width * fringe
+    require(terminals, f"{netlist.path}: no device gated by SLEEP has a terminal on {netlist.output}")
+    return {name: value * 1e15 for name, value in parts.items()}
+
+
+def wordline_figure(path, cell, field):
+    """One figure of the wordline table of a quality CSV."""
+    lines = path.read_text().splitlines()
+    start = next((number for number, line in enumerate(lines) if line.startswith("# wordline bench")), None)
+    require(start is not None and start + 1 < len(lines), f"{path}: no wordline table")
+    header = lines[start + 1].split(",")
+    require(field in header, f"{path}: line {start + 2} has no column {field}")
+    for number, line in enumerate(lines[start + 2:], start + 3):
+        if not line:
+            break
+        values = line.split(",")
+        if values[0] != cell:
+            continue
+        require(len(values) == len(header), f"{path}: line {number} has {len(values)} fields, not {len(header)}")
+        text = values[header.index(field)]
+        try:
+            return float(text)
+        except ValueError:
+            raise AssertionError(f"{path}: line {number}: {field} of {cell} is {text!r}, not a number") from None
+    raise AssertionError(f"{path}: no row of {cell} in the wordline table")
+
+
+def check_clamp_band(bench_fF, estimate_fF):
+    low, high = CLAMP_BAND
+    ratio = bench_fF / estimate_fF
+    require(low < ratio < high, f"the bench's clamp of {bench_fF:.3f} fF on WL is {ratio:.3f} of the zero-bias "
+                                f"estimate of {estimate_fF:.3f} fF, outside {low} to {high}")
+
+
+def test_the_clamp_wl_capacitance_agrees_with_its_junctions_and_overlap():
+    netlist = read_netlist(helpers.extracted("kumo_wldrv"), "kumo_wldrv")
+    folder = kit.root() / kit.KIT / models.MODELS
+    process = models.corners(ROOT / models.LIMITS)[CORNER].process
+    card = model_card(folder / "sg13g2_moslv_parm.lib", NMOS_CARD)
+    parts = clamp_wl_parts(netlist, card, corner_factors(folder / "cornerMOSlv.lib", f"mos_{process}"))
+    estimate = sum(parts.values())
+    results = ROOT / "doc" / "results" / f"quality_{CORNER}.csv"
+    bench = wordline_figure(results, "kumo_wldrv", "clamp_wl_fF")
+
+    # Magic writes on each terminal its own part of a shared diffusion, and the unclamped copy of the bench
+    # keeps the part on a driver finger, so the clamp's share is what its own terminals carry. In this
+    # layout the clamp's WL diffusion lies between its two fingers (0.1824 of its 0.3648 um2 on each), and
+    # the clamp meets the driver across a VSS diffusion.
+    # Left out of the estimate: the bias of the junctions and of the n+ overlap region, which deplete as WL
+    # rises (over the 0 to 1.2 V swing the junctions average about 0.85 of their zero-bias value and the
+    # overlap about 0.82), the charge of the off channel, the CV width offsets dwq and wot of 10 nm, the
+    # step from trj = 21 C to 25 C, and the wiring, which the bench keeps in both of its copies. The fringe
+    # alone does not deplete, so the bench should come out near 0.87 of the estimate.
+    check_clamp_band(bench, estimate)
+    for wrong in (2 * bench, bench / 2, wordline_figure(results, "kumo_wldrv", "unclamped_wl_fF")):
+        with pytest.raises(AssertionError, match="outside"):
+            check_clamp_band(wrong, estimate)
+
+
+def test_the_estimate_counts_each_wl_terminal_of_the_clamp_once():
+    parts = clamp_wl_parts(driver(), model_card(ESTIMATE / "cards.lib", "round"), ROUND_FACTORS)
+    # two fingers of 0.96 um, each with 0.2 um2 and 2.2 um of drain on WL and its source on VSS
+    assert parts == {"bottom": pytest.approx(0.4), "sidewall": pytest.approx(2 * 1.24 * 0.02),
+                     "gate edge": pytest.approx(2 * 0.96 * 0.03),
+                     "overlap": pytest.approx(2 * 0.96 * 3.9 * EPSILON_0 * 2e-8 / 2e-9 * 1e9),
+                     "fringe": pytest.approx(2 * 0.96 * 0.2)}
+
+
+@pytest.mark.parametrize("ratio, holds", [(0.749, False), (0.751, True), (1.049, True), (1.051, False)])
+def test_the_clamp_band_ends_at_its_limits(ratio, holds):
+    if holds:
+        check_clamp_band(ratio * 1.4, 1.4)
+    else:
+        with pytest.raises(AssertionError, match=f"is {ratio:.3f} of the zero-bias estimate of 1.400 fF, outside"):
+            check_clamp_band(ratio * 1.4, 1.4)
+
+
+@pytest.mark.parametrize("model, words", [
+    ("no_sidewall", "no cjorsti in .model no_sidewall"),
+    ("garbled_overlap", "lov of garbled_overlap = '3e-08 -((1-pre_layout)*' is no arithmetic of numbers"),
+    ("perimeter_without_gate", "swjuncap of perimeter_without_gate is 1, and the estimate splits pd"),
+    ("sg13g2_lv_pmos_psp", "no .model sg13g2_lv_pmos_psp"),
+])
+def test_a_model_card_that_lacks_a_figure_is_named(model, words):
+    path = ESTIMATE / "cards.lib"
+    with pytest.raises(AssertionError) as caught:
+        clamp_wl_parts(driver(), model_card(path, model), ROUND_FACTORS)
+    assert str(caught.value).startswith(f"{path}: {words}") and "\n" not in str(caught.value)
+
+
+@pytest.mark.parametrize("path, words", [
+    (QUALITY / "clamps" / "schematic.spice", "XC0 on line 4 has no ad or pd on WL"),
+    (ESTIMATE / "short.spice", "XC0 on line 4 has pd = 0.5 um on WL, less than its w of 0.96 um"),
+    (QUALITY / "clamps" / "unclamped.spice", "no device of kumo_wldrv is gated by SLEEP"),
+])
+def test_a_clamp_without_its_wl_diffusion_is_named_with_its_line(path, words):
+    with pytest.raises(AssertionError) as caught:
+        clamp_wl_parts(read_netlist(path, "kumo_wldrv"), model_card(ESTIMATE / "cards.lib", "round"), ROUND_FACTORS)
+    assert str(caught.value) == f"{path}: {words}"
+
+
+@pytest.mark.parametrize("cell, field, words", [
+    ("kumo_wldrv", "clamp_wl_fF", "line 3: clamp_wl_fF of kumo_wldrv is '1.2 fF', not a number"),
+    ("kumo_wldrv", "driver_wl_fF", "line 2 has no column driver_wl_fF"),
+    ("kumo_wldrv_slow", "clamp_wl_fF", "no row of kumo_wldrv_slow in the wordline table"),
+])
+def test_a_wordline_figure_that_cannot_be_read_is_named(cell, field, words):
+    path = ESTIMATE / "wordline.csv"
+    assert wordline_figure(path, "kumo_wldrv", "unclamped_wl_fF") == 6.847
+    with pytest.raises(AssertionError) as caught:
+        wordline_figure(path, cell, field)
+    assert str(caught.value) == f"{path}: {words}"
 
 
 # COMMAND LINE
