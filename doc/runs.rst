@@ -207,6 +207,46 @@ and 35.8 core-minutes, with ``SIGNOFF PASS`` and ``rebuilt`` holding the effort 
 four corners, against the plan's 8 minutes for fits, ring and the eight designs together. The unit
 tests took 188 s and 4.0 core-minutes for 813 tests and one listed miss (``study:fo4_predictor``).
 
+Row slices in CI
+----------------
+
+``.ci/run`` on a clean clone of 0b02834, on 8 cores, 2026-12-21, passed in 557 s of ``make check`` and
+33.6 core-minutes, with ``SIGNOFF PASS`` on the six library cells: ``liberty`` 133 items, ``arcs`` 287,
+``logic`` 42, ``spec`` 8 (the ``wlcap`` rows of ``kumo_wlload`` among them), ``routed`` 8 with
+``kumo_wldrv`` and ``kumo_wlload`` in the block, ``rebuilt`` 47 and 3 of 3 faults. The steps that
+this change added or grew took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall (s)
+     - core-minutes
+   * - ``variants`` and their extraction
+     - 8.9
+     - 0.19
+   * - ``quality`` with the wordline bench
+     - 28.8
+     - 3.28
+   * - ``wlcap``
+     - 2.1
+     - 0.17
+   * - ``char``, six cells
+     - 95.2
+     - 11.37
+   * - ``entry``
+     - 3.3
+     - 0.19
+   * - ``route``
+     - 52.1
+     - 1.17
+   * - unit tests, 1101 and one listed miss
+     - 215.8
+     - 4.58
+   * - ``signoff run signoff/kumo.toml``
+     - 43.1
+     - 3.79
+
 Sizer gates as limit variants
 -----------------------------
 
