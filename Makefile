@@ -14,10 +14,10 @@ ifeq ($(MAKELEVEL),0)
 export KUMO_RUN := $(shell date +%s.%N)
 endif
 
-.PHONY: all kit install sizes layout schematics lef extract variants entry quality char verilog study wrap route views pictures limits test signoff check clean
+.PHONY: all kit install sizes layout schematics lef extract variants entry macro abutment signoff_macro quality char verilog study wrap route views pictures limits test signoff check clean
 
 # The sizes of the note's decoder, and everything that signoff run signoff/kumo.toml reads
-all: kit install sizes layout schematics lef extract variants quality char verilog study entry wrap route
+all: kit install sizes layout schematics lef extract variants quality char verilog study entry wrap route macro abutment
 
 # KIT files and TOOLS that the build reads and calls, checked before anything else
 KIT_PROBLEM = $(shell $(HOST_PYTHON) -m kumo.kit 2>&1)
@@ -100,8 +100,23 @@ route: layout wrap
 	$(TIMED) route scripts/route.sh $(WORKERS)
 	$(TIMED) route_report $(PYTHON) -m kumo.wrap --block build/block --report build/results/wrap.csv
 
+# MACRO: the tiled decoder and its ungated copy, their schematics and models from the floorplan and the
+# sizes, and their block LEF by Magic
+MACROS = kumo_dec4x16 kumo_dec4x16_ungated
+macro: install
+	$(TIMED) tiler $(PYTHON) -m kumo.tiler $(MACROS) --out build/macro
+	$(TIMED) macro_views sh -c '$(PYTHON) -m kumo.macro --plan full --name kumo_dec4x16 --cells build/macro \
+	  --verilog build/macro && $(PYTHON) -m kumo.macro --plan full --ungated --name kumo_dec4x16_ungated \
+	  --cells build/macro --verilog build/macro'
+	$(TIMED) block_lef $(PYTHON) -m kumo.views.block $(MACROS) --gds build/macro --out build/macro
+
+# ABUTMENT: kit rows against the macro's four sides, through the kit's DRC and a metal-only trace
+abutment: macro
+	$(TIMED) abutment $(PYTHON) -m kumo.abutment --gds build/macro/kumo_dec4x16.gds --cell kumo_dec4x16 \
+	  --out build/abutment --workers $(WORKERS)
+
 # Copy the built views and quality tables over the committed ones after a deliberate change
-views: sizes schematics lef quality char verilog study entry wrap route
+views: sizes schematics lef quality char verilog study entry wrap route macro
 	$(PYTHON) -m kumo.views.commit --built build --to .
 
 pictures: layout route
@@ -119,7 +134,10 @@ test: install
 signoff: all
 	$(TIMED) signoff signoff run signoff/kumo.toml
 
-check: all test signoff
+signoff_macro: all
+	$(TIMED) signoff_macro signoff run signoff/kumo_dec4x16.toml
+
+check: all test signoff signoff_macro
 
 clean:
 	rm -rf build $(VENV)

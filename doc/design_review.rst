@@ -25,8 +25,10 @@ the end, with their source.
        collapses first. The ungated copy ties SLEEP low and is measured at the same address. A bench
        whose wordlines are not within 10% of a rail fails. The ``entry`` bench bounds how long the
        selected wordline stays up after SLEEP rises.
-     - not built yet: ``slice:kumo_wldrv``, ``kumo_dec4x16:spec:standby_ratio``,
-       ``kumo_dec4x16:spec:standby_wordlines``, ``kumo_dec4x16:spec:entry_time``
+     - ``logic`` of ``kumo_wldrv`` with ``legal = "!SLEEP"`` in ``signoff run signoff/kumo.toml``; the
+       selected row's entry bench (``make entry``, ``doc/results/entry.csv``); ``logic`` of the macro
+       and of the ungated copy with SLEEP at four corners. Not built yet:
+       ``kumo_dec4x16:spec:standby_ratio``, ``kumo_dec4x16:spec:standby_wordlines``, ``bench:entry_time``
    * - 2
      - On the rail template the header's top rail is the logic's VDDV rail. A header NWell tied to it
        forward-biases the header's source junction by about 1.1 V in standby; a header rail on VDD
@@ -35,8 +37,8 @@ the end, with their source.
      - ``kumo_tap`` breaks the Metal1 top rail and the NWell (1.8 um of PWell, NW.b1). The header's
        rail and NWell are on VDD and its drain reaches VDDV on the Metal2 strap. The current into the
        header's NWell is reported in standby.
-     - not built yet: ``slice:kumo_tap``, ``slice:kumo_hdr``, ``kumo_dec4x16:spec:standby_nwell``;
-       DRC and LVS of the macro (``macro:kumo_dec4x16``)
+     - DRC and LVS of the macro in ``signoff run signoff/kumo_dec4x16.toml``, with ``kumo_tap`` and
+       ``kumo_hdr``; not built yet: ``bench:standby_nwell``
    * - 3
      - The header was sized for one wordline, but the buffer row shares VDDV: a step from 0111 to 1000
        charges four address lines of 54 units each, and VDDV droops 15% at the slow 1.08 V corner with
@@ -44,8 +46,8 @@ the end, with their source.
      - high
      - MOS decoupling behind the header in an added decap row. Header and decap are sized together on
        all-four-bits steps in both directions at all four corners; the 0.25 ratio stays binding.
-     - not built yet: ``slice:kumo_decap``, ``kumo_dec4x16:spec:gating_penalty``,
-       ``kumo_dec4x16:spec:gating_droop``
+     - not built yet: ``kumo_dec4x16:spec:gating_penalty``, ``kumo_dec4x16:spec:gating_droop``; the
+       plan later dropped the decap row (U6, V4)
    * - 4
      - The fault that exchanges the NAND4's favoured and slow inputs is not caught: in the schematic
        alone LVS fails instead, and with a rebuilt Liberty ``arcs`` passes. With the clean Liberty kept,
@@ -54,7 +56,8 @@ the end, with their source.
      - The patch edits the shared topology table, so layout and schematic agree; the fault's build
        re-extracts but keeps the committed Liberty. The leaf load index starts at 10 fF or less. The
        ``[[fault]]`` entry names a delay item; a catch by pin capacitance alone is a listed miss.
-     - not built yet: ``fault:nand4_swap``
+     - the ``faults`` check of ``signoff run signoff/kumo.toml``: ``tests/faults/nand4_swap.patch`` fails
+       ``arcs:kumo_nand4f_1/typ_1p20V_25C/delay/A-Y/fall`` (``doc/characterisation.rst``)
    * - 5
      - Standby entry takes milliseconds at ss, 0.54 V and -40 C. A bench that raises SLEEP and waits
        microseconds reads the discharge current, about 10^4 times the leakage, and fails the ratio on
@@ -62,7 +65,7 @@ the end, with their source.
      - medium
      - Standby and wake benches start from the DC operating point with SLEEP high; one long transient
        at that corner checks the operating point. The datasheet states the entry time.
-     - not built yet: ``kumo_dec4x16:spec:standby_ratio``, ``kumo_dec4x16:spec:wake_time``
+     - not built yet: ``kumo_dec4x16:spec:standby_ratio``, ``bench:wake_time``
    * - 6
      - CI cannot finish in 60 minutes: the first budget needed about 300 core-minutes for
        characterisation, study and sign-off, and a per-arc characterisation of the macro about 490.
@@ -87,14 +90,17 @@ the end, with their source.
      - high
      - The block adds the NAND2;INV;NAND2;INV decoder with a NOR2 second level from our cells, with
        ``dont_touch``. Every slice the block uses is a library cell with all its views.
-     - not built yet: ``kumo:routed``, ``flow:kumo_wrap``
+     - the ``routed`` check of ``signoff run signoff/kumo.toml`` on ``flow/kumo_wrap`` (``doc/wrap.rst``);
+       the macro joins the block later (``flow:kumo_wrap``)
    * - 9
      - With 17 rows and alternate flips the macro's top edge was a VDDV rail, so an abutting kit row
        shorted its rail to VDDV or broke NW.b1; the right end cap needed 2.28 um for NW.b1.
      - high
      - 18 rows (a decap row on top), so both edges are VSS. End caps at least 2.4 um wide. The LEF's
-       SIZE covers the whole layout.
-     - not built yet: ``macro:kumo_dec4x16``, ``macro:abutment_connectivity``
+       SIZE covers the whole layout. The plan later kept 16 rows with VSS on both edges and no decap.
+     - ``make abutment`` (``kumo/abutment.py``, ``tests/test_abutment.py``): kit rows against all four
+       sides of the 16-row macro through the kit's DRC and a metal-only trace, on every run of
+       ``make check``
    * - 10
      - Tau from the ring oscillator was mixed with g taken as a slope over the inverter's slope; on the
        kit's inverter a predicted FO4 delay came out 21% low.
@@ -112,7 +118,9 @@ the end, with their source.
      - The macro's end caps end both Metal1 rails inside the left and right edges; the four-sided
        abutment test adds a check that VDD, VDDV and VSS stay separate (``doc/slices.rst``, "Macro
        sides"). The review of this change below set the distance and the form of the check.
-     - not built yet: ``macro:right_edge_rails``, ``macro:abutment_connectivity``
+     - ``make abutment``, whose planted faults in ``tests/test_abutment.py`` (a neighbour's VDD rail
+       reaching the end cap's VDDV rail, a neighbour's VSS meeting VDDV) fail;
+       ``tests/test_tiler.py::test_the_end_cap_keeps_its_rails_inside_the_right_edge``
 
 The change of row 11 was given, with the requirements alone, to a fresh reviewer, who built a two-row
 stand-in of the macro from kit cells in a scratch folder, placed kit cells against every side and
@@ -136,7 +144,9 @@ cells for the header and the logic, so the rows below hold for the plan, not yet
      - high
      - The macro's origin sits on a VSS row line, so that both edges meet VSS; the wrapper's flow
        places it so, and the connectivity test holds the case.
-     - not built yet: ``macro:vss_row_line``, ``macro:abutment_connectivity``
+     - ``make abutment`` requires every arrangement with a neighbour's VDD on the macro's row lines to be
+       caught (the metal trace joins the neighbour's VDD to the macro's VSS); the wrapper's placement
+       is not built yet (``wrap:vss_row_line``)
    * - 13
      - The connectivity check as first written could not pass. Kit cells above and below in the
        matching flip share the macro's VSS rail on purpose, and the kit's LVS deck joins every
@@ -146,28 +156,31 @@ cells for the header and the logic, so the rows below hold for the plan, not yet
      - The check traces metal only (Metal1 to Metal5 and vias) and states the joins it allows: a
        neighbour's VSS may meet the macro's VSS at the top and bottom edges only, and no neighbour's VDD
        may meet VDDV or VSS.
-     - not built yet: ``macro:abutment_connectivity``
+     - ``kumo/abutment.py`` traces Metal1 to Metal5 and the vias; a neighbour's VSS may join the macro's
+       VSS on any side, and a neighbour's VDD only the header's VDD at the left edge
    * - 14
      - A pull-back of 0.18 um fails M1.b against ``sg13g2_nor3_2``, whose VSS rail runs to 4.325 um,
        5 nm past its boundary (0.175 um of space on either side of the macro). M1.e does not apply,
        since facing rail ends run in parallel for 0.44 um only.
      - medium
      - The rails end 0.24 um inside the sides; the reviewer's run with 0.24 um passed against that cell.
-     - not built yet: ``macro:right_edge_rails``
+     - ``make abutment``, whose rows place ``sg13g2_nor3_2`` with its overhanging rail against the end
+       caps
    * - 15
      - With the rails pulled back and no NWell or pSD in the end caps, a SIZE taken from the whole
        layout shrinks to the rails (11.64 um instead of 12.0 um in the stand-in), and a kit cell
        abutting that box touches the rails again; in y the layout is 68.48 um, not a multiple of
        3.78 um.
      - medium
-     - SIZE and ORIGIN come from a prBoundary of 0 to W by 0 to 68.04 um, as in the kit's own cells.
-     - not built yet: ``view:kumo_dec4x16.lef``
+     - SIZE and ORIGIN come from a prBoundary of 0 to W by 0 to 68.04 um, as in the kit's own cells
+       (0 to 60.48 um with 16 rows).
+     - ``tests/test_tiler.py::test_the_lef_size_is_sixteen_rows_and_the_prboundary``
    * - 16
      - The substrate tie of ``sg13g2_fill_1`` has 0.223 um2 of pSD and meets pSD.k (0.25 um2) only by
        merging with its neighbour's. Against a bare end cap it fails.
      - low
      - The end cap keeps the template's pSD strip over its VSS tie, 0.07 um past its outer edge.
-     - not built yet: ``slice:kumo_endcap``
+     - ``make abutment``, with ``sg13g2_fill_1`` among the cells against the end caps
 
 The reviewer also noted that an end cap of 2.4 um leaves 1.86 um of PWell against the widest NWell
 overhang of a kit cell (0.30 um, ``sg13g2_slgcp_1``), a margin of 0.06 um, and asked whether the
@@ -217,8 +230,8 @@ power-gating sweep of the same review.
      - The macro's NAND4 offers a landing under both lines of each pair (0.48 um apart), and that
        wiring counts against the 15% bound.
      - ``test_every_input_offers_a_landing_on_each_of_its_tracks`` in ``tests/test_template.py``; the
-       ``[[spec]]`` row ``kumo_nand4f_1_wiring_share`` (0.135 on A); the tiler is
-       ``macro:kumo_dec4x16``
+       ``[[spec]]`` row ``kumo_nand4f_1_wiring_share`` (0.135 on A); the macro's LVS and its ``logic`` on
+       all 16 words, each row's word set by its four Via1 (``tests/test_tiler.py``)
    * - U4
      - With both device rows full, only the Metal1 tracks at 1.68 um and 2.10 um fit between the rows.
        An output bus between the rows leaves none for the inputs, and the one-finger NAND2 was refused
@@ -251,6 +264,68 @@ power-gating sweep of the same review.
        corners on one bench and keeps the closest. Both targets stand; a row that no design meets is
        kept as ``out_of_reach`` with the records of the three attempts.
      - not built yet: ``kumo_dec4x16:spec:standby_ratio``, ``kumo_dec4x16:spec:gating_penalty``
+
+Review of the macro floorplan
+-----------------------------
+
+After the four central slices landed, the floorplan was redrawn for area: the address buffers moved
+into the word rows, the buffer and decap rows went, and the macro kept 16 rows with VSS on both edges.
+Two reviewers, given the requirements and the changed plan, worked it through, the first with
+schematic ngspice runs of the whole decoder at the plan's sizes, the second with arithmetic, the kit's
+rule values and the insets of 84 kit cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - U7
+     - With the logic's NWell on VDD, every logic P+ junction is reverse-biased by VDD - VDDV in
+       standby, 37 nA at ss, 1.08 V, 125 C against 45 nA for the whole ungated decoder, so no header
+       width meets the standby ratio.
+     - high
+     - The logic's NWell stays on VDDV, tied in every logic slice. ``kumo_tap`` keeps the NW.b1 gap
+       between the header's well and the logic's, and the header stands at the left edge.
+     - the macro's DRC and LVS in ``signoff run signoff/kumo_dec4x16.toml``, and
+       ``tests/test_tiler.py::test_the_tap_keeps_nw_b1_between_the_header_well_and_the_logic_well``
+       (1.80 um); the ``standby`` bench is not built yet (``kumo_dec4x16:spec:standby_ratio``)
+   * - U8
+     - A four-site header slot holds three contacted fingers, 30 um in all, and the delay penalty at
+       30 um is 1.17 at tt, 1.2 V.
+     - medium
+     - A header slice in every row, restated by U11.
+     - as U11
+   * - U10
+     - The area forecast took the unit NAND4 and the note's z; at the specification's lag the row is
+       47 to 48 sites and about 1.9 times the kit-cell decoder.
+     - medium
+     - The area price comes from the sizer's widths at the specification's lag, and both figures are
+       stated.
+     - ``doc/macro.rst``: 1.92 times at the lag and 1.56 times without it, from the LEF SIZE
+   * - U11
+     - The header slot had no margin: 3 x 1.04 um in 16 rows is exactly the sweep's 50 um, and the
+       spread header acts like 40 to 43 um.
+     - medium
+     - A header of up to five sites (four fingers, 66.56 um in all) and a VDDV strap at least 1 um wide;
+       the header is to be sized on the extracted macro.
+     - the header is drawn at four fingers of 1.04 um in five sites and the strap at 1.2 um
+       (``kumo/slices/edge.py``, ``kumo/tiler.py``); the ``gating`` bench is not built yet
+       (``kumo_dec4x16:spec:gating_penalty``)
+   * - U12
+     - A five-site tap cannot hold a VDDV NWell tie beside the gap.
+     - low
+     - ``kumo_tap`` holds the gap and a substrate tie only; every logic slice ties its own well.
+     - the macro's DRC and LVS
+   * - U13
+     - An empty buffer column in rows 8 to 15 breaks the VDDV and VSS rails, the top edge's VSS rail
+       included.
+     - low
+     - ``kumo_fill`` carries the rails and ties in that column.
+     - the macro's DRC and LVS
 
 Review of the row slices
 ------------------------
@@ -288,8 +363,8 @@ benches.
        0.21 um of Act.b.
      - low
      - The buffer column and ``kumo_fill`` are five sites.
-     - the buffer is drawn at five sites (``tests/test_sizes_gates.py``); the macro's LEF area beside
-       the sizes file comes with the macro issue (``macro:kumo_dec4x16``)
+     - the buffer is drawn at five sites (``tests/test_sizes_gates.py``), and the macro's LEF area beside
+       the sizes file is in ``doc/macro.rst`` (48 sites, 1393.5 um2)
    * - V3
      - A common finger width would cost the lagged NAND4 three gate columns (20 against 17), not two,
        or make A 20% wider than sized.
@@ -305,4 +380,5 @@ benches.
      - low
      - Both are corrected with the macro, and a test holds the macro LEF's SIZE to its prBoundary and
        to 16 x 3.78 um.
-     - the macro issue's LEF test (``view:kumo_dec4x16.lef``)
+     - ``tests/test_tiler.py::test_the_lef_size_is_sixteen_rows_and_the_prboundary`` and the pin tests
+       beside it; ``doc/slices.rst`` and ``signoff/pending`` describe 16 rows and no decap slice

@@ -425,3 +425,27 @@ the chain. Such a row holds one contact level, so the straps of two inner nodes 
 They are 7 of the 18 sizings, the ``note`` table at 5 and 10 units and the ``topology`` table at 5 units
 and no lag. The macro's own sizing, 10 units with a lag of 1 FO4 under ``topology``, draws. The
 refusals are listed on ``signoff/pending`` as ``limits:sizer_nand4``.
+
+Macro check times
+-----------------
+
+The tiler's first output was the two-row macro ``kumo_dec4x16_two`` (a row with the buffer of
+``A[0]`` and a row with fill, decoding words 0 and 8, the lines that no buffer of it drives taken as
+ports). ``signoff run`` on it with ``drc``, ``lvs``, ``pex``, ``lef``, ``original`` and ``logic`` at
+the four corners, 120 ns a vector, on 2026-12-21 with other runs sharing the machine, passed in 48.3 s
+of wall time and 2.9 core-minutes: ``drc`` 7 s, ``lvs`` 1 s, ``pex`` 1 s, ``logic`` 48 s (9 items,
+the four corners in parallel).
+
+The 16 rows cost far more than eight times that, because ``logic`` walks every legal vector of nine
+inputs (about 300 at 120 ns each, 36 us of transient a corner) on a netlist eight times as large.
+``signoff run signoff/kumo_dec4x16.toml`` on the macro and its ungated copy, the same day, passed
+``drc`` (9 s), ``lvs`` (2 s), ``pex`` (4 s), ``lef``, ``original``, ``rebuilt`` and ``logic`` (129
+items) in 1655 s of wall time and 164 core-minutes, nearly all of it in the eight ``logic`` runs. A
+run of the macro alone took 1292 s and 78.5 core-minutes for ``logic``. We take 30 minutes and
+170 core-minutes as the macro's budget in CI until its Liberty lets the step follow each corner; it
+is over the plan's 15 minutes for both sign-offs (``budget:macro_signoff``).
+
+The four-sided abutment check (``make abutment``) ran eight arrangements through the kit's DRC in
+102 s of wall time on three workers at a load near 9: the four with the neighbour's VSS on the
+macro's row lines came out clean in DRC and in the metal trace, and the four with its VDD there (the
+macro on a VDD row line) were caught.

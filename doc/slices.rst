@@ -90,29 +90,29 @@ NWell on VDDV. Wells on two nets must never merge.
 Macro sides
 -----------
 
-Only ``kumo_tap`` breaks the top rail, so without further care the VDDV rail of every logic row runs
-to the macro's right edge, and the header's VDD rail to its left edge. A kit cell placed against a side
-would then join VDDV to its VDD rail, or VDD to its VSS rail in the other flip, and a DRC-only
-abutment test would not see it (issue 9, case 1). The macro is therefore drawn as follows.
+The header stands at the macro's left edge, where its VDD rail, its VDD well and its VSS rail may meet
+a kit neighbour's. Only ``kumo_tap`` breaks the top rail, so without an end cap the VDDV rail of every
+logic row would run to the macro's right edge. A kit cell placed against that side would then join
+VDDV to its VDD rail, or to its VSS rail in the other flip, and a DRC-only abutment test would not
+see it (issue 9, case 1). The macro is therefore drawn as follows (``doc/macro.rst``).
 
-- The macro's end caps end both Metal1 rails 0.24 um inside the macro's left and right edges. M1.b
-  alone would allow 0.18 um, but the VSS rail of ``sg13g2_nor3_2`` runs 5 nm past its own boundary.
+- The end caps end both Metal1 rails 0.24 um inside the macro's right edge. M1.b alone would allow
+  0.18 um, but the VSS rail of ``sg13g2_nor3_2`` runs 5 nm past its own boundary.
 - Each end cap keeps the template's pSD strip over its VSS tie, reaching 0.07 um past its outer edge,
   because the tie of ``sg13g2_fill_1`` is too small for pSD.k unless it merges with its neighbour's.
-- End caps are at least 2.4 um wide and have no NWell. The widest NWell overhang of a kit cell is
+- End caps are five sites (2.4 um) wide and have no NWell. The widest NWell overhang of a kit cell is
   0.30 um, which leaves 1.86 um of PWell against the 1.8 um of NW.b1.
-- The LEF's SIZE and ORIGIN come from a prBoundary of 0 to W by 0 to 68.04 um, which holds every shape
-  of the macro except the halves of the top and bottom VSS rails, ties and pSD that a kit row shares.
-  A SIZE taken from the bounding box would shrink to the pulled-back rails and bring the short back.
-- The macro's origin sits on a VSS row line of the block, so that with 18 rows both its top and its
-  bottom edge meet a VSS rail. On a VDD row line the block's followpin would join VDD to the macro's
-  VSS with no cell in between, and the kit's DRC would not mark it.
+- The macro has 16 rows, so both its top and its bottom edge are VSS rails. The LEF's SIZE and ORIGIN
+  come from a prBoundary of 0 to 23.04 um by 0 to 60.48 um, which holds every shape of the macro
+  except the halves of the edge rails, ties and pSD that a kit row shares, and the wells' overhang.
+- The macro's origin sits on a VSS row line of the block. On a VDD row line the block's followpin
+  would join VDD to the macro's VSS with no cell in between, and the kit's DRC would not mark it.
 - The four-sided abutment test of the macro extracts metal only (Metal1 to Metal5 and the vias, no
   wells or substrate, since the kit's LVS deck joins every substrate tie through the PWell). A
-  neighbour's VSS may join the macro's VSS at the top and bottom edges and nowhere else; no
-  neighbour's VDD may join VDDV or VSS.
+  neighbour's VSS may join the macro's VSS and nothing else, and a neighbour's VDD may join only the
+  header's VDD at the left edge.
 
-These rules are on ``signoff/pending`` until the macro is built.
+The abutment test and the placement on a VSS row line are on ``signoff/pending`` until they are built.
 
 Families
 --------

@@ -15,6 +15,14 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
 }
@@ -27,6 +35,7 @@ RULES = {
     "Gat.b": 180,    # GatPoly space
     "Gat.c": 180,    # GatPoly end cap over Activ
     "Gat.d": 70,     # GatPoly space to Activ
+    "pSD.c": 180,    # pSD enclosure of P+Activ in NWell
     "pSD.c1": 30,    # pSD enclosure of P+Activ in PWell
     "pSD.i": 300,    # pSD enclosure of a PFET gate
     "pSD.j": 300,    # pSD space to an NFET gate
@@ -43,5 +52,12 @@ RULES = {
     "V1.a": 190,     # Via1 width
     "V1.c": 10,      # Metal1 enclosure of Via1
     "V1.c1": 50,     # Metal1 end cap enclosure of Via1
+    # the same on Metal3 and Metal4 (M3.*, M4.*), and for Via2 and Via3
+    "M2.a": 200,     # Metal2 width
+    "M2.b": 210,     # Metal2 space
+    "M2.c": 5,       # Metal2 enclosure of Via1
+    "M2.c1": 50,     # Metal2 end cap enclosure of Via1
+    "M2.d": 144000,  # Metal2 area, nm2
+    "V1.b": 220,     # Via1 space
 }
 

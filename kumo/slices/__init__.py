@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from kumo.slices import inverter, stack
+from kumo.slices import edge, inverter, stack
 
 LIBRARY = "kumo"
 FAMILIES = {"inverter": (inverter, "Inverter"), "stack": (stack, "Stack")}
@@ -13,6 +13,7 @@ class Slices(db.Library):
         self.description = "kumo-decoder slices"
         for module, pcell in FAMILIES.values():
             self.layout().register_pcell(pcell, getattr(module, pcell)())
+        self.layout().register_pcell("Edge", edge.Edge())
         self.register(LIBRARY)
 
 

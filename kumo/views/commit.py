@@ -15,14 +15,15 @@ LIBERTY = ("lib", "lib")
 SIZES = ("sizes", "spec")
 STUDY = ("effort_{corner}.csv", "effort_kit_{corner}.csv", "effort_delays_{corner}.csv")
 BENCHES = ("entry.csv", "wlcap.csv")
+MACRO_VIEWS = ("macro", "macro", (".spice", ".v", ".lef"))
 ROUTED = (("wrap/kumo_decoders.v", "flow/kumo_wrap/kumo_decoders.v"), ("results/wrap.csv", "doc/results/wrap.csv"))
 
 
-def commit(built, root, names, corners=(), libraries=(), sizes=(), routed=False, study=(), benches=()):
+def commit(built, root, names, corners=(), libraries=(), sizes=(), routed=False, study=(), benches=(), macros=()):
     """Copy every built view of `names`, the quality table of each of `corners`, the Liberty of each
     of `libraries`, the sizes file of each specification in `sizes`, with `routed` the routed block's
     decoders and report, the effort tables and plot of each corner of `study` with the tau table, and
-    the tables of `benches`, over the committed ones, or nothing if any is missing or cannot be written."""
+    the tables of `benches` and the views of `macros`, over the committed ones, or nothing if any is missing or cannot be written."""
     pairs = [(pathlib.Path(built, source, name + ending), pathlib.Path(root, target, name + ending))
              for source, target, ending in VIEWS for name in names]
     pairs += [(pathlib.Path(built, SIZES[0], f"{name}.sizes.toml"), pathlib.Path(root, SIZES[1], f"{name}.sizes.toml"))
@@ -38,6 +39,9 @@ def commit(built, root, names, corners=(), libraries=(), sizes=(), routed=False,
     pairs += [(pathlib.Path(built, "plots", f"effort_{corner}.svg"),
                pathlib.Path(root, "doc", "pictures", f"effort_{corner}.svg")) for corner in study]
     pairs += [(pathlib.Path(built, RESULTS[0], name), pathlib.Path(root, RESULTS[1], name)) for name in benches]
+    source, target, endings = MACRO_VIEWS
+    pairs += [(pathlib.Path(built, source, name + ending), pathlib.Path(root, target, name + ending))
+              for name in macros for ending in endings]
     if study:
         pairs.append((pathlib.Path(built, RESULTS[0], "effort_tau.csv"),
                       pathlib.Path(root, RESULTS[1], "effort_tau.csv")))
@@ -61,7 +65,7 @@ def main(argv=None):
     try:
         corners = limit_corners(pathlib.Path(args.to) / "signoff" / "kumo.limits.toml")
         copied = commit(args.built, args.to, list(CELLS), CORNERS, list(corners), ["kumo_dec4x16"], routed=True,
-                        study=list(corners), benches=BENCHES)
+                        study=list(corners), benches=BENCHES, macros=["kumo_dec4x16", "kumo_dec4x16_ungated"])
     except (OutputError, ModelError) as error:
         sys.exit(f"views: {error}")
     print(f"views: {len(copied)} files copied")

@@ -186,6 +186,92 @@ def lef_text(cell, gds, size, name=None, runs=RUNS):
     return header + text, record
 
 
+def read_layout_box(gds, name):
+    """Size of a macro's prBoundary in um, which must start at the origin."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds}: KLayout cannot read it ({error})") from None
+    top = layout.cell(name)
+    if top is None:
+        raise LefError(f"{gds}: no cell {name}")
+    box = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+    if box.empty() or box.left != 0 or box.bottom != 0:
+        raise LefError(f"{gds}: cell {name} has no prBoundary from the origin")
+    return (round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
+
+
+BLOCK_SCRIPT = SCRIPT.with_name("block_lef.tcl")
+BLOCK_LAYERS = {"Metal2", "Metal3", "Metal4"}
+
+
+def block_pins(ports):
+    """(name, direction, use) of a macro's ports: supplies by name, WL[i] out, every other one in."""
+    found = []
+    for name in ports:
+        if name == "VDD":
+            found.append((name, "inout", "power"))
+        elif name == "VSS":
+            found.append((name, "inout", "ground"))
+        elif name.startswith("WL["):
+            found.append((name, "output", "signal"))
+        else:
+            found.append((name, "input", "signal"))
+    return found
+
+
+def block_lef_text(name, gds, pins, size, runs=RUNS):
+    """LEF text of a macro by Magic's `lef write -hide`, each pin on one of its upper metals, and
+    Magic's log."""
+    gds = pathlib.Path(gds).resolve()
+    place = folder(pathlib.Path(runs) / name, "--runs")
+    log = place / f"{name}.magic.log"
+    raw = place / f"{name}.lef"
+    raw.unlink(missing_ok=True)
+    environment = dict(os.environ, CELL=name, GDS=str(gds), OUT=str(raw), KIT=kit.KIT,
+                       PORTS=" ".join(pin for pin, _, _ in pins),
+                       DIRECTIONS=" ".join(direction for _, direction, _ in pins),
+                       USES=" ".join(use for _, _, use in pins))
+    command = [os.environ.get("MAGIC", "magic"), "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
+               str(BLOCK_SCRIPT)]
+    try:
+        with open(log, "w") as record:
+            status = subprocess.call(command, env=environment, cwd=place, stdin=subprocess.DEVNULL,
+                                     stdout=record, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise LefError(f"cannot run {command[0]}: {error.strerror}") from None
+    record = log.read_text(errors="replace")
+    if status != 0:
+        raise LefError(f"{name}: Magic exited {status}: {magic_error(record)} (log {log})")
+    if not raw.is_file():
+        raise LefError(f"{name}: Magic wrote no LEF: {magic_error(record)} (log {log})")
+    text = raw.read_text()
+    found = read_lef(text)
+    problems = []
+    if not found["complete"]:
+        problems.append("no END LIBRARY, so the file is cut short")
+    if found["macro"] != name:
+        problems.append(f"MACRO is {found['macro']!r}, not {name!r}")
+    if found["size"] is None or any(abs(a - b) > 0.0005 for a, b in zip(found["size"], size)):
+        problems.append(f"SIZE is {found['size']}, not the prBoundary's {size}")
+    expected = {pin: (direction, use) for pin, direction, use in pins}
+    for pin, (direction, use) in expected.items():
+        seen = found["pins"].get(pin)
+        if seen is None:
+            problems.append(f"no PIN {pin}")
+        elif (seen["direction"], seen["use"]) != (direction, use):
+            problems.append(f"PIN {pin} is {seen['direction']} {seen['use']}, not {direction} {use}")
+        elif len(seen["layers"]) != 1 or not seen["layers"] <= BLOCK_LAYERS:
+            problems.append(f"PIN {pin} is drawn on {sorted(seen['layers']) or 'no layer'}, not on one of "
+                            f"{', '.join(sorted(BLOCK_LAYERS))}")
+    problems += [f"PIN {pin} is no port of {name}" for pin in found["pins"] if pin not in expected]
+    if problems:
+        raise LefError(f"{name}: " + "; ".join(problems))
+    header = f"# {name}: written by kumo.views.lef (Magic lef write -hide, scripts/block_lef.tcl) from the built GDS\n"
+    return header + text, record
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the LEF of each slice by Magic from its built GDS.")
     parser.add_argument("cells", nargs="*", help="cells (default: every cell of the topology table)")

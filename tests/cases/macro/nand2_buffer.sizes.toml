@@ -1,0 +1,17 @@
+name = "kumo_dec4x16"
+design = "NAND2;NAND4;INV"
+
+[[gate]]
+stage = 1
+cell = "kumo_nand2_1"
+devices = { nA = { width_um = 1.92 }, nB = { width_um = 1.92 }, pA = { width_um = 0.96 }, pB = { width_um = 0.96 } }
+
+[[gate]]
+stage = 2
+cell = "kumo_nand4f_1"
+devices = { nA = { width_um = 1.4 }, nB = { width_um = 4.2 }, nC = { width_um = 4.2 }, nD = { width_um = 4.2 }, pA = { width_um = 1.4 }, pB = { width_um = 1.4 }, pC = { width_um = 1.4 }, pD = { width_um = 1.4 } }
+
+[[gate]]
+stage = 3
+cell = "kumo_inv_1"
+devices = { nA = { width_um = 3.28 }, pA = { width_um = 6.57 } }

@@ -1,0 +1,2 @@
+name = "kumo_dec4x16"
+gate = []
