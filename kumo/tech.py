@@ -52,12 +52,9 @@ RULES = {
     "V1.a": 190,     # Via1 width
     "V1.c": 10,      # Metal1 enclosure of Via1
     "V1.c1": 50,     # Metal1 end cap enclosure of Via1
-    # the same on Metal3 and Metal4 (M3.*, M4.*), and for Via2 and Via3
-    "M2.a": 200,     # Metal2 width
-    "M2.b": 210,     # Metal2 space
-    "M2.c": 5,       # Metal2 enclosure of Via1
-    "M2.c1": 50,     # Metal2 end cap enclosure of Via1
-    "M2.d": 144000,  # Metal2 area, nm2
     "V1.b": 220,     # Via1 space
+    "Mn.a": 200,     # Metal2 to Metal5 width
+    "Mn.c1": 50,     # Metal2 to Metal5 end cap enclosure of a via
+    "Mn.d": 144000,  # Metal2 to Metal5 area, nm2
 }
 

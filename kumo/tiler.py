@@ -18,14 +18,14 @@ from kumo.views.block import MACROS, PLANS
 COLUMNS = ("header", "tap", "buffer", "nand4", "driver", "endcap")
 
 # METAL above the slices, in nm
-WIRE_HALF = RULES["M2.a"] // 2
+WIRE_HALF = RULES["Mn.a"] // 2
 VIA_HALF = RULES["V1.a"] // 2
-COVER = VIA_HALF + RULES["M2.c1"]   # a wire's end past the centre of its last via
-STUB = -(-RULES["M2.d"] // RULES["M2.a"] // 10) * 10          # shortest wire that meets the area rule
+COVER = VIA_HALF + RULES["Mn.c1"]   # a wire's end past the centre of its last via
+STUB = -(-RULES["Mn.d"] // RULES["Mn.a"] // 10) * 10          # shortest wire that meets the area rule
 STRAP_WIDTH = 1200                  # VDDV strap, at least 1 um and under the two-cut width of 1.4 um
 STRIPE_WIDTH = 1000                 # VDD and VSS on Metal4
 PAD_HALF = VIA_HALF + 50            # a pad that encloses its via by the end cap rule across it
-STUB_WIDE = -(-RULES["M2.d"] // (2 * PAD_HALF) // 10) * 10
+STUB_WIDE = -(-RULES["Mn.d"] // (2 * PAD_HALF) // 10) * 10
 EDGE_VIA = RAIL_HALF - RULES["V1.c"] - VIA_HALF        # a via on an edge rail, as far inside as the rail allows
 
 # TRACKS of the row's Metal3 runs, from the row's VSS rail
@@ -229,14 +229,14 @@ def tile(plan, parts, name, gated=True):
             macro.via("Via1", in_x, y(in_y))
             macro.vertical("Metal2", in_x, y(in_y), y(PIN_Y), ends=COVER)
             macro.via("Via2", in_x, y(PIN_Y))
-            macro.horizontal("Metal3", y(PIN_Y), 0, in_x + VIA_HALF + RULES["M2.c1"])
+            macro.horizontal("Metal3", y(PIN_Y), 0, in_x + VIA_HALF + RULES["Mn.c1"])
             macro.pin("Metal3", row.buffer.pin, 0, y(PIN_Y) - WIRE_HALF, STUB, y(PIN_Y) + WIRE_HALF)
             macro.via("Via1", out_x, y(out_y))
             macro.vertical("Metal2", out_x, y(out_y), y(OUTPUT_Y), ends=COVER)
             macro.via("Via2", out_x, y(OUTPUT_Y))
             target = lines[row.buffer.line]
-            macro.horizontal("Metal3", y(OUTPUT_Y), out_x - VIA_HALF - RULES["M2.c1"],
-                             target + VIA_HALF + RULES["M2.c1"])
+            macro.horizontal("Metal3", y(OUTPUT_Y), out_x - VIA_HALF - RULES["Mn.c1"],
+                             target + VIA_HALF + RULES["Mn.c1"])
             macro.via("Via2", target, y(OUTPUT_Y))
 
         # DECODED: the NAND4 output to the driver's input over Metal3
@@ -246,7 +246,7 @@ def tile(plan, parts, name, gated=True):
         macro.via("Via1", out_x, y(out_y))
         macro.vertical("Metal2", out_x, y(out_y), y(DECODED_Y), ends=COVER)
         macro.via("Via2", out_x, y(DECODED_Y))
-        macro.horizontal("Metal3", y(DECODED_Y), out_x - VIA_HALF - RULES["M2.c1"], in_x + VIA_HALF + RULES["M2.c1"])
+        macro.horizontal("Metal3", y(DECODED_Y), out_x - VIA_HALF - RULES["Mn.c1"], in_x + VIA_HALF + RULES["Mn.c1"])
         macro.via("Via2", in_x, y(DECODED_Y))
         macro.vertical("Metal2", in_x, y(in_y), y(DECODED_Y), ends=COVER)
         macro.via("Via1", in_x, y(in_y))
@@ -257,7 +257,7 @@ def tile(plan, parts, name, gated=True):
         macro.via("Via1", wl_x, y(wl_y))
         macro.vertical("Metal2", wl_x, y(wl_y), y(WORDLINE_Y), ends=COVER)
         macro.via("Via2", wl_x, y(WORDLINE_Y))
-        macro.horizontal("Metal3", y(WORDLINE_Y), wl_x - VIA_HALF - RULES["M2.c1"], macro.width)
+        macro.horizontal("Metal3", y(WORDLINE_Y), wl_x - VIA_HALF - RULES["Mn.c1"], macro.width)
         macro.pin("Metal3", row.wordline, macro.width - STUB, y(WORDLINE_Y) - WIRE_HALF, macro.width,
                   y(WORDLINE_Y) + WIRE_HALF)
 
@@ -273,8 +273,8 @@ def tile(plan, parts, name, gated=True):
         bottom = Placed(plan[0]).y
         macro.via("Via2", sleep_header, bottom(JOINER_Y))
         macro.via("Via2", sleep_driver, bottom(JOINER_Y))
-        macro.horizontal("Metal3", bottom(JOINER_Y), sleep_header - VIA_HALF - RULES["M2.c1"],
-                         sleep_driver + VIA_HALF + RULES["M2.c1"])
+        macro.horizontal("Metal3", bottom(JOINER_Y), sleep_header - VIA_HALF - RULES["Mn.c1"],
+                         sleep_driver + VIA_HALF + RULES["Mn.c1"])
     return macro
 
 

@@ -11,7 +11,7 @@ from helpers import ROOT, make, one_line_error
 from kumo import kit
 from kumo.tech import RULES
 
-AREA_RULES = {"M1.d"}
+AREA_RULES = {"M1.d", "Mn.d"}
 
 
 # KIT CHECK before anything else
