@@ -16,19 +16,25 @@ if {[lsearch -exact [cellname list allcells] $env(CELL)] < 0} {
 load $env(CELL)
 select top cell
 
-# PORTS from the text labels, in the topology table's order
+# PORTS from the text labels, in the order of the schematic
 port makeall
 set index 1
 foreach name $env(PORTS) direction $env(DIRECTIONS) use $env(USES) {
     port $name index $index
     port $name class $direction
     port $name use $use
-    if {$use eq "power" || $use eq "ground"} { port $name shape abutment }
+    if {!$env(BLOCK) && ($use eq "power" || $use eq "ground")} { port $name shape abutment }
     incr index
 }
 
-property LEFclass CORE
-property LEFsite CoreSite
-property LEFsymmetry "X Y"
-lef write $env(OUT) -toplayer
+# A row cell on the kit's site, or a hard block whose other shapes are all obstructions
+if {$env(BLOCK)} {
+    property LEFclass BLOCK
+    lef write $env(OUT) -hide
+} else {
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+    lef write $env(OUT) -toplayer
+}
 quit -noprompt

@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import tomllib
 from dataclasses import dataclass
@@ -103,3 +104,22 @@ def osdi_lines():
             raise ModelError(f"PDK_ROOT={kit.root()} has no {kit.KIT}/{OSDI}/{name}")
         lines.append(f"osdi {path}")
     return lines
+
+
+def signoff_corner():
+    """The corner that signoff runs a command bench at, from the environment it sets."""
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        if name not in os.environ:
+            raise ModelError(f"--bench runs under signoff, which sets {name}")
+    values = {}
+    for name, positive in (("SIGNOFF_VDD", True), ("SIGNOFF_TEMP", False)):
+        text = os.environ[name]
+        try:
+            values[name] = float(text)
+        except ValueError:
+            values[name] = math.nan
+        if not math.isfinite(values[name]) or (positive and values[name] <= 0):
+            raise ModelError(f"{name} = {text!r} is not a finite{' positive' if positive else ''} number")
+    return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], values["SIGNOFF_VDD"],
+                  values["SIGNOFF_TEMP"], os.environ.get("SIGNOFF_RES") or "typ",
+                  os.environ.get("SIGNOFF_CAP") or "typ", os.environ.get("SIGNOFF_HBT") or "typ")

@@ -1,4 +1,3 @@
-import math
 import os
 import pathlib
 import sys
@@ -743,29 +742,10 @@ def provenance(argv, corner):
             f"the LEF SIZE, ngspice with the kit's mos_{corner.process} at {corner.vdd:g} V and {corner.temp:g} C")
 
 
-def signoff_corner():
-    """The corner that signoff runs a command bench at."""
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        if name not in os.environ:
-            fail(f"--bench runs under signoff, which sets {name}")
-    values = {}
-    for name, positive in (("SIGNOFF_VDD", True), ("SIGNOFF_TEMP", False)):
-        text = os.environ[name]
-        try:
-            values[name] = float(text)
-        except ValueError:
-            values[name] = math.nan
-        if not math.isfinite(values[name]) or (positive and values[name] <= 0):
-            fail(f"{name} = {text!r} is not a finite{' positive' if positive else ''} number")
-    return models.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], values["SIGNOFF_VDD"],
-                         values["SIGNOFF_TEMP"], os.environ.get("SIGNOFF_RES") or "typ",
-                         os.environ.get("SIGNOFF_CAP") or "typ", os.environ.get("SIGNOFF_HBT") or "typ")
-
-
 def run_bench(args, options):
     if KIT_OF.get(args.bench) != args.kit:
         fail(f"{args.kit} is not the kit's counterpart of {args.bench}")
-    corner = signoff_corner()
+    corner = models.signoff_corner()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(name):
             fail(f"--bench runs under signoff, which sets {name}")

@@ -1,4 +1,3 @@
-import math
 import os
 import pathlib
 import sys
@@ -159,27 +158,8 @@ def subjects(inverter_path, load_path, header, corner):
     return Subject(inverter, 0.0, header, corner), Subject(load, 0.0, header, corner)
 
 
-def signoff_corner():
-    """The corner that signoff runs a command bench at."""
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        if name not in os.environ:
-            raise WlcapError(f"--bench runs under signoff, which sets {name}")
-    values = {}
-    for name, positive in (("SIGNOFF_VDD", True), ("SIGNOFF_TEMP", False)):
-        text = os.environ[name]
-        try:
-            values[name] = float(text)
-        except ValueError:
-            values[name] = math.nan
-        if not math.isfinite(values[name]) or (positive and values[name] <= 0):
-            raise WlcapError(f"{name} = {text!r} is not a finite{' positive' if positive else ''} number")
-    return models.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], values["SIGNOFF_VDD"],
-                         values["SIGNOFF_TEMP"], os.environ.get("SIGNOFF_RES") or "typ",
-                         os.environ.get("SIGNOFF_CAP") or "typ", os.environ.get("SIGNOFF_HBT") or "typ")
-
-
 def run_bench(args, options):
-    corner = signoff_corner()
+    corner = models.signoff_corner()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(name):
             raise WlcapError(f"--bench runs under signoff, which sets {name}")

@@ -150,21 +150,19 @@ def magic_error(log):
     return "; ".join(telling or lines[-1:] or ["(Magic printed nothing)"])
 
 
-def lef_text(cell, gds, size, name=None, runs=RUNS):
-    """LEF text of one cell by Magic's `lef write`, checked against the table, and Magic's log.
+def magic_lef(name, gds, pins, runs, block=False):
+    """Raw LEF text of one cell by Magic's `lef write` through scripts/lef.tcl, and Magic's log.
 
     Magic runs in `runs`/NAME, where its log stays for a failed run to point at.
     """
-    name = name or cell.name
-    gds = pathlib.Path(gds).resolve()
     place = folder(pathlib.Path(runs) / name, "--runs")
     log = place / f"{name}.magic.log"
     raw = place / f"{name}.lef"
     raw.unlink(missing_ok=True)
-    environment = dict(os.environ, CELL=name, GDS=str(gds), OUT=str(raw), KIT=kit.KIT,
-                       PORTS=" ".join(pin for pin, _, _ in cell.pins),
-                       DIRECTIONS=" ".join(direction for _, direction, _ in cell.pins),
-                       USES=" ".join(use for _, _, use in cell.pins))
+    environment = dict(os.environ, CELL=name, GDS=str(pathlib.Path(gds).resolve()), OUT=str(raw), KIT=kit.KIT,
+                       PORTS=" ".join(pin for pin, _, _ in pins),
+                       DIRECTIONS=" ".join(direction for _, direction, _ in pins),
+                       USES=" ".join(use for _, _, use in pins), BLOCK="1" if block else "0")
     command = [os.environ.get("MAGIC", "magic"), "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
                str(SCRIPT)]
     try:
@@ -178,7 +176,14 @@ def lef_text(cell, gds, size, name=None, runs=RUNS):
         raise LefError(f"{name}: Magic exited {status}: {magic_error(record)} (log {log})")
     if not raw.is_file():
         raise LefError(f"{name}: Magic wrote no LEF: {magic_error(record)} (log {log})")
-    text = without_poly(raw.read_text())
+    return raw.read_text(), record
+
+
+def lef_text(cell, gds, size, name=None, runs=RUNS):
+    """LEF text of one cell by Magic, checked against the table, and Magic's log."""
+    name = name or cell.name
+    text, record = magic_lef(name, gds, cell.pins, runs)
+    text = without_poly(text)
     problems = check_lef(read_lef(text), cell, name, size)
     if problems:
         raise LefError(f"{name}: " + "; ".join(problems))
@@ -202,7 +207,6 @@ def read_layout_box(gds, name):
     return (round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
 
 
-BLOCK_SCRIPT = SCRIPT.with_name("block_lef.tcl")
 BLOCK_LAYERS = {"Metal2", "Metal3", "Metal4"}
 
 
@@ -224,29 +228,7 @@ def block_pins(ports):
 def block_lef_text(name, gds, pins, size, runs=RUNS):
     """LEF text of a macro by Magic's `lef write -hide`, each pin on one of its upper metals, and
     Magic's log."""
-    gds = pathlib.Path(gds).resolve()
-    place = folder(pathlib.Path(runs) / name, "--runs")
-    log = place / f"{name}.magic.log"
-    raw = place / f"{name}.lef"
-    raw.unlink(missing_ok=True)
-    environment = dict(os.environ, CELL=name, GDS=str(gds), OUT=str(raw), KIT=kit.KIT,
-                       PORTS=" ".join(pin for pin, _, _ in pins),
-                       DIRECTIONS=" ".join(direction for _, direction, _ in pins),
-                       USES=" ".join(use for _, _, use in pins))
-    command = [os.environ.get("MAGIC", "magic"), "-dnull", "-noconsole", "-rcfile", str(kit.path("magicrc")),
-               str(BLOCK_SCRIPT)]
-    try:
-        with open(log, "w") as record:
-            status = subprocess.call(command, env=environment, cwd=place, stdin=subprocess.DEVNULL,
-                                     stdout=record, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise LefError(f"cannot run {command[0]}: {error.strerror}") from None
-    record = log.read_text(errors="replace")
-    if status != 0:
-        raise LefError(f"{name}: Magic exited {status}: {magic_error(record)} (log {log})")
-    if not raw.is_file():
-        raise LefError(f"{name}: Magic wrote no LEF: {magic_error(record)} (log {log})")
-    text = raw.read_text()
+    text, record = magic_lef(name, gds, pins, runs, block=True)
     found = read_lef(text)
     problems = []
     if not found["complete"]:
@@ -268,7 +250,7 @@ def block_lef_text(name, gds, pins, size, runs=RUNS):
     problems += [f"PIN {pin} is no port of {name}" for pin in found["pins"] if pin not in expected]
     if problems:
         raise LefError(f"{name}: " + "; ".join(problems))
-    header = f"# {name}: written by kumo.views.lef (Magic lef write -hide, scripts/block_lef.tcl) from the built GDS\n"
+    header = f"# {name}: written by kumo.views.lef (Magic lef write -hide, scripts/lef.tcl) from the built GDS\n"
     return header + text, record
 
 
