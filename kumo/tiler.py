@@ -7,7 +7,7 @@ import klayout.db as db
 from kumo import floorplan
 from kumo.build import gds_writer
 from kumo.files import OutputError, Outputs
-from kumo.floorplan import BUFFER, DRIVER, ENDCAP, FILL, HEADER, NAND4, STRAP, TAP, VDD, VDDV, VSS
+from kumo.floorplan import BUFFER, DRIVER, NAND4, VDD, VSS
 from kumo.tech import DBU_UM, LAYERS, RULES
 from kumo.topology import MACRO_SIZES, TopologyError, wordline_driver
 from kumo.slices import edge, inverter, stack

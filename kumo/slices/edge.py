@@ -3,7 +3,7 @@ import klayout.db as db
 from kumo.floorplan import ENDCAP, FILL, HEADER, HEADER_FINGER_UM, HEADER_FINGERS, STRAP, TAP, VDD, VDDV, VSS
 from kumo.tech import GRID, RULES
 from kumo.topology import TopologyError
-from kumo.slices.template import (CONT, CONT_HALF, CONTACTED_GAP, END_CAP, HEIGHT, LANDING_ALONG, NWELL_OVER, NWELL_Y,
+from kumo.slices.template import (CONT_HALF, END_CAP, HEIGHT, LANDING_ALONG, NWELL_OVER, NWELL_Y,
                                   P_CONTACT_BOTTOM, P_TOP, PAD_END, PAD_LENGTH, PAD_TRACKS, PIN_HALF, POLY_HALF,
                                   PSD_DEVICE_Y, PSD_OVER, PSD_TIE_HALF, RAIL_HALF, SITE, SUPPLY_HALF, TIE_HALF,
                                   TRACK_X, Slice, contact_stack)
@@ -92,7 +92,6 @@ def header(fingers=HEADER_FINGERS, finger_um=HEADER_FINGER_UM):
 
     # DEVICES, the diffusions alternating VDD and VDDV from the left
     bottom, top = P_TOP - finger, P_TOP
-    end_region = RULES["Cnt.c"] + CONT + RULES["Cnt.f"]
     diffusions, x = [], HEADER_LEFT + RULES["Cnt.c"] + CONT_HALF
     gates = []
     for index in range(fingers + 1):
@@ -126,12 +125,11 @@ def header(fingers=HEADER_FINGERS, finger_um=HEADER_FINGER_UM):
     piece.label("SLEEP", SLEEP_TRACK, PAD_TRACKS[0])
 
     # CONTACTS: sources up to the VDD rail, drains down to the VDDV bus that runs on into the tap
+    centres = contact_stack(max(bottom + RULES["Cnt.c"], P_CONTACT_BOTTOM), top - RULES["Cnt.c"], from_top=True)
     for index, x in enumerate(diffusions):
         source = index % 2 == 0
-        low = max(bottom + RULES["Cnt.c"], P_CONTACT_BOTTOM)
-        for y in contact_stack(low, top - RULES["Cnt.c"], from_top=True):
+        for y in centres:
             piece.box("Cont", x - CONT_HALF, y - CONT_HALF, x + CONT_HALF, y + CONT_HALF, VDD if source else VDDV)
-        centres = contact_stack(low, top - RULES["Cnt.c"], from_top=True)
         lowest = min(centres) - CONT_HALF - END_CAP
         if source:
             piece.box("Metal1", x - SUPPLY_HALF, lowest, x + SUPPLY_HALF, HEIGHT, VDD)
