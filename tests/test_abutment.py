@@ -379,13 +379,17 @@ def test_arrangements_without_drc_reports_fail_the_command(tiled, tmp_path):
                              for facing in abutment.FACINGS)
 
 
+# The garbled layout is kept as text, since the repository holds no GDS, and copied to a .gds name here
 @pytest.mark.parametrize("gds, cell, words", [
-    (ABUTMENT / "garbled.gds", "kumo_dec4x16", "garbled.gds: KLayout cannot read it as a layout (Unexpected end"),
+    ("garbled", "kumo_dec4x16", "garbled.gds: KLayout cannot read it as a layout (Unexpected end"),
     (ABUTMENT / "absent.gds", "kumo_dec4x16", "absent.gds: no such file"),
     (None, "kumo_dec4x16", "no cell kumo_dec4x16"),
     (None, "kumo_other", "no macro kumo_other"),
 ])
 def test_a_bad_macro_input_fails_in_one_line(tiled, tmp_path, gds, cell, words):
+    if gds == "garbled":
+        gds = tmp_path / "garbled.gds"
+        gds.write_bytes((ABUTMENT / "garbled_gds.txt").read_bytes())
     gds = tiled["two"] if gds is None else gds
     result = run_module("kumo.abutment", "--gds", str(gds), "--cell", cell, "--out", str(tmp_path / "out"),
                         cwd=tmp_path)
