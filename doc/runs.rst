@@ -449,3 +449,35 @@ The four-sided abutment check (``make abutment``) ran eight arrangements through
 102 s of wall time on three workers at a load near 9: the four with the neighbour's VSS on the
 macro's row lines came out clean in DRC and in the metal trace, and the four with its VDD there (the
 macro on a VDD row line) were caught.
+
+Macro in CI
+-----------
+
+``.ci/run`` on a clean clone of 0900e9c, on 8 cores, 2026-12-21, passed in 2384 s of ``make check`` and
+226 core-minutes. ``signoff run signoff/kumo.toml`` ended in ``SIGNOFF PASS`` (14 checks) and
+``signoff run signoff/kumo_dec4x16.toml`` in ``SIGNOFF OPEN``: ``drc``, ``lvs``, ``pex``, ``lef``,
+``original``, ``rebuilt`` and ``logic`` (129 items) passed on the macro and its ungated copy, and only
+the four power-gating rows with a bound were open on ``signoff/pending``. The macro's steps took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall (s)
+     - core-minutes
+   * - ``tiler``, ``macro_views`` and ``block_lef``
+     - 8.6
+     - 0.18
+   * - ``abutment``, eight arrangements
+     - 29.6
+     - 3.25
+   * - ``signoff run signoff/kumo_dec4x16.toml``
+     - 1652.0
+     - 181.59
+   * - unit tests, 1246 and one listed miss
+     - 308.8
+     - 6.52
+
+The macro's sign-off is 69% of the run's wall time and 80% of its core-minutes
+(``budget:macro_signoff``).
+
