@@ -106,9 +106,8 @@ def without_poly(text):
     return "\n".join(kept) + "\n"
 
 
-def read_layout(gds, cell, name=None):
-    """Size of the prBoundary in um, after checking that every label of the layout names a port."""
-    name = name or cell.name
+def boundary(gds, name):
+    """The layout of a GDS file, its cell `name` and the box of that cell's prBoundary."""
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -117,7 +116,13 @@ def read_layout(gds, cell, name=None):
     top = layout.cell(name)
     if top is None:
         raise LefError(f"{gds}: no cell {name}")
-    box = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+    return layout, top, db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+
+
+def read_layout(gds, cell, name=None):
+    """Size of the prBoundary in um, after checking that every label of the layout names a port."""
+    name = name or cell.name
+    layout, top, box = boundary(gds, name)
     if box.empty():
         raise LefError(f"{gds}: cell {name} has no prBoundary")
 
@@ -193,15 +198,7 @@ def lef_text(cell, gds, size, name=None, runs=RUNS):
 
 def read_layout_box(gds, name):
     """Size of a macro's prBoundary in um, which must start at the origin."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds}: KLayout cannot read it ({error})") from None
-    top = layout.cell(name)
-    if top is None:
-        raise LefError(f"{gds}: no cell {name}")
-    box = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+    layout, _, box = boundary(gds, name)
     if box.empty() or box.left != 0 or box.bottom != 0:
         raise LefError(f"{gds}: cell {name} has no prBoundary from the origin")
     return (round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
