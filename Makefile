@@ -128,8 +128,9 @@ limits: install
 	$(PYTHON) -m kumo.limits --out build/limits
 	signoff run build/limits/kumo_limits.toml --only drc,lvs,abutment,logic,lef
 
+# The tests that run ngspice in a pool take WORKERS as the benches do
 test: install
-	$(TIMED) test $(PYTHON) -m pytest -q
+	$(TIMED) test env KUMO_WORKERS=$(WORKERS) $(PYTHON) -m pytest -q
 
 signoff: all
 	$(TIMED) signoff signoff run signoff/kumo.toml

@@ -12,17 +12,52 @@ built ones.
 Tables
 ------
 
-Every arc has 7 by 7 tables of delay (50% of VDD on input and output), output slew (20% to 80%) and
+Every arc has tables of 13 slews by 7 loads of delay (50% of VDD on input and output), output slew (20% to 80%) and
 internal energy. The input is a straight ramp, whose full swing takes the slew divided by 0.6. The
 Liberty follows the kit's units: ns, pF, pJ for energy and pW for leakage.
 
 The load index is the same at every corner: 1, 3, 7, 15, 32, 70 and 150 fF. The slew index scales
 with the corner. Each run first measures the FO4 delay of ``kumo_inv_1`` at the corner, as the
-quality bench does, and the slews are 0.3, 0.7, 1.5, 3.2, 6.8, 14.5 and 31 times that delay, rounded
-to three figures. Geometric steps keep each table smooth enough for ``signoff``'s re-simulation
-between and at its bends.
+quality bench does, and the slews are 0.3, 0.46, 0.7, 1.0, 1.5, 2.2, 3.2, 4.7, 6.8, 10, 14.5, 21 and
+31 times that delay, rounded to three figures.
 
-.. list-table:: Slew index of each corner, from ``make char`` on 2026-12-20
+OpenSTA reads a table between its index points by bilinear interpolation, so the index must be fine
+enough that the interpolated figure also lies within 5% or 2 ps of ngspice. The delay bends most in
+the slew direction, at large input slews into small loads (the NOR2's rising output from B at
+typ_1p20V_25C falls from 51 to 17 ps between 0.87 and 1.86 ns at 1 fF), and the slew of the slowest
+corner bends along the diagonal of the table. Slew steps of about 1.46 hold every table. With steps
+of 2.1, 51 of 5,760 table middles missed, the worst by 6.8% (the NOR2's rising delay from B at
+typ_1p20V_25C, 1.365 ns and 2 fF, 55.96 ps in the table against 60.04 ps), and every miss of a delay
+was on the optimistic side.
+
+``python -m kumo.char.between`` re-simulates every delay and slew table of the five timed cells
+between its index points, with the library's ramp and lumped load, and compares ngspice with the
+interpolation of the committed tables. ``--at centre`` takes the middle of each table cell,
+``--at slew`` the middle of each slew interval on every load point, and ``--at load`` the middle of
+each load interval on every slew point. ``tests/test_between.py`` runs the centres at all four
+corners and fails on any point outside 5% or 2 ps. On the committed tables (runs of 2026-12-21):
+
+.. list-table:: Largest error between the index points, as a share of its allowance
+   :header-rows: 1
+
+   * - points
+     - count
+     - worst share
+     - worst point
+   * - centres
+     - 11,520
+     - 0.82
+     - ``kumo_inv_1`` rise_transition from A at slow_0p54V_m40C, 199.5 ns and 51 fF, +4.1%
+   * - slew middles
+     - 13,440
+     - 0.39
+     - ``kumo_nor2_1`` cell_rise from B at slow_1p08V_125C, 2.49 ns and 1 fF, -2.0%
+   * - load middles
+     - 12,480
+     - 0.67
+     - ``kumo_inv_1`` rise_transition from A at slow_0p54V_m40C, 236 ns and 51 fF, +3.4%
+
+.. list-table:: Slew index of each corner, from ``make char`` on 2026-12-21
    :header-rows: 1
 
    * - corner
@@ -214,7 +249,7 @@ with a scratch edit of the characteriser's deck on 2026-12-20:
      - 6.35
      - 6.51
 
-The characteriser's window gives 6.31 fF at 150 fF (index point 7, 7) and 6.08 fF at 1 fF (index
+The characteriser's window gives 6.31 fF at 150 fF (index point 13, 7) and 6.08 fF at 1 fF (index
 point 1, 1). The library holds the mean over the table, 6.22 fF for the fall and 6.51 fF for the
 rise.
 
@@ -227,21 +262,19 @@ Verilog
 
 ``make verilog`` writes the functional models with a ``specify`` block whose delays are
 ``cell_rise`` and ``cell_fall`` of the typical Liberty at one table point for every cell: index
-point 3, 3, which is an input slew of 0.09 ns and a load of 7 fF. The file names that point.
+point 5, 3, which is an input slew of 0.09 ns and a load of 7 fF. The file names that point.
 
 Checks
 ------
 
-``signoff run signoff/kumo.toml`` in ``make check`` on 2026-12-20, on the tables of the present time
-step, passed ``liberty`` (100 items), ``arcs`` (251 items) and ``logic`` (33 items) for the four cells
-at all four corners. With the two row cells added (``.ci/run`` of 2026-12-21, ``doc/runs.rst``) it
-passed ``liberty`` (133 items), ``arcs`` (287) and ``logic`` (42). The largest gap between a table and ``signoff``'s own run, read from its
-report's four-figure values, was 0.31% for a delay (the NOR2's falling output from B at
-typ_0p60V_25C, 10.1 ns, 7 fF) and 1.13% for a slew (the NAND4's falling output from A at
-typ_0p60V_25C, 4.75 ns, 7 fF, a point between the table's index points). With the old step the
-largest delay gap had been 1.25%. The planted faults were caught. ``nand4_swap`` exchanges the NAND4's
-favoured input A and its slow input D in the topology table, and the re-simulated fall delay of A at
-the typical corner missed the committed table by 13.3% (121.4 ps in Liberty against 140.1 ps).
+``signoff run signoff/kumo.toml --only liberty,arcs,logic`` on the tables of the 13-point slew index
+(2026-12-21) passed ``liberty`` (133 items), ``arcs`` (287) and ``logic`` (42) for the six cells at
+all four corners. The largest gap between a table and ``signoff``'s own run, read from its report's
+four-figure values, was 0.30% for a delay (the NAND4's rising output from A at typ_1p20V_25C, 60 ps,
+150 fF) and 1.12% for a slew (the driver's falling output at typ_0p60V_25C, 6.98 ns, 15 fF).
+The planted faults were caught. ``nand4_swap`` exchanges the NAND4's favoured input A and its slow
+input D in the topology table, and the re-simulated fall delay of A at the typical corner missed the
+committed table by 13.3% (121.4 ps in Liberty against 140.1 ps).
 
 Two figures that ``signoff`` does not re-simulate in this form are compared with a second simulation
 in ``tests/test_nldm.py``:
@@ -286,11 +319,7 @@ larger, is loaded more heavily and drives harder.
 Run time
 --------
 
-The ramp bound of the step raises the steps of a table, summed over its points, 2.2 times, and the CPU
-time roughly doubles. ``python -m kumo.char.nldm --out /tmp/char/lib --runs /tmp/char/runs
---workers 4`` on the netlists of ``build/extracted/``, for all four corners and 60 ngspice runs on 8
-cores shared with other jobs (2026-12-20), took 109.0 s of wall time and 418.9 s of CPU with the old
-step and 230.5 s and 876.7 s with the present one. In ``make check`` on 8 cores (2026-12-20),
-``make char`` took 101.5 s of wall time and 11.9 core-minutes, against 66.0 s and 7.3 core-minutes
-with the old step in the same command that morning. ``signoff run --only arcs`` took 10.8 s of wall
-time and 0.65 core-minutes, and ``--only logic`` 6.2 s and 0.31 core-minutes.
+``make char WORKERS=8`` on 8 cores (2026-12-21), 80 ngspice runs for the six cells at four corners,
+took 227.5 s of wall time and 1616 s of CPU with the 13-point slew index, against 120.8 s and 864 s
+with the 7-point index on the same netlists that morning. ``tests/test_between.py`` re-simulates
+11,520 points in 40 runs and took 153 s of wall time and 1075 s of CPU with ``KUMO_WORKERS=8``.

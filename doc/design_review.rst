@@ -382,3 +382,22 @@ benches.
        to 16 x 3.78 um.
      - ``tests/test_tiler.py::test_the_lef_size_is_sixteen_rows_and_the_prboundary`` and the pin tests
        beside it; ``doc/slices.rst`` and ``signoff/pending`` describe 16 rows and no decap slice
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - W1
+     - With seven slew points, interpolated delays missed ngspice by up to 6.8%, optimistically,
+       between index points.
+     - high
+     - Thirteen slew points, in steps of about 1.46.
+     - ``tests/test_between.py``, every table's centres at four corners

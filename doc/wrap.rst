@@ -103,16 +103,16 @@ delay on the same terms, and its cells, area and leakage are those of its 32 loa
      - 41
      - 631.4
      - 1117.7
-     - 0.646
-     - 1.043
+     - 0.649
+     - 1.047
      - 9014
      - 42880
    * - INV;NAND4;INV, word 0 on 32 ``kumo_wlload``
      - 32
      - 174.2
      - 419.1
-     - 0.674
-     - 1.068
+     - 0.676
+     - 1.071
      - 915
      - 3044
    * - NAND2;INV;NAND2;INV with NOR2
@@ -132,7 +132,7 @@ delay on the same terms, and its cells, area and leakage are those of its 32 loa
      - 2850
      - 12080
 
-Word 0 is 28 ps slower than the worst of the other fifteen at typ and 25 ps slower at slow. OpenSTA
+Word 0 is 27 ps slower than the worst of the other fifteen at typ and 24 ps slower at slow. OpenSTA
 puts 89.1 fF on its net, 77.2 fF of load pins and 11.9 fF of wire, against 12.1 fF on
 ``wl_nand4[5]``, and the driver's stage takes 113 ps into the former and 60 ps into the latter at
 typ (``report_net`` and ``report_checks`` on ``build/block``). The rest of word 0's path is faster
@@ -149,8 +149,8 @@ than that of word 5, so the difference in the table is smaller than that of the 
      - leakage, slow
    * - INV;NAND4;INV
      - 2.64
-     - 1.95
-     - 1.97
+     - 1.96
+     - 1.98
      - 3.16
      - 3.55
    * - NAND2;INV;NAND2;INV with NOR2

@@ -6,7 +6,7 @@ from kumo.char import liberty
 from kumo.files import OutputError, Outputs
 from kumo.topology import CELLS, LENGTH_UM, devices
 
-SPECIFY_POINT = (2, 2)            # slew and load index of the delays that the Verilog carries, from 0
+SPECIFY_POINT = (4, 2)            # slew and load index of the delays that the Verilog carries, from 0
 DELAY_FLOOR_NS = 1e-4             # the 100 fs precision of the models' timescale
 DELAY_CEILING = 10                # times the largest slew index of the template
 

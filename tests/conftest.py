@@ -1,4 +1,5 @@
 import io
+import os
 import shutil
 
 import pytest
@@ -37,6 +38,16 @@ def typical(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(models.header(corner))
     return corner, header
+
+
+@pytest.fixture
+def workers():
+    """ngspice runs at a time for the tests that run a whole library, from make's WORKERS."""
+    given = os.environ.get("KUMO_WORKERS")
+    if given is None:
+        return len(os.sched_getaffinity(0))
+    assert given.isdigit() and int(given) >= 1, f"KUMO_WORKERS={given!r} is no count of runs"
+    return int(given)
 
 
 @pytest.fixture

@@ -25,20 +25,20 @@ def rows_of(case, cell="kumo_inv_1", related="A", name="cell_rise"):
 
 # TABLES AGAINST THEIR TEMPLATE
 @pytest.mark.parametrize("case, table, words", [
-    ("row_removed", None, "6 rows, but index_1 of kumo_delay_7x7 holds 7 values"),
-    ("row_added", None, "8 rows, but index_1 of kumo_delay_7x7 holds 7 values"),
-    ("short_row", None, "row 3 holds 6 values, but index_2 of kumo_delay_7x7 holds 7"),
-    ("long_row", None, "row 3 holds 8 values, but index_2 of kumo_delay_7x7 holds 7"),
-    ("template_short", None, "7 rows, but index_1 of kumo_delay_7x7 holds 6 values"),
-    ("template_falling", None, "lu_table_template (kumo_delay_7x7) index_1: value 4 (0.09) does not rise above "
-                               "value 3 (0.192)"),
+    ("row_removed", None, "12 rows, but index_1 of kumo_delay holds 13 values"),
+    ("row_added", None, "14 rows, but index_1 of kumo_delay holds 13 values"),
+    ("short_row", None, "row 3 holds 6 values, but index_2 of kumo_delay holds 7"),
+    ("long_row", None, "row 3 holds 8 values, but index_2 of kumo_delay holds 7"),
+    ("template_short", None, "13 rows, but index_1 of kumo_delay holds 12 values"),
+    ("template_falling", None, "lu_table_template (kumo_delay) index_1: value 4 (0.042) does not rise above "
+                               "value 3 (0.06)"),
     ("energy_template_short", ("kumo_inv_1", "A", "rise_power"),
-     "row 1 holds 7 values, but index_2 of kumo_energy_7x7 holds 6"),
-    ("nan_at_point", None, "row 3 column 3: 'nan' is not finite"),
+     "row 1 holds 7 values, but index_2 of kumo_energy holds 6"),
+    ("nan_at_point", None, "row 5 column 3: 'nan' is not finite"),
     ("nan_elsewhere", ("kumo_nand2_1", "B", "cell_fall"), "row 7 column 1: 'nan' is not finite"),
-    ("garbled", None, "row 3 column 3: '0.069l683' is not a number"),
-    ("digits_300", None, "row 3 column 3: a number of 300 significant digits"),
-    ("fraction_300", None, "row 3 column 3: a number of 298 significant digits"),
+    ("garbled", None, "row 5 column 3: '0.069l683' is not a number"),
+    ("digits_300", None, "row 5 column 3: a number of 300 significant digits"),
+    ("fraction_300", None, "row 5 column 3: a number of 298 significant digits"),
 ])
 def test_a_malformed_table_is_refused(case, table, words):
     cell, related, name = table or ("kumo_inv_1", "A", "cell_rise")
@@ -55,8 +55,8 @@ def test_a_malformed_table_is_refused(case, table, words):
 ])
 def test_a_finite_value_reads_as_written(case, value):
     rows = rows_of(case)
-    assert [len(row) for row in rows] == [7] * 7
-    assert rows[2][2] == value and rows[2][1] == 0.0512131
+    assert [len(row) for row in rows] == [7] * 13
+    assert rows[4][2] == value and rows[4][1] == 0.0512131
 
 
 def test_every_table_of_the_committed_libraries_reads_in_shape():
@@ -69,7 +69,7 @@ def test_every_table_of_the_committed_libraries_reads_in_shape():
                 for parent in pin.get_groups("timing") + pin.get_groups("internal_power"):
                     for table in parent.groups:
                         rows = liberty.values(library, table, f"{path} {cell.args[0]}")
-                        assert [len(row) for row in rows] == [7] * 7
+                        assert [len(row) for row in rows] == [7] * 13
                         count += 1
         # the nine arcs of the four central cells and one from A of the driver, once it is characterised
         assert set(CENTRAL) <= set(names), (path, names)

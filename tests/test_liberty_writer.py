@@ -7,12 +7,13 @@ import pytest
 from helpers import CASES
 from kumo.char import liberty
 from kumo.char.models import Corner
-from kumo.char.nldm import LEGAL, CellModel, CornerModel, Grid, Tables, arcs_of
+from kumo.char.nldm import LEGAL, LOADS_PF, SLEW_FACTORS, CellModel, CornerModel, Grid, Tables, arcs_of
 from kumo.netlist import liberty_timing, verilog
 from kumo.topology import CELLS
 
 LIBERTY = CASES / "liberty"
 CORNER = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+ROWS, COLUMNS = range(len(SLEW_FACTORS)), range(len(LOADS_PF))
 
 
 def generator():
@@ -29,11 +30,11 @@ class Stub:
 
 
 def rows(scale):
-    return tuple(tuple(scale * (i + 1) * (j + 2) * 1e-12 for j in range(7)) for i in range(7))
+    return tuple(tuple(scale * (i + 1) * (j + 2) * 1e-12 for j in COLUMNS) for i in ROWS)
 
 
 def driver(sleep=(3.2e-15, 3.3e-15)):
-    energy = tuple(tuple(1e-15 * (i + j + 1) for j in range(7)) for i in range(7))
+    energy = tuple(tuple(1e-15 * (i + j + 1) for j in COLUMNS) for i in ROWS)
     (arc,) = arcs_of(Stub(CELLS["kumo_wldrv"]), LEGAL["kumo_wldrv"])
     tables = Tables(rows(2.0), rows(1.5), rows(3.0), rows(2.5), energy, energy, 19.5e-15, 19.7e-15)
     return CellModel("kumo_wldrv", 18.144, "~A", ("A", "SLEEP"), "WL", ((arc, tables),),
@@ -89,9 +90,9 @@ def test_the_driver_carries_the_delay_of_a_only_into_its_verilog(tmp_path):
     path.write_text(liberty.library_text(library(driver(), load()), "x"))
     cell = CELLS["kumo_wldrv"]
     source, delays = liberty_timing(path, [cell])[cell.name]
-    assert delays == {"A": (0.024, 0.018)}
+    assert delays == {"A": (0.04, 0.03)}
     text = verilog(cell, timing=(source, delays))
-    assert "    (A => WL) = (0.0240, 0.0180);" in text and "SLEEP =>" not in text
+    assert "    (A => WL) = (0.0400, 0.0300);" in text and "SLEEP =>" not in text
 
 
 # WORDLINE LOAD

@@ -150,6 +150,11 @@ def test_characterisation_takes_its_worker_count_from_make(project):
     assert chosen.stdout.index("kumo.char.nldm") < chosen.stdout.index("--liberty")
 
 
+def test_the_tests_take_their_worker_count_from_make(project):
+    chosen = make(project, "--dry-run", "--always-make", "test", "WORKERS=6")
+    assert "env KUMO_WORKERS=6 .venv/bin/python -m pytest" in chosen.stdout, chosen.stdout
+
+
 # MAKE builds what signoff run reads
 def test_make_builds_what_signoff_reads(project):
     import tomllib

@@ -163,21 +163,21 @@ POINT = "kumo_inv_1 pin Y from A cell_rise"
 
 
 @pytest.mark.parametrize("case, where, words", [
-    ("nan_at_point", POINT, "row 3 column 3: 'nan' is not finite"),
+    ("nan_at_point", POINT, "row 5 column 3: 'nan' is not finite"),
     ("nan_elsewhere", "kumo_nand2_1 pin Y from B cell_fall", "row 7 column 1: 'nan' is not finite"),
     ("garbled", POINT, "'0.069l683' is not a number"),
-    ("row_removed", POINT, "6 rows, but index_1 of kumo_delay_7x7 holds 7 values"),
-    ("row_added", POINT, "8 rows, but index_1 of kumo_delay_7x7 holds 7 values"),
+    ("row_removed", POINT, "12 rows, but index_1 of kumo_delay holds 13 values"),
+    ("row_added", POINT, "14 rows, but index_1 of kumo_delay holds 13 values"),
     ("short_row", POINT, "row 3 holds 6 values"),
     ("long_row", POINT, "row 3 holds 8 values"),
-    ("template_short", POINT, "7 rows, but index_1 of kumo_delay_7x7 holds 6 values"),
-    ("template_falling", "lu_table_template (kumo_delay_7x7) index_1", "value 4 (0.09) does not rise above"),
-    ("negative", f"{POINT} point (3, 3)", "a delay of -0.0691683 ns, where the Verilog needs a positive one"),
-    ("zero", f"{POINT} point (3, 3)", "a delay of 0 ns, where the Verilog needs a positive one"),
-    ("below_floor", f"{POINT} point (3, 3)", "a delay of 9e-05 ns, below the 100 fs"),
+    ("template_short", POINT, "13 rows, but index_1 of kumo_delay holds 12 values"),
+    ("template_falling", "lu_table_template (kumo_delay) index_1", "value 4 (0.042) does not rise above"),
+    ("negative", f"{POINT} point (5, 3)", "a delay of -0.0691683 ns, where the Verilog needs a positive one"),
+    ("zero", f"{POINT} point (5, 3)", "a delay of 0 ns, where the Verilog needs a positive one"),
+    ("below_floor", f"{POINT} point (5, 3)", "a delay of 9e-05 ns, below the 100 fs"),
     ("digits_300", POINT, "a number of 300 significant digits"),
     ("fraction_300", POINT, "a number of 298 significant digits"),
-    ("past_ceiling", f"{POINT} point (3, 3)", "a delay of 18.6001 ns, not below 10 times the largest slew index "
+    ("past_ceiling", f"{POINT} point (5, 3)", "a delay of 18.6001 ns, not below 10 times the largest slew index "
                                               "(18.6 ns)"),
 ])
 def test_a_bad_liberty_writes_no_verilog(tmp_path, case, where, words):

@@ -95,7 +95,7 @@ def test_the_slew_index_scales_with_the_corner():
     assert fast.slews[0] == pytest.approx(18e-12) and fast.slews[-1] == pytest.approx(1.86e-9)
     assert [value * 200 for value in fast.slews] == pytest.approx(slow.slews)
     assert fast.loads == slow.loads and fast.loads[0] <= 10e-15
-    assert list(fast.slews) == sorted(fast.slews) and len(fast.slews) == len(fast.loads) == 7
+    assert list(fast.slews) == sorted(fast.slews) and len(fast.slews) == 13 and len(fast.loads) == 7
 
 
 @pytest.mark.parametrize("unit, load", [(0.0, 1e-14), (6e-11, 0.0), (-6e-11, 1e-14)])
@@ -437,8 +437,9 @@ def test_a_missing_ngspice_stops_with_one_line(tmp_path):
 # LIBERTY written, read back and carried into the Verilog
 def model_of(corner, scale=1.0):
     grid = Grid.from_unit(60e-12, 9.6e-15)
-    rows = tuple(tuple(scale * (i + 1) * (j + 2) * 1e-12 for j in range(7)) for i in range(7))
-    energy = tuple(tuple(-0.1e-15 + 1e-16 * (i - j) for j in range(7)) for i in range(7))
+    size = range(len(grid.slews)), range(len(grid.loads))
+    rows = tuple(tuple(scale * (i + 1) * (j + 2) * 1e-12 for j in size[1]) for i in size[0])
+    energy = tuple(tuple(-0.1e-15 + 1e-16 * (i - j) for j in size[1]) for i in size[0])
     arcs = tuple((arc, Tables(rows, rows, rows, rows, energy, energy, 2.4e-15, 2.5e-15))
                  for arc in arcs_of(netlist_of(CELLS["kumo_nand2_1"])))
     cell = CellModel("kumo_nand2_1", 7.2576, "~(A & B)", ("A", "B"), "Y", arcs,
@@ -453,7 +454,7 @@ def test_the_library_reads_back_as_written(typical):
     liberty.check_text(text, model)
     assert 'function : "!(A&B)";' in text and 'when : "A&!B";' in text and "value : 30;" in text
     assert "cell_leakage_power : 25;" in text and "capacitance : 0.00245;" in text
-    assert 'index_1 ("0.018, 0.042, 0.09, 0.192, 0.408, 0.87, 1.86");' in text
+    assert 'index_1 ("0.018, 0.0276, 0.042, 0.06, 0.09, 0.132, 0.192, 0.282, 0.408, 0.6, 0.87, 1.26, 1.86");' in text
     assert "timing_sense : negative_unate;" in text and "max_capacitance : 0.15;" in text
 
 
@@ -472,13 +473,13 @@ def test_the_verilog_carries_one_table_point(tmp_path, typical):
     path.write_text(liberty.library_text(model_of(corner), "x"))
     cell = CELLS["kumo_nand2_1"]
     source, delays = liberty_timing(path, [cell])[cell.name]
-    # point (3, 3): row 3, column 3 of (i + 1) (j + 2) ps
-    assert delays == {"A": (0.012, 0.012), "B": (0.012, 0.012)}
-    assert "input slew of 0.09 ns and a load of 0.007 pF (index point 3, 3)" in source
+    # point (5, 3): row 5, column 3 of (i + 1) (j + 2) ps
+    assert delays == {"A": (0.02, 0.02), "B": (0.02, 0.02)}
+    assert "input slew of 0.09 ns and a load of 0.007 pF (index point 5, 3)" in source
     text = verilog(cell, timing=(source, delays))
-    assert "    (A => Y) = (0.0120, 0.0120);" in text and "  specify" in text and "`timescale 1ns/100fs" in text
+    assert "    (A => Y) = (0.0200, 0.0200);" in text and "  specify" in text and "`timescale 1ns/100fs" in text
     with pytest.raises(liberty.LibertyError, match="no point"):
-        liberty_timing(path, [cell], point=(7, 0))
+        liberty_timing(path, [cell], point=(13, 0))
     with pytest.raises(liberty.LibertyError, match=r"no cell \(kumo_inv_1\)"):
         liberty_timing(path, [CELLS["kumo_inv_1"]])
 

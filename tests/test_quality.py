@@ -84,6 +84,14 @@ def test_corners_and_header_come_from_the_limits_file():
     assert "cornerMOSlv.lib mos_tt\n" in header and ".temp 25\n" in header and ".param vdd=0.6\n" in header
 
 
+def test_the_chosen_corners_are_taken_once_each_in_the_order_given():
+    known, names = models.selected(ROOT / models.LIMITS, ["typ_0p60V_25C", CORNER, "typ_0p60V_25C"])
+    assert names == ["typ_0p60V_25C", CORNER] and len(known) == 4
+    assert models.selected(ROOT / models.LIMITS)[1] == list(known)
+    with pytest.raises(models.ModelError, match="has no corner nocorner"):
+        models.selected(ROOT / models.LIMITS, [CORNER, "nocorner"])
+
+
 def test_a_corner_without_models_is_refused(monkeypatch, nokit):
     with pytest.raises(models.ModelError, match="has no section mos_xx"):
         models.header(models.Corner("odd", "xx", 1.2, 25))

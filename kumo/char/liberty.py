@@ -5,8 +5,8 @@ import re
 from liberty.parser import parse_liberty
 
 LIBRARY = "kumo"
-DELAY_TEMPLATE = "kumo_delay_7x7"
-ENERGY_TEMPLATE = "kumo_energy_7x7"
+DELAY_TEMPLATE = "kumo_delay"
+ENERGY_TEMPLATE = "kumo_energy"
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
 DIGITS = 6
 AGREE = 1e-5                      # read back against written, relative to the largest value of a table

@@ -476,11 +476,7 @@ def main(argv=None):
         fail("give --out")
 
     try:
-        known = models.corners(args.limits)
-        names = list(dict.fromkeys(args.corners or known))
-        missing = [name for name in names if name not in known]
-        if missing:
-            fail(f"{args.limits} has no corner {' '.join(missing)}")
+        known, names = models.selected(args.limits, args.corners)
         headers = {name: (pathlib.Path(args.runs) / f"header_{name}.spice", models.header(known[name]))
                    for name in names}
         netlists = {cell: read_netlist(pathlib.Path(args.extracted) / f"{cell}.spice", cell) for cell in cells()}

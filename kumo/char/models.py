@@ -50,6 +50,16 @@ def corners(path=LIMITS):
     return found
 
 
+def selected(path, names=None):
+    """Every corner of a limits file and the names chosen among them once each, all of them unless `names`
+    are given."""
+    known = corners(path)
+    missing = [name for name in names or () if name not in known]
+    if missing:
+        raise ModelError(f"{path} has no corner {' '.join(missing)}")
+    return known, list(dict.fromkeys(names or known))
+
+
 def quantity(path, entry, key, positive=False):
     """A finite number of a [[corner]]. TOML's nan and inf are refused, and so is a number written as text."""
     value = entry[key]

@@ -16,7 +16,9 @@ from kumo.files import OutputError, Outputs, folder, write_whole
 from kumo.topology import CELLS, UNIT_UM, sizes
 
 UNIT_CELL = "kumo_inv_1"          # whose FO4 delay sets each corner's slew index and timebase
-SLEW_FACTORS = (0.3, 0.7, 1.5, 3.2, 6.8, 14.5, 31.0)      # 20% to 80% input slews, in FO4 delays
+# 20% to 80% input slews, in FO4 delays. Steps of about 1.46 hold OpenSTA's interpolation within 5% or 2 ps
+# between the index points, where steps of 2.1 missed at large slews into small loads.
+SLEW_FACTORS = (0.3, 0.46, 0.7, 1.0, 1.5, 2.2, 3.2, 4.7, 6.8, 10.0, 14.5, 21.0, 31.0)
 LOADS_PF = (0.001, 0.003, 0.007, 0.015, 0.032, 0.07, 0.15)
 RAMP_SHARE = 0.6                  # of a straight ramp between its 20% and 80% points
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -484,11 +486,7 @@ def main(argv=None):
         fail(f"{' '.join(unknown)}: not in the topology table ({', '.join(CELLS)})")
 
     try:
-        known = models.corners(args.limits)
-        names = args.corners or list(known)
-        missing = [name for name in names if name not in known]
-        if missing:
-            fail(f"{args.limits} has no corner {' '.join(missing)}")
+        known, names = models.selected(args.limits, args.corners)
         cells = args.cells or list(CELLS)
         extracted = pathlib.Path(args.extracted)
         headers = {name: (pathlib.Path(args.runs) / f"header_{name}.spice", models.header(known[name])) for name in names}

@@ -7,6 +7,7 @@ OPEN = re.compile(r"\s*(\w+) \(([^)]*)\) \{$")
 DIGITS_300 = "6" * 300
 FRACTION_300 = "0.0" + "691683" + "0" * 291 + "1"
 OUTPUTS = ("Y", "WL")             # pins kept; the Verilog reads the wordline driver's WL
+ROW, COLUMN = 5, 3                # the point of the Verilog's delays, kumo.netlist.SPECIFY_POINT counted from 1
 
 
 def trimmed(lines):
@@ -81,31 +82,31 @@ def swap(points):
 CASES = {
     "row_removed": ("row 5 of cell_rise of kumo_inv_1 from A removed",
                     edit_table("kumo_inv_1", "A", "cell_rise", lambda rows: rows.pop(4))),
-    "row_added": ("an eighth row, a copy of row 7, in cell_rise of kumo_inv_1 from A",
+    "row_added": ("a fourteenth row, a copy of row 13, in cell_rise of kumo_inv_1 from A",
                   edit_table("kumo_inv_1", "A", "cell_rise", lambda rows: rows.append(list(rows[-1])))),
     "short_row": ("the last value of row 3 of cell_rise of kumo_inv_1 from A removed",
                   edit_table("kumo_inv_1", "A", "cell_rise", lambda rows: rows[2].pop())),
     "long_row": ("an eighth value, 0.6, in row 3 of cell_rise of kumo_inv_1 from A",
                  edit_table("kumo_inv_1", "A", "cell_rise", lambda rows: rows[2].append("0.6"))),
-    "nan_at_point": ("nan at point (3, 3) of cell_rise of kumo_inv_1 from A", at(3, 3, "nan")),
+    "nan_at_point": ("nan at point (5, 3) of cell_rise of kumo_inv_1 from A", at(ROW, COLUMN, "nan")),
     "nan_elsewhere": ("nan at point (7, 1) of cell_fall of kumo_nand2_1 from B",
                       at(7, 1, "nan", "kumo_nand2_1", "B", "cell_fall")),
-    "garbled": ("0.069l683 at point (3, 3) of cell_rise of kumo_inv_1 from A", at(3, 3, "0.069l683")),
-    "negative": ("-0.0691683 at point (3, 3) of cell_rise of kumo_inv_1 from A", at(3, 3, "-0.0691683")),
-    "zero": ("0 at point (3, 3) of cell_rise of kumo_inv_1 from A", at(3, 3, "0")),
-    "digits_300": ("a whole number of 300 digits at point (3, 3) of cell_rise of kumo_inv_1 from A",
-                   at(3, 3, DIGITS_300)),
-    "fraction_300": ("0.0691683 written with 300 digits at point (3, 3) of cell_rise of kumo_inv_1 from A",
-                     at(3, 3, FRACTION_300)),
-    "below_floor": ("0.00009 at point (3, 3) of cell_rise of kumo_inv_1 from A", at(3, 3, "0.00009")),
-    "at_floor": ("0.0001 at point (3, 3) of cell_rise of kumo_inv_1 from A", at(3, 3, "0.0001")),
-    "past_ceiling": ("18.6001 at point (3, 3) of cell_rise of kumo_inv_1 from A", at(3, 3, "18.6001")),
-    "inside_ceiling": ("18.5999 at point (3, 3) of cell_rise of kumo_inv_1 from A", at(3, 3, "18.5999")),
-    "template_short": ("the last value of index_1 of kumo_delay_7x7 removed",
+    "garbled": ("0.069l683 at point (5, 3) of cell_rise of kumo_inv_1 from A", at(ROW, COLUMN, "0.069l683")),
+    "negative": ("-0.0691683 at point (5, 3) of cell_rise of kumo_inv_1 from A", at(ROW, COLUMN, "-0.0691683")),
+    "zero": ("0 at point (5, 3) of cell_rise of kumo_inv_1 from A", at(ROW, COLUMN, "0")),
+    "digits_300": ("a whole number of 300 digits at point (5, 3) of cell_rise of kumo_inv_1 from A",
+                   at(ROW, COLUMN, DIGITS_300)),
+    "fraction_300": ("0.0691683 written with 300 digits at point (5, 3) of cell_rise of kumo_inv_1 from A",
+                     at(ROW, COLUMN, FRACTION_300)),
+    "below_floor": ("0.00009 at point (5, 3) of cell_rise of kumo_inv_1 from A", at(ROW, COLUMN, "0.00009")),
+    "at_floor": ("0.0001 at point (5, 3) of cell_rise of kumo_inv_1 from A", at(ROW, COLUMN, "0.0001")),
+    "past_ceiling": ("18.6001 at point (5, 3) of cell_rise of kumo_inv_1 from A", at(ROW, COLUMN, "18.6001")),
+    "inside_ceiling": ("18.5999 at point (5, 3) of cell_rise of kumo_inv_1 from A", at(ROW, COLUMN, "18.5999")),
+    "template_short": ("the last value of index_1 of kumo_delay removed",
                        edit_index("lu_table_template", "index_1", lambda points: points.pop())),
-    "template_falling": ("values 3 and 4 of index_1 of kumo_delay_7x7 swapped",
+    "template_falling": ("values 3 and 4 of index_1 of kumo_delay swapped",
                          edit_index("lu_table_template", "index_1", swap)),
-    "energy_template_short": ("the last value of index_2 of kumo_energy_7x7 removed",
+    "energy_template_short": ("the last value of index_2 of kumo_energy removed",
                               edit_index("power_lut_template", "index_2", lambda points: points.pop())),
 }
 

@@ -2,7 +2,7 @@ import pathlib
 
 from kumo.char import liberty
 from kumo.char.models import Corner
-from kumo.char.nldm import CellModel, CornerModel, Grid, Tables, arcs_of
+from kumo.char.nldm import LOADS_PF, SLEW_FACTORS, CellModel, CornerModel, Grid, Tables, arcs_of
 from kumo.topology import CELLS
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -10,6 +10,7 @@ CELLS_WRITTEN = ("kumo_inv_1", "kumo_nand2_1", "kumo_nand4f_1", "kumo_nor2_1")
 AREAS = {"kumo_inv_1": 5.4432, "kumo_nand2_1": 7.2576, "kumo_nand4f_1": 16.3296, "kumo_nor2_1": 9.072}
 CORNER = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 COMMAND = "python -m kumo.char.nldm --out build/lib"
+ROWS, COLUMNS = range(len(SLEW_FACTORS)), range(len(LOADS_PF))
 
 
 class Stub:
@@ -21,9 +22,9 @@ class Stub:
 def tables(seed):
     """Tables that differ by arc and by kind, with figures of seven digits that the writer rounds to six."""
     def rows(kind):
-        return tuple(tuple((seed + kind + (i + 1) * (j + 2) * 1.0000013) * 1e-12 for j in range(7)) for i in range(7))
+        return tuple(tuple((seed + kind + (i + 1) * (j + 2) * 1.0000013) * 1e-12 for j in COLUMNS) for i in ROWS)
 
-    energy = tuple(tuple((1e-16 * (i - j) - 0.1e-15) * (1 + 0.01 * seed) for j in range(7)) for i in range(7))
+    energy = tuple(tuple((1e-16 * (i - j) - 0.1e-15) * (1 + 0.01 * seed) for j in COLUMNS) for i in ROWS)
     return Tables(rows(0), rows(1), rows(2), rows(3), energy, tuple(tuple(-value for value in row) for row in energy),
                   (2.4 + 0.1 * seed) * 1e-15, (2.5 + 0.1 * seed) * 1e-15)
 
