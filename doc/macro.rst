@@ -128,6 +128,6 @@ Checks
 ``pex``, ``lef``, ``original``, ``rebuilt`` (the committed schematics, models and LEF in ``macro/``)
 and ``logic`` at the four corners on every word, with the address pairs legal only when they differ.
 Every vector lasts 120 ns, because SLEEP is part of the wordline function and standby entry takes
-56.6 ns at ss, 0.54 V, -40 C (``doc/results/entry.csv``). Until the macro has its Liberty the step
+56.6 ns at ss, 0.54 V, -40 C with an ideal SLEEP edge (``doc/results/entry.csv``). Until the macro has its Liberty the step
 cannot follow each corner, so the typical corners run as long as the cold one. The run times are in
 ``doc/runs.rst``.

@@ -276,7 +276,8 @@ column beyond the pMOS-only ones. The entry bench (``kumo/char/entry.py``, ``mak
 selected row: the extracted driver with its VDD on VDDV, A held low, 32 extracted ``kumo_wlload`` on
 WL with the specification's wire (none today), a header of 66.56 um (16 rows of four 1.04 um fingers)
 and 0.6 pF on VDDV. It starts from the operating point with SLEEP low and measures SLEEP rising through
-half of VDD to WL below 10% of VDD.
+half of VDD to WL below 10% of VDD. SLEEP rises in 10 ps. A slower SLEEP edge at the macro's pin
+lengthens entry, most at the cold corner.
 
 .. csv-table:: Standby entry, from ``python -m kumo.char.entry --out build/results`` on this change
    (2026-12-21), ``doc/results/entry.csv``
