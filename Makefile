@@ -14,10 +14,11 @@ ifeq ($(MAKELEVEL),0)
 export KUMO_RUN := $(shell date +%s.%N)
 endif
 
-.PHONY: all kit install sizes layout schematics lef extract variants entry macro abutment signoff_macro quality char verilog study wrap route views pictures limits test signoff check clean
+.PHONY: all kit install sizes layout schematics lef extract variants entry macro abutment address signoff_macro quality char verilog study wrap route views pictures limits test signoff check clean
 
 # The sizes of the note's decoder, and everything that signoff run signoff/kumo.toml reads
-all: kit install sizes layout schematics lef extract variants quality char verilog study entry wrap route macro abutment
+all: kit install sizes layout schematics lef extract variants quality char verilog study entry wrap route macro abutment \
+  address
 
 # KIT files and TOOLS that the build reads and calls, checked before anything else
 KIT_PROBLEM = $(shell $(HOST_PYTHON) -m kumo.kit 2>&1)
@@ -115,8 +116,13 @@ abutment: macro
 	$(TIMED) abutment $(PYTHON) -m kumo.abutment --gds build/macro/kumo_dec4x16.gds --cell kumo_dec4x16 \
 	  --out build/abutment --workers $(WORKERS)
 
+# ADDRESS PINS of the extracted macro in units of a third of the unit inverter's input, at every corner
+address: macro extract
+	$(TIMED) extract_macro signoff extract signoff/kumo_dec4x16.toml kumo_dec4x16
+	$(TIMED) address $(PYTHON) -m kumo.char.address --out build/results --workers $(WORKERS)
+
 # Copy the built views and quality tables over the committed ones after a deliberate change
-views: sizes schematics lef quality char verilog study entry wrap route macro
+views: sizes schematics lef quality char verilog study entry wrap route macro address
 	$(PYTHON) -m kumo.views.commit --built build --to .
 
 pictures: layout route

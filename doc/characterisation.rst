@@ -57,6 +57,10 @@ corners and fails on any point outside 5% or 2 ps. On the committed tables (runs
      - 0.67
      - ``kumo_inv_1`` rise_transition from A at slow_0p54V_m40C, 236 ns and 51 fF, +3.4%
 
+The driver was resized after these runs (``doc/macro.rst``, Address pins), and its new tables were run
+again with ``--cells kumo_wldrv``: their worst shares are 0.68 at the centres, 0.37 at the slew middles
+and 0.54 at the load middles.
+
 .. list-table:: Slew index of each corner, from ``make char`` on 2026-12-21
    :header-rows: 1
 
@@ -98,7 +102,7 @@ only low (``legal = "!SLEEP"``) and its leakage states are the two with SLEEP lo
 capacitance and no arc. It is measured as charge over swing with A high, where WL stays low and the
 clamp pulls the way the driver's nMOS does. ``signoff`` does not simulate that figure, because no legal
 sequence moves SLEEP, so ``tests/test_sleep_capacitance.py`` holds it at every corner against the load's
-WL capacitance scaled by gate width (0.82 to 0.88 of it). ``kumo_wlload`` is written as the kit writes
+WL capacitance scaled by gate width (0.81 to 0.87 of it). ``kumo_wlload`` is written as the kit writes
 its cells without an output: area, leakage in both states and one input pin with its capacitance. The
 load index reaches 150 fF, about twice the wordline of 32 loads (77 fF at the typical corner).
 
@@ -268,10 +272,10 @@ Checks
 ------
 
 ``signoff run signoff/kumo.toml --only liberty,arcs,logic`` on the tables of the 13-point slew index
-(2026-12-21) passed ``liberty`` (133 items), ``arcs`` (287) and ``logic`` (42) for the six cells at
-all four corners. The largest gap between a table and ``signoff``'s own run, read from its report's
-four-figure values, was 0.30% for a delay (the NAND4's rising output from A at typ_1p20V_25C, 60 ps,
-150 fF) and 1.12% for a slew (the driver's falling output at typ_0p60V_25C, 6.98 ns, 15 fF).
+and the driver of the present sizes file (2026-12-21) passed ``liberty`` (133 items), ``arcs`` (287)
+and ``logic`` (42) for the six cells at all four corners. The largest gap between a table and
+``signoff``'s own run, read from its report's four-figure values, was 0.35% for a delay and 1.11% for
+a slew, both on the driver's falling output at typ_0p60V_25C (6.98 ns, 15 fF).
 The planted faults were caught. ``nand4_swap`` exchanges the NAND4's favoured input A and its slow
 input D in the topology table, and the re-simulated fall delay of A at the typical corner missed the
 committed table by 13.3% (121.4 ps in Liberty against 140.1 ps).

@@ -305,7 +305,7 @@ rule values and the insets of 84 kit cells.
      - medium
      - The area price comes from the sizer's widths at the specification's lag, and both figures are
        stated.
-     - ``doc/macro.rst``: 1.92 times at the lag and 1.56 times without it, from the LEF SIZE
+     - ``doc/macro.rst``: 1.88 times at the lag and 1.56 times without it, from the LEF SIZE
    * - U11
      - The header slot had no margin: 3 x 1.04 um in 16 rows is exactly the sweep's 50 um, and the
        spread header acts like 40 to 43 um.
@@ -364,7 +364,7 @@ benches.
      - low
      - The buffer column and ``kumo_fill`` are five sites.
      - the buffer is drawn at five sites (``tests/test_sizes_gates.py``), and the macro's LEF area beside
-       the sizes file is in ``doc/macro.rst`` (48 sites, 1393.5 um2)
+       the sizes file is in ``doc/macro.rst`` (47 sites, 1364.4 um2)
    * - V3
      - A common finger width would cost the lagged NAND4 three gate columns (20 against 17), not two,
        or make A 20% wider than sized.
@@ -401,3 +401,9 @@ Faults found after landing
      - high
      - Thirteen slew points, in steps of about 1.46.
      - ``tests/test_between.py``, every table's centres at four corners
+   * - W2
+     - The address pins presented 10.3 to 11.7 C_u, because the buffers took the whole input limit
+       and SLEEP's join ran beside ``A[0]``.
+     - high
+     - 2 units kept for each pin's wiring; SLEEP joined in the top row.
+     - ``tests/test_address.py``, every pin at four corners

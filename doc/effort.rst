@@ -303,8 +303,9 @@ Sizes on the measured tables
 ----------------------------
 
 ``make study`` ends by sizing the macro's specification (``spec/kumo_dec4x16.toml``, bit 3 one FO4
-late) under the measured tables beside its own ``topology`` table and the note's catalogue. The
-drives of the latest path's gates, in times the unit cell:
+late, 2 of each input's 10 units kept for its wiring) under the measured tables beside its own
+``topology`` table and the note's catalogue. The drives of the latest path's gates, in times the unit
+cell, on the tables of ``doc/results/`` (2026-12-21):
 
 .. list-table::
    :header-rows: 1
@@ -317,33 +318,33 @@ drives of the latest path's gates, in times the unit cell:
      - typ_0p60V_25C
      - slow_0p54V_m40C
    * - 1, address buffer
-     - 3.33
-     - 3.33
-     - 3.16
-     - 3.22
-     - 3.08
-     - 2.96
+     - 2.67
+     - 2.67
+     - 2.53
+     - 2.58
+     - 2.46
+     - 2.37
    * - 2, NAND4
-     - 1.46
-     - 1.12
-     - 1.03
-     - 1.11
-     - 1.23
-     - 1.43
+     - 1.25
+     - 0.961
+     - 0.877
+     - 0.894
+     - 0.982
+     - 1.17
    * - 3, driver
-     - 6.84
-     - 5.98
-     - 5.58
-     - 5.86
-     - 6.02
-     - 6.37
+     - 6.32
+     - 5.55
+     - 5.16
+     - 5.26
+     - 5.39
+     - 5.76
    * - D (tau of the table)
-     - 24.4
-     - 27.1
-     - 23.7
-     - 23.2
-     - 23.8
-     - 24.0
+     - 25.5
+     - 28.3
+     - 25.0
+     - 24.5
+     - 25.1
+     - 25.1
    * - latest bit
      - a3
      - a3

@@ -31,11 +31,11 @@ Rows
    * - buffer
      - ``kumo_dec4x16_buffer`` in rows 0 to 7, ``kumo_fill`` in rows 8 to 15
      - 5
-     - inverter, nMOS 2 x 0.80 um, pMOS 3 x 1.065 um
+     - inverter, nMOS 2 x 0.64 um, pMOS 3 x 0.855 um
    * - NAND4
      - ``kumo_dec4x16_nand4``
-     - 20
-     - A 2 x 0.70 um, B to D 5 x 0.84 um each, pMOS 2 x 0.70 um each
+     - 19
+     - A 2 x 0.69 um, B and C 5 x 0.72 um, D 4 x 0.90 um, pMOS 1.20 um each
    * - driver
      - ``kumo_wldrv``
      - 8
@@ -62,7 +62,7 @@ Wiring
 - VDDV runs on a Metal2 strap 1.2 um wide over the tap, which takes every header's drain bus and every
   row's logic rail.
 - SLEEP runs on Metal2 over the header column and over the clamp column of the drivers, joined on
-  Metal3 in the bottom row.
+  Metal3 in the top row, which holds no buffer, so that no address pin runs beside it.
 - VDD and VSS are Metal4 stripes 1 um wide over the header and the end cap column, with via stacks
   down to the header's VDD rails and to every VSS rail.
 
@@ -95,7 +95,7 @@ true line is ``~A_N[k]`` and a complement line ``~A[k]``. With ``A_N = ~A`` that
 Area
 ----
 
-The LEF SIZE is 23.04 x 60.48 um at the sizes of ``spec/kumo_dec4x16.sizes.toml`` (address bit 3 one
+The LEF SIZE is 22.56 x 60.48 um at the sizes of ``spec/kumo_dec4x16.sizes.toml`` (address bit 3 one
 FO4 late). With all four bits at once the sizer gives a smaller NAND4 and driver, and the same tiler
 gives 18.72 x 60.48 um. The kit-cell decoder that ORFS places for the same function holds 726 um2 of
 cells (``doc/wrap.rst``).
@@ -108,18 +108,67 @@ cells (``doc/wrap.rst``).
      - area (um2)
      - over the kit-cell decoder
    * - lag of 1 FO4 on bit 3 (specification)
-     - 23.04
-     - 1393.5
-     - 1.92
+     - 22.56
+     - 1364.4
+     - 1.88
    * - no lag
      - 18.72
      - 1132.2
      - 1.56
 
-Both come from ``python -m kumo.tiler`` on this change (2026-12-21). The zero-lag sizes were written by
+Both come from ``python -m kumo.tiler`` on this change (2026-12-21), with 2 of the 10 units of each
+address input kept for its own wiring (see Address pins). The zero-lag sizes were written by
 ``python -m kumo.sizer`` on a copy of ``spec/kumo_dec4x16.toml`` with ``lag_fo4 = [0, 0, 0, 0]``, and
 that macro was run through the kit's DRC deck only. The plan forecast 1.92 and 1.52 times. Of each
-row, the header, tap and end cap take 15 of the 48 sites (7.2 um), which is the area price of standby.
+row, the header, tap and end cap take 15 of the 47 sites (7.2 um), which is the area price of standby.
+
+Address pins
+------------
+
+Each true or complementary address input may drive 10 C_u, where C_u is a third of the input of
+``kumo_inv_1``. The limit holds the pin as a user's driver sees it: the buffer's input and the pin's
+route from the left edge. In the extraction the route holds 0.76 fF outside the buffer cell, and with
+its coupling to the buffer's output and to a neighbouring pin, which swing the other way, it adds
+about 1.0 fF to the pin at typ_1p20V_25C (1.3 C_u). The specification therefore keeps 2 of the 10
+units for that wiring (``input_wire`` in ``spec/kumo_dec4x16.toml``), and the sizer sizes the path
+from an 8-unit buffer, whose input is 6.15 fF (7.65 C_u) on its own.
+
+``make address`` (``kumo/char/address.py``) extracts the macro and measures each pin's charge over
+swing on the extracted netlist, with SLEEP low and 77 fF on every wordline. Every A pin rises and
+every A_N pin falls on an ideal ramp of one FO4, which steps the address from word 0 to word 15 and
+back, so that neighbouring pins of two bits move the opposite way. C_u is measured in the same way, on
+``kumo_inv_1`` driving four copies of itself. ``tests/test_address.py`` holds every pin to 10 C_u at
+the four corners. It also checks C_u against the Liberty input of ``kumo_inv_1`` within 3%, and
+``A_N[3]`` at typ_1p20V_25C against the extracted buffer variant on the same ramp plus its route's
+capacitance within 3%.
+
+.. list-table:: Address pins of the extracted macro (``doc/results/address.csv``, 2026-12-21)
+   :header-rows: 1
+
+   * - corner
+     - C_u (fF)
+     - least pin (C_u)
+     - most pin (C_u)
+   * - typ_1p20V_25C
+     - 0.804
+     - 8.63 (``A[0]``)
+     - 8.94 (``A_N[2]``)
+   * - slow_1p08V_125C
+     - 0.774
+     - 8.67 (``A[0]``)
+     - 8.98 (``A_N[2]``)
+   * - typ_0p60V_25C
+     - 0.755
+     - 8.69 (``A[0]``)
+     - 9.01 (``A_N[2]``)
+   * - slow_0p54V_m40C
+     - 0.721
+     - 8.73 (``A[0]``)
+     - 9.07 (``A_N[2]``)
+
+``A[0]`` and ``A_N[3]`` sit in the outer buffer rows and have one neighbouring pin, and the others two.
+The cold corner is the worst, since the route's capacitance does not shrink with the unit. The
+macro's extraction took 3.5 s and the bench 97 s of wall time on 8 workers.
 
 Checks
 ------
@@ -128,6 +177,6 @@ Checks
 ``pex``, ``lef``, ``original``, ``rebuilt`` (the committed schematics, models and LEF in ``macro/``)
 and ``logic`` at the four corners on every word, with the address pairs legal only when they differ.
 Every vector lasts 120 ns, because SLEEP is part of the wordline function and standby entry takes
-56.6 ns at ss, 0.54 V, -40 C with an ideal SLEEP edge (``doc/results/entry.csv``). Until the macro has its Liberty the step
+55.9 ns at ss, 0.54 V, -40 C with an ideal SLEEP edge (``doc/results/entry.csv``). Until the macro has its Liberty the step
 cannot follow each corner, so the typical corners run as long as the cold one. The run times are in
 ``doc/runs.rst``.

@@ -424,7 +424,24 @@ Every gate still refused is a NAND4 whose nMOS fingers are narrower than about 0
 the chain. Such a row holds one contact level, so the straps of two inner nodes cannot pass each other.
 They are 7 of the 18 sizings, the ``note`` table at 5 and 10 units and the ``topology`` table at 5 units
 and no lag. The macro's own sizing, 10 units with a lag of 1 FO4 under ``topology``, draws. The
-refusals are listed on ``signoff/pending`` as ``limits:sizer_nand4``.
+section below gives the refusals of the present sizings, which ``signoff/pending`` lists as
+``limits:sizer_gates``.
+
+Sizer gates after the address pins' wiring
+------------------------------------------
+
+The specification now keeps 2 of the 10 units of each address input for the pin's wiring, the last
+stage of a sizes file is ``kumo_wldrv`` and is drawn with its clamp, and a strapped row of a stack
+takes no finger under 0.69 um (``doc/sizer.rst``). On 2026-12-21, on the working tree of that change,
+``make limits`` drew 40 variants, the 15 limit variants and 25 sizer gates. 5 were refused as
+``REFUSED`` in ``kumo/limits.py`` lists them: three NAND4s of the 5-unit sizings, whose fingers are
+0.69 to 0.72 um where they differ and which leave the strap planner no placement, and two drivers of
+the 20-unit sizings (nA 3.48 and 4 um, pA 6.965 and 8 um), whose seven pMOS fingers stand beyond the
+six nMOS and clamp fingers, so that A's gates lie on both sides of SLEEP's. The NAND4s that were
+refused before are no longer sized, since the strapped rows raised their fingers. The other 35
+variants went through ``signoff run build/limits/kumo_limits.toml --only drc,lvs,abutment,logic,lef``,
+and all five checks passed: ``lef`` 105 items, ``lvs`` 70, ``drc`` 35, ``abutment`` 1 and ``logic`` 141
+(the drivers with ``legal = "!SLEEP"``). The checks took 10, 33, 5, 1 and 65 s of wall time.
 
 Macro check times
 -----------------

@@ -81,6 +81,8 @@ A specification is a TOML file. Paths are relative to the folder where the sizer
      - wordline wire capacitance in C_u beside the gates (default 0, as in the note)
    * - ``input_limit``
      - C_u that each true or complementary address input may drive (10 in the note)
+   * - ``input_wire``
+     - C_u of each address input's own wiring, held inside ``input_limit`` (default 0, as in the note)
    * - ``lag_fo4``
      - lag of each address bit from a0 to a3, in FO4 delays of the table's inverter (4 g + p)
    * - ``table``
@@ -88,7 +90,7 @@ A specification is a TOML file. Paths are relative to the folder where the sizer
    * - ``design``
      - the design whose sizes are written (default ``INV;NAND4;INV``)
 
-Every field but ``name``, ``wire`` and ``design`` must be given. A field that is missing, unknown
+Every field but ``name``, ``wire``, ``input_wire`` and ``design`` must be given. A field that is missing, unknown
 or not a number, a load or limit of zero or less, fewer than two words, an input limit above the
 load, a negative lag, a value past the bounds below, and a table without a gate that one of the
 eight designs uses are refused with one line that names the field, and nothing is written. So is a
@@ -106,10 +108,13 @@ where the solver holds the chain formula:
    * - ``units_per_bit`` and ``input_limit``
      - 1e-3 C_u
      - 1e6 C_u
-   * - ``wire``
+   * - ``wire`` and ``input_wire``
      - 0
      - 1e6 C_u
-   * - H = (``bits`` x ``units_per_bit`` + ``wire``) / ``input_limit``
+   * - ``input_limit`` - ``input_wire``, the first gate's input
+     - 1e-3 C_u
+     -
+   * - H = (``bits`` x ``units_per_bit`` + ``wire``) / (``input_limit`` - ``input_wire``)
      - 1
      - 1e6
    * - each entry of ``lag_fo4``
@@ -232,7 +237,10 @@ The macro
 ---------
 
 ``spec/kumo_dec4x16.toml`` is the note's decoder with bit 3 one FO4 (5 tau) late and the
-``topology`` table, so the NAND4 is ``kumo_nand4f_1``. ``make sizes`` on 2026-12-20 gives:
+``topology`` table, so the NAND4 is ``kumo_nand4f_1``. Each address input may drive 10 C_u, and
+the route of each pin in the macro adds about 1.3 C_u at the typical corner (``doc/macro.rst``, Address
+pins), so the specification gives ``input_wire = 2`` and the buffers present 8 C_u. ``make sizes`` on 2026-12-21
+gives:
 
 .. list-table::
    :header-rows: 1
@@ -244,24 +252,25 @@ The macro
      - devices
    * - address buffer
      - ``kumo_inv_1``
-     - 10
-     - 3.33
-     - nMOS 2 x 0.80 um, pMOS 3 x 1.065 um
+     - 8
+     - 2.67
+     - nMOS 2 x 0.64 um, pMOS 3 x 0.855 um
    * - NAND4
      - ``kumo_nand4f_1``
-     - A 5.85, B to D 11.7
-     - 1.46
-     - nA 2 x 0.70 um, nB to nD 5 x 0.84 um each, pMOS 2 x 0.70 um each
+     - A 5, B to D 10
+     - 1.25
+     - nA 2 x 0.69 um (raised from 0.60 um), nB and nC 5 x 0.72 um, nD 4 x 0.90 um, pMOS 1.20 um each
    * - wordline driver
-     - ``kumo_inv_1``
-     - 20.5
-     - 6.84
-     - nMOS 4 x 0.82 um, pMOS 6 x 1.095 um
+     - ``kumo_wldrv``
+     - 19.0
+     - 6.32
+     - nMOS 4 x 0.76 um, pMOS 6 x 1.01 um
 
-The late path through A is the latest, at 24.4 tau. The paths through B to D arrive at 24.0 tau.
-Without the lag the slow inputs decide (F = 8/3 x 8 x 9.6 = 204.8, D = 23.0 tau), the NAND4 is 0.92
-times the unit and z = 16.3. Two calculations written out in ``tests/test_effort.py`` stand beside the
-sizer.
+The paths through A and through B to D are both latest, at 25.5 tau. Without the lag the slow inputs
+decide (D = 24.4 tau), the NAND4 is 0.79 times the unit and z = 15.1. ``tests/test_effort.py`` works
+the macro's sizes out by hand: the two paths differ by 5 - (8/8) (8/3 - 4/3) d, so the NAND4's drive
+is d = 3.75, z = (96 d)^(1/2) = 18.97 and D = 25.45 tau. Two more calculations there stand beside the
+sizer at the note's limit of 10 units without wiring.
 
 - **Lag of 5 tau.** Only the path through A is latest, a chain of F = 102.4 and f = 4.678. The
   NAND4's drive is 4.386 (1.46 times the unit), z = 20.52 and D = 24.37 tau. Through B the buffer
@@ -269,8 +278,21 @@ sizer.
 - **Lag of 4 tau.** Both paths are latest. Their difference 4 - 0.8 (8/3 - 4/3) d vanishes at
   d = 3.75, so z = (96 d)^(1/2) = 18.97 and D = 23.45 tau.
 
-A lag of up to 2.95 tau leaves the sizes of the decoder without lag, and from 4.68 tau on the path
-through A alone sets them. In between, both paths are latest.
+At that limit a lag of up to 2.95 tau leaves the sizes of the decoder without lag, and from 4.68 tau
+on the path through A alone sets them. In between, both paths are latest.
+
+The sizes file writes each device in whole fingers on the 5 nm grid, as the PCells fold it. Two
+rules of the PCells enter it:
+
+- The last stage is the wordline driver, ``cell = "kumo_wldrv"``, whose pMOS fingers stand over the
+  clamp's split columns. There the pMOS Activ must clear the poly link, the link the input pad and
+  the pad the clamp, which leaves 1.11 um for a pMOS finger (``LINKED_P_NM`` in
+  ``kumo/topology.py``), so 6.06 um of pMOS takes six fingers and not five.
+- A row of a stack whose series chain holds a device of more than one finger has its inner nodes
+  strapped, and every finger of that row must then hold a contact on both strap levels, at least
+  0.69 um (``STRAPPED_NM``). The NAND4's nA would be two fingers of 0.60 um, and the sizer raises
+  them to 0.69 um and marks the device as clamped, as it does for a device under 0.3 um. The report
+  of the eight designs counts these designs as clamped too.
 
 Limits
 ------
@@ -281,7 +303,5 @@ Limits
 - Sizes are chosen for delay alone. Nothing weighs area or leakage.
 - The g and p of a measured table must be finite, g above 0 and p at least 0, and neither above 100,
   some twenty times the largest entry of the note's catalogue.
-- The sizes file rounds each device to whole fingers on the 5 nm grid by itself. The inverter
-  family folds both devices of a cell by one count and the stack family wants one finger width a
-  row, so neither draws the macro's sizes yet (``slice:drives`` and ``slice:kumo_wldrv`` in
-  ``signoff/pending``).
+- A driver whose pMOS folds into more fingers than its nMOS and clamp together cannot be drawn (the
+  20-unit sizings of ``make limits``), nor can the NAND4s of the 5-unit sizings (``doc/runs.rst``).

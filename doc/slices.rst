@@ -103,7 +103,7 @@ see it (issue 9, case 1). The macro is therefore drawn as follows (``doc/macro.r
 - End caps are five sites (2.4 um) wide and have no NWell. The widest NWell overhang of a kit cell is
   0.30 um, which leaves 1.86 um of PWell against the 1.8 um of NW.b1.
 - The macro has 16 rows, so both its top and its bottom edge are VSS rails. The LEF's SIZE and ORIGIN
-  come from a prBoundary of 0 to 23.04 um by 0 to 60.48 um, which holds every shape of the macro
+  come from a prBoundary of 0 to 22.56 um by 0 to 60.48 um, which holds every shape of the macro
   except the halves of the edge rails, ties and pSD that a kit row shares, and the wells' overhang.
 - The macro's origin sits on a VSS row line of the block. On a VDD row line the block's followpin
   would join VDD to the macro's VSS with no cell in between, and the kit's DRC would not mark it.
@@ -185,8 +185,8 @@ and the fingers of a device share its two nets. These are refused:
 - a chain that cannot share each diffusion, and inner nodes that cannot be strapped;
 - ``widths`` that is not a list of ``KEY=WIDTH`` texts, and a key that names no device.
 
-The widest device that the plan foresees is the wordline driver's pMOS, 6.57 um at z = 20.5, so the
-24 um limit leaves a factor of more than three. It is there to keep a mistyped width from running KLayout out of
+The widest device that the plan foresees is the wordline driver's pMOS, 6.06 um at z = 19.0, so the
+24 um limit leaves a factor of nearly four. It is there to keep a mistyped width from running KLayout out of
 memory (an inverter with a million fingers), and it is checked before any folding. The stack
 family's search is bounded by count as well. It ranks at most 4096 placements of the parallel
 devices by their output diffusion and plans at most the 64 best ranked, so that a wide stack is
@@ -239,7 +239,7 @@ Cells
      - 10.89
      - ``sg13g2_nor2_1`` (n 0.74, p 1.12 in series), 7.26
    * - ``kumo_wldrv``
-     - inverter n 4 x 0.82, p 6 x 1.095; clamp n 2 x 0.96 from WL to VSS, gate SLEEP
+     - inverter n 4 x 0.76, p 6 x 1.01; clamp n 2 x 0.96 from WL to VSS, gate SLEEP
      - 3.84 x 3.78
      - 14.52
      - ``sg13g2_inv_8`` (n 5.92, p 8.96), 18.14
@@ -283,12 +283,12 @@ lengthens entry, most at the cold corner.
    (2026-12-21), ``doc/results/entry.csv``
    :header: corner, entry (ns)
 
-   typ_1p20V_25C, 0.706
-   slow_1p08V_125C, 1.081
-   typ_0p60V_25C, 5.786
-   slow_0p54V_m40C, 56.58
+   typ_1p20V_25C, 0.695
+   slow_1p08V_125C, 1.062
+   typ_0p60V_25C, 5.684
+   slow_0p54V_m40C, 55.88
 
-The cold corner takes 56.6 ns. The plan's schematic figure for a 2.0 um clamp was 41 ns there, but the
+The cold corner takes 55.9 ns. The plan's schematic figure for a 2.0 um clamp was 41 ns there, but the
 same bench on the plan's own schematic driver gives 55 ns at that corner and agrees with the plan
 within 10% at the other three, so the macro's ``step_ns`` is to be taken from this table.
 
@@ -399,24 +399,24 @@ run. These figures are reported, not bounded.
      - delay times area, ours over the kit's
      - leakage (pA), kit's
    * - 1.2 V
-     - 68.9, 71.8
+     - 71.3, 74.5
      - 61.1, 56.9
-     - 79.7, 73.5
+     - 84.3, 78.3
      - 64.0, 47.3
-     - 0.953
-     - 283.0, 386.7
+     - 0.988
+     - 263.2, 386.7
    * - 0.6 V
-     - 714.6, 828.9
+     - 734.3, 858.3
      - 664.6, 694.4
-     - 321.0, 658.1
+     - 346.1, 766.4
      - 252.7, 301.3
-     - 0.909
-     - 115.5, 147.6
+     - 0.938
+     - 108.5, 147.6
 
-Our driver is 20% smaller than the kit's inverter (14.52 against 18.14 um2) and has 36% less input
-capacitance (15.2 against 23.8 fF at 1.2 V), so it is 13 to 26% slower on each edge and slightly
-better in delay times area. The clamp takes 16.9% of the driver's device area but no site, and
-1.24 fF of the driver's 8.09 fF on WL, which is 1.45% of the whole wordline at 1.2 V. By device
+Our driver is 20% smaller than the kit's inverter (14.52 against 18.14 um2) and has 40% less input
+capacitance (14.2 against 23.8 fF at 1.2 V), so it is 10 to 31% slower on each edge and slightly
+better in delay times area. The clamp takes 18.0% of the driver's device area but no site, and
+1.24 fF of the driver's 7.70 fF on WL, which is 1.46% of the whole wordline at 1.2 V. By device
 width ``sg13g2_inv_4`` (n 2.96 um, p 4.48 um) is nearer to our driver than ``sg13g2_inv_8``.
 
 The NAND2 of the previous drawing, with the pMOS reading Y, VDD, Y, gave 82.0 ps on B and 0.974 times

@@ -103,16 +103,16 @@ delay on the same terms, and its cells, area and leakage are those of its 32 loa
      - 41
      - 631.4
      - 1117.7
-     - 0.649
-     - 1.047
-     - 9014
-     - 42880
+     - 0.646
+     - 1.044
+     - 8590
+     - 40150
    * - INV;NAND4;INV, word 0 on 32 ``kumo_wlload``
      - 32
      - 174.2
      - 419.1
-     - 0.676
-     - 1.071
+     - 0.675
+     - 1.069
      - 915
      - 3044
    * - NAND2;INV;NAND2;INV with NOR2
@@ -132,9 +132,9 @@ delay on the same terms, and its cells, area and leakage are those of its 32 loa
      - 2850
      - 12080
 
-Word 0 is 27 ps slower than the worst of the other fifteen at typ and 24 ps slower at slow. OpenSTA
+Word 0 is 29 ps slower than the worst of the other fifteen at typ and 25 ps slower at slow. OpenSTA
 puts 89.1 fF on its net, 77.2 fF of load pins and 11.9 fF of wire, against 12.1 fF on
-``wl_nand4[5]``, and the driver's stage takes 113 ps into the former and 60 ps into the latter at
+``wl_nand4[5]``, and the driver's stage takes 116 ps into the former and 61 ps into the latter at
 typ (``report_net`` and ``report_checks`` on ``build/block``). The rest of word 0's path is faster
 than that of word 5, so the difference in the table is smaller than that of the driver's stage.
 
@@ -149,10 +149,10 @@ than that of word 5, so the difference in the table is smaller than that of the 
      - leakage, slow
    * - INV;NAND4;INV
      - 2.64
-     - 1.96
-     - 1.98
-     - 3.16
-     - 3.55
+     - 1.95
+     - 1.97
+     - 3.01
+     - 3.32
    * - NAND2;INV;NAND2;INV with NOR2
      - 1.17
      - 1.23
@@ -164,7 +164,7 @@ The ratios are reported and are not pass marks. Our decoders are built from unit
 note's stage counts, while Yosys and the resizer give the kit's decoder 22 cells, NOR3s and NOR4s
 among them and some at twice the drive. The INV;NAND4;INV decoder spends 55% of its area on sixteen
 NAND4s of 21.8 um2, whose slow inputs take three fingers each so that the series stack drives like
-the unit inverter, and 37% on the sixteen drivers of 14.5 um2, which also give 60% of its leakage at
+the unit inverter, and 37% on the sixteen drivers of 14.5 um2, which also give 59% of its leakage at
 typ. The placed area is the bounding box of a group's cells and depends on how the placer mixed the
 three decoders and the loads, so it is no measure of density.
 

@@ -13,7 +13,7 @@ from kumo.designs import ADDRESS_BITS
 from kumo.files import OutputError, Outputs
 from kumo.netlist import spice, verilog
 from kumo.sizer import SpecError
-from kumo.topology import CELLS, TopologyError, folding, is_number, sizes
+from kumo.topology import CELLS, CLAMP_UM, DRIVER, TopologyError, folding, is_number, sizes
 from kumo.views.lef import LefError, lef_text, read_layout
 
 SPEC = pathlib.Path(__file__).resolve().parents[1] / "spec" / "kumo_dec4x16.toml"
@@ -49,13 +49,18 @@ def nand4f(n_a, n_inner, p):
     return {"nA": n_a, "nB": n_inner, "nC": n_inner, "nD": n_inner, **dict.fromkeys(("pA", "pB", "pC", "pD"), p)}
 
 
-# Sizer gates that the stack family refuses, with the reason it gives. An nMOS row narrower than about
-# 0.69 um holds one contact level, so the straps of two inner nodes cannot pass each other.
+# Sizer gates that the stack family refuses, with the reason it gives. The NAND4s of the 5-unit limit, whose
+# nMOS fingers are 0.69 to 0.72 um where the sizer raised them to STRAPPED_NM, leave the strap planner no
+# placement of their inner nodes.
 STRAPS = "the inner nodes cannot be strapped on two levels of each row"
+# a driver whose pMOS has more fingers than its nMOS and clamp together puts A's gates on both sides of SLEEP's
+AROUND = "input A has gates on both sides of another input"
 REFUSED = (
-    ("kumo_nand4f_1", nand4f(0.675, 2.025, 0.675), STRAPS),
-    ("kumo_nand4f_1", {**nand4f(1.07, 3.225, 1.07), "nD": 3.22}, STRAPS),
-    ("kumo_nand4f_1", {**nand4f(0.555, 1.665, 0.555), "nD": 1.67}, STRAPS),
+    ("kumo_nand4f_1", {**nand4f(0.69, 2.07, 0.48), "nD": 1.44}, STRAPS),
+    ("kumo_nand4f_1", {**nand4f(0.69, 2.07, 0.395), "nD": 1.38}, STRAPS),
+    ("kumo_nand4f_1", {**nand4f(0.69, 2.07, 0.45), "nD": 1.38}, STRAPS),
+    ("kumo_wldrv", {"nA": 3.48, "nSLEEP": CLAMP_UM, "pA": 6.965}, AROUND),
+    ("kumo_wldrv", {"nA": 4.0, "nSLEEP": CLAMP_UM, "pA": 8.0}, AROUND),
 )
 
 
@@ -141,13 +146,15 @@ def gates_of(name, text):
             raise LimitsError(f"{where}: cell {topology!r} is not in the topology table ({', '.join(CELLS)})")
         if isinstance(stage, bool) or not isinstance(stage, int) or stage < 1:
             raise LimitsError(f"{where}: stage: {stage!r} is not a stage number")
+        # the sizes file gives the driver's inverter, and the clamp is the cell's own
+        clamp = {"nSLEEP": CLAMP_UM} if topology == DRIVER else {}
         cell = CELLS[topology]
-        if not isinstance(devices, dict) or sorted(devices) != sorted(cell.units()):
-            raise LimitsError(f"{where}: devices must give {', '.join(cell.units())} of {topology}, "
-                              f"not {devices!r}")
+        given = [key for key in cell.units() if key not in clamp]
+        if not isinstance(devices, dict) or sorted(devices) != sorted(given):
+            raise LimitsError(f"{where}: devices must give {', '.join(given)} of {topology}, not {devices!r}")
         # in the cell's own device order, so that a gate has one name whatever order its file gives
         widths, fingers = {}, {}
-        for key in cell.units():
+        for key in given:
             device = devices[key] if isinstance(devices[key], dict) else {}
             width, count, finger = (device.get(field) for field in ("width_um", "fingers", "finger_um"))
             if not is_number(width) or width <= 0:
@@ -158,15 +165,18 @@ def gates_of(name, text):
                 raise LimitsError(f"{where}: devices.{key}.finger_um: {finger!r} is not a width in um")
             widths[key], fingers[key] = float(width), (count, round(finger * 1000))
         try:
-            folded = folding(cell, sizes(cell, widths))
+            folded = folding(cell, sizes(cell, {**widths, **clamp}))
         except TopologyError:
             folded = fingers
         for key, (count, finger) in folded.items():
+            if key in clamp:
+                continue
             if (count, finger) != fingers[key]:
                 given = fingers[key]
                 raise LimitsError(f"{where}: {key} is {given[0]} fingers of {given[1] / 1000:g} um in the sizes "
                                   f"file, but the PCell folds {widths[key]:g} um into {count} of {finger / 1000:g} um")
-        found.append((topology, widths, f"{name} stage {stage}"))
+        drawn = {**widths, **clamp}
+        found.append((topology, {key: drawn[key] for key in cell.units()}, f"{name} stage {stage}"))
     return found
 
 
@@ -243,6 +253,8 @@ def configuration(names, out):
         f'verilog = "{base}/verilog/{{cell}}.v"',
         "step_ns = 200",
         "",
+        *(line for name in names if name.startswith(f"{DRIVER}_")
+          for line in ("[[cell]]", f'name = "{name}"', 'legal = "!SLEEP"', "")),
     ])
 
 

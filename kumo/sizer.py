@@ -21,7 +21,7 @@ NOTE = {
     "lag_fo4": [0, 0, 0, 0],
     "table": "note",
 }
-DEFAULTS = {"wire": 0, "design": "INV;NAND4;INV"}
+DEFAULTS = {"wire": 0, "input_wire": 0, "design": "INV;NAND4;INV"}
 REQUIRED = ("words", "bits", "units_per_bit", "input_limit", "lag_fo4", "table")
 
 # Bounds of a specification, far inside the range where the solver holds the chain formula
@@ -47,10 +47,16 @@ class Spec:
     table: effort.Table
     design: object
     source: str
+    input_wire: float = 0.0       # units of each address input's own wiring, held inside input_limit
 
     @property
     def load(self):
         return self.bits * self.units_per_bit + self.wire
+
+    @property
+    def gate_limit(self):
+        """What the first gate of the path may present, once the input's own wiring is counted."""
+        return self.input_limit - self.input_wire
 
     @property
     def address_bits(self):
@@ -62,7 +68,7 @@ class Spec:
 
     def fields(self):
         """The fields that set the sizing problem, for a refusal of its solution."""
-        named = ["bits", "units_per_bit", "wire", "input_limit"]
+        named = ["bits", "units_per_bit", "wire", "input_limit"] + (["input_wire"] if self.input_wire else [])
         named += [f"lag_fo4[{bit}]" for bit, lag in enumerate(self.lag_fo4) if lag]
         if self.table.name not in effort.CATALOGUES:
             named.append("table")
@@ -116,15 +122,20 @@ def spec_of(fields, source):
     units = real(fields, "units_per_bit", above=0, least=LEAST_CAPACITANCE, most=MOST_CAPACITANCE)
     wire = real(fields, "wire", least=0, most=MOST_CAPACITANCE)
     limit = real(fields, "input_limit", above=0, least=LEAST_CAPACITANCE, most=MOST_CAPACITANCE)
+    input_wire = real(fields, "input_wire", least=0, most=MOST_CAPACITANCE)
+    if limit - input_wire < LEAST_CAPACITANCE:
+        raise SpecError(f"input_wire: {input_wire:g} units leaves less than {LEAST_CAPACITANCE:g} of the input_limit "
+                        f"of {limit:g} units to the gate")
     try:
         load = bits * units + wire
     except OverflowError:       # a count of bits beyond any float
         load = math.inf
     if limit > load:
         raise SpecError(f"input_limit: {limit:g} units is above the load of {load:g} units")
-    if load / limit > MOST_ELECTRICAL:
-        raise SpecError(f"bits, units_per_bit, wire, input_limit: H = {load:g} / {limit:g} = {load / limit:g} "
-                        f"must be at most {MOST_ELECTRICAL:g}")
+    if load / (limit - input_wire) > MOST_ELECTRICAL:
+        gate = limit - input_wire
+        raise SpecError(f"bits, units_per_bit, wire, input_limit{', input_wire' if input_wire else ''}: "
+                        f"H = {load:g} / {gate:g} = {load / gate:g} must be at most {MOST_ELECTRICAL:g}")
 
     lags = fields["lag_fo4"]
     if not isinstance(lags, list) or len(lags) != ADDRESS_BITS:
@@ -151,7 +162,7 @@ def spec_of(fields, source):
                 raise SpecError(f"table: {table.name} has no g and p for {stage.gate}, which design "
                                 f"{candidate.number} ({candidate.name}) uses")
     return Spec(name, words, bits, units, wire, limit, tuple(float(lag) for lag in lags), table, chosen,
-                str(source))
+                str(source), input_wire)
 
 
 def read_spec(path):
@@ -220,23 +231,28 @@ class Result:
 
 def size_all(spec):
     try:
-        return [Result(candidate, sized(candidate, spec.table, spec.load, spec.input_limit, spec.lags()))
+        return [Result(candidate, sized(candidate, spec.table, spec.load, spec.gate_limit, spec.lags()))
                 for candidate in DESIGNS]
     except EffortError as error:
         raise SpecError(f"{spec.source}: {', '.join(spec.fields())}: {error}") from None
 
 
-def folded(gate):
-    """Devices of the gate's cell at its drive, each in whole fingers on the grid, none under 0.3 um."""
+def folded(gate, shape=None):
+    """Devices of the gate's cell at its drive, each in whole fingers on the grid, none under 0.3 um and none
+    under STRAPPED_NM in a row whose inner nodes are strapped. With `shape`, the fingers are counted as
+    that cell folds them, which the wordline driver needs."""
     cell = topology.cell_named(effort.CELLS[gate.kind])
     scale = gate.drive / effort.UNIT_INPUT
+    widths = {key: units * scale * topology.UNIT_UM * 1000 for key, units in cell.units().items()}
+    counts = {key: topology.finger_count(shape or cell, key, width) for key, width in widths.items()}
+    strapped = topology.strapped_rows(cell, counts)
     found = {}
-    for key, units in cell.units().items():
-        width = units * scale * topology.UNIT_UM * 1000
-        fingers = topology.finger_count(cell, key, width)
+    for key, width in widths.items():
+        fingers = counts[key]
+        least = topology.STRAPPED_NM if key[0] in strapped else topology.MIN_FINGER_NM
         finger = round(width / fingers / topology.GRID_NM) * topology.GRID_NM
-        clamped = finger < topology.MIN_FINGER_NM
-        finger = max(finger, topology.MIN_FINGER_NM)
+        clamped = finger < least
+        finger = max(finger, least)
         found[key] = {"fingers": fingers, "finger_um": finger / 1000, "width_um": fingers * finger / 1000,
                       "clamped": clamped}
     return found
@@ -246,14 +262,15 @@ def folded(gate):
 def report(spec, results):
     chosen = next(result for result in results if result.design == spec.design)
     sizing = chosen.sizing
-    load, limit = spec.load, spec.input_limit
+    load, limit = spec.load, spec.gate_limit
     electrical = load / limit
     branching = chosen.branching
     rho = effort.best_stage_effort(spec.table.p_inv)
+    wiring = f", of which its own wiring takes {shown(spec.input_wire)}" if spec.input_wire else ""
     lines = [
         f"{spec.name}: {spec.words} words of {spec.bits} bits at {shown(spec.units_per_bit)} units a bit and "
         f"{shown(spec.wire)} units of wire, a load of {shown(load)} units; each address input may drive "
-        f"{shown(limit)} units",
+        f"{shown(spec.input_limit)} units{wiring}",
         f"table {spec.table.name}: p_inv = {shown(spec.table.p_inv)}, FO4 = {shown(spec.table.fo4)} tau; "
         "lag in FO4 of a0 to a3: " + ", ".join(shown(lag) for lag in spec.lag_fo4),
         "",
@@ -302,7 +319,7 @@ def beside(spec, names):
     for table in tables:
         other = replace(spec, table=table)
         try:
-            sizing = sized(spec.design, table, other.load, other.input_limit, other.lags())
+            sizing = sized(spec.design, table, other.load, other.gate_limit, other.lags())
         except EffortError as error:
             raise SpecError(f"--beside: {table.name}: {error}") from None
         results.append(sizing)
@@ -342,6 +359,7 @@ def sizes_text(spec, result, command):
         f"table = {toml_value(spec.table.name)}",
         f"load_units = {toml_value(spec.load)}",
         f"input_limit_units = {toml_value(spec.input_limit)}",
+        f"input_wire_units = {toml_value(spec.input_wire)}",
         f"lag_fo4 = {toml_value(list(spec.lag_fo4))}",
         f"delay_tau = {toml_value(sizing.delay)}",
         f"latest_bit = {sizing.critical.bit}",
@@ -352,15 +370,19 @@ def sizes_text(spec, result, command):
         for stage, (gate, _) in enumerate(path.steps, 1):
             stages[id(gate)] = stage
             bits.setdefault(id(gate), set()).add(path.bit)
+    # the last stage is the wordline driver, an inverter with its clamp, and is folded as the driver is
+    last = max(stages.values())
     for gate in sizing.gates:
+        driver = stages[id(gate)] == last and gate.kind == "inv"
+        shape = topology.driver_shape() if driver else None
         lines += ["", "[[gate]]",
                   f"stage = {stages[id(gate)]}",
-                  f"cell = {toml_value(effort.CELLS[gate.kind])}",
+                  f"cell = {toml_value(topology.DRIVER if driver else effort.CELLS[gate.kind])}",
                   f"bits = {toml_value(sorted(bits[id(gate)], reverse=True))}",
                   f"drive = {toml_value(gate.drive / effort.UNIT_INPUT)}",
                   f"inputs_units = {toml_value({pin: sizing.input_of(gate, pin) for pin, _ in gate.pins()})}",
                   f"load_units = {toml_value(sizing.load_of(gate))}",
-                  f"devices = {toml_value(folded(gate))}"]
+                  f"devices = {toml_value(folded(gate, shape))}"]
     return "\n".join(lines) + "\n"
 
 

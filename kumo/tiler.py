@@ -29,7 +29,7 @@ STUB_WIDE = -(-RULES["Mn.d"] // (2 * PAD_HALF) // 10) * 10
 EDGE_VIA = RAIL_HALF - RULES["V1.c"] - VIA_HALF        # a via on an edge rail, as far inside as the rail allows
 
 # TRACKS of the row's Metal3 runs, from the row's VSS rail
-JOINER_Y = 420                      # SLEEP of the headers to SLEEP of the clamps, in the bottom row
+JOINER_Y = 420                      # SLEEP of the headers to SLEEP of the clamps, in the top row
 PIN_Y = 840                         # address input from the left edge to its buffer
 OUTPUT_Y = 3360                     # buffer output to its address line
 DECODED_Y = 2940                    # NAND4 output to the driver
@@ -268,12 +268,13 @@ def tile(plan, parts, name, gated=True):
                 stacked.add(key)
                 macro.stack(stripe, y(rail), top)
 
-    # SLEEP of the headers to that of the clamps, in the bottom row
+    # SLEEP of the headers to that of the clamps. The join runs in the top row, which holds no buffer, because
+    # in the bottom row it ran beside the route of A[0] and added 1.2 fF to that pin.
     if gated:
-        bottom = Placed(plan[0]).y
-        macro.via("Via2", sleep_header, bottom(JOINER_Y))
-        macro.via("Via2", sleep_driver, bottom(JOINER_Y))
-        macro.horizontal("Metal3", bottom(JOINER_Y), sleep_header - VIA_HALF - RULES["Mn.c1"],
+        joined = Placed(plan[-1]).y
+        macro.via("Via2", sleep_header, joined(JOINER_Y))
+        macro.via("Via2", sleep_driver, joined(JOINER_Y))
+        macro.horizontal("Metal3", joined(JOINER_Y), sleep_header - VIA_HALF - RULES["Mn.c1"],
                          sleep_driver + VIA_HALF + RULES["Mn.c1"])
     return macro
 

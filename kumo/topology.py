@@ -2,7 +2,7 @@ import math
 import pathlib
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 UNIT_UM = 0.48         # one unit of width: the unit nMOS; the unit inverter's pMOS is 2 units
 LENGTH_UM = 0.13
@@ -10,6 +10,12 @@ MIN_FINGER_NM = 300
 MAX_DEVICE_NM = 24000    # 50 units; the widest device that the plan foresees is the driver's pMOS, 5.75 um
 GRID_NM = 5
 ROW_NM = {"n": 960, "p": 1240}      # widest finger that each device row of the template holds
+# The shortest finger that holds a contact on both strap levels of its row. A series chain of more than one
+# finger a device has its inner nodes strapped, and every finger of that row must then hold both levels.
+STRAPPED_NM = 690
+# Over a clamp's split column the pMOS Activ must clear the poly link, the link the input pad and the pad the
+# clamp's Activ (0.96 um), which leaves 1.11 um for a pMOS finger.
+LINKED_P_NM = 1110
 MACRO_SIZES = pathlib.Path(__file__).resolve().parents[1] / "spec" / "kumo_dec4x16.sizes.toml"
 # Two fingers of the widest nMOS that the row holds, 4% under the plan's 2.0 um for standby entry at the
 # cold corner; a third finger would cost the driver a gate column beyond its pMOS-only ones.
@@ -88,12 +94,20 @@ def driver_widths(path=MACRO_SIZES):
     return widths
 
 
+DRIVER = "kumo_wldrv"
+
+
+def driver_shape(units_n=1, units_p=2):
+    """The wordline driver's devices, an inverter with the clamp on WL, at the given units of A."""
+    return Cell(DRIVER, "inverter", ("A", "SLEEP"), "~A",
+                pull_down=((("A", units_n),), (("SLEEP", CLAMP_UM / UNIT_UM),)),
+                pull_up=((("A", units_p),),), output="WL")
+
+
 def wordline_driver(path=MACRO_SIZES):
     widths = {**driver_widths(path), "nSLEEP": CLAMP_UM}
-    return Cell("kumo_wldrv", "inverter", ("A", "SLEEP"), "~A",
-                pull_down=((("A", widths["nA"] / UNIT_UM),), (("SLEEP", CLAMP_UM / UNIT_UM),)),
-                pull_up=((("A", widths["pA"] / UNIT_UM),),),
-                output="WL", default_um=tuple(sorted(widths.items())))
+    return replace(driver_shape(widths["nA"] / UNIT_UM, widths["pA"] / UNIT_UM),
+                   default_um=tuple(sorted(widths.items())))
 
 
 CELLS = {
@@ -208,12 +222,24 @@ def finger_count(cell, key, width_nm):
     """The fewest fingers of a device that fit its row, odd inside a series chain.
 
     A device of an even count starts and ends on the same node, so inside a chain it could share a
-    diffusion with only one of its neighbours.
+    diffusion with only one of its neighbours. The pMOS of an inverter with clamps is folded to
+    LINKED_P_NM, since its fingers stand over the clamp's split columns.
     """
-    count = max(1, math.ceil(width_nm / ROW_NM[key[0]] - 1e-9))
+    row = ROW_NM[key[0]]
+    if key[0] == "p" and cell.family == "inverter" and len(cell.pull_down) > 1:
+        row = LINKED_P_NM
+    count = max(1, math.ceil(width_nm / row - 1e-9))
     if cell.family == "stack" and key in inner_devices(cell) and count % 2 == 0:
         count += 1
     return count
+
+
+def strapped_rows(cell, counts):
+    """Rows of a stack whose series chains hold a device of more than one finger, given each device's count."""
+    if cell.family != "stack":
+        return set()
+    return {side for side, branches, _ in cell.networks()
+            if any(len(chain) > 1 and any(counts[f"{side}{gate}"] > 1 for gate, _ in chain) for chain in branches)}
 
 
 def folding(cell, nm):

@@ -8,9 +8,8 @@ from kumo.build import gds_writer, layout_of
 from kumo.effort import CELLS as KINDS
 from kumo.files import OutputError, Outputs
 from kumo.netlist import spice
-from kumo.topology import CELLS, MACRO_SIZES, TopologyError
+from kumo.topology import CELLS, DRIVER, MACRO_SIZES, TopologyError
 
-DRIVER = "kumo_wldrv"             # the library cell that stands for the last stage
 KIND_OF = {cell: kind for kind, cell in KINDS.items()}
 
 

@@ -1,56 +1,51 @@
 * kumo_dec4x16: written by kumo.macro from kumo/floorplan.py and spec/kumo_dec4x16.sizes.toml
 * kumo_wldrv: written by kumo.netlist from kumo/topology.py
 .subckt kumo_wldrv A SLEEP WL VDD VSS
-XMNA0_0 WL A VSS VSS sg13_lv_nmos w=0.82u l=0.13u ng=1 m=1
-XMNA0_1 WL A VSS VSS sg13_lv_nmos w=0.82u l=0.13u ng=1 m=1
-XMNA0_2 WL A VSS VSS sg13_lv_nmos w=0.82u l=0.13u ng=1 m=1
-XMNA0_3 WL A VSS VSS sg13_lv_nmos w=0.82u l=0.13u ng=1 m=1
+XMNA0_0 WL A VSS VSS sg13_lv_nmos w=0.76u l=0.13u ng=1 m=1
+XMNA0_1 WL A VSS VSS sg13_lv_nmos w=0.76u l=0.13u ng=1 m=1
+XMNA0_2 WL A VSS VSS sg13_lv_nmos w=0.76u l=0.13u ng=1 m=1
+XMNA0_3 WL A VSS VSS sg13_lv_nmos w=0.76u l=0.13u ng=1 m=1
 XMNSLEEP1_0 WL SLEEP VSS VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
 XMNSLEEP1_1 WL SLEEP VSS VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
-XMPA0_0 WL A VDD VDD sg13_lv_pmos w=1.095u l=0.13u ng=1 m=1
-XMPA0_1 WL A VDD VDD sg13_lv_pmos w=1.095u l=0.13u ng=1 m=1
-XMPA0_2 WL A VDD VDD sg13_lv_pmos w=1.095u l=0.13u ng=1 m=1
-XMPA0_3 WL A VDD VDD sg13_lv_pmos w=1.095u l=0.13u ng=1 m=1
-XMPA0_4 WL A VDD VDD sg13_lv_pmos w=1.095u l=0.13u ng=1 m=1
-XMPA0_5 WL A VDD VDD sg13_lv_pmos w=1.095u l=0.13u ng=1 m=1
+XMPA0_0 WL A VDD VDD sg13_lv_pmos w=1.01u l=0.13u ng=1 m=1
+XMPA0_1 WL A VDD VDD sg13_lv_pmos w=1.01u l=0.13u ng=1 m=1
+XMPA0_2 WL A VDD VDD sg13_lv_pmos w=1.01u l=0.13u ng=1 m=1
+XMPA0_3 WL A VDD VDD sg13_lv_pmos w=1.01u l=0.13u ng=1 m=1
+XMPA0_4 WL A VDD VDD sg13_lv_pmos w=1.01u l=0.13u ng=1 m=1
+XMPA0_5 WL A VDD VDD sg13_lv_pmos w=1.01u l=0.13u ng=1 m=1
 .ends
 
 * kumo_dec4x16_buffer: written by kumo.netlist from kumo/topology.py
 .subckt kumo_dec4x16_buffer A Y VDD VSS
-XMNA0_0 Y A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-XMNA0_1 Y A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-XMPA0_0 Y A VDD VDD sg13_lv_pmos w=1.065u l=0.13u ng=1 m=1
-XMPA0_1 Y A VDD VDD sg13_lv_pmos w=1.065u l=0.13u ng=1 m=1
-XMPA0_2 Y A VDD VDD sg13_lv_pmos w=1.065u l=0.13u ng=1 m=1
+XMNA0_0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+XMNA0_1 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+XMPA0_0 Y A VDD VDD sg13_lv_pmos w=0.855u l=0.13u ng=1 m=1
+XMPA0_1 Y A VDD VDD sg13_lv_pmos w=0.855u l=0.13u ng=1 m=1
+XMPA0_2 Y A VDD VDD sg13_lv_pmos w=0.855u l=0.13u ng=1 m=1
 .ends
 
 * kumo_dec4x16_nand4: written by kumo.netlist from kumo/topology.py
 .subckt kumo_dec4x16_nand4 A B C D Y VDD VSS
-XMNA0_0 Y A n0_A VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
-XMNA0_1 Y A n0_A VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
-XMNB0_0 n0_A B n0_B VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMNB0_1 n0_A B n0_B VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMNB0_2 n0_A B n0_B VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMNB0_3 n0_A B n0_B VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMNB0_4 n0_A B n0_B VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMNC0_0 n0_B C n0_C VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMNC0_1 n0_B C n0_C VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMNC0_2 n0_B C n0_C VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMNC0_3 n0_B C n0_C VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMNC0_4 n0_B C n0_C VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMND0_0 n0_C D VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMND0_1 n0_C D VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMND0_2 n0_C D VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMND0_3 n0_C D VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMND0_4 n0_C D VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
-XMPA0_0 Y A VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-XMPA0_1 Y A VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-XMPB1_0 Y B VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-XMPB1_1 Y B VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-XMPC2_0 Y C VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-XMPC2_1 Y C VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-XMPD3_0 Y D VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
-XMPD3_1 Y D VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
+XMNA0_0 Y A n0_A VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
+XMNA0_1 Y A n0_A VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
+XMNB0_0 n0_A B n0_B VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMNB0_1 n0_A B n0_B VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMNB0_2 n0_A B n0_B VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMNB0_3 n0_A B n0_B VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMNB0_4 n0_A B n0_B VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMNC0_0 n0_B C n0_C VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMNC0_1 n0_B C n0_C VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMNC0_2 n0_B C n0_C VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMNC0_3 n0_B C n0_C VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMNC0_4 n0_B C n0_C VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMND0_0 n0_C D VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XMND0_1 n0_C D VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XMND0_2 n0_C D VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XMND0_3 n0_C D VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XMPA0 Y A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XMPB1 Y B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XMPC2 Y C VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XMPD3 Y D VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 .ends
 
 * kumo_hdr: written by kumo.macro from kumo/floorplan.py

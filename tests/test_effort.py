@@ -5,8 +5,8 @@ from fractions import Fraction
 
 import pytest
 
-from helpers import CASES
-from kumo import effort
+from helpers import CASES, ROOT
+from kumo import effort, sizer
 from kumo.designs import DESIGNS, design_named, sized, tree
 from kumo.effort import Effort, EffortError, Gate, Table, note_catalogue, topology_catalogue
 
@@ -138,6 +138,21 @@ def test_lag_between_the_two_paths_worked_out():
     assert nand4.drive == pytest.approx(3.75, rel=1e-3)
     assert driver.drive == pytest.approx(math.sqrt(96 * 3.75), rel=1e-3)
     assert sizing.delay == pytest.approx(23.45, abs=1e-2)
+    assert sizing.delays[0] == pytest.approx(sizing.delays[3], abs=1e-3)
+
+
+def test_the_macros_sizes_worked_out():
+    # spec/kumo_dec4x16.toml: a3 late by 5 tau, and 2 of the 10 units of each input kept for its wiring,
+    # so the buffers present 8. The paths through A and B differ by 5 - (8 / 8) (8/3 - 4/3) d, so both
+    # are latest at d = 3.75 (1.25 times the unit), z = sqrt(96 d) = 18.97 and
+    # D = 5 + (4/3) 3.75 + 1 + 18.97 / 3.75 + 10/3 + 96 / 18.97 + 1 = 25.45 tau.
+    spec = sizer.read_spec(ROOT / "spec" / "kumo_dec4x16.toml")
+    assert spec.gate_limit == 8
+    sizing = sized(spec.design, spec.table, spec.load, spec.gate_limit, spec.lags())
+    *_, nand4, driver = sizing.gates
+    assert nand4.drive == pytest.approx(3.75, rel=1e-3)
+    assert driver.drive == pytest.approx(math.sqrt(96 * 3.75), rel=1e-3)
+    assert sizing.delay == pytest.approx(25.45, abs=1e-2)
     assert sizing.delays[0] == pytest.approx(sizing.delays[3], abs=1e-3)
 
 

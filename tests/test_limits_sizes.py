@@ -158,13 +158,14 @@ def test_every_listed_refusal_is_a_gate_of_the_macros_sizings(macro_files):
     assert len(limits.expected_refusals(limits.REFUSED, names)) == len(limits.REFUSED)
 
 
-def test_a_listed_refusal_that_no_sizing_gives_is_stale():
-    with pytest.raises(LimitsError, match=r"REFUSED lists kumo_nand4f_1_nA0p555_.*, which no sizing gives"):
-        limits.expected_refusals(limits.REFUSED[2:3], {"kumo_inv_1_nA0p8_pA1p6"})
-
-
+# a NAND4 that the stack family refuses, in place of the listed ones
 CHAIN = ("kumo_nand4f_1", {**nand4f(0.555, 1.665, 0.555), "nD": 1.67})
 CHAIN_NAME = limits.variant_name(*CHAIN)
+
+
+def test_a_listed_refusal_that_no_sizing_gives_is_stale():
+    with pytest.raises(LimitsError, match=r"REFUSED lists kumo_nand4f_1_nA0p555_.*, which no sizing gives"):
+        limits.expected_refusals([(*CHAIN, limits.STRAPS)], {"kumo_inv_1_nA0p8_pA1p6"})
 
 
 def test_a_listed_refusal_is_kept_with_its_message():
@@ -199,7 +200,7 @@ def test_the_run_records_a_refused_gate_and_leaves_it_out_of_signoff(tmp_path, m
                       + [(f"p{pin}", 1, 0.555, 0.555) for pin in "ABCD"])
     text = case("second")[1] + f"\n[[gate]]\nstage = 2\ncell = \"kumo_nand4f_1\"\n[gate.devices]\n{chain}\n"
     monkeypatch.setattr(limits, "VARIANTS", ())
-    monkeypatch.setattr(limits, "REFUSED", (limits.REFUSED[2],))
+    monkeypatch.setattr(limits, "REFUSED", ((*CHAIN, limits.STRAPS),))
     monkeypatch.setattr(limits, "sizes_files", lambda path: [("second", text)])
     monkeypatch.chdir(tmp_path)
     limits.main(["--out", "run"])

@@ -194,10 +194,10 @@ def widths(netlist, subckt):
 
 
 def test_the_gates_carry_the_widths_of_the_sizes_file(full):
-    assert widths(full, "kumo_dec4x16_buffer") == {("sg13_lv_nmos", "A"): 1.6, ("sg13_lv_pmos", "A"): 3.195}
+    assert widths(full, "kumo_dec4x16_buffer") == {("sg13_lv_nmos", "A"): 1.28, ("sg13_lv_pmos", "A"): 2.565}
     nand4 = widths(full, "kumo_dec4x16_nand4")
-    assert nand4 == {**{("sg13_lv_nmos", gate): 4.2 for gate in "BCD"}, ("sg13_lv_nmos", "A"): 1.4,
-                     **{("sg13_lv_pmos", gate): 1.4 for gate in "ABCD"}}
+    assert nand4 == {**{("sg13_lv_nmos", gate): 3.6 for gate in "BCD"}, ("sg13_lv_nmos", "A"): 1.38,
+                     **{("sg13_lv_pmos", gate): 1.2 for gate in "ABCD"}}
     assert full.subckts["kumo_dec4x16_nand4"][0] == list(NAND4_PORTS)
 
 

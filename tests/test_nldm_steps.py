@@ -81,10 +81,10 @@ def test_a_fast_ramp_into_a_heavy_load_matches_a_converged_run(tmp_path, pool, m
 def test_the_drive_of_each_cell():
     assert drive_of(CELLS["kumo_inv_1"]) == 1.0 and drive_of(CELLS["kumo_wlload"]) == 1.0
     assert drive_of(CELLS["kumo_nand4f_1"]) == 1.0 and drive_of(None) == 1.0
-    # the driver's nMOS, 3.28 um, is the weaker of its two devices on A against the unit's 0.48 and 0.96 um
-    assert drive_of(CELLS["kumo_wldrv"]) == pytest.approx(3.28 / 0.48)
-    narrow = replace(CELLS["kumo_wldrv"], default_um=(("nA", 3.28), ("nSLEEP", 1.92), ("pA", 3.84)))
-    assert drive_of(narrow) == pytest.approx(3.84 / 0.96)
+    # the driver's pMOS, 6.06 um, is the weaker of its two devices on A against the unit's 0.48 and 0.96 um
+    assert drive_of(CELLS["kumo_wldrv"]) == pytest.approx(6.06 / 0.96)
+    narrow = replace(CELLS["kumo_wldrv"], default_um=(("nA", 1.92), ("nSLEEP", 1.92), ("pA", 6.06)))
+    assert drive_of(narrow) == pytest.approx(1.92 / 0.48)
 
 
 def test_the_drive_shortens_only_the_load_part_of_the_estimate():

@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from helpers import CASES, ROOT, one_line_error, run_module
-from kumo import effort, sizer
+from kumo import effort, sizer, topology
 
 SPECS = CASES / "sizer"
 COMMITTED = ROOT / "spec" / "kumo_dec4x16.sizes.toml"
@@ -57,17 +57,30 @@ def test_sizes_file_is_written(tmp_path):
     stages = [gate["stage"] for gate in written["gate"]]
     assert stages == [1, 1, 1, 1, 2, 3]
     driver = written["gate"][-1]
-    assert driver["cell"] == "kumo_inv_1"
+    assert driver["cell"] == "kumo_wldrv"
     for key, device in driver["devices"].items():
         assert device["width_um"] == pytest.approx(device["fingers"] * device["finger_um"])
         assert round(device["finger_um"] * 1000) % 5 == 0
-        assert device["finger_um"] <= {"n": 0.96, "p": 1.24}[key[0]]
+        assert device["finger_um"] <= {"n": 0.96, "p": 1.11}[key[0]]
 
 
 def test_committed_sizes_are_rebuilt(tmp_path):
     result = run(tmp_path, "--spec", "spec/kumo_dec4x16.toml", "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "kumo_dec4x16.sizes.toml").read_text() == COMMITTED.read_text()
+
+
+def test_the_input_wiring_is_taken_off_the_first_gate(tmp_path):
+    # 2 of the 10 units are the input's own wiring, so the path is sized as the note's from 8 units
+    result = run(tmp_path, "--spec", str(SPECS / "input_wire.toml"), "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["H"] == "12"
+    assert "each address input may drive 10 units, of which its own wiring takes 2" in result.stdout
+    written = tomllib.loads((tmp_path / "input_wire.sizes.toml").read_text())
+    assert written["input_limit_units"] == 10 and written["input_wire_units"] == 2
+    assert {gate["inputs_units"]["A"] for gate in written["gate"] if gate["stage"] == 1} == {8.0}
+    plain = run(tmp_path, "--spec", str(SPECS / "good.toml"))
+    assert figures(plain.stdout)["H"] == "9.6"
 
 
 def test_limit_at_the_load_is_sized(tmp_path):
@@ -87,6 +100,8 @@ def test_measured_table_is_sized(tmp_path):
     ("zero_load.toml", "bits: 0 is below 1"),
     ("negative_load.toml", "units_per_bit: -3 must be above 0"),
     ("negative_wire.toml", "wire: -1 must be at least 0"),
+    ("negative_input_wire.toml", "input_wire: -0.5 must be at least 0"),
+    ("garbled_input_wire.toml", "input_wire: 'two' is not a number"),
     ("one_word.toml", "words: 1 is fewer than two words"),
     ("two_words.toml", "words: the note's eight designs decode 4 address bits (16 words), not 1"),
     ("limit_above_load.toml", "input_limit: 96.01 units is above the load of 96 units"),
@@ -134,13 +149,15 @@ def test_unsolvable_spec_is_refused(tmp_path, name, words):
     ("past_electrical.toml", "bits, units_per_bit, wire, input_limit: H = 1.00003e+06 / 1 = 1.00003e+06 must be "
                              "at most 1e+06"),
     ("past_lag.toml", "lag_fo4[0]: 100.01 must be at most 100"),
+    ("past_input_wire.toml", "input_wire: 9.9991 units leaves less than 0.001 of the input_limit of 10 units to "
+                             "the gate"),
 ])
 def test_spec_just_past_a_bound_is_refused(tmp_path, name, words):
     refused(tmp_path, name, words)
 
 
 @pytest.mark.parametrize("name", ["inside_capacitance_high.toml", "inside_capacitance_low.toml", "inside_wire.toml",
-                                  "inside_electrical.toml", "inside_lag.toml"])
+                                  "inside_electrical.toml", "inside_lag.toml", "inside_input_wire.toml"])
 def test_spec_just_inside_the_bounds_is_sized(tmp_path, name):
     result = run(tmp_path, "--spec", str(SPECS / name), "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
@@ -199,15 +216,43 @@ def test_narrow_devices_are_clamped():
     assert not any(device["clamped"] for device in sizer.folded(inverter).values())
 
 
+def test_a_strapped_row_is_clamped_to_both_contact_levels():
+    # the macro's NAND4 at the specification's lag is 1.25 times the unit: A's two nMOS fingers would be 0.6 um,
+    # in a row whose chain B to D folds into five and four fingers, so its inner nodes are strapped
+    spec = sizer.read_spec(ROOT / "spec" / "kumo_dec4x16.toml")
+    chosen = next(result for result in sizer.size_all(spec) if result.design == spec.design)
+    nand4 = next(gate for gate in chosen.sizing.gates if gate.kind == "nand4")
+    devices = sizer.folded(nand4)
+    assert devices["nA"] == {"fingers": 2, "finger_um": 0.69, "width_um": 1.38, "clamped": True}
+    assert devices["nB"] == {"fingers": 5, "finger_um": 0.72, "width_um": 3.6, "clamped": False}
+    assert devices["pA"] == {"fingers": 1, "finger_um": 1.2, "width_um": 1.2, "clamped": False}
+
+
+@pytest.mark.parametrize("width_nm, fingers", [(6660, 6), (6665, 7)])
+def test_the_drivers_pmos_is_folded_under_the_link_limit(width_nm, fingers):
+    assert topology.finger_count(topology.driver_shape(), "pA", width_nm) == fingers
+    assert topology.finger_count(topology.cell_named("kumo_inv_1"), "pA", width_nm) == 6
+
+
+@pytest.mark.parametrize("cell, counts, rows", [
+    ("kumo_nand2_1", {"nA": 1, "nB": 1, "pA": 1, "pB": 1}, set()),
+    ("kumo_nand4f_1", {"nA": 1, "nB": 3, "nC": 3, "nD": 3, "pA": 1, "pB": 1, "pC": 1, "pD": 1}, {"n"}),
+    ("kumo_nor2_1", {"nA": 1, "nB": 1, "pA": 2, "pB": 2}, {"p"}),
+    ("kumo_inv_1", {"nA": 4, "pA": 6}, set()),
+])
+def test_the_rows_whose_inner_nodes_are_strapped(cell, counts, rows):
+    assert topology.strapped_rows(topology.cell_named(cell), counts) == rows
+
+
 # SIZES BESIDE other tables
 def test_sizes_are_printed_beside_other_tables(tmp_path):
     result = run(tmp_path, "--spec", "spec/kumo_dec4x16.toml", "--beside", "note", str(SPECS / "measured.csv"))
     assert result.returncode == 0, result.stderr
     lines = result.stdout.split("INV;NAND4;INV under each table")[1].splitlines()
     assert lines[1].split() == ["stage", "gate", "topology", "note", "measured.csv"]
-    # the macro's own column is the sizes file's: buffer 3.33, NAND4 1.46 and z = 20.5 units, 6.84 times the unit
-    assert [line.split()[2] for line in lines[2:5]] == ["3.33", "1.46", "6.84"]
-    assert lines[2].split()[3] == "3.33" and lines[5].split()[:2] == ["D", "(tau)"]
+    # the macro's own column is the sizes file's: buffer 2.67, NAND4 1.25 and z = 19.0 units, 6.32 times the unit
+    assert [line.split()[2] for line in lines[2:5]] == ["2.67", "1.25", "6.32"]
+    assert lines[2].split()[3] == "2.67" and lines[5].split()[:2] == ["D", "(tau)"]
     assert lines[6].split()[2:] == ["a3", "a3", "a3"]
 
 

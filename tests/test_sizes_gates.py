@@ -99,6 +99,6 @@ def test_a_sizes_file_with_an_unknown_gate_is_refused(tmp_path):
 
 def test_a_garbled_sizes_file_is_refused(tmp_path):
     bad = tmp_path / "bad.sizes.toml"
-    bad.write_text(MACRO_SIZES.read_text().replace("width_um = 1.6", "width_um = "))
+    bad.write_text(MACRO_SIZES.read_text().replace("width_um = 1.28", "width_um = "))
     with pytest.raises(TopologyError, match="bad.sizes.toml: cannot read its gates"):
         macro_variants(bad)

@@ -10,7 +10,7 @@ from kumo.tiler import pieces, tile
 from kumo.views.block import MACROS, macro_ports
 
 LEF = ROOT / "macro"
-WIDTH_UM = 23.04             # 48 sites: header 5, tap 5, buffer 5, NAND4 20, driver 8, end cap 5
+WIDTH_UM = 22.56             # 47 sites: header 5, tap 5, buffer 5, NAND4 19, driver 8, end cap 5
 
 
 def lef_pins(path):

@@ -8,7 +8,7 @@ module kumo_wldrv (WL, A, SLEEP);
   input SLEEP;
   assign WL = ~A;
   specify
-    (A => WL) = (0.0372, 0.0420);
+    (A => WL) = (0.0383, 0.0430);
   endspecify
 endmodule
 `endcelldefine

@@ -270,18 +270,18 @@
      - clamp share of the wordline
    * - ``kumo_wldrv``
      - 14.52
-     - 14.20
-     - 714.6
-     - 828.9
-     - 321.0
-     - 658.1
-     - 11202
-     - 0.909
-     - 115.5
-     - 0.169
+     - 13.24
+     - 734.3
+     - 858.3
+     - 346.1
+     - 766.4
+     - 11559
+     - 0.938
+     - 108.5
+     - 0.180
      - 1.29
-     - 0.154
-     - 0.0160
+     - 0.162
+     - 0.0161
    * - ``sg13g2_inv_8``
      - 18.14
      - 22.19

@@ -270,18 +270,18 @@
      - clamp share of the wordline
    * - ``kumo_wldrv``
      - 14.52
-     - 15.22
-     - 68.9
-     - 71.8
-     - 79.7
-     - 73.5
-     - 1021
-     - 0.953
-     - 283.0
-     - 0.169
+     - 14.19
+     - 71.3
+     - 74.5
+     - 84.3
+     - 78.3
+     - 1058
+     - 0.988
+     - 263.2
+     - 0.180
      - 1.24
-     - 0.153
-     - 0.0145
+     - 0.161
+     - 0.0146
    * - ``sg13g2_inv_8``
      - 18.14
      - 23.81

@@ -14,7 +14,7 @@ RESULTS = ("results", "doc/results")
 LIBERTY = ("lib", "lib")
 SIZES = ("sizes", "spec")
 STUDY = ("effort_{corner}.csv", "effort_kit_{corner}.csv", "effort_delays_{corner}.csv")
-BENCHES = ("entry.csv", "wlcap.csv")
+BENCHES = ("entry.csv", "wlcap.csv", "address.csv")
 MACRO_VIEWS = ("macro", "macro", (".spice", ".v", ".lef"))
 ROUTED = (("wrap/kumo_decoders.v", "flow/kumo_wrap/kumo_decoders.v"), ("results/wrap.csv", "doc/results/wrap.csv"))
 

@@ -471,7 +471,7 @@ library (kumo_typ_1p20V_25C) {
   }
   cell (kumo_wldrv) {
     area : 14.5152;
-    cell_leakage_power : 339.622;
+    cell_leakage_power : 315.892;
     pin (WL) {
       direction : "output";
       function : "!A";
@@ -482,36 +482,36 @@ library (kumo_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (kumo_delay) {
           values ( \
-            "0.0153494, 0.0163964, 0.0184605, 0.0225138, 0.0309159, 0.0493088, 0.0876409", \
-            "0.0183662, 0.0198602, 0.0224395, 0.0265426, 0.0349303, 0.0533574, 0.0917369", \
-            "0.021767, 0.0236892, 0.0270044, 0.0323541, 0.0410473, 0.0594793, 0.0979039", \
-            "0.025002, 0.0273786, 0.0314878, 0.0381144, 0.0486708, 0.0671981, 0.105635", \
-            "0.0290155, 0.032017, 0.0372342, 0.0456837, 0.0591385, 0.0801378, 0.118579", \
-            "0.0330629, 0.0367619, 0.0432302, 0.0537983, 0.070724, 0.0970534, 0.136783", \
-            "0.0371563, 0.0416487, 0.04955, 0.0625724, 0.0836556, 0.116605, 0.162819", \
-            "0.0412926, 0.0467306, 0.0563387, 0.0723088, 0.0984834, 0.13986, 0.197935", \
-            "0.0448724, 0.0513797, 0.0628949, 0.08216, 0.114065, 0.165228, 0.237621", \
-            "0.0476821, 0.0554685, 0.0693006, 0.0925585, 0.131438, 0.194693, 0.285514", \
-            "0.0486775, 0.0578725, 0.0742973, 0.102025, 0.14873, 0.225616, 0.337805", \
-            "0.0467824, 0.0576025, 0.0769993, 0.109908, 0.165624, 0.258312, 0.395553", \
-            "0.0398801, 0.0525993, 0.0755136, 0.1147, 0.181448, 0.293477, 0.461571" \
+            "0.0155308, 0.0166589, 0.0188889, 0.0232598, 0.032317, 0.0521734, 0.0935955", \
+            "0.0186458, 0.0202243, 0.0229353, 0.0272887, 0.0363389, 0.0562345, 0.0977032", \
+            "0.0221355, 0.0241673, 0.0276531, 0.0332444, 0.0424669, 0.0623746, 0.103884", \
+            "0.0254642, 0.0279795, 0.0323025, 0.0392298, 0.0502035, 0.0701025, 0.111633", \
+            "0.0296046, 0.0327864, 0.0382838, 0.0471245, 0.0611187, 0.0830697, 0.12461", \
+            "0.0337898, 0.0377175, 0.0445472, 0.0556239, 0.0732423, 0.100526, 0.142842", \
+            "0.0380356, 0.0428136, 0.0511687, 0.0648505, 0.0868338, 0.120984, 0.16894", \
+            "0.0423486, 0.0481402, 0.0583177, 0.0751309, 0.102485, 0.145427, 0.205474", \
+            "0.0461209, 0.0530539, 0.0652641, 0.0855833, 0.118999, 0.172209, 0.247096", \
+            "0.0491465, 0.0574553, 0.0721318, 0.0966984, 0.137506, 0.203453, 0.297546", \
+            "0.0503734, 0.0601971, 0.0776447, 0.106967, 0.156062, 0.236394, 0.352888", \
+            "0.0487285, 0.0602902, 0.0809276, 0.115734, 0.174397, 0.271418, 0.414282", \
+            "0.0420767, 0.0556558, 0.0800891, 0.121626, 0.191934, 0.309405, 0.484791" \
           );
         }
         cell_fall (kumo_delay) {
           values ( \
-            "0.0162114, 0.0173277, 0.0195239, 0.0238009, 0.0325948, 0.0517663, 0.0916587", \
-            "0.0198361, 0.0212848, 0.0237366, 0.0279623, 0.0367548, 0.0559776, 0.0959333", \
-            "0.0240335, 0.0258936, 0.0291075, 0.0343037, 0.0431211, 0.0623598, 0.102368", \
-            "0.0282752, 0.0305785, 0.034562, 0.0409938, 0.0512161, 0.070413, 0.110444", \
-            "0.0339562, 0.0368793, 0.0419513, 0.0501604, 0.0632336, 0.0839718, 0.123986", \
-            "0.040305, 0.0439299, 0.0502568, 0.0605588, 0.0770154, 0.102609, 0.143047", \
-            "0.0476525, 0.0520749, 0.0598422, 0.0726065, 0.093165, 0.125201, 0.170441", \
-            "0.0566304, 0.0620024, 0.0714929, 0.0872253, 0.112869, 0.153183, 0.20967", \
-            "0.0669763, 0.073417, 0.0848193, 0.103863, 0.135272, 0.185306, 0.255759", \
-            "0.0800531, 0.0877653, 0.101515, 0.124571, 0.162986, 0.22514, 0.313745", \
-            "0.0954504, 0.104595, 0.120929, 0.1485, 0.194771, 0.270618, 0.380504", \
-            "0.114384, 0.125133, 0.144433, 0.177202, 0.232568, 0.324264, 0.459273", \
-            "0.139394, 0.152082, 0.174936, 0.213986, 0.280443, 0.391589, 0.557578" \
+            "0.0164122, 0.0176218, 0.019998, 0.0246198, 0.0341292, 0.0548919, 0.0981476", \
+            "0.0201177, 0.0216533, 0.024207, 0.0287811, 0.0382972, 0.0591147, 0.102433", \
+            "0.0244021, 0.0263725, 0.0297593, 0.0351963, 0.0446668, 0.0655048, 0.108879", \
+            "0.0287393, 0.0311802, 0.035377, 0.0421131, 0.0527613, 0.0735705, 0.116969", \
+            "0.0345539, 0.0376556, 0.0430045, 0.0516035, 0.0652227, 0.0871373, 0.130524", \
+            "0.0410559, 0.0449079, 0.0515886, 0.0623924, 0.0795377, 0.106102, 0.149603", \
+            "0.0485806, 0.0532851, 0.0615035, 0.0749091, 0.0963531, 0.129597, 0.177014", \
+            "0.057772, 0.0634927, 0.0735475, 0.0901075, 0.116905, 0.158762, 0.217247", \
+            "0.0683574, 0.0752232, 0.0873246, 0.107405, 0.140288, 0.192322, 0.265261", \
+            "0.0817342, 0.0899795, 0.104568, 0.128913, 0.169218, 0.233993, 0.325814", \
+            "0.0975027, 0.10726, 0.124628, 0.153754, 0.202384, 0.281603, 0.395681", \
+            "0.116825, 0.12835, 0.148872, 0.18353, 0.241775, 0.337752, 0.478227", \
+            "0.14237, 0.155942, 0.180317, 0.221661, 0.291668, 0.408155, 0.581275" \
           );
         }
       }
