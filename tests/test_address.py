@@ -4,7 +4,7 @@ from helpers import CASES, ROOT, extracted, one_line_error, run_module
 from kumo import floorplan
 from kumo.char import address, liberty, models
 from kumo.char.address import (LIMIT, AddressError, Pin, address_pins, macro_deck, macro_ports, measure, node,
-                               partner, pin_figures, ramp_of, table, unit_capacitance, worst)
+                               pin_figures, ramp_of, table, unit_capacitance, worst)
 from kumo.char.decks import MeasurementError, Subject, deck_start
 from kumo.char.extracted import NetlistError, read_netlist, subckt
 from kumo.char.runner import Pool, Run
@@ -28,10 +28,9 @@ def charges(rise_fF=9.0, fall_fF=9.0, words=(0.0, 1.2, 1.2, 0.0)):
 
 
 # NAMES AND DECK
-def test_the_eight_pins_and_their_partners():
+def test_the_eight_pins_and_their_nodes():
     assert address_pins() == ["A[0]", "A_N[0]", "A[1]", "A_N[1]", "A[2]", "A_N[2]", "A[3]", "A_N[3]"]
     assert [node(pin) for pin in ("A[0]", "A_N[3]", "WL[15]")] == ["a0", "an3", "wl15"]
-    assert partner("A[2]") == "A_N[2]" and partner("A_N[2]") == "A[2]"
 
 
 def test_a_pin_and_its_complement_switch_the_other_way(tmp_path):

@@ -33,11 +33,6 @@ def address_pins():
     return [buffer.pin for buffer in floorplan.buffers()]
 
 
-def partner(pin):
-    """The other pin of the address bit, which switches the other way."""
-    return pin.replace("A_N[", "A[") if pin.startswith("A_N[") else pin.replace("A[", "A_N[")
-
-
 def edges(timing, vdd, rising_first):
     """A pwl source that rises at the first edge and falls at the second, or the reverse."""
     low, high = (0, vdd) if rising_first else (vdd, 0)
