@@ -498,3 +498,35 @@ the four power-gating rows with a bound were open on ``signoff/pending``. The ma
 The macro's sign-off is 69% of the run's wall time and 80% of its core-minutes
 (``budget:macro_signoff``).
 
+Slew index and address pins in CI
+---------------------------------
+
+``.ci/run`` on a clean clone of 8e9bc97, on 8 cores, 2026-12-21, passed in 2593 s of ``make check``
+and 237 core-minutes. ``signoff run signoff/kumo.toml`` ended in ``SIGNOFF PASS`` (14 checks) and
+``signoff run signoff/kumo_dec4x16.toml`` in ``SIGNOFF OPEN``, with ``logic`` (129 items) and the
+other checks of the macro passed and only the four power-gating rows with a bound open. The steps
+that this change moved took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall (s)
+     - core-minutes
+   * - ``char``, 13 slews by 7 loads
+     - 196.6
+     - 23.09
+   * - ``extract_macro`` and ``address``
+     - 102.2
+     - 6.23
+   * - unit tests, 1319 and one listed miss
+     - 663.6
+     - 30.15
+   * - ``signoff run signoff/kumo_dec4x16.toml``
+     - 1269.2
+     - 149.95
+
+The unit tests now hold ``tests/test_between.py`` (11,520 table middles at four corners) and
+``tests/test_address.py`` (the extracted macro at four corners and the two cross-checks), which
+account for most of their time (``budget:unit_tests``).
+
