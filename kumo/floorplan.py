@@ -1,11 +1,12 @@
 from dataclasses import dataclass
 
+from kumo.topology import DRIVER
+
 MACRO = "kumo_dec4x16"
 WORDS = 16
 ADDRESS_BITS = 4
 BUFFER = f"{MACRO}_buffer"
 NAND4 = f"{MACRO}_nand4"
-DRIVER = "kumo_wldrv"
 NAND4_PINS = ("A", "B", "C", "D")   # A, the favoured input, takes the late bit 3
 
 # SUPPLIES: the header feeds the logic's rail from VDD

@@ -123,7 +123,8 @@ def spec_of(fields, source):
     wire = real(fields, "wire", least=0, most=MOST_CAPACITANCE)
     limit = real(fields, "input_limit", above=0, least=LEAST_CAPACITANCE, most=MOST_CAPACITANCE)
     input_wire = real(fields, "input_wire", least=0, most=MOST_CAPACITANCE)
-    if limit - input_wire < LEAST_CAPACITANCE:
+    gate = limit - input_wire
+    if gate < LEAST_CAPACITANCE:
         raise SpecError(f"input_wire: {input_wire:g} units leaves less than {LEAST_CAPACITANCE:g} of the input_limit "
                         f"of {limit:g} units to the gate")
     try:
@@ -132,8 +133,7 @@ def spec_of(fields, source):
         load = math.inf
     if limit > load:
         raise SpecError(f"input_limit: {limit:g} units is above the load of {load:g} units")
-    if load / (limit - input_wire) > MOST_ELECTRICAL:
-        gate = limit - input_wire
+    if load / gate > MOST_ELECTRICAL:
         raise SpecError(f"bits, units_per_bit, wire, input_limit{', input_wire' if input_wire else ''}: "
                         f"H = {load:g} / {gate:g} = {load / gate:g} must be at most {MOST_ELECTRICAL:g}")
 

@@ -7,11 +7,12 @@ from dataclasses import dataclass, replace
 UNIT_UM = 0.48         # one unit of width: the unit nMOS; the unit inverter's pMOS is 2 units
 LENGTH_UM = 0.13
 MIN_FINGER_NM = 300
-MAX_DEVICE_NM = 24000    # 50 units; the widest device that the plan foresees is the driver's pMOS, 5.75 um
+MAX_DEVICE_NM = 24000    # 50 units; the widest device that the plan foresees is the driver's pMOS, 6.06 um
 GRID_NM = 5
 ROW_NM = {"n": 960, "p": 1240}      # widest finger that each device row of the template holds
-# The shortest finger that holds a contact on both strap levels of its row. A series chain of more than one
-# finger a device has its inner nodes strapped, and every finger of that row must then hold both levels.
+# The shortest finger that holds a contact on both strap levels of its row. Where a device of a series chain
+# has more than one finger, the chain's inner nodes are strapped, and every finger of that row must then hold
+# both levels.
 STRAPPED_NM = 690
 # Over a clamp's split column the pMOS Activ must clear the poly link, the link the input pad and the pad the
 # clamp's Activ (0.96 um), which leaves 1.11 um for a pMOS finger.

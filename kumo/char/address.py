@@ -6,7 +6,7 @@ from kumo import floorplan, kit
 from kumo.char import models
 from kumo.char.decks import MeasurementError, Subject, deck_start, settled
 from kumo.char.extracted import NetlistError, read_netlist, subckt
-from kumo.char.fo4 import Timing, check_fo4, copy, fo4_run, mean, side_values, stage
+from kumo.char.fo4 import FANOUT, Timing, check_fo4, copy, fo4_run, mean, side_values, stage
 from kumo.char.runner import Pool, Run, RunError, bench_parser, lasting_words, parsed
 from kumo.files import OutputError, Outputs, folder, write_whole
 
@@ -55,7 +55,7 @@ def unit_deck(netlist, vdd, header, timing):
     lines = deck_start(f"input charge of {netlist.cell} on an ideal ramp", header, netlist, vdd)
     lines += [f"vsource source 0 {edges(timing, vdd, True)}", "vsense source dut_in 0",
               stage(netlist, "dut", pin, side, "dut_in", "out")]
-    for k in range(4):
+    for k in range(FANOUT):
         lines += copy(netlist, f"load{k}", pin, side, "out")
     first, second = windows(timing)
     measures = [f"meas tran q_rise integ i(vsense) from={first[0]:.6g} to={first[1]:.6g}",
